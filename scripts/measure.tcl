@@ -1,0 +1,308 @@
+# Output measurements
+
+namespace eval measure {
+    variable full_scale 1.6
+    variable lsb 0.2
+    variable latency 2
+}
+
+# Read a wrdata table with a header of vector names
+proc measure::read_table {path {columns {}}} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [lindex $lines 0]
+    if {[llength $header] < 2 || [string is double -strict [lindex $header 0]]} {
+        error "$path has no header of vector names"
+    }
+    set width [llength $header]
+    foreach name $header {
+        set table($name) {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} {
+            error "$path line $row has [llength $line] fields, not $width"
+        }
+        foreach name $header value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $row holds '$value', not a number"
+            }
+            lappend table($name) $value
+        }
+    }
+    if {[llength $lines] < 3} {
+        error "$path holds fewer than two rows"
+    }
+
+    set result {}
+    foreach name [expr {[llength $columns] ? $columns : $header}] {
+        if {![info exists table($name)]} {
+            error "$path has no column $name"
+        }
+        lappend result $name $table($name)
+    }
+    return $result
+}
+
+# Interpolate a sampled waveform at one time
+proc measure::value_at {times values time} {
+    set last [expr {[llength $times] - 1}]
+    if {$last < 1 || $time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Read the held output once a cycle
+proc measure::held_samples {times values first_read period count} {
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend samples [value_at $times $values [expr {$first_read + $k * $period}]]
+    }
+    return $samples
+}
+
+# Ideal lossy integrator response to a code sequence
+proc measure::ideal_transfer {codes {pole 0.6666666666666666}} {
+    variable lsb
+    set state 0.0
+    set result {}
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 8} {
+            error "code '$code' is not 0 to 8"
+        }
+        set state [expr {$pole * $state + (1.0 - $pole) * ($code - 4) * $lsb}]
+        lappend result $state
+    }
+    return $result
+}
+
+# Fit gain and offset by least squares
+proc measure::fit_line {x y} {
+    set count [llength $x]
+    if {$count < 2 || $count != [llength $y]} {
+        error "fit needs two equal lists of at least two points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach a $x b $y {
+        set sx [expr {$sx + $a}]
+        set sy [expr {$sy + $b}]
+        set sxx [expr {$sxx + $a * $a}]
+        set sxy [expr {$sxy + $a * $b}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {abs($denominator) < 1e-30} {
+        error "fit input does not vary"
+    }
+    set gain [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $gain * $sx) / $count}]
+    return [list $gain $offset]
+}
+
+# Peak residual against the ideal transfer, in percent of full scale
+proc measure::stream_residual {codes samples skip} {
+    variable latency
+    variable full_scale
+    set ideal [ideal_transfer $codes]
+    set x {}
+    set y {}
+    for {set k $skip} {$k < [llength $samples]} {incr k} {
+        set source [expr {$k - $latency}]
+        if {$source < 0 || $source >= [llength $ideal]} {
+            error "sample $k has no code $latency cycles before it"
+        }
+        lappend x [lindex $ideal $source]
+        lappend y [lindex $samples $k]
+    }
+    lassign [fit_line $x $y] gain offset
+    set peak 0.0
+    set sum 0.0
+    foreach a $x b $y {
+        set error [expr {$b - ($gain * $a + $offset)}]
+        set sum [expr {$sum + $error * $error}]
+        if {abs($error) > abs($peak)} {
+            set peak $error
+        }
+    }
+    set rms [expr {sqrt($sum / [llength $x])}]
+    return [dict create \
+        residual_pct_fs [expr {100.0 * abs($peak) / $full_scale}] \
+        residual_rms_pct_fs [expr {100.0 * $rms / $full_scale}] \
+        gain $gain offset $offset points [llength $x]]
+}
+
+# Monotonicity and gain of the nine code levels
+proc measure::levels {averages} {
+    variable lsb
+    if {[llength $averages] != 9} {
+        error "levels needs nine averages, got [llength $averages]"
+    }
+    set smallest {}
+    for {set code 0} {$code < 8} {incr code} {
+        set step [expr {([lindex $averages $code+1] - [lindex $averages $code]) / $lsb}]
+        if {$smallest eq {} || $step < $smallest} {
+            set smallest $step
+        }
+    }
+    lassign [fit_line {0 1 2 3 4 5 6 7 8} $averages] slope offset
+    return [dict create \
+        min_step_lsb $smallest \
+        gain_error_pct [expr {100.0 * ($slope / $lsb - 1.0)}] \
+        offset_mv [expr {1000.0 * ($offset + 4 * $slope)}]]
+}
+
+# Largest settled shift of a set of before and after pairs
+proc measure::worst_shift {pairs} {
+    variable full_scale
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "shift needs before and after pairs"
+    }
+    set worst {}
+    foreach {before after} $pairs {
+        set shift [expr {$after - $before}]
+        if {$worst eq {} || abs($shift) > abs($worst)} {
+            set worst $shift
+        }
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
+
+# Settling time to a band around the final value
+proc measure::settle_time {times values start tolerance} {
+    set final [lindex $values end]
+    set initial [value_at $times $values $start]
+    set band [expr {abs($tolerance * ($final - $initial))}]
+    if {$band <= 0} {
+        error "the waveform has no step after $start"
+    }
+    set last_out {}
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {abs($value - $final) > $band} {
+            set last_out $time
+        }
+    }
+    if {$last_out eq {}} {
+        return 0.0
+    }
+    if {$last_out >= [lindex $times end-1]} {
+        error "the waveform never settles"
+    }
+    return [expr {$last_out - $start}]
+}
+
+# Read a code file, one code a line
+proc measure::read_codes {path} {
+    if {![file readable $path]} {
+        error "no code file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set codes {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {![string is integer -strict $line] || $line < 0 || $line > 15} {
+            error "$path line $number holds '$line', not a code"
+        }
+        lappend codes $line
+    }
+    if {[llength $codes] == 0} {
+        error "$path holds no code"
+    }
+    return $codes
+}
+
+# Subtract two equal waveforms point by point
+proc measure::difference {positive negative} {
+    if {[llength $positive] != [llength $negative]} {
+        error "waveforms differ in length"
+    }
+    set result {}
+    foreach a $positive b $negative {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+# Runs of one held code, as code, first and last-plus-one cycle
+proc measure::code_runs {codes min_length} {
+    set runs {}
+    set start 0
+    set count [llength $codes]
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$k == $count || [lindex $codes $k] != [lindex $codes $start]} {
+            if {$k - $start >= $min_length} {
+                lappend runs [list [lindex $codes $start] $start $k]
+            }
+            set start $k
+        }
+    }
+    return $runs
+}
+
+# Mean of count held samples from first on
+proc measure::window_average {samples first count} {
+    if {$count < 1 || $first < 0 || $first + $count > [llength $samples]} {
+        error "window $first+$count lies outside [llength $samples] samples"
+    }
+    set sum 0.0
+    foreach value [lrange $samples $first [expr {$first + $count - 1}]] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Average of the last cycles of each long run, code by code
+proc measure::run_levels {codes samples min_length window} {
+    variable latency
+    set levels {}
+    foreach run [code_runs $codes $min_length] {
+        lassign $run code start end
+        lappend levels $code [window_average $samples [expr {$end - $window + $latency}] $window]
+    }
+    return $levels
+}
+
+# First rising crossing of a threshold after a time
+proc measure::rising_edges {times values threshold} {
+    set edges {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_value ne {} && $previous_value < $threshold && $value >= $threshold} {
+            lappend edges [expr {$previous_time + ($threshold - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}

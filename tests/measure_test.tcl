@@ -1,0 +1,149 @@
+# Output measurement tests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name"
+    }
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+proc fails {script} {
+    expr {[catch {uplevel 1 $script}] == 1}
+}
+
+# Ideal transfer
+set ideal [measure::ideal_transfer [lrepeat 60 8]]
+check "first transfer is a third of the step" {[near [lindex $ideal 0] 0.266667 1e-6]}
+check "code 8 settles at +0.8 V" {[near [lindex $ideal end] 0.8 1e-9]}
+set ideal [measure::ideal_transfer [lrepeat 60 0]]
+check "code 0 settles at -0.8 V" {[near [lindex $ideal end] -0.8 1e-9]}
+check "code 9 is refused" {[fails {measure::ideal_transfer {4 9}}]}
+
+# Line fit
+lassign [measure::fit_line {0 1 2 3} {1 3 5 7}] gain offset
+check "fit gain 2" {[near $gain 2 1e-12]}
+check "fit offset 1" {[near $offset 1 1e-12]}
+check "flat input is refused" {[fails {measure::fit_line {1 1 1} {1 2 3}}]}
+
+# Stream residual on a known error
+set codes {}
+for {set k 0} {$k < 96} {incr k} {
+    lappend codes [expr {int(round(4 + 3.5 * sin(2 * 3.141592653589793 * $k / 32.0)))}]
+}
+set ideal [measure::ideal_transfer $codes]
+set samples {0 0}
+foreach value [lrange $ideal 0 end-2] {
+    lappend samples [expr {0.97 * $value + 0.004}]
+}
+set clean [measure::stream_residual $codes $samples 24]
+check "gain and offset are fitted out" {[dict get $clean residual_pct_fs] < 1e-9}
+check "fitted gain is 0.97" {[near [dict get $clean gain] 0.97 1e-9]}
+set bumped [lreplace $samples 50 50 [expr {[lindex $samples 50] + 0.0016}]]
+set result [measure::stream_residual $codes $bumped 24]
+check "a 1.6 mV error reads about 0.1 % FS" {[near [dict get $result residual_pct_fs] 0.1 0.005]}
+set bumped [lreplace $samples 50 50 [expr {[lindex $samples 50] - 0.0016}]]
+set result [measure::stream_residual $codes $bumped 24]
+check "a negative error reads positive" {[near [dict get $result residual_pct_fs] 0.1 0.005]}
+set early [concat [lrange $samples 1 end] [lindex $samples end]]
+set result [measure::stream_residual $codes $early 24]
+check "a cycle of wrong latency fails" {[dict get $result residual_pct_fs] > 1.0}
+check "too few codes are refused" {[fails {measure::stream_residual [lrange $codes 0 10] $samples 24}]}
+
+# Levels
+set levels {}
+for {set code 0} {$code <= 8} {incr code} {
+    lappend levels [expr {($code - 4) * 0.204}]
+}
+set result [measure::levels $levels]
+check "gain error +2 %" {[near [dict get $result gain_error_pct] 2.0 1e-9]}
+check "even steps read 1.02 LSB" {[near [dict get $result min_step_lsb] 1.02 1e-9]}
+set low_first [lreplace $levels 1 1 [expr {[lindex $levels 0] + 0.05}]]
+set low_last [lreplace $levels 8 8 [expr {[lindex $levels 7] + 0.05}]]
+check "small first step is found" {[near [dict get [measure::levels $low_first] min_step_lsb] 0.25 1e-9]}
+check "small last step is found" {[near [dict get [measure::levels $low_last] min_step_lsb] 0.25 1e-9]}
+set swapped [lreplace $levels 3 4 [lindex $levels 4] [lindex $levels 3]]
+check "a swapped pair is negative" {[dict get [measure::levels $swapped] min_step_lsb] < 0}
+check "eight levels are refused" {[fails {measure::levels [lrange $levels 0 7]}]}
+
+# Supply shift
+check "worst shift keeps its sign" {[near [measure::worst_shift {0.0 0.0004 0.8 0.798}] -0.125 1e-9]}
+check "worst shift in the other order" {[near [measure::worst_shift {0.8 0.798 0.0 0.0004}] -0.125 1e-9]}
+check "positive shift" {[near [measure::worst_shift {-0.8 -0.7984 0.0 0.0001}] 0.1 1e-9]}
+check "odd list is refused" {[fails {measure::worst_shift {0.1 0.2 0.3}}]}
+
+# Settling of a known exponential
+set times {}
+set values {}
+for {set k 0} {$k <= 3000} {incr k} {
+    set time [expr {$k * 1e-10}]
+    lappend times $time
+    if {$time < 20e-9} {
+        lappend values -0.8
+    } else {
+        lappend values [expr {-0.8 + 0.5 * (1 - exp(-($time - 20e-9) / 10e-9))}]
+    }
+}
+set settle [measure::settle_time $times $values 20e-9 1e-3]
+check "tau 10 ns settles to 0.1 % in 69 ns" {[near $settle 69.08e-9 0.15e-9]}
+set falling {}
+foreach value $values {
+    lappend falling [expr {-$value}]
+}
+check "falling step settles alike" {[near [measure::settle_time $times $falling 20e-9 1e-3] 69.08e-9 0.15e-9]}
+set ringing [lreplace $values 2000 2000 [expr {[lindex $values 2000] + 0.01}]]
+check "a late excursion is caught" {[near [measure::settle_time $times $ringing 20e-9 1e-3] 180e-9 0.15e-9]}
+check "a step still moving at the end fails" {[fails {measure::settle_time [lrange $times 0 300] [lrange $values 0 300] 20e-9 1e-3}]}
+
+# Held samples
+set ramp_times {0 1e-6 2e-6}
+set ramp_values {0 1 2}
+check "held sample interpolates" {[near [lindex [measure::held_samples $ramp_times $ramp_values 0.5e-6 1e-6 2] 1] 1.5 1e-12]}
+check "sample past the end fails" {[fails {measure::held_samples $ramp_times $ramp_values 0.5e-6 1e-6 3}]}
+
+# Table reading
+set table [measure::read_table [file join $cases table_good.dat]]
+check "table holds its columns" {[dict get $table v(outp)] eq {0.9 1.0 1.1}}
+check "missing file fails" {[fails {measure::read_table [file join $cases no_such_file.dat]}]}
+check "garbled number fails" {[fails {measure::read_table [file join $cases table_garbled.dat]}]}
+check "short row fails" {[fails {measure::read_table [file join $cases table_short_row.dat]}]}
+check "missing header fails" {[fails {measure::read_table [file join $cases table_no_header.dat]}]}
+check "missing column fails" {[fails {measure::read_table [file join $cases table_good.dat] {time v(clk)}}]}
+
+# Code files
+check "code file reads" {[measure::read_codes [file join $cases codes_short.txt]] eq {4 0 8 15}}
+check "garbled code fails" {[fails {measure::read_codes [file join $cases codes_garbled.txt]}]}
+check "missing code file fails" {[fails {measure::read_codes [file join $cases no_such_codes.txt]}]}
+check "difference subtracts in order" {[measure::difference {1.0 0.5} {0.2 0.9}] eq {0.8 -0.4}}
+check "unequal waveforms fail" {[fails {measure::difference {1 2} {1}}]}
+
+# Code runs and level averages
+check "runs of four or more" {[measure::code_runs {4 4 0 0 0 0 8 8 8 8 8} 4] eq {{0 2 6} {8 6 11}}}
+check "short runs are dropped" {[measure::code_runs {1 2 3} 2] eq {}}
+check "window average" {[measure::window_average {1 2 3 4 5} 1 3] == 3.0}
+check "window past the end fails" {[fails {measure::window_average {1 2 3} 2 2}]}
+set run_codes [concat [lrepeat 10 0] [lrepeat 10 8]]
+set run_samples [concat {9 9} [lrepeat 8 -1] [lrepeat 2 -0.8] [lrepeat 8 0.5] [lrepeat 2 0.8]]
+set run_levels [measure::run_levels $run_codes $run_samples 10 2]
+check "levels wait out the latency" {$run_levels eq {0 -0.8 8 0.8}}
+
+# Edges
+check "rising edge interpolates" {[measure::rising_edges {0 1 2 3 4} {0 0 1 1 0} 0.5] eq {1.5}}
+check "falling edge is not rising" {[measure::rising_edges {0 1 2} {1 1 0} 0.5] eq {}}
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
