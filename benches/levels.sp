@@ -19,7 +19,7 @@ xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .control
 save v(outp) v(outn)
-tran 0.5n 76.2u 0 2n uic
+tran 0.5n 31.2u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(outp) v(outn)

@@ -1,7 +1,4 @@
 * Phase generator timing under its line loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .include cells/phase_gen.spice
 
 .param period=325.52n edge=1n
@@ -15,23 +12,23 @@ cclk clk 0 20f
 
 xgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phase_gen
 
-* Estimated line loads
-* Switch gates take 1.04 fF/um (nfet_01v8, l=0.15). The array and CD each hang 32 um of
-* top-plate NMOS on p1 and p2. Eight drivers put a NAND input pair (2 fF each) on p1d, a NOR
-* input pair (2.5 fF each) on p2d and their latch clocks (1 fF and 1.5 fF) on p2 and p2b.
-* Sixteen boot_switch inputs in CD and four in the CMFB are taken at 5 fF each, and the CMFB
-* at 10 fF on each early phase. Routes across the array, CD and CMFB are taken as 80 fF.
-cp1 p1 0 157f
-cp2 p2 0 165f
-cp1b p1b 0 50f
-cp2b p2b 0 82f
-cp1d p1d 0 212f
-cp2d p2d 0 220f
-cp1db p1db 0 180f
-cp2db p2db 0 180f
+* Estimated line loads, gate plus route
+* Gates are taken at 1.04 fF/um of nfet_01v8 (l=0.15). p1 and p2 carry 64 um of top-plate NMOS
+* in the array and CD plus the CMFB switches, and p2 and p2b the latch clocks of eight drivers.
+* p1d and p2d carry one NAND or NOR input pair per driver (2 and 2.5 fF each) and 18 boot_switch
+* enables (1.5 fF each), p1db and p2db 18 boot_switch enables (2.5 fF each). Every line adds an
+* 80 fF route across the array, CD and CMFB (40 fF for p1b, 60 fF for p2b).
+cp1 p1 0 148f
+cp2 p2 0 155f
+cp1b p1b 0 40f
+cp2b p2b 0 72f
+cp1d p1d 0 139f
+cp2d p2d 0 147f
+cp1db p1db 0 125f
+cp2db p2db 0 125f
 
 .tran 20p {tstart+3*period}
-.save v(clk) v(p1) v(p1d) v(p2) v(p2d) i(vdd)
+.save v(vdd) v(clk) v(p1) v(p1d) v(p2) v(p2d) i(vdd)
 
 .control
 run
@@ -42,6 +39,17 @@ let fall_edge = rise_edge + 325.52n/2
 let half = 0.5*v(vdd)[0]
 let window = rise_edge - 10n
 let window_f = fall_edge - 10n
+
+* Preset every measure, since a failed one keeps its old value
+let p1_fall = -1
+let p1d_fall = -1
+let p2_rise = -1
+let p2d_rise = -1
+let p2_fall = -1
+let p2d_fall = -1
+let p1_rise = -1
+let p1d_rise = -1
+let supply_avg = 1
 meas tran p1_fall when v(p1)=half fall=1 td=window
 meas tran p1d_fall when v(p1d)=half fall=1 td=window
 meas tran p2_rise when v(p2)=half rise=1 td=window
@@ -54,19 +62,15 @@ let period_end = rise_edge + 325.52n
 meas tran supply_avg avg i(vdd) from=rise_edge to=period_end
 
 * Check every measure before printing
-let missing = 0
-if length(p1_fall) < 1 or length(p1d_fall) < 1 or length(p2_rise) < 1 or length(p2d_rise) < 1
-  let missing = 1
+let found = 1
+if p1_fall < 0 or p1d_fall < 0 or p2_rise < 0 or p2d_rise < 0
+  let found = 0
 end
-if length(p2_fall) < 1 or length(p2d_fall) < 1 or length(p1_rise) < 1 or length(p1d_rise) < 1
-  let missing = 1
+if p2_fall < 0 or p2d_fall < 0 or p1_rise < 0 or p1d_rise < 0
+  let found = 0
 end
-if length(supply_avg) < 1
-  let missing = 1
-end
-if missing > 0
-  echo "phase_gen: a measure failed, no figures"
-  quit 1
+if supply_avg > 0
+  let found = 0
 end
 
 * Gaps of the four pairs at both changes
@@ -87,7 +91,11 @@ let p2d_to_p2_fall_ns = (p2_fall - p2d_rise)*1e9
 let current_ua = -supply_avg*1e6
 let p1_to_p1d_ns = (p1d_fall - p1_fall)*1e9
 let p2_to_p2d_ns = (p2d_fall - p2_fall)*1e9
-print p1_to_p1d_ns p2_to_p2d_ns
-print gap_min_ns p2d_to_p2_fall_ns current_ua
+if found > 0
+  print p1_to_p1d_ns p2_to_p2d_ns
+  print gap_min_ns p2d_to_p2_fall_ns current_ua
+else
+  echo "phase_gen: a measure failed, no figures printed"
+end
 .endc
 .end

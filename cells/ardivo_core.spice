@@ -35,38 +35,4 @@ cwire_p2b p2b vss 60f
 cwire_p2d p2d vss 60f
 cwire_p2db p2db vss 60f
 
-* estimated wire loads, driver outputs to the array
-cwire_gates0a refp_p_b0 vss 15f
-cwire_gates0b refn_p0 vss 15f
-cwire_gates0c refp_n_b0 vss 15f
-cwire_gates0d refn_n0 vss 15f
-cwire_gates1a refp_p_b1 vss 15f
-cwire_gates1b refn_p1 vss 15f
-cwire_gates1c refp_n_b1 vss 15f
-cwire_gates1d refn_n1 vss 15f
-cwire_gates2a refp_p_b2 vss 15f
-cwire_gates2b refn_p2 vss 15f
-cwire_gates2c refp_n_b2 vss 15f
-cwire_gates2d refn_n2 vss 15f
-cwire_gates3a refp_p_b3 vss 15f
-cwire_gates3b refn_p3 vss 15f
-cwire_gates3c refp_n_b3 vss 15f
-cwire_gates3d refn_n3 vss 15f
-cwire_gates4a refp_p_b4 vss 15f
-cwire_gates4b refn_p4 vss 15f
-cwire_gates4c refp_n_b4 vss 15f
-cwire_gates4d refn_n4 vss 15f
-cwire_gates5a refp_p_b5 vss 15f
-cwire_gates5b refn_p5 vss 15f
-cwire_gates5c refp_n_b5 vss 15f
-cwire_gates5d refn_n5 vss 15f
-cwire_gates6a refp_p_b6 vss 15f
-cwire_gates6b refn_p6 vss 15f
-cwire_gates6c refp_n_b6 vss 15f
-cwire_gates6d refn_n6 vss 15f
-cwire_gates7a refp_p_b7 vss 15f
-cwire_gates7b refn_p7 vss 15f
-cwire_gates7c refp_n_b7 vss 15f
-cwire_gates7d refn_n7 vss 15f
-
 .ends ardivo_core

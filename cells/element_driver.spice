@@ -43,14 +43,14 @@ xor0_pa dump0_y sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xor0_pb dump0_b p2d dump0_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, twice the inverter PMOS
 
 * Drive the switch gates
-xdrv_pp_n refp_p_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 35 fF of gate and route in under 0.2 ns
-xdrv_pp_p refp_p_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 fF of gate and route in under 0.2 ns
-xdrv_nn_n refn_n dump1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF of gate and route in under 0.2 ns
-xdrv_nn_p refn_n dump1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate and route in under 0.2 ns
-xdrv_pn_n refp_n_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 35 fF of gate and route in under 0.2 ns
-xdrv_pn_p refp_n_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 fF of gate and route in under 0.2 ns
-xdrv_np_n refn_p dump0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF of gate and route in under 0.2 ns
-xdrv_np_p refn_p dump0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of gate and route in under 0.2 ns
+xdrv_pp_n refp_p_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 31 fF of gate and route in 0.3 ns at ss_cold
+xdrv_pp_p refp_p_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 fF of gate and route in 0.3 ns at ss_cold
+xdrv_nn_n refn_n dump1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 29 fF of gate and route in 0.3 ns at ss_cold
+xdrv_nn_p refn_n dump1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 29 fF of gate and route in 0.3 ns at ss_cold
+xdrv_pn_n refp_n_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 31 fF of gate and route in 0.3 ns at ss_cold
+xdrv_pn_p refp_n_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 fF of gate and route in 0.3 ns at ss_cold
+xdrv_np_n refn_p dump0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 29 fF of gate and route in 0.3 ns at ss_cold
+xdrv_np_p refn_p dump0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 29 fF of gate and route in 0.3 ns at ss_cold
 
 * Estimated wire loads, driver to array
 cwire_pp refp_p_b vss 25f

@@ -23,8 +23,9 @@ module switching_block #(
     logic [LAYER:0] upper_sum, lower_sum;
 
     // Pick the zero-state sign from the dither
-    // Swapping the two zero states reverses the sign of the next odd
-    // input, which is the dithered hard limiter of Section II.D.
+    // Swapping the two zero states reverses the sign that the next odd
+    // input takes, so the dither replaces the hard limiter's choice at an
+    // integrator state of 0 and nothing else.
     assign swap  = dither & (first ^ second);
     assign lead  = first ^ swap;
     assign trail = second ^ swap;
@@ -40,6 +41,7 @@ module switching_block #(
     // reference, so the block has one clock net.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
+            // Start in a zero state
             first  <= 1'b0;
             second <= 1'b1;
         end else if (number[0]) begin

@@ -281,13 +281,13 @@ proc measure::window_average {samples first count} {
     return [expr {$sum / $count}]
 }
 
-# Average of the last cycles of each long run, code by code
+# Settled level at the end of each long run, code by code
 proc measure::run_levels {codes samples min_length window} {
     variable latency
     set levels {}
     foreach run [code_runs $codes $min_length] {
         lassign $run code start end
-        lappend levels $code [window_average $samples [expr {$end - $window + $latency}] $window]
+        lappend levels $code [settled_level $samples [expr {$end - $window + $latency}] $window]
     }
     return $levels
 }
@@ -305,4 +305,47 @@ proc measure::rising_edges {times values threshold} {
         set previous_value $value
     }
     return $edges
+}
+
+# Settled value of a first-order decay, y = final + amplitude * pole^k
+proc measure::decay_fit {samples pole} {
+    set x {}
+    set k 0
+    foreach value $samples {
+        lappend x [expr {pow($pole, $k)}]
+        incr k
+    }
+    lassign [fit_line $x $samples] amplitude final
+    set residual 0.0
+    foreach a $x b $samples {
+        set residual [expr {$residual + pow($b - ($amplitude * $a + $final), 2)}]
+    }
+    return [list $final $amplitude $residual]
+}
+
+# Extrapolate the settled level of a window of held samples
+proc measure::settled_level {samples first count} {
+    if {$count < 4 || $first < 0 || $first + $count > [llength $samples]} {
+        error "a settled level needs four samples inside [llength $samples], not $first+$count"
+    }
+    set window [lrange $samples $first [expr {$first + $count - 1}]]
+    set spread [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+    if {$spread < 1e-9} {
+        return [lindex $window end]
+    }
+
+    # Search the pole by golden section on the fit residual
+    set low 0.2
+    set high 0.95
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    for {set step 0} {$step < 60} {incr step} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [decay_fit $window $left] 2] <= [lindex [decay_fit $window $right] 2]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    return [lindex [decay_fit $window [expr {($low + $high) / 2}]] 0]
 }

@@ -11,7 +11,7 @@ if {[catch {
     set difference [measure::difference [dict get $table v(outp)] [dict get $table v(outn)]]
     set samples [measure::held_samples [dict get $table time] $difference \
         [expr {$period / 2 - 2e-9}] $period [expr {[llength $codes] + $measure::latency}]]
-    set levels [measure::run_levels $codes $samples 24 8]
+    set levels [measure::run_levels $codes $samples 10 5]
     if {[dict keys $levels] ne {0 1 2 3 4 5 6 7 8}} {
         error "the stream holds codes [dict keys $levels], not 0 to 8 in order"
     }

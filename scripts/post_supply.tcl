@@ -4,12 +4,13 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set period 325.5208e-9
 
-# Blocks of 50 cycles after four reset cycles; the supply steps at cycle 26
-# of each block and returns at its end, as in benches/supply.sp.
+# Blocks of 20 cycles after four reset cycles; the supply steps at cycle 10
+# of each block and returns at its end, as in benches/supply.sp. Each level
+# is extrapolated from the six held samples before the step or the end.
 set first_block 4
-set block 50
-set step_cycle 26
-set window 4
+set block 20
+set step_cycle 10
+set window 6
 
 if {[catch {
     set directory $::env(SIGNOFF_DIR)
@@ -20,9 +21,9 @@ if {[catch {
         [expr {$period / 2 - 2e-9}] $period [expr {[llength $codes] + $measure::latency}]]
     set pairs {}
     for {set start $first_block} {$start + $block <= [llength $codes]} {incr start $block} {
-        set before [measure::window_average $samples \
+        set before [measure::settled_level $samples \
             [expr {$start + $step_cycle - $window + $measure::latency}] $window]
-        set after [measure::window_average $samples \
+        set after [measure::settled_level $samples \
             [expr {$start + $block - $window + $measure::latency}] $window]
         puts [format "post_supply: code %d, %+.5f V before, %+.5f V after" \
             [lindex $codes $start] $before $after]

@@ -137,13 +137,28 @@ check "short runs are dropped" {[measure::code_runs {1 2 3} 2] eq {}}
 check "window average" {[measure::window_average {1 2 3 4 5} 1 3] == 3.0}
 check "window past the end fails" {[fails {measure::window_average {1 2 3} 2 2}]}
 set run_codes [concat [lrepeat 10 0] [lrepeat 10 8]]
-set run_samples [concat {9 9} [lrepeat 8 -1] [lrepeat 2 -0.8] [lrepeat 8 0.5] [lrepeat 2 0.8]]
-set run_levels [measure::run_levels $run_codes $run_samples 10 2]
+set run_samples [concat {9 9} [lrepeat 6 -1] [lrepeat 4 -0.8] [lrepeat 6 0.5] [lrepeat 4 0.8]]
+set run_levels [measure::run_levels $run_codes $run_samples 10 4]
 check "levels wait out the latency" {$run_levels eq {0 -0.8 8 0.8}}
 
 # Edges
 check "rising edge interpolates" {[measure::rising_edges {0 1 2 3 4} {0 0 1 1 0} 0.5] eq {1.5}}
 check "falling edge is not rising" {[measure::rising_edges {0 1 2} {1 1 0} 0.5] eq {}}
+
+# Settled level of a decay
+set decay {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend decay [expr {-0.8 + 0.05 * pow(0.66, $k)}]
+}
+check "settled level of a 0.66 decay" {[near [measure::settled_level $decay 0 8] -0.8 1e-7]}
+check "settled level from a later window" {[near [measure::settled_level $decay 3 5] -0.8 1e-7]}
+set rising {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend rising [expr {0.6 - 0.2 * pow(0.7, $k)}]
+}
+check "settled level of a rising decay" {[near [measure::settled_level $rising 0 8] 0.6 1e-7]}
+check "a flat window reads its level" {[near [measure::settled_level {0.2 0.2 0.2 0.2} 0 4] 0.2 1e-12]}
+check "three samples are refused" {[fails {measure::settled_level $decay 0 3}]}
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

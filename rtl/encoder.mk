@@ -1,0 +1,23 @@
+# Encoder views and testbench
+
+ENCODER_SOURCES := rtl/synchroniser.sv rtl/dither_lfsr.sv rtl/switching_block.sv rtl/encoder.sv
+ENCODER_BUILD := build/encoder
+
+.PHONY: encoder encoder-test
+
+encoder: $(ENCODER_BUILD)/encoder_rtl.vvp $(ENCODER_BUILD)/encoder_cells.spice
+
+# RTL view for d_cosim
+$(ENCODER_BUILD)/encoder_rtl.vvp: $(ENCODER_SOURCES) rtl/encoder_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s encoder_cosim -o $@ $^
+
+# Kit-cell view
+$(ENCODER_BUILD)/encoder_cells.spice: $(ENCODER_SOURCES) rtl/synth.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp TERM=dumb yosys -q -l $(ENCODER_BUILD)/synth.log -c rtl/synth.tcl
+
+encoder-test: $(ENCODER_SOURCES) tests/encoder_tb.sv
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -s encoder_tb -o build/tests/encoder_tb.vvp $^
+	vvp -n build/tests/encoder_tb.vvp
