@@ -101,126 +101,89 @@ iinjectn 0 amp_outn dc 0 ac 0
 * Each is a 100 GH inductor to a level source, which holds the node at exactly its level in an
 * operating point and is above 1 TOhm at every frequency of the AC runs. A 1 TOhm resistor cannot hold
 * these nodes, because their switches leak picoamperes and the solver resolves currents only to 1 pA.
-* The inductors carry almost no current change in the transient, so they leave it untouched.
+* An ideal bench switch takes the inductors out during the transient, where they would stall the
+* time step, and a 1 mS path that fades within 1 ns holds the same levels at its start.
 * Both copies share each level source, which is set from the transient before each frozen operating point.
+.model path_switch sw vt=0.5 vh=0.1 ron=1 roff=1e16
+vpath_on path_on 0 1
+vstart_strength start_strength 0 pwl(0 1m 1n 0)
 vlevel_sump level_sump 0 0
-lpath_sump sump level_sump 100G
-lpath_check_sump check_sump level_sump 100G
+spath_sump sump path_sump path_on 0 path_switch
+lpath_sump path_sump level_sump 100G
+bstart_sump sump level_sump i=(v(sump) - v(level_sump)) * v(start_strength)
+spath_check_sump check_sump path_check_sump path_on 0 path_switch
+lpath_check_sump path_check_sump level_sump 100G
+bstart_check_sump check_sump level_sump i=(v(check_sump) - v(level_sump)) * v(start_strength)
 vlevel_sumn level_sumn 0 0
-lpath_sumn sumn level_sumn 100G
-lpath_check_sumn check_sumn level_sumn 100G
+spath_sumn sumn path_sumn path_on 0 path_switch
+lpath_sumn path_sumn level_sumn 100G
+bstart_sumn sumn level_sumn i=(v(sumn) - v(level_sumn)) * v(start_strength)
+spath_check_sumn check_sumn path_check_sumn path_on 0 path_switch
+lpath_check_sumn path_check_sumn level_sumn 100G
+bstart_check_sumn check_sumn level_sumn i=(v(check_sumn) - v(level_sumn)) * v(start_strength)
 vlevel_vcmfb level_vcmfb 0 0
-lpath_vcmfb vcmfb level_vcmfb 100G
-lpath_check_vcmfb xcheck.vcmfb level_vcmfb 100G
-vlevel_xdamping_xcommon_p0 level_xdamping_xcommon_p0 0 0
-lpath_xdamping_xcommon_p0 xdamping.xcommon_p0.gate level_xdamping_xcommon_p0 100G
-lpath_check_xdamping_xcommon_p0 xcheck.xdamping.xcommon_p0.gate level_xdamping_xcommon_p0 100G
-vlevel_xdamping_xoutput_p0 level_xdamping_xoutput_p0 0 0
-lpath_xdamping_xoutput_p0 xdamping.xoutput_p0.gate level_xdamping_xoutput_p0 100G
-lpath_check_xdamping_xoutput_p0 xcheck.xdamping.xoutput_p0.gate level_xdamping_xoutput_p0 100G
-vlevel_xdamping_xcommon_p1 level_xdamping_xcommon_p1 0 0
-lpath_xdamping_xcommon_p1 xdamping.xcommon_p1.gate level_xdamping_xcommon_p1 100G
-lpath_check_xdamping_xcommon_p1 xcheck.xdamping.xcommon_p1.gate level_xdamping_xcommon_p1 100G
-vlevel_xdamping_xoutput_p1 level_xdamping_xoutput_p1 0 0
-lpath_xdamping_xoutput_p1 xdamping.xoutput_p1.gate level_xdamping_xoutput_p1 100G
-lpath_check_xdamping_xoutput_p1 xcheck.xdamping.xoutput_p1.gate level_xdamping_xoutput_p1 100G
-vlevel_xdamping_xcommon_p2 level_xdamping_xcommon_p2 0 0
-lpath_xdamping_xcommon_p2 xdamping.xcommon_p2.gate level_xdamping_xcommon_p2 100G
-lpath_check_xdamping_xcommon_p2 xcheck.xdamping.xcommon_p2.gate level_xdamping_xcommon_p2 100G
-vlevel_xdamping_xoutput_p2 level_xdamping_xoutput_p2 0 0
-lpath_xdamping_xoutput_p2 xdamping.xoutput_p2.gate level_xdamping_xoutput_p2 100G
-lpath_check_xdamping_xoutput_p2 xcheck.xdamping.xoutput_p2.gate level_xdamping_xoutput_p2 100G
-vlevel_xdamping_xcommon_p3 level_xdamping_xcommon_p3 0 0
-lpath_xdamping_xcommon_p3 xdamping.xcommon_p3.gate level_xdamping_xcommon_p3 100G
-lpath_check_xdamping_xcommon_p3 xcheck.xdamping.xcommon_p3.gate level_xdamping_xcommon_p3 100G
-vlevel_xdamping_xoutput_p3 level_xdamping_xoutput_p3 0 0
-lpath_xdamping_xoutput_p3 xdamping.xoutput_p3.gate level_xdamping_xoutput_p3 100G
-lpath_check_xdamping_xoutput_p3 xcheck.xdamping.xoutput_p3.gate level_xdamping_xoutput_p3 100G
-vlevel_xdamping_xcommon_p4 level_xdamping_xcommon_p4 0 0
-lpath_xdamping_xcommon_p4 xdamping.xcommon_p4.gate level_xdamping_xcommon_p4 100G
-lpath_check_xdamping_xcommon_p4 xcheck.xdamping.xcommon_p4.gate level_xdamping_xcommon_p4 100G
-vlevel_xdamping_xoutput_p4 level_xdamping_xoutput_p4 0 0
-lpath_xdamping_xoutput_p4 xdamping.xoutput_p4.gate level_xdamping_xoutput_p4 100G
-lpath_check_xdamping_xoutput_p4 xcheck.xdamping.xoutput_p4.gate level_xdamping_xoutput_p4 100G
-vlevel_xdamping_xcommon_p5 level_xdamping_xcommon_p5 0 0
-lpath_xdamping_xcommon_p5 xdamping.xcommon_p5.gate level_xdamping_xcommon_p5 100G
-lpath_check_xdamping_xcommon_p5 xcheck.xdamping.xcommon_p5.gate level_xdamping_xcommon_p5 100G
-vlevel_xdamping_xoutput_p5 level_xdamping_xoutput_p5 0 0
-lpath_xdamping_xoutput_p5 xdamping.xoutput_p5.gate level_xdamping_xoutput_p5 100G
-lpath_check_xdamping_xoutput_p5 xcheck.xdamping.xoutput_p5.gate level_xdamping_xoutput_p5 100G
-vlevel_xdamping_xcommon_p6 level_xdamping_xcommon_p6 0 0
-lpath_xdamping_xcommon_p6 xdamping.xcommon_p6.gate level_xdamping_xcommon_p6 100G
-lpath_check_xdamping_xcommon_p6 xcheck.xdamping.xcommon_p6.gate level_xdamping_xcommon_p6 100G
-vlevel_xdamping_xoutput_p6 level_xdamping_xoutput_p6 0 0
-lpath_xdamping_xoutput_p6 xdamping.xoutput_p6.gate level_xdamping_xoutput_p6 100G
-lpath_check_xdamping_xoutput_p6 xcheck.xdamping.xoutput_p6.gate level_xdamping_xoutput_p6 100G
-vlevel_xdamping_xcommon_p7 level_xdamping_xcommon_p7 0 0
-lpath_xdamping_xcommon_p7 xdamping.xcommon_p7.gate level_xdamping_xcommon_p7 100G
-lpath_check_xdamping_xcommon_p7 xcheck.xdamping.xcommon_p7.gate level_xdamping_xcommon_p7 100G
-vlevel_xdamping_xoutput_p7 level_xdamping_xoutput_p7 0 0
-lpath_xdamping_xoutput_p7 xdamping.xoutput_p7.gate level_xdamping_xoutput_p7 100G
-lpath_check_xdamping_xoutput_p7 xcheck.xdamping.xoutput_p7.gate level_xdamping_xoutput_p7 100G
-vlevel_xdamping_xcommon_n0 level_xdamping_xcommon_n0 0 0
-lpath_xdamping_xcommon_n0 xdamping.xcommon_n0.gate level_xdamping_xcommon_n0 100G
-lpath_check_xdamping_xcommon_n0 xcheck.xdamping.xcommon_n0.gate level_xdamping_xcommon_n0 100G
-vlevel_xdamping_xoutput_n0 level_xdamping_xoutput_n0 0 0
-lpath_xdamping_xoutput_n0 xdamping.xoutput_n0.gate level_xdamping_xoutput_n0 100G
-lpath_check_xdamping_xoutput_n0 xcheck.xdamping.xoutput_n0.gate level_xdamping_xoutput_n0 100G
-vlevel_xdamping_xcommon_n1 level_xdamping_xcommon_n1 0 0
-lpath_xdamping_xcommon_n1 xdamping.xcommon_n1.gate level_xdamping_xcommon_n1 100G
-lpath_check_xdamping_xcommon_n1 xcheck.xdamping.xcommon_n1.gate level_xdamping_xcommon_n1 100G
-vlevel_xdamping_xoutput_n1 level_xdamping_xoutput_n1 0 0
-lpath_xdamping_xoutput_n1 xdamping.xoutput_n1.gate level_xdamping_xoutput_n1 100G
-lpath_check_xdamping_xoutput_n1 xcheck.xdamping.xoutput_n1.gate level_xdamping_xoutput_n1 100G
-vlevel_xdamping_xcommon_n2 level_xdamping_xcommon_n2 0 0
-lpath_xdamping_xcommon_n2 xdamping.xcommon_n2.gate level_xdamping_xcommon_n2 100G
-lpath_check_xdamping_xcommon_n2 xcheck.xdamping.xcommon_n2.gate level_xdamping_xcommon_n2 100G
-vlevel_xdamping_xoutput_n2 level_xdamping_xoutput_n2 0 0
-lpath_xdamping_xoutput_n2 xdamping.xoutput_n2.gate level_xdamping_xoutput_n2 100G
-lpath_check_xdamping_xoutput_n2 xcheck.xdamping.xoutput_n2.gate level_xdamping_xoutput_n2 100G
-vlevel_xdamping_xcommon_n3 level_xdamping_xcommon_n3 0 0
-lpath_xdamping_xcommon_n3 xdamping.xcommon_n3.gate level_xdamping_xcommon_n3 100G
-lpath_check_xdamping_xcommon_n3 xcheck.xdamping.xcommon_n3.gate level_xdamping_xcommon_n3 100G
-vlevel_xdamping_xoutput_n3 level_xdamping_xoutput_n3 0 0
-lpath_xdamping_xoutput_n3 xdamping.xoutput_n3.gate level_xdamping_xoutput_n3 100G
-lpath_check_xdamping_xoutput_n3 xcheck.xdamping.xoutput_n3.gate level_xdamping_xoutput_n3 100G
-vlevel_xdamping_xcommon_n4 level_xdamping_xcommon_n4 0 0
-lpath_xdamping_xcommon_n4 xdamping.xcommon_n4.gate level_xdamping_xcommon_n4 100G
-lpath_check_xdamping_xcommon_n4 xcheck.xdamping.xcommon_n4.gate level_xdamping_xcommon_n4 100G
-vlevel_xdamping_xoutput_n4 level_xdamping_xoutput_n4 0 0
-lpath_xdamping_xoutput_n4 xdamping.xoutput_n4.gate level_xdamping_xoutput_n4 100G
-lpath_check_xdamping_xoutput_n4 xcheck.xdamping.xoutput_n4.gate level_xdamping_xoutput_n4 100G
-vlevel_xdamping_xcommon_n5 level_xdamping_xcommon_n5 0 0
-lpath_xdamping_xcommon_n5 xdamping.xcommon_n5.gate level_xdamping_xcommon_n5 100G
-lpath_check_xdamping_xcommon_n5 xcheck.xdamping.xcommon_n5.gate level_xdamping_xcommon_n5 100G
-vlevel_xdamping_xoutput_n5 level_xdamping_xoutput_n5 0 0
-lpath_xdamping_xoutput_n5 xdamping.xoutput_n5.gate level_xdamping_xoutput_n5 100G
-lpath_check_xdamping_xoutput_n5 xcheck.xdamping.xoutput_n5.gate level_xdamping_xoutput_n5 100G
-vlevel_xdamping_xcommon_n6 level_xdamping_xcommon_n6 0 0
-lpath_xdamping_xcommon_n6 xdamping.xcommon_n6.gate level_xdamping_xcommon_n6 100G
-lpath_check_xdamping_xcommon_n6 xcheck.xdamping.xcommon_n6.gate level_xdamping_xcommon_n6 100G
-vlevel_xdamping_xoutput_n6 level_xdamping_xoutput_n6 0 0
-lpath_xdamping_xoutput_n6 xdamping.xoutput_n6.gate level_xdamping_xoutput_n6 100G
-lpath_check_xdamping_xoutput_n6 xcheck.xdamping.xoutput_n6.gate level_xdamping_xoutput_n6 100G
-vlevel_xdamping_xcommon_n7 level_xdamping_xcommon_n7 0 0
-lpath_xdamping_xcommon_n7 xdamping.xcommon_n7.gate level_xdamping_xcommon_n7 100G
-lpath_check_xdamping_xcommon_n7 xcheck.xdamping.xcommon_n7.gate level_xdamping_xcommon_n7 100G
-vlevel_xdamping_xoutput_n7 level_xdamping_xoutput_n7 0 0
-lpath_xdamping_xoutput_n7 xdamping.xoutput_n7.gate level_xdamping_xoutput_n7 100G
-lpath_check_xdamping_xoutput_n7 xcheck.xdamping.xoutput_n7.gate level_xdamping_xoutput_n7 100G
+spath_vcmfb vcmfb path_vcmfb path_on 0 path_switch
+lpath_vcmfb path_vcmfb level_vcmfb 100G
+bstart_vcmfb vcmfb level_vcmfb i=(v(vcmfb) - v(level_vcmfb)) * v(start_strength)
+spath_check_vcmfb xcheck.vcmfb path_check_vcmfb path_on 0 path_switch
+lpath_check_vcmfb path_check_vcmfb level_vcmfb 100G
+bstart_check_vcmfb xcheck.vcmfb level_vcmfb i=(v(xcheck.vcmfb) - v(level_vcmfb)) * v(start_strength)
+vlevel_xdamping_xcommon_p level_xdamping_xcommon_p 0 0
+spath_xdamping_xcommon_p xdamping.xcommon_p.gate path_xdamping_xcommon_p path_on 0 path_switch
+lpath_xdamping_xcommon_p path_xdamping_xcommon_p level_xdamping_xcommon_p 100G
+bstart_xdamping_xcommon_p xdamping.xcommon_p.gate level_xdamping_xcommon_p i=(v(xdamping.xcommon_p.gate) - v(level_xdamping_xcommon_p)) * v(start_strength)
+spath_check_xdamping_xcommon_p xcheck.xdamping.xcommon_p.gate path_check_xdamping_xcommon_p path_on 0 path_switch
+lpath_check_xdamping_xcommon_p path_check_xdamping_xcommon_p level_xdamping_xcommon_p 100G
+bstart_check_xdamping_xcommon_p xcheck.xdamping.xcommon_p.gate level_xdamping_xcommon_p i=(v(xcheck.xdamping.xcommon_p.gate) - v(level_xdamping_xcommon_p)) * v(start_strength)
+vlevel_xdamping_xoutput_p level_xdamping_xoutput_p 0 0
+spath_xdamping_xoutput_p xdamping.xoutput_p.gate path_xdamping_xoutput_p path_on 0 path_switch
+lpath_xdamping_xoutput_p path_xdamping_xoutput_p level_xdamping_xoutput_p 100G
+bstart_xdamping_xoutput_p xdamping.xoutput_p.gate level_xdamping_xoutput_p i=(v(xdamping.xoutput_p.gate) - v(level_xdamping_xoutput_p)) * v(start_strength)
+spath_check_xdamping_xoutput_p xcheck.xdamping.xoutput_p.gate path_check_xdamping_xoutput_p path_on 0 path_switch
+lpath_check_xdamping_xoutput_p path_check_xdamping_xoutput_p level_xdamping_xoutput_p 100G
+bstart_check_xdamping_xoutput_p xcheck.xdamping.xoutput_p.gate level_xdamping_xoutput_p i=(v(xcheck.xdamping.xoutput_p.gate) - v(level_xdamping_xoutput_p)) * v(start_strength)
+vlevel_xdamping_xcommon_n level_xdamping_xcommon_n 0 0
+spath_xdamping_xcommon_n xdamping.xcommon_n.gate path_xdamping_xcommon_n path_on 0 path_switch
+lpath_xdamping_xcommon_n path_xdamping_xcommon_n level_xdamping_xcommon_n 100G
+bstart_xdamping_xcommon_n xdamping.xcommon_n.gate level_xdamping_xcommon_n i=(v(xdamping.xcommon_n.gate) - v(level_xdamping_xcommon_n)) * v(start_strength)
+spath_check_xdamping_xcommon_n xcheck.xdamping.xcommon_n.gate path_check_xdamping_xcommon_n path_on 0 path_switch
+lpath_check_xdamping_xcommon_n path_check_xdamping_xcommon_n level_xdamping_xcommon_n 100G
+bstart_check_xdamping_xcommon_n xcheck.xdamping.xcommon_n.gate level_xdamping_xcommon_n i=(v(xcheck.xdamping.xcommon_n.gate) - v(level_xdamping_xcommon_n)) * v(start_strength)
+vlevel_xdamping_xoutput_n level_xdamping_xoutput_n 0 0
+spath_xdamping_xoutput_n xdamping.xoutput_n.gate path_xdamping_xoutput_n path_on 0 path_switch
+lpath_xdamping_xoutput_n path_xdamping_xoutput_n level_xdamping_xoutput_n 100G
+bstart_xdamping_xoutput_n xdamping.xoutput_n.gate level_xdamping_xoutput_n i=(v(xdamping.xoutput_n.gate) - v(level_xdamping_xoutput_n)) * v(start_strength)
+spath_check_xdamping_xoutput_n xcheck.xdamping.xoutput_n.gate path_check_xdamping_xoutput_n path_on 0 path_switch
+lpath_check_xdamping_xoutput_n path_check_xdamping_xoutput_n level_xdamping_xoutput_n 100G
+bstart_check_xdamping_xoutput_n xcheck.xdamping.xoutput_n.gate level_xdamping_xoutput_n i=(v(xcheck.xdamping.xoutput_n.gate) - v(level_xdamping_xoutput_n)) * v(start_strength)
 vlevel_xcmfb_xvcmp level_xcmfb_xvcmp 0 0
-lpath_xcmfb_xvcmp xcmfb.xvcmp.gate level_xcmfb_xvcmp 100G
-lpath_check_xcmfb_xvcmp xcheck.xcmfb.xvcmp.gate level_xcmfb_xvcmp 100G
+spath_xcmfb_xvcmp xcmfb.xvcmp.gate path_xcmfb_xvcmp path_on 0 path_switch
+lpath_xcmfb_xvcmp path_xcmfb_xvcmp level_xcmfb_xvcmp 100G
+bstart_xcmfb_xvcmp xcmfb.xvcmp.gate level_xcmfb_xvcmp i=(v(xcmfb.xvcmp.gate) - v(level_xcmfb_xvcmp)) * v(start_strength)
+spath_check_xcmfb_xvcmp xcheck.xcmfb.xvcmp.gate path_check_xcmfb_xvcmp path_on 0 path_switch
+lpath_check_xcmfb_xvcmp path_check_xcmfb_xvcmp level_xcmfb_xvcmp 100G
+bstart_check_xcmfb_xvcmp xcheck.xcmfb.xvcmp.gate level_xcmfb_xvcmp i=(v(xcheck.xcmfb.xvcmp.gate) - v(level_xcmfb_xvcmp)) * v(start_strength)
 vlevel_xcmfb_xvcmn level_xcmfb_xvcmn 0 0
-lpath_xcmfb_xvcmn xcmfb.xvcmn.gate level_xcmfb_xvcmn 100G
-lpath_check_xcmfb_xvcmn xcheck.xcmfb.xvcmn.gate level_xcmfb_xvcmn 100G
+spath_xcmfb_xvcmn xcmfb.xvcmn.gate path_xcmfb_xvcmn path_on 0 path_switch
+lpath_xcmfb_xvcmn path_xcmfb_xvcmn level_xcmfb_xvcmn 100G
+bstart_xcmfb_xvcmn xcmfb.xvcmn.gate level_xcmfb_xvcmn i=(v(xcmfb.xvcmn.gate) - v(level_xcmfb_xvcmn)) * v(start_strength)
+spath_check_xcmfb_xvcmn xcheck.xcmfb.xvcmn.gate path_check_xcmfb_xvcmn path_on 0 path_switch
+lpath_check_xcmfb_xvcmn path_check_xcmfb_xvcmn level_xcmfb_xvcmn 100G
+bstart_check_xcmfb_xvcmn xcheck.xcmfb.xvcmn.gate level_xcmfb_xvcmn i=(v(xcheck.xcmfb.xvcmn.gate) - v(level_xcmfb_xvcmn)) * v(start_strength)
 vlevel_xcmfb_xoutp level_xcmfb_xoutp 0 0
-lpath_xcmfb_xoutp xcmfb.xoutp.gate level_xcmfb_xoutp 100G
-lpath_check_xcmfb_xoutp xcheck.xcmfb.xoutp.gate level_xcmfb_xoutp 100G
+spath_xcmfb_xoutp xcmfb.xoutp.gate path_xcmfb_xoutp path_on 0 path_switch
+lpath_xcmfb_xoutp path_xcmfb_xoutp level_xcmfb_xoutp 100G
+bstart_xcmfb_xoutp xcmfb.xoutp.gate level_xcmfb_xoutp i=(v(xcmfb.xoutp.gate) - v(level_xcmfb_xoutp)) * v(start_strength)
+spath_check_xcmfb_xoutp xcheck.xcmfb.xoutp.gate path_check_xcmfb_xoutp path_on 0 path_switch
+lpath_check_xcmfb_xoutp path_check_xcmfb_xoutp level_xcmfb_xoutp 100G
+bstart_check_xcmfb_xoutp xcheck.xcmfb.xoutp.gate level_xcmfb_xoutp i=(v(xcheck.xcmfb.xoutp.gate) - v(level_xcmfb_xoutp)) * v(start_strength)
 vlevel_xcmfb_xoutn level_xcmfb_xoutn 0 0
-lpath_xcmfb_xoutn xcmfb.xoutn.gate level_xcmfb_xoutn 100G
-lpath_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate level_xcmfb_xoutn 100G
-
+spath_xcmfb_xoutn xcmfb.xoutn.gate path_xcmfb_xoutn path_on 0 path_switch
+lpath_xcmfb_xoutn path_xcmfb_xoutn level_xcmfb_xoutn 100G
+bstart_xcmfb_xoutn xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcmfb.xoutn.gate) - v(level_xcmfb_xoutn)) * v(start_strength)
+spath_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate path_check_xcmfb_xoutn path_on 0 path_switch
+lpath_check_xcmfb_xoutn path_check_xcmfb_xoutn level_xcmfb_xoutn 100G
+bstart_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcheck.xcmfb.xoutn.gate) - v(level_xcmfb_xoutn)) * v(start_strength)
 
 .control
 set num_threads=1
@@ -236,22 +199,8 @@ set vbcm = "$&vbcm"
 alter vlevel_sump dc = 0.3
 alter vlevel_sumn dc = 0.3
 let boot_start = 0.9 + $vdd_level
-alter vlevel_xdamping_xcommon_p0 dc = boot_start
-alter vlevel_xdamping_xcommon_p1 dc = boot_start
-alter vlevel_xdamping_xcommon_p2 dc = boot_start
-alter vlevel_xdamping_xcommon_p3 dc = boot_start
-alter vlevel_xdamping_xcommon_p4 dc = boot_start
-alter vlevel_xdamping_xcommon_p5 dc = boot_start
-alter vlevel_xdamping_xcommon_p6 dc = boot_start
-alter vlevel_xdamping_xcommon_p7 dc = boot_start
-alter vlevel_xdamping_xcommon_n0 dc = boot_start
-alter vlevel_xdamping_xcommon_n1 dc = boot_start
-alter vlevel_xdamping_xcommon_n2 dc = boot_start
-alter vlevel_xdamping_xcommon_n3 dc = boot_start
-alter vlevel_xdamping_xcommon_n4 dc = boot_start
-alter vlevel_xdamping_xcommon_n5 dc = boot_start
-alter vlevel_xdamping_xcommon_n6 dc = boot_start
-alter vlevel_xdamping_xcommon_n7 dc = boot_start
+alter vlevel_xdamping_xcommon_p dc = boot_start
+alter vlevel_xdamping_xcommon_n dc = boot_start
 alter vlevel_xcmfb_xoutp dc = boot_start
 alter vlevel_xcmfb_xoutn dc = boot_start
 
@@ -272,7 +221,8 @@ end
 alter vlevel_vcmfb dc = $vcmfb_start
 
 * clocked transient, code 4
-save v(sump) v(sumn) v(outp) v(outn) v(vcmfb) v(check_sump) v(check_outp) v(check_outn) v(xdamping.xcommon_p0.gate) v(xdamping.xoutput_p0.gate) v(xdamping.xcommon_p1.gate) v(xdamping.xoutput_p1.gate) v(xdamping.xcommon_p2.gate) v(xdamping.xoutput_p2.gate) v(xdamping.xcommon_p3.gate) v(xdamping.xoutput_p3.gate) v(xdamping.xcommon_p4.gate) v(xdamping.xoutput_p4.gate) v(xdamping.xcommon_p5.gate) v(xdamping.xoutput_p5.gate) v(xdamping.xcommon_p6.gate) v(xdamping.xoutput_p6.gate) v(xdamping.xcommon_p7.gate) v(xdamping.xoutput_p7.gate) v(xdamping.xcommon_n0.gate) v(xdamping.xoutput_n0.gate) v(xdamping.xcommon_n1.gate) v(xdamping.xoutput_n1.gate) v(xdamping.xcommon_n2.gate) v(xdamping.xoutput_n2.gate) v(xdamping.xcommon_n3.gate) v(xdamping.xoutput_n3.gate) v(xdamping.xcommon_n4.gate) v(xdamping.xoutput_n4.gate) v(xdamping.xcommon_n5.gate) v(xdamping.xoutput_n5.gate) v(xdamping.xcommon_n6.gate) v(xdamping.xoutput_n6.gate) v(xdamping.xcommon_n7.gate) v(xdamping.xoutput_n7.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
+alter vpath_on dc = 0
+save v(sump) v(sumn) v(outp) v(outn) v(vcmfb) v(check_sump) v(check_outp) v(check_outn) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
 tran 0.1n 4069.00n 0 0.5n
 
 * levels at the end of each phase, preset because a failed measure keeps its old value
@@ -324,198 +274,30 @@ if check_outn_2 < -999
   set failed = 1
 end
 set check_outn_2 = "$&check_outn_2"
-let xdamping_xcommon_p0_2 = -1000
-meas tran xdamping_xcommon_p0_2 find v(xdamping.xcommon_p0.gate) at=3905.24n
-if xdamping_xcommon_p0_2 < -999
+let xdamping_xcommon_p_2 = -1000
+meas tran xdamping_xcommon_p_2 find v(xdamping.xcommon_p.gate) at=3905.24n
+if xdamping_xcommon_p_2 < -999
   set failed = 1
 end
-set xdamping_xcommon_p0_2 = "$&xdamping_xcommon_p0_2"
-let xdamping_xoutput_p0_2 = -1000
-meas tran xdamping_xoutput_p0_2 find v(xdamping.xoutput_p0.gate) at=3905.24n
-if xdamping_xoutput_p0_2 < -999
+set xdamping_xcommon_p_2 = "$&xdamping_xcommon_p_2"
+let xdamping_xoutput_p_2 = -1000
+meas tran xdamping_xoutput_p_2 find v(xdamping.xoutput_p.gate) at=3905.24n
+if xdamping_xoutput_p_2 < -999
   set failed = 1
 end
-set xdamping_xoutput_p0_2 = "$&xdamping_xoutput_p0_2"
-let xdamping_xcommon_p1_2 = -1000
-meas tran xdamping_xcommon_p1_2 find v(xdamping.xcommon_p1.gate) at=3905.24n
-if xdamping_xcommon_p1_2 < -999
+set xdamping_xoutput_p_2 = "$&xdamping_xoutput_p_2"
+let xdamping_xcommon_n_2 = -1000
+meas tran xdamping_xcommon_n_2 find v(xdamping.xcommon_n.gate) at=3905.24n
+if xdamping_xcommon_n_2 < -999
   set failed = 1
 end
-set xdamping_xcommon_p1_2 = "$&xdamping_xcommon_p1_2"
-let xdamping_xoutput_p1_2 = -1000
-meas tran xdamping_xoutput_p1_2 find v(xdamping.xoutput_p1.gate) at=3905.24n
-if xdamping_xoutput_p1_2 < -999
+set xdamping_xcommon_n_2 = "$&xdamping_xcommon_n_2"
+let xdamping_xoutput_n_2 = -1000
+meas tran xdamping_xoutput_n_2 find v(xdamping.xoutput_n.gate) at=3905.24n
+if xdamping_xoutput_n_2 < -999
   set failed = 1
 end
-set xdamping_xoutput_p1_2 = "$&xdamping_xoutput_p1_2"
-let xdamping_xcommon_p2_2 = -1000
-meas tran xdamping_xcommon_p2_2 find v(xdamping.xcommon_p2.gate) at=3905.24n
-if xdamping_xcommon_p2_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p2_2 = "$&xdamping_xcommon_p2_2"
-let xdamping_xoutput_p2_2 = -1000
-meas tran xdamping_xoutput_p2_2 find v(xdamping.xoutput_p2.gate) at=3905.24n
-if xdamping_xoutput_p2_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p2_2 = "$&xdamping_xoutput_p2_2"
-let xdamping_xcommon_p3_2 = -1000
-meas tran xdamping_xcommon_p3_2 find v(xdamping.xcommon_p3.gate) at=3905.24n
-if xdamping_xcommon_p3_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p3_2 = "$&xdamping_xcommon_p3_2"
-let xdamping_xoutput_p3_2 = -1000
-meas tran xdamping_xoutput_p3_2 find v(xdamping.xoutput_p3.gate) at=3905.24n
-if xdamping_xoutput_p3_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p3_2 = "$&xdamping_xoutput_p3_2"
-let xdamping_xcommon_p4_2 = -1000
-meas tran xdamping_xcommon_p4_2 find v(xdamping.xcommon_p4.gate) at=3905.24n
-if xdamping_xcommon_p4_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p4_2 = "$&xdamping_xcommon_p4_2"
-let xdamping_xoutput_p4_2 = -1000
-meas tran xdamping_xoutput_p4_2 find v(xdamping.xoutput_p4.gate) at=3905.24n
-if xdamping_xoutput_p4_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p4_2 = "$&xdamping_xoutput_p4_2"
-let xdamping_xcommon_p5_2 = -1000
-meas tran xdamping_xcommon_p5_2 find v(xdamping.xcommon_p5.gate) at=3905.24n
-if xdamping_xcommon_p5_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p5_2 = "$&xdamping_xcommon_p5_2"
-let xdamping_xoutput_p5_2 = -1000
-meas tran xdamping_xoutput_p5_2 find v(xdamping.xoutput_p5.gate) at=3905.24n
-if xdamping_xoutput_p5_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p5_2 = "$&xdamping_xoutput_p5_2"
-let xdamping_xcommon_p6_2 = -1000
-meas tran xdamping_xcommon_p6_2 find v(xdamping.xcommon_p6.gate) at=3905.24n
-if xdamping_xcommon_p6_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p6_2 = "$&xdamping_xcommon_p6_2"
-let xdamping_xoutput_p6_2 = -1000
-meas tran xdamping_xoutput_p6_2 find v(xdamping.xoutput_p6.gate) at=3905.24n
-if xdamping_xoutput_p6_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p6_2 = "$&xdamping_xoutput_p6_2"
-let xdamping_xcommon_p7_2 = -1000
-meas tran xdamping_xcommon_p7_2 find v(xdamping.xcommon_p7.gate) at=3905.24n
-if xdamping_xcommon_p7_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p7_2 = "$&xdamping_xcommon_p7_2"
-let xdamping_xoutput_p7_2 = -1000
-meas tran xdamping_xoutput_p7_2 find v(xdamping.xoutput_p7.gate) at=3905.24n
-if xdamping_xoutput_p7_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p7_2 = "$&xdamping_xoutput_p7_2"
-let xdamping_xcommon_n0_2 = -1000
-meas tran xdamping_xcommon_n0_2 find v(xdamping.xcommon_n0.gate) at=3905.24n
-if xdamping_xcommon_n0_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n0_2 = "$&xdamping_xcommon_n0_2"
-let xdamping_xoutput_n0_2 = -1000
-meas tran xdamping_xoutput_n0_2 find v(xdamping.xoutput_n0.gate) at=3905.24n
-if xdamping_xoutput_n0_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n0_2 = "$&xdamping_xoutput_n0_2"
-let xdamping_xcommon_n1_2 = -1000
-meas tran xdamping_xcommon_n1_2 find v(xdamping.xcommon_n1.gate) at=3905.24n
-if xdamping_xcommon_n1_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n1_2 = "$&xdamping_xcommon_n1_2"
-let xdamping_xoutput_n1_2 = -1000
-meas tran xdamping_xoutput_n1_2 find v(xdamping.xoutput_n1.gate) at=3905.24n
-if xdamping_xoutput_n1_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n1_2 = "$&xdamping_xoutput_n1_2"
-let xdamping_xcommon_n2_2 = -1000
-meas tran xdamping_xcommon_n2_2 find v(xdamping.xcommon_n2.gate) at=3905.24n
-if xdamping_xcommon_n2_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n2_2 = "$&xdamping_xcommon_n2_2"
-let xdamping_xoutput_n2_2 = -1000
-meas tran xdamping_xoutput_n2_2 find v(xdamping.xoutput_n2.gate) at=3905.24n
-if xdamping_xoutput_n2_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n2_2 = "$&xdamping_xoutput_n2_2"
-let xdamping_xcommon_n3_2 = -1000
-meas tran xdamping_xcommon_n3_2 find v(xdamping.xcommon_n3.gate) at=3905.24n
-if xdamping_xcommon_n3_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n3_2 = "$&xdamping_xcommon_n3_2"
-let xdamping_xoutput_n3_2 = -1000
-meas tran xdamping_xoutput_n3_2 find v(xdamping.xoutput_n3.gate) at=3905.24n
-if xdamping_xoutput_n3_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n3_2 = "$&xdamping_xoutput_n3_2"
-let xdamping_xcommon_n4_2 = -1000
-meas tran xdamping_xcommon_n4_2 find v(xdamping.xcommon_n4.gate) at=3905.24n
-if xdamping_xcommon_n4_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n4_2 = "$&xdamping_xcommon_n4_2"
-let xdamping_xoutput_n4_2 = -1000
-meas tran xdamping_xoutput_n4_2 find v(xdamping.xoutput_n4.gate) at=3905.24n
-if xdamping_xoutput_n4_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n4_2 = "$&xdamping_xoutput_n4_2"
-let xdamping_xcommon_n5_2 = -1000
-meas tran xdamping_xcommon_n5_2 find v(xdamping.xcommon_n5.gate) at=3905.24n
-if xdamping_xcommon_n5_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n5_2 = "$&xdamping_xcommon_n5_2"
-let xdamping_xoutput_n5_2 = -1000
-meas tran xdamping_xoutput_n5_2 find v(xdamping.xoutput_n5.gate) at=3905.24n
-if xdamping_xoutput_n5_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n5_2 = "$&xdamping_xoutput_n5_2"
-let xdamping_xcommon_n6_2 = -1000
-meas tran xdamping_xcommon_n6_2 find v(xdamping.xcommon_n6.gate) at=3905.24n
-if xdamping_xcommon_n6_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n6_2 = "$&xdamping_xcommon_n6_2"
-let xdamping_xoutput_n6_2 = -1000
-meas tran xdamping_xoutput_n6_2 find v(xdamping.xoutput_n6.gate) at=3905.24n
-if xdamping_xoutput_n6_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n6_2 = "$&xdamping_xoutput_n6_2"
-let xdamping_xcommon_n7_2 = -1000
-meas tran xdamping_xcommon_n7_2 find v(xdamping.xcommon_n7.gate) at=3905.24n
-if xdamping_xcommon_n7_2 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n7_2 = "$&xdamping_xcommon_n7_2"
-let xdamping_xoutput_n7_2 = -1000
-meas tran xdamping_xoutput_n7_2 find v(xdamping.xoutput_n7.gate) at=3905.24n
-if xdamping_xoutput_n7_2 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n7_2 = "$&xdamping_xoutput_n7_2"
+set xdamping_xoutput_n_2 = "$&xdamping_xoutput_n_2"
 let xcmfb_xvcmp_2 = -1000
 meas tran xcmfb_xvcmp_2 find v(xcmfb.xvcmp.gate) at=3905.24n
 if xcmfb_xvcmp_2 < -999
@@ -588,198 +370,30 @@ if check_outn_1 < -999
   set failed = 1
 end
 set check_outn_1 = "$&check_outn_1"
-let xdamping_xcommon_p0_1 = -1000
-meas tran xdamping_xcommon_p0_1 find v(xdamping.xcommon_p0.gate) at=4067.00n
-if xdamping_xcommon_p0_1 < -999
+let xdamping_xcommon_p_1 = -1000
+meas tran xdamping_xcommon_p_1 find v(xdamping.xcommon_p.gate) at=4067.00n
+if xdamping_xcommon_p_1 < -999
   set failed = 1
 end
-set xdamping_xcommon_p0_1 = "$&xdamping_xcommon_p0_1"
-let xdamping_xoutput_p0_1 = -1000
-meas tran xdamping_xoutput_p0_1 find v(xdamping.xoutput_p0.gate) at=4067.00n
-if xdamping_xoutput_p0_1 < -999
+set xdamping_xcommon_p_1 = "$&xdamping_xcommon_p_1"
+let xdamping_xoutput_p_1 = -1000
+meas tran xdamping_xoutput_p_1 find v(xdamping.xoutput_p.gate) at=4067.00n
+if xdamping_xoutput_p_1 < -999
   set failed = 1
 end
-set xdamping_xoutput_p0_1 = "$&xdamping_xoutput_p0_1"
-let xdamping_xcommon_p1_1 = -1000
-meas tran xdamping_xcommon_p1_1 find v(xdamping.xcommon_p1.gate) at=4067.00n
-if xdamping_xcommon_p1_1 < -999
+set xdamping_xoutput_p_1 = "$&xdamping_xoutput_p_1"
+let xdamping_xcommon_n_1 = -1000
+meas tran xdamping_xcommon_n_1 find v(xdamping.xcommon_n.gate) at=4067.00n
+if xdamping_xcommon_n_1 < -999
   set failed = 1
 end
-set xdamping_xcommon_p1_1 = "$&xdamping_xcommon_p1_1"
-let xdamping_xoutput_p1_1 = -1000
-meas tran xdamping_xoutput_p1_1 find v(xdamping.xoutput_p1.gate) at=4067.00n
-if xdamping_xoutput_p1_1 < -999
+set xdamping_xcommon_n_1 = "$&xdamping_xcommon_n_1"
+let xdamping_xoutput_n_1 = -1000
+meas tran xdamping_xoutput_n_1 find v(xdamping.xoutput_n.gate) at=4067.00n
+if xdamping_xoutput_n_1 < -999
   set failed = 1
 end
-set xdamping_xoutput_p1_1 = "$&xdamping_xoutput_p1_1"
-let xdamping_xcommon_p2_1 = -1000
-meas tran xdamping_xcommon_p2_1 find v(xdamping.xcommon_p2.gate) at=4067.00n
-if xdamping_xcommon_p2_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p2_1 = "$&xdamping_xcommon_p2_1"
-let xdamping_xoutput_p2_1 = -1000
-meas tran xdamping_xoutput_p2_1 find v(xdamping.xoutput_p2.gate) at=4067.00n
-if xdamping_xoutput_p2_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p2_1 = "$&xdamping_xoutput_p2_1"
-let xdamping_xcommon_p3_1 = -1000
-meas tran xdamping_xcommon_p3_1 find v(xdamping.xcommon_p3.gate) at=4067.00n
-if xdamping_xcommon_p3_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p3_1 = "$&xdamping_xcommon_p3_1"
-let xdamping_xoutput_p3_1 = -1000
-meas tran xdamping_xoutput_p3_1 find v(xdamping.xoutput_p3.gate) at=4067.00n
-if xdamping_xoutput_p3_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p3_1 = "$&xdamping_xoutput_p3_1"
-let xdamping_xcommon_p4_1 = -1000
-meas tran xdamping_xcommon_p4_1 find v(xdamping.xcommon_p4.gate) at=4067.00n
-if xdamping_xcommon_p4_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p4_1 = "$&xdamping_xcommon_p4_1"
-let xdamping_xoutput_p4_1 = -1000
-meas tran xdamping_xoutput_p4_1 find v(xdamping.xoutput_p4.gate) at=4067.00n
-if xdamping_xoutput_p4_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p4_1 = "$&xdamping_xoutput_p4_1"
-let xdamping_xcommon_p5_1 = -1000
-meas tran xdamping_xcommon_p5_1 find v(xdamping.xcommon_p5.gate) at=4067.00n
-if xdamping_xcommon_p5_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p5_1 = "$&xdamping_xcommon_p5_1"
-let xdamping_xoutput_p5_1 = -1000
-meas tran xdamping_xoutput_p5_1 find v(xdamping.xoutput_p5.gate) at=4067.00n
-if xdamping_xoutput_p5_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p5_1 = "$&xdamping_xoutput_p5_1"
-let xdamping_xcommon_p6_1 = -1000
-meas tran xdamping_xcommon_p6_1 find v(xdamping.xcommon_p6.gate) at=4067.00n
-if xdamping_xcommon_p6_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p6_1 = "$&xdamping_xcommon_p6_1"
-let xdamping_xoutput_p6_1 = -1000
-meas tran xdamping_xoutput_p6_1 find v(xdamping.xoutput_p6.gate) at=4067.00n
-if xdamping_xoutput_p6_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p6_1 = "$&xdamping_xoutput_p6_1"
-let xdamping_xcommon_p7_1 = -1000
-meas tran xdamping_xcommon_p7_1 find v(xdamping.xcommon_p7.gate) at=4067.00n
-if xdamping_xcommon_p7_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_p7_1 = "$&xdamping_xcommon_p7_1"
-let xdamping_xoutput_p7_1 = -1000
-meas tran xdamping_xoutput_p7_1 find v(xdamping.xoutput_p7.gate) at=4067.00n
-if xdamping_xoutput_p7_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_p7_1 = "$&xdamping_xoutput_p7_1"
-let xdamping_xcommon_n0_1 = -1000
-meas tran xdamping_xcommon_n0_1 find v(xdamping.xcommon_n0.gate) at=4067.00n
-if xdamping_xcommon_n0_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n0_1 = "$&xdamping_xcommon_n0_1"
-let xdamping_xoutput_n0_1 = -1000
-meas tran xdamping_xoutput_n0_1 find v(xdamping.xoutput_n0.gate) at=4067.00n
-if xdamping_xoutput_n0_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n0_1 = "$&xdamping_xoutput_n0_1"
-let xdamping_xcommon_n1_1 = -1000
-meas tran xdamping_xcommon_n1_1 find v(xdamping.xcommon_n1.gate) at=4067.00n
-if xdamping_xcommon_n1_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n1_1 = "$&xdamping_xcommon_n1_1"
-let xdamping_xoutput_n1_1 = -1000
-meas tran xdamping_xoutput_n1_1 find v(xdamping.xoutput_n1.gate) at=4067.00n
-if xdamping_xoutput_n1_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n1_1 = "$&xdamping_xoutput_n1_1"
-let xdamping_xcommon_n2_1 = -1000
-meas tran xdamping_xcommon_n2_1 find v(xdamping.xcommon_n2.gate) at=4067.00n
-if xdamping_xcommon_n2_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n2_1 = "$&xdamping_xcommon_n2_1"
-let xdamping_xoutput_n2_1 = -1000
-meas tran xdamping_xoutput_n2_1 find v(xdamping.xoutput_n2.gate) at=4067.00n
-if xdamping_xoutput_n2_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n2_1 = "$&xdamping_xoutput_n2_1"
-let xdamping_xcommon_n3_1 = -1000
-meas tran xdamping_xcommon_n3_1 find v(xdamping.xcommon_n3.gate) at=4067.00n
-if xdamping_xcommon_n3_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n3_1 = "$&xdamping_xcommon_n3_1"
-let xdamping_xoutput_n3_1 = -1000
-meas tran xdamping_xoutput_n3_1 find v(xdamping.xoutput_n3.gate) at=4067.00n
-if xdamping_xoutput_n3_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n3_1 = "$&xdamping_xoutput_n3_1"
-let xdamping_xcommon_n4_1 = -1000
-meas tran xdamping_xcommon_n4_1 find v(xdamping.xcommon_n4.gate) at=4067.00n
-if xdamping_xcommon_n4_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n4_1 = "$&xdamping_xcommon_n4_1"
-let xdamping_xoutput_n4_1 = -1000
-meas tran xdamping_xoutput_n4_1 find v(xdamping.xoutput_n4.gate) at=4067.00n
-if xdamping_xoutput_n4_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n4_1 = "$&xdamping_xoutput_n4_1"
-let xdamping_xcommon_n5_1 = -1000
-meas tran xdamping_xcommon_n5_1 find v(xdamping.xcommon_n5.gate) at=4067.00n
-if xdamping_xcommon_n5_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n5_1 = "$&xdamping_xcommon_n5_1"
-let xdamping_xoutput_n5_1 = -1000
-meas tran xdamping_xoutput_n5_1 find v(xdamping.xoutput_n5.gate) at=4067.00n
-if xdamping_xoutput_n5_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n5_1 = "$&xdamping_xoutput_n5_1"
-let xdamping_xcommon_n6_1 = -1000
-meas tran xdamping_xcommon_n6_1 find v(xdamping.xcommon_n6.gate) at=4067.00n
-if xdamping_xcommon_n6_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n6_1 = "$&xdamping_xcommon_n6_1"
-let xdamping_xoutput_n6_1 = -1000
-meas tran xdamping_xoutput_n6_1 find v(xdamping.xoutput_n6.gate) at=4067.00n
-if xdamping_xoutput_n6_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n6_1 = "$&xdamping_xoutput_n6_1"
-let xdamping_xcommon_n7_1 = -1000
-meas tran xdamping_xcommon_n7_1 find v(xdamping.xcommon_n7.gate) at=4067.00n
-if xdamping_xcommon_n7_1 < -999
-  set failed = 1
-end
-set xdamping_xcommon_n7_1 = "$&xdamping_xcommon_n7_1"
-let xdamping_xoutput_n7_1 = -1000
-meas tran xdamping_xoutput_n7_1 find v(xdamping.xoutput_n7.gate) at=4067.00n
-if xdamping_xoutput_n7_1 < -999
-  set failed = 1
-end
-set xdamping_xoutput_n7_1 = "$&xdamping_xoutput_n7_1"
+set xdamping_xoutput_n_1 = "$&xdamping_xoutput_n_1"
 let xcmfb_xvcmp_1 = -1000
 meas tran xcmfb_xvcmp_1 find v(xcmfb.xvcmp.gate) at=4067.00n
 if xcmfb_xvcmp_1 < -999
@@ -804,6 +418,40 @@ if xcmfb_xoutn_1 < -999
   set failed = 1
 end
 set xcmfb_xoutn_1 = "$&xcmfb_xoutn_1"
+
+* every switch that is on must be bootstrapped, which also catches a renamed instance
+if $xdamping_xoutput_p_2 < $vdd_level + 0.3
+  echo "loop: xdamping.xoutput_p is not bootstrapped at the end of phi2"
+  set failed = 1
+end
+if $xdamping_xoutput_n_2 < $vdd_level + 0.3
+  echo "loop: xdamping.xoutput_n is not bootstrapped at the end of phi2"
+  set failed = 1
+end
+if $xcmfb_xvcmp_2 < $vdd_level + 0.3
+  echo "loop: xcmfb.xvcmp is not bootstrapped at the end of phi2"
+  set failed = 1
+end
+if $xcmfb_xvcmn_2 < $vdd_level + 0.3
+  echo "loop: xcmfb.xvcmn is not bootstrapped at the end of phi2"
+  set failed = 1
+end
+if $xdamping_xcommon_p_1 < $vdd_level + 0.3
+  echo "loop: xdamping.xcommon_p is not bootstrapped at the end of phi1"
+  set failed = 1
+end
+if $xdamping_xcommon_n_1 < $vdd_level + 0.3
+  echo "loop: xdamping.xcommon_n is not bootstrapped at the end of phi1"
+  set failed = 1
+end
+if $xcmfb_xoutp_1 < $vdd_level + 0.3
+  echo "loop: xcmfb.xoutp is not bootstrapped at the end of phi1"
+  set failed = 1
+end
+if $xcmfb_xoutn_1 < $vdd_level + 0.3
+  echo "loop: xcmfb.xoutn is not bootstrapped at the end of phi1"
+  set failed = 1
+end
 
 * the opened copy must follow the integrator cell
 if abs($sump_2 - $check_sump_2) > 1m
@@ -831,6 +479,8 @@ if abs($outn_1 - $check_outn_1) > 1m
   set failed = 1
 end
 
+alter vpath_on dc = 1
+alter @vstart_strength[pwl] = [ 0 0 1n 0 ]
 delete all
 save all
 set pm_worst = 1000
@@ -853,38 +503,10 @@ alter @vphase_p2db[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter vlevel_sump dc = $sump_2
 alter vlevel_sumn dc = $sumn_2
 alter vlevel_vcmfb dc = $vcmfb_2
-alter vlevel_xdamping_xcommon_p0 dc = $xdamping_xcommon_p0_2
-alter vlevel_xdamping_xoutput_p0 dc = $xdamping_xoutput_p0_2
-alter vlevel_xdamping_xcommon_p1 dc = $xdamping_xcommon_p1_2
-alter vlevel_xdamping_xoutput_p1 dc = $xdamping_xoutput_p1_2
-alter vlevel_xdamping_xcommon_p2 dc = $xdamping_xcommon_p2_2
-alter vlevel_xdamping_xoutput_p2 dc = $xdamping_xoutput_p2_2
-alter vlevel_xdamping_xcommon_p3 dc = $xdamping_xcommon_p3_2
-alter vlevel_xdamping_xoutput_p3 dc = $xdamping_xoutput_p3_2
-alter vlevel_xdamping_xcommon_p4 dc = $xdamping_xcommon_p4_2
-alter vlevel_xdamping_xoutput_p4 dc = $xdamping_xoutput_p4_2
-alter vlevel_xdamping_xcommon_p5 dc = $xdamping_xcommon_p5_2
-alter vlevel_xdamping_xoutput_p5 dc = $xdamping_xoutput_p5_2
-alter vlevel_xdamping_xcommon_p6 dc = $xdamping_xcommon_p6_2
-alter vlevel_xdamping_xoutput_p6 dc = $xdamping_xoutput_p6_2
-alter vlevel_xdamping_xcommon_p7 dc = $xdamping_xcommon_p7_2
-alter vlevel_xdamping_xoutput_p7 dc = $xdamping_xoutput_p7_2
-alter vlevel_xdamping_xcommon_n0 dc = $xdamping_xcommon_n0_2
-alter vlevel_xdamping_xoutput_n0 dc = $xdamping_xoutput_n0_2
-alter vlevel_xdamping_xcommon_n1 dc = $xdamping_xcommon_n1_2
-alter vlevel_xdamping_xoutput_n1 dc = $xdamping_xoutput_n1_2
-alter vlevel_xdamping_xcommon_n2 dc = $xdamping_xcommon_n2_2
-alter vlevel_xdamping_xoutput_n2 dc = $xdamping_xoutput_n2_2
-alter vlevel_xdamping_xcommon_n3 dc = $xdamping_xcommon_n3_2
-alter vlevel_xdamping_xoutput_n3 dc = $xdamping_xoutput_n3_2
-alter vlevel_xdamping_xcommon_n4 dc = $xdamping_xcommon_n4_2
-alter vlevel_xdamping_xoutput_n4 dc = $xdamping_xoutput_n4_2
-alter vlevel_xdamping_xcommon_n5 dc = $xdamping_xcommon_n5_2
-alter vlevel_xdamping_xoutput_n5 dc = $xdamping_xoutput_n5_2
-alter vlevel_xdamping_xcommon_n6 dc = $xdamping_xcommon_n6_2
-alter vlevel_xdamping_xoutput_n6 dc = $xdamping_xoutput_n6_2
-alter vlevel_xdamping_xcommon_n7 dc = $xdamping_xcommon_n7_2
-alter vlevel_xdamping_xoutput_n7 dc = $xdamping_xoutput_n7_2
+alter vlevel_xdamping_xcommon_p dc = $xdamping_xcommon_p_2
+alter vlevel_xdamping_xoutput_p dc = $xdamping_xoutput_p_2
+alter vlevel_xdamping_xcommon_n dc = $xdamping_xcommon_n_2
+alter vlevel_xdamping_xoutput_n dc = $xdamping_xoutput_n_2
 alter vlevel_xcmfb_xvcmp dc = $xcmfb_xvcmp_2
 alter vlevel_xcmfb_xvcmn dc = $xcmfb_xvcmn_2
 alter vlevel_xcmfb_xoutp dc = $xcmfb_xoutp_2
@@ -1067,14 +689,15 @@ alter vinjectp acmag = 0.5
 alter vinjectn acmag = -0.5
 ac dec 40 10 1g
 let tv = -(v(amp_outp) - v(amp_outn)) / (v(outp) - v(outn))
+set voltage_plot = "$curplot"
 alter vinjectp acmag = 0
 alter vinjectn acmag = 0
 alter iinjectp acmag = 0.5
 alter iinjectn acmag = -0.5
 ac dec 40 10 1g
 let through = i(vinjectp) - i(vinjectn)
-let ti = (1 + through) / through
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti = -(1 + through) / through
+let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 alter iinjectp acmag = 0
@@ -1104,14 +727,15 @@ alter vinjectp acmag = 0.5
 alter vinjectn acmag = 0.5
 ac dec 40 10 1g
 let tv = -(v(amp_outp) + v(amp_outn)) / (v(outp) + v(outn))
+set voltage_plot = "$curplot"
 alter vinjectp acmag = 0
 alter vinjectn acmag = 0
 alter iinjectp acmag = 0.5
 alter iinjectn acmag = 0.5
 ac dec 40 10 1g
 let through = i(vinjectp) + i(vinjectn)
-let ti = (1 + through) / through
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti = -(1 + through) / through
+let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 alter iinjectp acmag = 0
@@ -1152,38 +776,10 @@ alter @vphase_p2db[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 alter vlevel_sump dc = $sump_1
 alter vlevel_sumn dc = $sumn_1
 alter vlevel_vcmfb dc = $vcmfb_1
-alter vlevel_xdamping_xcommon_p0 dc = $xdamping_xcommon_p0_1
-alter vlevel_xdamping_xoutput_p0 dc = $xdamping_xoutput_p0_1
-alter vlevel_xdamping_xcommon_p1 dc = $xdamping_xcommon_p1_1
-alter vlevel_xdamping_xoutput_p1 dc = $xdamping_xoutput_p1_1
-alter vlevel_xdamping_xcommon_p2 dc = $xdamping_xcommon_p2_1
-alter vlevel_xdamping_xoutput_p2 dc = $xdamping_xoutput_p2_1
-alter vlevel_xdamping_xcommon_p3 dc = $xdamping_xcommon_p3_1
-alter vlevel_xdamping_xoutput_p3 dc = $xdamping_xoutput_p3_1
-alter vlevel_xdamping_xcommon_p4 dc = $xdamping_xcommon_p4_1
-alter vlevel_xdamping_xoutput_p4 dc = $xdamping_xoutput_p4_1
-alter vlevel_xdamping_xcommon_p5 dc = $xdamping_xcommon_p5_1
-alter vlevel_xdamping_xoutput_p5 dc = $xdamping_xoutput_p5_1
-alter vlevel_xdamping_xcommon_p6 dc = $xdamping_xcommon_p6_1
-alter vlevel_xdamping_xoutput_p6 dc = $xdamping_xoutput_p6_1
-alter vlevel_xdamping_xcommon_p7 dc = $xdamping_xcommon_p7_1
-alter vlevel_xdamping_xoutput_p7 dc = $xdamping_xoutput_p7_1
-alter vlevel_xdamping_xcommon_n0 dc = $xdamping_xcommon_n0_1
-alter vlevel_xdamping_xoutput_n0 dc = $xdamping_xoutput_n0_1
-alter vlevel_xdamping_xcommon_n1 dc = $xdamping_xcommon_n1_1
-alter vlevel_xdamping_xoutput_n1 dc = $xdamping_xoutput_n1_1
-alter vlevel_xdamping_xcommon_n2 dc = $xdamping_xcommon_n2_1
-alter vlevel_xdamping_xoutput_n2 dc = $xdamping_xoutput_n2_1
-alter vlevel_xdamping_xcommon_n3 dc = $xdamping_xcommon_n3_1
-alter vlevel_xdamping_xoutput_n3 dc = $xdamping_xoutput_n3_1
-alter vlevel_xdamping_xcommon_n4 dc = $xdamping_xcommon_n4_1
-alter vlevel_xdamping_xoutput_n4 dc = $xdamping_xoutput_n4_1
-alter vlevel_xdamping_xcommon_n5 dc = $xdamping_xcommon_n5_1
-alter vlevel_xdamping_xoutput_n5 dc = $xdamping_xoutput_n5_1
-alter vlevel_xdamping_xcommon_n6 dc = $xdamping_xcommon_n6_1
-alter vlevel_xdamping_xoutput_n6 dc = $xdamping_xoutput_n6_1
-alter vlevel_xdamping_xcommon_n7 dc = $xdamping_xcommon_n7_1
-alter vlevel_xdamping_xoutput_n7 dc = $xdamping_xoutput_n7_1
+alter vlevel_xdamping_xcommon_p dc = $xdamping_xcommon_p_1
+alter vlevel_xdamping_xoutput_p dc = $xdamping_xoutput_p_1
+alter vlevel_xdamping_xcommon_n dc = $xdamping_xcommon_n_1
+alter vlevel_xdamping_xoutput_n dc = $xdamping_xoutput_n_1
 alter vlevel_xcmfb_xvcmp dc = $xcmfb_xvcmp_1
 alter vlevel_xcmfb_xvcmn dc = $xcmfb_xvcmn_1
 alter vlevel_xcmfb_xoutp dc = $xcmfb_xoutp_1
@@ -1366,14 +962,15 @@ alter vinjectp acmag = 0.5
 alter vinjectn acmag = -0.5
 ac dec 40 10 1g
 let tv = -(v(amp_outp) - v(amp_outn)) / (v(outp) - v(outn))
+set voltage_plot = "$curplot"
 alter vinjectp acmag = 0
 alter vinjectn acmag = 0
 alter iinjectp acmag = 0.5
 alter iinjectn acmag = -0.5
 ac dec 40 10 1g
 let through = i(vinjectp) - i(vinjectn)
-let ti = (1 + through) / through
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti = -(1 + through) / through
+let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 alter iinjectp acmag = 0
@@ -1403,14 +1000,15 @@ alter vinjectp acmag = 0.5
 alter vinjectn acmag = 0.5
 ac dec 40 10 1g
 let tv = -(v(amp_outp) + v(amp_outn)) / (v(outp) + v(outn))
+set voltage_plot = "$curplot"
 alter vinjectp acmag = 0
 alter vinjectn acmag = 0
 alter iinjectp acmag = 0.5
 alter iinjectn acmag = 0.5
 ac dec 40 10 1g
 let through = i(vinjectp) + i(vinjectn)
-let ti = (1 + through) / through
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti = -(1 + through) / through
+let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 alter iinjectp acmag = 0

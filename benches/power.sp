@@ -20,9 +20,9 @@ xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .control
 save v(vdd) i(vsupply)
-tran 0.5n 15.625u 0 2n uic
+tran 0.5n 10.417u 0 2n uic
 let supply_power = -v(vdd) * i(vsupply)
-meas tran power_w avg supply_power from=5.2083u to=15.625u
+meas tran power_w avg supply_power from=5.2083u to=10.417u
 if power_w > 0
   let supply_mw = power_w * 1000
   print supply_mw

@@ -23,7 +23,7 @@ xloadn loadn cmsense vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as
 xsensep drivep_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xsensen driven_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xbypassp cmsense drivep_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
-xbypassn cmsense driven_top sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xbypassn cmsense driven_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
 
 * second stage
 xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/3 of the load, about 120 uA

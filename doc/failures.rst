@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix.
+
+The array's schematic was incomplete for sign-off
+-------------------------------------------------
+
+``signoff sim`` stopped with "the schematic of dac_array has no .subckt dac_unit". A listed cell is read on its own, so the parent's file must bring its children. ``cells/dac_array.spice`` now includes ``dac_unit.spice`` beside it, and the testbench fixture no longer includes the unit a second time.
+
+The damping block cost a third of every transient
+-------------------------------------------------
+
+The first damping block used one boot switch for each unit capacitor and phase, 32 in all with about 290 transistors, to keep the output-side resistance of CD near 40 Ohm. The switches sit in parallel, so they were replaced by four switches of eight units' width each (``boot_switch`` scales every device and its boot capacitor with ``size``). The 6 us start of the stream bench fell from 60 s to 40 s of CPU at tt with no change in the stream residual (0.0226 against 0.0229 % FS).
+
+XSPICE devices cut the transient time step
+------------------------------------------
+
+ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, here the d_cosim encoder and its bridges, so every switching edge was taken in steps of about 10 ps. The configuration sets ``xtrtol=2``, which cut the CPU time of the same 6 us run from 40 s to 29 s. ``xtrtol=7`` was tried first and ran slower than the default, because steps were rejected at the digital events.
+
+The kit-cell encoder missed flip-flop captures at the default tolerance
+-----------------------------------------------------------------------
+
+At reltol 1e-3 the synthesised encoder missed an edge in the second reset synchroniser stage (2 ns step limit) and drifted from the RTL view after 35 cycles (0.5 ns step limit). The configuration runs every bench at reltol 1e-4, where both views give the same d[7:0] in every compared cycle at tt, ss_cold and ff_hot.
+
+The whole-circuit benches were too long for CI
+----------------------------------------------
+
+The CI runs a build of ngspice that took about eight times the CPU time of the build used while designing. The levels bench (24 cycles a code) and the supply bench (50 cycles a code, eight mismatch samples at three corners) would have needed several CPU-hours. Both now extrapolate each settled level from a first-order fit to a few held samples, with the pole fitted too, so a code needs 10 cycles in the levels bench and 20 in the supply bench.
