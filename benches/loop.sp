@@ -4,7 +4,6 @@
 .include cells/boot_switch.spice
 .include cells/ota.spice
 .include cells/bias.spice
-.include cells/dac_unit.spice
 .include cells/dac_array.spice
 .include cells/damping.spice
 .include cells/cmfb.spice
@@ -189,8 +188,7 @@ bstart_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcheck.x
 set num_threads=1
 set failed = 0
 
-
-* start near the steady state, all switches open
+* start in phi1 near the steady state
 op
 let vdd_level = v(vdd)
 set vdd_level = "$&vdd_level"

@@ -4,7 +4,6 @@
 .include cells/boot_switch.spice
 .include cells/ota.spice
 .include cells/bias.spice
-.include cells/dac_unit.spice
 .include cells/dac_array.spice
 .include cells/damping.spice
 .include cells/cmfb.spice
