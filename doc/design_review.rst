@@ -55,8 +55,8 @@ The plan was reviewed before design work started. Each finding below names its f
    * - R9
      - With switches frozen, gmin pulls the summing nodes and vcmfb to 0 V and the loop bench biases the OTA wrongly without an error.
      - Serious
-     - DC paths of at least 1 TOhm to levels taken from a transient at the same corner, and a self-check.
-     - ``benches/loop.sp`` prints no phase margin unless the output common mode is VCM +/- 10 mV, the summing common mode is within 10 mV of the transient's and every OTA device is saturated.
+     - A DC path to levels taken from a transient at the same corner, and a self-check. The bench uses a 100 GH inductor for each path rather than a 1 TOhm resistor, because the off switches leak picoamperes that a 1 TOhm path cannot hold (see the failure notes). The inductor is above 6 TOhm at every frequency of the AC runs.
+     - ``benches/loop.sp`` prints no phase margin unless the output common mode is VCM +/- 10 mV, the summing common mode is within 10 mV of the transient's and every OTA device is saturated with 50 mV to spare.
    * - R10
      - A reset release inside the recovery window can leave the LFSR all-zero and the dither dead.
      - Minor

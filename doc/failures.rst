@@ -27,3 +27,28 @@ The whole-circuit benches were too long for CI
 ----------------------------------------------
 
 The CI runs a build of ngspice that took about eight times the CPU time of the build used while designing. The levels bench (24 cycles a code) and the supply bench (50 cycles a code, eight mismatch samples at three corners) would have needed several CPU-hours. Both now extrapolate each settled level from a first-order fit to a few held samples, with the pole fitted too, so a code needs 10 cycles in the levels bench and 20 in the supply bench.
+
+A plain two-stage OTA fell short of the gain floor
+--------------------------------------------------
+
+With the lvt input pair and 1 to 2 um channels a plain two-stage OTA gave 57 to 78 dB, below the 80 dB needed at mid-scale. Both stages now have lvt NMOS cascodes (biased from ``vbnc``), which lift the DC gain to 90 to 95 dB across the three corners.
+
+The first stage's common mode settled over hundreds of nanoseconds
+------------------------------------------------------------------
+
+The first-stage loads take their gate from the midpoint of two 2 MOhm res_high_po resistors across the stage outputs. Through the resistors alone a common-mode step settled over hundreds of nanoseconds, longer than a phase. A MIM capacitor across each resistor now carries the fast part of the step.
+
+A 1 TOhm resistor could not hold the frozen loop bench
+------------------------------------------------------
+
+With the switches frozen, the summing nodes and vcmfb leak picoamperes through the off switches, and the solver resolves currents only to about 1 pA, so a 1 TOhm path to the transient's level left them volts away. Each floating node is instead held by a 100 GH inductor to a level source set from the transient at the same corner. It is a short at DC and above 6 TOhm at every frequency of the AC runs. The bench prints no phase margin unless the output common mode, the summing common mode and every OTA device's saturation match the transient, as the design review asks.
+
+The OTA current follows temperature
+-----------------------------------
+
+The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA draws 0.68 times its typical current at ss_cold and 1.38 times at ff_hot. Typical was set to 296 uA so that ff_hot stays at 409 uA, under the 420 uA budget, which leaves a GBW of only 25.8 MHz at ss_cold against the 25 MHz target. A temperature-compensating term in the bias is the fix planned for the corner work.
+
+The boot switch overshoots VDD at ff_hot (open)
+-----------------------------------------------
+
+At ff_hot the bottom plate of the boot capacitor undershoots ground at the off edge, so the gate-drain voltage of the device that grounds it (``xground``) reaches 2.08 V against VDD = 1.98 V for under 1 ns. Every other device stays within VDD + 0.02 V. This misses the "no oxide above VDD" budget by 0.1 V and is open for the corner work.

@@ -13,9 +13,41 @@ This release is the first cut: every block is drawn as hand-written transistors 
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, kit models), from run RESULTS_RUN. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, kit models), from the run named under each table. Rows that are not met stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical, stream residual | at most 0.1 % FS | 0.0224 | | | met |
+| function, stream residual | at most 0.1 % FS | 0.0224 | 0.0414 | 0.0438 | met |
+| levels_monotonic, smallest step | at least 0.5 LSB | 0.9996 | 0.9998 | 0.9993 | met |
+| gain_error | within +/-2 % | -0.029 | -0.015 | -0.060 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0127 | +0.0072 | -0.0242 | met |
+| power | at most 1.2 mW | 0.641 | | | met |
+| settling to 0.1 % | at most 140 ns | 42.9 | 41.0 | 39.6 | met on the schematic array |
+| phase_margin, worse phase | at least 60 deg | 68.4 | 70.5 | 64.9 | met on the schematic array |
+| cm_phase_margin | at least 45 deg | 107.4 | 109.1 | 105.8 | met |
+| startup, from the ramp's end | at most 10 us | 0 | 0 | 0 | met |
+| sndr, shaping_gain, model_step | | | | | model not built, pending |
+| logic_bench, logic_reset | | | | | not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
+
+Run: `signoff run signoff/ardivo.toml` at commit 0f84d05, ending SIGNOFF OPEN with 10 of 18 spec items met and the other eight on the pending list. The settling and phase margin rows ask for the extracted array, so until the array is drawn they hold for the schematic array with its estimated wire loads. The startup figure is 0 because the bias current is already within 2 % of its final value when the 10 us ramp ends.
+
+The block budgets come from the project benches, each run as `signoff sim signoff/ardivo.toml BENCH --corner CORNER` at commit 0f84d05.
+
+| block figure | budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| boot_switch Ron at 0.5 / 0.9 / 1.3 V | at most 1 kOhm at ss_cold | 232 / 246 / 258 | 246 / 268 / 289 | 224 / 233 / 240 |
+| OTA DC gain, mid-scale | at least 80 dB | 93.6 | 94.8 | 90.4 |
+| OTA DC gain at +/-0.35 V per side | at least 74 dB | 92.3 | 92.8 | 89.3 |
+| OTA unity-gain frequency, φ2 load | at least 25 MHz | 31.2 | 25.8 | 36.8 |
+| OTA phase margin, φ2 feedback | at least 60 deg | 68.4 | 72.2 | 63.1 |
+| OTA slew rate per side | at least 10 V/us at ss_cold | 27.5 | 14.3 | 40.8 |
+| OTA current | at most 420 uA | 296 | 201 | 409 |
+| phase_gen smallest non-overlap gap | at least 1.5 ns at ff_hot | 2.78 | 3.85 | 2.27 |
+| phase_gen φ2d rise to φ2 fall | at least 145 ns at ss_cold | 160.9 | 160.3 | 161.2 |
+
+One budget of the plan is missed. At ff_hot the boot switch's bottom-plate device sees 2.08 V across its gate oxide for under 1 ns at the off edge, 0.1 V above VDD, against the rule of no oxide above VDD (from a transient of the boot switch bench read device by device, not a printed figure). The OTA's unity-gain frequency at ss_cold clears 25 MHz by only 3 %, because the bias current falls with temperature. Both are open for the corner work and described in `doc/failures.rst`.
 
 ## Build and test
 
