@@ -35,10 +35,11 @@ main: encoder sources
 # Tests, then sign-off of every configuration
 test: encoder streams sources unit-tests encoder-test boot-switch signoff
 
-unit-tests:
+unit-tests: streams
 	tclsh tests/measure_test.tcl
 	tclsh tests/codes_pwl_test.tcl
 	tclsh tests/check_boot_switch_test.tcl
+	tclsh tests/post_test.tcl
 
 boot-switch:
 	$(SIGNOFF) sim $(CONFIG) boot_switch --corner ss_cold

@@ -349,3 +349,10 @@ proc measure::settled_level {samples first count} {
     }
     return [lindex [decay_fit $window [expr {($low + $high) / 2}]] 0]
 }
+
+# Held differential output, one sample a cycle, from a bench's data file
+proc measure::held_output {path period count} {
+    set table [read_table $path {time v(outp) v(outn)}]
+    set difference [difference [dict get $table v(outp)] [dict get $table v(outn)]]
+    return [held_samples [dict get $table time] $difference [expr {$period / 2 - 2e-9}] $period $count]
+}

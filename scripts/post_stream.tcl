@@ -8,10 +8,7 @@ set skip 24
 if {[catch {
     set directory $::env(SIGNOFF_DIR)
     set codes [measure::read_codes build/streams/stream.txt]
-    set table [measure::read_table [file join $directory stream.dat] {time v(outp) v(outn)}]
-    set difference [measure::difference [dict get $table v(outp)] [dict get $table v(outn)]]
-    set samples [measure::held_samples [dict get $table time] $difference \
-        [expr {$period / 2 - 2e-9}] $period [llength $codes]]
+    set samples [measure::held_output [file join $directory stream.dat] $period [llength $codes]]
     set result [measure::stream_residual $codes $samples $skip]
 } message]} {
     puts stderr "post_stream: $message"

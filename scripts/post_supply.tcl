@@ -15,10 +15,7 @@ set window 6
 if {[catch {
     set directory $::env(SIGNOFF_DIR)
     set codes [measure::read_codes tests/cases/supply_codes.txt]
-    set table [measure::read_table [file join $directory supply.dat] {time v(outp) v(outn)}]
-    set difference [measure::difference [dict get $table v(outp)] [dict get $table v(outn)]]
-    set samples [measure::held_samples [dict get $table time] $difference \
-        [expr {$period / 2 - 2e-9}] $period [expr {[llength $codes] + $measure::latency}]]
+    set samples [measure::held_output [file join $directory supply.dat] $period [expr {[llength $codes] + $measure::latency}]]
     set pairs {}
     for {set start $first_block} {$start + $block <= [llength $codes]} {incr start $block} {
         set before [measure::settled_level $samples \

@@ -4,18 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts check_boot_switch.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
+source [file join $here harness.tcl]
 
 # Known logs
 set result [check_ron [read_figures [file join $cases boot_switch_met.log]] 1000.0]
@@ -30,5 +19,4 @@ check "missing figure fails" {[catch {check_ron [read_figures [file join $cases 
 check "garbled figure fails" {[catch {read_figures [file join $cases boot_switch_garbled.log]}]}
 check "missing log fails" {[catch {read_figures [file join $cases no_such.log]}]}
 
-puts "check_boot_switch: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish check_boot_switch

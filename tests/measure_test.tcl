@@ -4,27 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
-
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] == 1}
-}
+source [file join $here harness.tcl]
 
 # Ideal transfer
 set ideal [measure::ideal_transfer [lrepeat 60 8]]
@@ -115,6 +95,13 @@ set ramp_values {0 1 2}
 check "held sample interpolates" {[near [lindex [measure::held_samples $ramp_times $ramp_values 0.5e-6 1e-6 2] 1] 1.5 1e-12]}
 check "sample past the end fails" {[fails {measure::held_samples $ramp_times $ramp_values 0.5e-6 1e-6 3}]}
 
+# Held output from a data file
+set held [measure::held_output [file join $cases table_good.dat] 6e-9 1]
+check "held output reads outp less outn" {[near [lindex $held 0] 0.2 1e-12]}
+set held [measure::held_output [file join $cases table_good.dat] 5e-9 1]
+check "held output reads 2 ns before the clock edge" {[near [lindex $held 0] 0.1 1e-12]}
+check "held output of a missing file fails" {[fails {measure::held_output [file join $cases no_such_file.dat] 6e-9 1}]}
+
 # Table reading
 set table [measure::read_table [file join $cases table_good.dat]]
 check "table holds its columns" {[dict get $table v(outp)] eq {0.9 1.0 1.1}}
@@ -160,5 +147,4 @@ check "settled level of a rising decay" {[near [measure::settled_level $rising 0
 check "a flat window reads its level" {[near [measure::settled_level {0.2 0.2 0.2 0.2} 0 4] 0.2 1e-12]}
 check "three samples are refused" {[fails {measure::settled_level $decay 0 3}]}
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

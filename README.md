@@ -47,7 +47,7 @@ The block budgets come from the project benches, each run as `signoff sim signof
 | phase_gen smallest non-overlap gap | at least 1.5 ns at ff_hot | 2.78 | 3.85 | 2.27 |
 | phase_gen φ2d rise to φ2 fall | at least 145 ns at ss_cold | 160.9 | 160.3 | 161.2 |
 
-One budget of the plan is missed. At ff_hot the boot switch's bottom-plate device sees 2.08 V across its gate oxide for under 1 ns at the off edge, 0.1 V above VDD, against the rule of no oxide above VDD (from a transient of the boot switch bench read device by device, not a printed figure). The OTA's unity-gain frequency at ss_cold clears 25 MHz by only 3 %, because the bias current falls with temperature. Both are open for the corner work and described in `doc/failures.rst`.
+One budget of the plan is missed. At ff_hot the boot switch's bottom-plate device sees 2.08 V across its gate oxide for under 1 ns at the off edge, 0.1 V above VDD, against the rule of no oxide above VDD (seen in a transient of the boot switch at ff_hot while the block was designed; no committed bench prints this figure yet). The OTA's unity-gain frequency at ss_cold clears 25 MHz by only 3 %, because the bias current falls with temperature. Both are open for the corner work and described in `doc/failures.rst`.
 
 ## Build and test
 
