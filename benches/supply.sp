@@ -6,15 +6,15 @@ Ardivo settled output after a supply step
 .include benches/fixture/testbed.spice
 .include build/streams/supply_pwl.spice
 
-* supply, stepped toward mid-range at cycle 10 of each 20-cycle code block
+* supply, stepped toward mid-range at cycle 8 of each 16-cycle code block
 .param step={vdd > 1.8 ? -0.1 : 0.1}
-.param block1={4*period} block2={24*period} block3={44*period}
+.param block1={4*period} block2={20*period} block3={36*period}
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd}
-+ {block1+10*period} {vdd} {block1+10*period+10n} {vdd+step}
++ {block1+8*period} {vdd} {block1+8*period+10n} {vdd+step}
 + {block2} {vdd+step} {block2+10n} {vdd}
-+ {block2+10*period} {vdd} {block2+10*period+10n} {vdd+step}
++ {block2+8*period} {vdd} {block2+8*period+10n} {vdd+step}
 + {block3} {vdd+step} {block3+10n} {vdd}
-+ {block3+10*period} {vdd} {block3+10*period+10n} {vdd+step})
++ {block3+8*period} {vdd} {block3+8*period+10n} {vdd+step})
 rsupply vdd_src vdd 0.2
 
 * clock, low in the sample phase for the first half period
@@ -26,7 +26,7 @@ xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .control
 save v(outp) v(outn)
-tran 0.5n 21.6u 0 2n uic
+tran 0.5n 17.8u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(outp) v(outn)

@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set period 325.5208e-9
 
-# Blocks of 20 cycles after four reset cycles; the supply steps at cycle 10
+# Blocks of 16 cycles after four reset cycles; the supply steps at cycle 8
 # of each block and returns at its end, as in benches/supply.sp. Each level
-# is extrapolated from the six held samples before the step or the end.
+# is extrapolated from the five held samples before the step or the end.
 set first_block 4
-set block 20
-set step_cycle 10
-set window 6
+set block 16
+set step_cycle 8
+set window 5
 
 if {[catch {
     set directory $::env(SIGNOFF_DIR)

@@ -277,7 +277,7 @@ module encoder_tb;
             error($sformatf("state %h after the all-zero state", dut.lfsr.state));
         finish_check("LFSR leaves the all-zero state");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("encoder: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "encoder testbench failed");
         $finish(0);

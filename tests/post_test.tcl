@@ -87,9 +87,9 @@ set index 0
 foreach value $samples {
     set cycle [expr {$index - 2}]
     set offset 0.0
-    if {$cycle >= 54} {
+    if {$cycle >= 44} {
         set offset 0.0012
-    } elseif {$cycle >= 14 && $cycle < 24} {
+    } elseif {$cycle >= 12 && $cycle < 20} {
         set offset -0.0004
     }
     lappend shifted [expr {$value + $offset}]

@@ -100,7 +100,7 @@ The whole-circuit benches feed the clock, codes and references through a source 
 |---|---|---|
 | stream | 96 cycles of a -3 dBFS modulator stream, peak residual against the ideal lossy integrator after fitting gain and offset, first 24 cycles dropped | function_typical, function |
 | levels | codes 0 to 8, ten cycles each, each level extrapolated from its last five held samples | levels_monotonic, gain_error |
-| supply | codes 4, 0 and 8 for 20 cycles each, a 100 mV step toward mid-range after ten, levels extrapolated before the step and at the end | supply_step |
+| supply | codes 4, 0 and 8 for 16 cycles each, a 100 mV step toward mid-range after eight, levels extrapolated from five held samples before the step and at the end | supply_step |
 | power | 32 cycles of the stream with the kit-cell encoder, supply power over the last 16 | power |
 | settle | code 0 then 8, the transfer phase of that cycle stretched to 1 us, settling to 0.1% of the step | settling |
 | loop | loop gain in each phase with the switches frozen, differential and common mode | phase_margin, cm_phase_margin |
