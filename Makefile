@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all main test unit-tests boot-switch signoff clean
+.PHONY: all main test unit-tests boot-switch bias-ramp signoff clean
 
 all: encoder streams sources main
 
@@ -50,6 +50,11 @@ signoff: encoder sources
 		case $$config in *.limits.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Bias alone on a 1 ms supply ramp at both extremes, run outside CI
+bias-ramp:
+	$(SIGNOFF) sim $(CONFIG) bias_ramp --corner ss_cold --out build/signoff/bias_ramp_ss_cold
+	$(SIGNOFF) sim $(CONFIG) bias_ramp --corner ff_hot --out build/signoff/bias_ramp_ff_hot
 
 clean:
 	rm -rf build

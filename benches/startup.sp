@@ -91,8 +91,8 @@ let leaves = -1
 meas tran leaves when outside=0 cross=last
 let settled_after = leaves - 10u
 if leaves < 0
-  echo "startup: the bias current never leaves the 2% band"
-  let settled_after = 0
+  echo "startup: no crossing of the 2% band found, no figure printed"
+  quit
 end
 if settled_after < 0
   let settled_after = 0

@@ -66,7 +66,7 @@ The plan was reviewed before design work started. Each finding below names its f
      - Start-up timed from the start of a 10 us ramp passes or fails by a hair.
      - Minor
      - Timed from the end of the ramp, references ramping with the supply.
-     - ``benches/startup.sp`` and the startup row. The 1 ms bias ramps at ss_cold and ff_hot outside CI are not recorded yet and belong to the corner work.
+     - ``benches/startup.sp`` and the startup row. ``make bias-ramp`` runs the bias alone on a 1 ms ramp at ss_cold and ff_hot outside CI. At commit 09ce73f plus the bench itself, its current was within 2 % of its final value before the ramp ended at both corners (2.73 uA at ss_cold, 4.74 uA at ff_hot), and it entered that band at a supply of 1.54 V at ss_cold and 1.84 V at ff_hot, which is the bias's line sensitivity rather than a slow start.
    * - R12
      - A time-averaged level carries the kick of connecting CD in every transfer phase.
      - Minor

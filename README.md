@@ -9,7 +9,7 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-This release is the first cut: every block is drawn as hand-written transistors and shown working at the typical corner. Corners, mismatch and the drawn array come next, so several rows below are measured but not yet closed.
+This release is the first cut: every block is a hand-written transistor netlist, shown working at the typical corner. Corners, mismatch and the drawn array come next, so several rows below are measured but not yet closed.
 
 ## Results
 
@@ -21,8 +21,8 @@ Every figure comes from the schematic (hand-written SPICE with junction areas an
 | function, stream residual | at most 0.1 % FS | 0.0224 | 0.0414 | 0.0438 | met |
 | levels_monotonic, smallest step | at least 0.5 LSB | 0.9996 | 0.9998 | 0.9993 | met |
 | gain_error | within +/-2 % | -0.029 | -0.015 | -0.060 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0127 | +0.0072 | -0.0242 | met |
-| power | at most 1.2 mW | 0.641 | | | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0150 | -0.0127 | -0.0231 | met |
+| power | at most 1.2 mW at tt | 0.641 | 0.409 | 0.961 | met |
 | settling to 0.1 % | at most 140 ns | 42.9 | 41.0 | 39.6 | met on the schematic array |
 | phase_margin, worse phase | at least 60 deg | 68.4 | 70.5 | 64.9 | met on the schematic array |
 | cm_phase_margin | at least 45 deg | 107.4 | 109.1 | 105.8 | met |
@@ -31,7 +31,7 @@ Every figure comes from the schematic (hand-written SPICE with junction areas an
 | logic_bench, logic_reset | | | | | not built, pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
 
-Run: `signoff run signoff/ardivo.toml` at commit 0f84d05, ending SIGNOFF OPEN with 10 of 18 spec items met and the other eight on the pending list. The settling and phase margin rows ask for the extracted array, so until the array is drawn they hold for the schematic array with its estimated wire loads. The startup figure is 0 because the bias current is already within 2 % of its final value when the 10 us ramp ends.
+Run: `bash .ci/run` on a clean clone of commit 09ce73f, whose `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 10 of 18 spec items met and the other eight on the pending list. The power row is judged at tt only, and its ss_cold and ff_hot figures come from `signoff sim signoff/ardivo.toml power --corner CORNER` at the same commit. The settling and phase margin rows ask for the extracted array, so until the array is drawn they hold for the schematic array with its estimated wire loads. The startup figure is 0 because the bias current is already within 2 % of its final value when the 10 us ramp ends.
 
 The block budgets come from the project benches, each run as `signoff sim signoff/ardivo.toml BENCH --corner CORNER` at commit 0f84d05.
 
@@ -108,5 +108,6 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | boot_switch | Ron at 0.5, 0.9 and 1.3 V, run at ss_cold by `make test` | design review R1 |
 | ota_open_loop | OTA alone under its φ2 load | OTA budget |
 | phase_gen | non-overlap gap and φ2d window under the estimated phase-line loads | phase_gen budget |
+| bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | design review R11 |
 
 A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time.
