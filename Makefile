@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all main test unit-tests boot-switch bias-ramp signoff clean
+.PHONY: all sources main test unit-tests boot-switch bias-ramp signoff clean
 
 all: encoder streams sources main
 
