@@ -58,7 +58,7 @@ make
 make test
 ```
 
-`make` builds the encoder's two views and the modulator's code streams from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test, the boot switch bench at ss_cold and `signoff run` on every configuration in `signoff/`.
+`make` builds the encoder's two views and the modulator's code streams from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test, the boot switch bench at ss_cold and `signoff run` on every configuration in `signoff/`. On 8 cores `make test` took 11.5 minutes with an optimised build of ngspice 45 and 62.5 minutes with the stock build, whose whole-circuit runs take about 4.5 times the CPU (`bash .ci/run` on clean clones of commit 09ce73f).
 
 ## Blocks
 
