@@ -26,7 +26,7 @@ At reltol 1e-3 the synthesised encoder missed an edge in the second reset synchr
 The whole-circuit benches were too long for CI
 ----------------------------------------------
 
-The CI runs a stock build of ngspice that took about seven times the CPU time of the build used while designing (14.5 against about 2 CPU-minutes for one sample of the first supply bench at tt). The levels bench (24 cycles a code) and the supply bench (50 cycles a code, eight mismatch samples at three corners) would have needed several CPU-hours. Both now extrapolate each settled level from a first-order fit to a few held samples, with the pole fitted too, so a code needs 10 cycles in the levels bench and 16 in the supply bench. On one ff_hot mismatch sample, 14-cycle supply blocks read a shift 0.006 % FS away from 20-cycle blocks, against the limit of 0.1 % FS.
+The CI runs a stock build of ngspice that took 4.5 to 7 times the CPU time of the build used while designing (14.5 against about 2 CPU-minutes for one sample of the first supply bench at tt, and 62.5 against 11.5 minutes for the whole of ``.ci/run`` at commit 09ce73f). The levels bench (24 cycles a code) and the supply bench (50 cycles a code, eight mismatch samples at three corners) would have needed several CPU-hours. Both now extrapolate each settled level from a first-order fit to a few held samples, with the pole fitted too, so a code needs 10 cycles in the levels bench and 16 in the supply bench. On one ff_hot mismatch sample, 14-cycle supply blocks read a shift 0.006 % FS away from 20-cycle blocks, against the limit of 0.1 % FS.
 
 A plain two-stage OTA fell short of the gain floor
 --------------------------------------------------
