@@ -46,14 +46,20 @@ module encoder_tb;
     assign difference[5] = int'(dut.layer1[2].block.upper) - int'(dut.layer1[2].block.lower);
     assign difference[6] = int'(dut.layer1[3].block.upper) - int'(dut.layer1[3].block.lower);
 
+    // Keep the larger magnitude of a running error
+    function automatic int widest(input int worst, input int value);
+        if (value > worst)
+            return value;
+        if (-value > worst)
+            return -value;
+        return worst;
+    endfunction
+
     always @(posedge clk) begin
         if (tracking) begin
             for (int b = 0; b < 7; b++) begin
                 block_sum[b] += difference[b];
-                if (block_sum[b] > block_worst)
-                    block_worst = block_sum[b];
-                if (-block_sum[b] > block_worst)
-                    block_worst = -block_sum[b];
+                block_worst = widest(block_worst, block_sum[b]);
             end
         end
     end
@@ -170,10 +176,7 @@ module encoder_tb;
             check_outputs(value);
             for (int k = 0; k < 8; k++) begin
                 cumulative[k] += 8 * d[k] - clamp(value);
-                if (cumulative[k] > worst)
-                    worst = cumulative[k];
-                if (-cumulative[k] > worst)
-                    worst = -cumulative[k];
+                worst = widest(worst, cumulative[k]);
             end
         end
         tracking = 1'b0;
