@@ -11,17 +11,17 @@ The array's schematic was incomplete for sign-off
 The damping block cost a third of every transient
 -------------------------------------------------
 
-The first damping block used one boot switch for each unit capacitor and phase, 32 in all with about 290 transistors, to keep the output-side resistance of CD near 40 Ohm. The switches sit in parallel, so they were replaced by four switches of eight units' width each (``boot_switch`` scales every device and its boot capacitor with ``size``). The 6 us start of the stream bench fell from 60 s to 40 s of CPU at tt with no change in the stream residual (0.0226 against 0.0229 % FS).
+The first damping block used one boot switch for each unit capacitor and phase, 32 in all with about 290 transistors, to keep the output-side resistance of CD near 40 Ohm. The switches sit in parallel, so they were replaced by four switches of eight units' width each (``boot_switch`` scales every device and its boot capacitor with ``size``). A hand run of the stream deck cut to its first 6 us at tt fell from 60 s to 40 s of CPU, and `signoff sim signoff/ardivo.toml stream --corner tt` gave the same residual before and after (0.0226 against 0.0229 % FS).
 
 XSPICE devices cut the transient time step
 ------------------------------------------
 
-ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, here the d_cosim encoder and its bridges, so every switching edge was taken in steps of about 10 ps. The configuration sets ``xtrtol=2``, which cut the CPU time of the same 6 us run from 40 s to 29 s. ``xtrtol=7`` was tried first and ran slower than the default, because steps were rejected at the digital events.
+ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, here the d_cosim encoder and its bridges, so every switching edge was taken in steps of about 10 ps. The configuration sets ``xtrtol=2``, which cut the CPU time of the same 6 us hand run from 40 s to 29 s. ``xtrtol=7`` was tried first and ran slower than the default, because steps were rejected at the digital events.
 
 The kit-cell encoder missed flip-flop captures at the default tolerance
 -----------------------------------------------------------------------
 
-At reltol 1e-3 the synthesised encoder missed an edge in the second reset synchroniser stage (2 ns step limit) and drifted from the RTL view after 35 cycles (0.5 ns step limit). The configuration runs every bench at reltol 1e-4, where both views give the same d[7:0] in every compared cycle at tt, ss_cold and ff_hot.
+At reltol 1e-3 the synthesised encoder missed an edge in the second reset synchroniser stage (2 ns step limit) and drifted from the RTL view after 35 cycles (0.5 ns step limit). The configuration runs every bench at reltol 1e-4, where both views gave the same d[7:0] in all 98 compared cycles of a 100-cycle hand run at tt, ss_cold and ff_hot.
 
 The whole-circuit benches were too long for CI
 ----------------------------------------------
@@ -31,7 +31,7 @@ The CI runs a stock build of ngspice that took 4.5 to 7 times the CPU time of th
 A plain two-stage OTA fell short of the gain floor
 --------------------------------------------------
 
-With the lvt input pair and 1 to 2 um channels a plain two-stage OTA gave 57 to 78 dB, below the 80 dB needed at mid-scale. Both stages now have lvt NMOS cascodes (biased from ``vbnc``), which lift the DC gain to 90 to 95 dB across the three corners.
+With the lvt input pair and 1 to 2 um channels a plain two-stage OTA gave 57 to 78 dB in the hand runs made while the block was designed, below the 80 dB needed at mid-scale. Both stages now have lvt NMOS cascodes (biased from ``vbnc``), which lift the DC gain to 90 to 95 dB across the three corners (`signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER` at commit 0f84d05).
 
 The first stage's common mode settled over hundreds of nanoseconds
 ------------------------------------------------------------------
@@ -46,9 +46,9 @@ With the switches frozen, the summing nodes and vcmfb leak picoamperes through t
 The OTA current follows temperature
 -----------------------------------
 
-The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA draws 0.68 times its typical current at ss_cold and 1.38 times at ff_hot. Typical was set to 296 uA so that ff_hot stays at 409 uA, under the 420 uA budget, which leaves a GBW of only 25.8 MHz at ss_cold against the 25 MHz target. A temperature-compensating term in the bias is the fix planned for the corner work.
+The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA draws 0.68 times its typical current at ss_cold and 1.38 times at ff_hot. Typical was set to 296 uA so that ff_hot stays at 409 uA, under the 420 uA budget, which leaves a GBW of only 25.8 MHz at ss_cold against the 25 MHz target (the same ota_open_loop runs). A temperature-compensating term in the bias is the fix planned for the corner work.
 
 The boot switch overshoots VDD at ff_hot (open)
 -----------------------------------------------
 
-At ff_hot the bottom plate of the boot capacitor undershoots ground at the off edge, so the gate-drain voltage of the device that grounds it (``xground``) reaches 2.08 V against VDD = 1.98 V for under 1 ns. Every other device stays within VDD + 0.02 V. This misses the "no oxide above VDD" budget by 0.1 V and is open for the corner work.
+At ff_hot the bottom plate of the boot capacitor undershoots ground at the off edge, so the gate-drain voltage of the device that grounds it (``xground``) reaches 2.08 V against VDD = 1.98 V for under 1 ns, in a hand transient of the switch made while it was designed. Every other device stayed within VDD + 0.02 V there, and no committed bench prints this figure yet. This misses the "no oxide above VDD" budget by 0.1 V and is open for the corner work.
