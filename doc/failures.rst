@@ -11,7 +11,7 @@ The array's schematic was incomplete for sign-off
 The damping block cost a third of every transient
 -------------------------------------------------
 
-The first damping block used one boot switch for each unit capacitor and phase, 32 in all with about 290 transistors, to keep the output-side resistance of CD near 40 Ohm. The switches sit in parallel, so they were replaced by four switches of eight units' width each (``boot_switch`` scales every device and its boot capacitor with ``size``). A hand run of the stream deck cut to its first 6 us at tt fell from 60 s to 40 s of CPU, and `signoff sim signoff/ardivo.toml stream --corner tt` gave the same residual before and after (0.0226 against 0.0229 % FS).
+The first damping block used one boot switch for each unit capacitor and phase, 32 in all with about 290 transistors, to keep the output-side resistance of CD near 40 Ohm. The switches sit in parallel, so they were replaced by four switches of eight units' width each (``boot_switch`` scales every device and its boot capacitor with ``size``). A hand run of the stream deck cut to its first 6 us at tt fell from 60 s to 40 s of CPU, and ``signoff sim signoff/ardivo.toml stream --corner tt`` gave the same residual before and after (0.0226 against 0.0229 % FS).
 
 XSPICE devices cut the transient time step
 ------------------------------------------
@@ -31,7 +31,7 @@ The CI runs a stock build of ngspice that took 4.5 to 7 times the CPU time of th
 A plain two-stage OTA fell short of the gain floor
 --------------------------------------------------
 
-With the lvt input pair and 1 to 2 um channels a plain two-stage OTA gave 57 to 78 dB in the hand runs made while the block was designed, below the 80 dB needed at mid-scale. Both stages now have lvt NMOS cascodes (biased from ``vbnc``), which lift the DC gain to 90 to 95 dB across the three corners (`signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER` at commit 0f84d05).
+With the lvt input pair and 1 to 2 um channels a plain two-stage OTA gave 57 to 78 dB in the hand runs made while the block was designed, below the 80 dB needed at mid-scale. Both stages now have lvt NMOS cascodes (biased from ``vbnc``), which lift the DC gain to 90 to 95 dB across the three corners (``signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER`` at commit 0f84d05).
 
 The first stage's common mode settled over hundreds of nanoseconds
 ------------------------------------------------------------------
