@@ -33,7 +33,7 @@ main: encoder sources
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
 
 # Tests, then sign-off of every configuration
-test: encoder streams sources unit-tests encoder-test boot-switch signoff
+test: encoder streams sources unit-tests encoder-test encoder-mutants boot-switch signoff
 
 unit-tests: streams
 	tclsh tests/measure_test.tcl

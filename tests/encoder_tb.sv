@@ -11,6 +11,10 @@ module encoder_tb;
     // 1/8 + 1/4 + 1/2 of an element when every block starts in a zero state.
     localparam int SHAPING_BOUND = 7;
 
+    // The in-band element error with shaping must sit this far below
+    // thermometer coding, the figure the specification asks of the model.
+    localparam real MIN_SHAPING_DB = 20.0;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_therm = 1'b0;
@@ -63,6 +67,134 @@ module encoder_tb;
             end
         end
     end
+
+    // Watch each block's zero-state choice
+    // In a zero state an odd input goes one unit up or down. Without dither
+    // the second flip-flop picks the sign, and a dithered block inverts that
+    // pick while its dither bit is 1.
+    logic watching = 1'b0;
+    int   zero_events [7];
+    int   dithered_picks [7];
+    int   wrong_picks [7];
+    logic zero_state [7];
+    logic second_state [7];
+    logic odd_input [7];
+
+    assign zero_state[0] = dut.layer3.first ^ dut.layer3.second;
+    assign zero_state[1] = dut.layer2[0].block.first ^ dut.layer2[0].block.second;
+    assign zero_state[2] = dut.layer2[1].block.first ^ dut.layer2[1].block.second;
+    assign zero_state[3] = dut.layer1[0].block.first ^ dut.layer1[0].block.second;
+    assign zero_state[4] = dut.layer1[1].block.first ^ dut.layer1[1].block.second;
+    assign zero_state[5] = dut.layer1[2].block.first ^ dut.layer1[2].block.second;
+    assign zero_state[6] = dut.layer1[3].block.first ^ dut.layer1[3].block.second;
+    assign second_state[0] = dut.layer3.second;
+    assign second_state[1] = dut.layer2[0].block.second;
+    assign second_state[2] = dut.layer2[1].block.second;
+    assign second_state[3] = dut.layer1[0].block.second;
+    assign second_state[4] = dut.layer1[1].block.second;
+    assign second_state[5] = dut.layer1[2].block.second;
+    assign second_state[6] = dut.layer1[3].block.second;
+    assign odd_input[0] = dut.layer3.number[0];
+    assign odd_input[1] = dut.layer2[0].block.number[0];
+    assign odd_input[2] = dut.layer2[1].block.number[0];
+    assign odd_input[3] = dut.layer1[0].block.number[0];
+    assign odd_input[4] = dut.layer1[1].block.number[0];
+    assign odd_input[5] = dut.layer1[2].block.number[0];
+    assign odd_input[6] = dut.layer1[3].block.number[0];
+
+    always @(posedge clk) begin
+        if (watching) begin
+            for (int b = 0; b < 7; b++) begin
+                if (zero_state[b] && odd_input[b]) begin
+                    // Only the top block may follow the dither
+                    logic expected_up;
+                    logic went_up;
+                    expected_up = second_state[b] ^ (b == 0 ? dut.dither : 1'b0);
+                    went_up = difference[b] > 0;
+                    zero_events[b]++;
+                    if (went_up != second_state[b])
+                        dithered_picks[b]++;
+                    if (went_up != expected_up)
+                        wrong_picks[b]++;
+                end
+            end
+        end
+    end
+
+    // Element error of unequal weights in band
+    // The weights are 1 plus a fixed error per element, in parts per
+    // thousand. The error sequence is the weighted sum less its straight-line
+    // fit against the code, so the gain and offset of the weights drop out.
+    localparam int STREAM_LENGTH = 4096;
+    localparam int BAND_BINS = 26;
+    localparam real PI = 3.14159265358979323846;
+    real weight_error [8] = '{3.0e-3, -1.0e-3, 2.0e-3, -4.0e-3,
+                              1.0e-3, -2.0e-3, 4.0e-3, -3.0e-3};
+    int  stream_codes [STREAM_LENGTH];
+    real weighted [STREAM_LENGTH];
+
+    // Read the modulator stream
+    task automatic read_stream(input string path);
+        integer file;
+        int value;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot read the stream %s", path);
+        for (int n = 0; n < STREAM_LENGTH; n++) begin
+            if ($fscanf(file, "%d", value) != 1 || value < 0 || value > 8)
+                $fatal(1, "stream %s: no code 0 to 8 at line %0d", path, n + 1);
+            stream_codes[n] = value;
+        end
+        $fclose(file);
+    endtask
+
+    // Run the stream and weigh each element
+    task automatic weigh_stream(input logic thermometer_mode);
+        @(negedge clk);
+        test_therm = thermometer_mode;
+        repeat (4) step(4'd4);
+        for (int n = 0; n < STREAM_LENGTH; n++) begin
+            step(4'(stream_codes[n]));
+            check_outputs(4'(stream_codes[n]));
+            weighted[n] = 0.0;
+            for (int k = 0; k < 8; k++)
+                weighted[n] += d[k] * (1.0 + weight_error[k]);
+        end
+        @(negedge clk);
+        test_therm = 1'b0;
+    endtask
+
+    // Sum the windowed in-band power of the fitted error
+    function automatic real inband_error_power();
+        real sum_code = 0.0, sum_value = 0.0, sum_square = 0.0, sum_product = 0.0;
+        real slope, offset, error_value, window, angle, real_part, imaginary_part;
+        real power = 0.0;
+        real count = STREAM_LENGTH;
+        for (int n = 0; n < STREAM_LENGTH; n++) begin
+            sum_code += stream_codes[n];
+            sum_value += weighted[n];
+            sum_square += stream_codes[n] * stream_codes[n];
+            sum_product += stream_codes[n] * weighted[n];
+        end
+        slope = (count * sum_product - sum_code * sum_value)
+              / (count * sum_square - sum_code * sum_code);
+        offset = (sum_value - slope * sum_code) / count;
+        for (int bin = 0; bin <= BAND_BINS; bin++) begin
+            real_part = 0.0;
+            imaginary_part = 0.0;
+            for (int n = 0; n < STREAM_LENGTH; n++) begin
+                // Blackman-Harris, four terms
+                angle = 2.0 * PI * n / STREAM_LENGTH;
+                window = 0.35875 - 0.48829 * $cos(angle) + 0.14128 * $cos(2.0 * angle)
+                       - 0.01168 * $cos(3.0 * angle);
+                error_value = weighted[n] - slope * stream_codes[n] - offset;
+                real_part += window * error_value * $cos(angle * bin);
+                imaginary_part -= window * error_value * $sin(angle * bin);
+            end
+            power += real_part * real_part + imaginary_part * imaginary_part;
+        end
+        return power;
+    endfunction
 
     // Record one named check
     task automatic finish_check(input string name);
@@ -134,6 +266,10 @@ module encoder_tb;
         logic previous;
         logic [14:0] start;
         logic [3:0] value;
+        string stream_path;
+        real shaped_power;
+        real thermometer_power;
+        real shaping_db;
         errors = 0;
 
         // Mid-scale while reset is held
@@ -279,6 +415,58 @@ module encoder_tb;
         if (dut.lfsr.state !== 15'd1)
             error($sformatf("state %h after the all-zero state", dut.lfsr.state));
         finish_check("LFSR leaves the all-zero state");
+
+        // Dither acts on the top block only
+        $display("zero-state choices over %0d random codes", RANDOM_CYCLES);
+        reset_encoder();
+        repeat (2) step(4'd0);
+        for (int b = 0; b < 7; b++) begin
+            zero_events[b] = 0;
+            dithered_picks[b] = 0;
+            wrong_picks[b] = 0;
+        end
+        watching = 1'b1;
+        for (int n = 0; n < RANDOM_CYCLES; n++)
+            step(random_code());
+        watching = 1'b0;
+        for (int b = 0; b < 7; b++)
+            $display("  block %0d: %0d zero-state odd inputs, %0d picks against the second flip-flop",
+                     b, zero_events[b], dithered_picks[b]);
+        if (zero_events[0] < 100)
+            error($sformatf("top block met only %0d zero-state odd inputs", zero_events[0]));
+        if (wrong_picks[0] != 0)
+            error($sformatf("top block ignored the dither %0d times", wrong_picks[0]));
+        if (dithered_picks[0] < zero_events[0] / 4)
+            error($sformatf("dither changed only %0d of %0d top-block picks",
+                            dithered_picks[0], zero_events[0]));
+        finish_check("top block zero-state choice follows the dither");
+        for (int b = 1; b < 7; b++) begin
+            if (zero_events[b] < 100)
+                error($sformatf("block %0d met only %0d zero-state odd inputs", b, zero_events[b]));
+            if (wrong_picks[b] != 0)
+                error($sformatf("block %0d followed the dither %0d times", b, wrong_picks[b]));
+        end
+        finish_check("lower blocks ignore the dither");
+
+        // Element error in band, shaped against thermometer coding
+        if (!$value$plusargs("stream=%s", stream_path))
+            $fatal(1, "no +stream=FILE given");
+        $display("element error of unequal weights on %s", stream_path);
+        read_stream(stream_path);
+        reset_encoder();
+        weigh_stream(1'b0);
+        shaped_power = inband_error_power();
+        weigh_stream(1'b1);
+        thermometer_power = inband_error_power();
+        if (shaped_power <= 0.0 || thermometer_power <= 0.0) begin
+            error("no element error in band");
+        end else begin
+            shaping_db = 10.0 * $log10(thermometer_power / shaped_power);
+            $display("  in-band element error %.1f dB below thermometer coding", shaping_db);
+            if (shaping_db < MIN_SHAPING_DB)
+                error($sformatf("shaping gain %.1f dB below %.1f dB", shaping_db, MIN_SHAPING_DB));
+        end
+        finish_check("element error shaped out of band");
 
         $display("encoder: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
