@@ -6,10 +6,11 @@ STREAMS := build/streams
 
 .PHONY: all sources main test unit-tests boot-switch bias-ramp signoff clean
 
-all: encoder streams sources main
+all: encoder streams sources layout main
 
 include rtl/encoder.mk
 include model/modulator.mk
+include layout/layout.mk
 
 # Code sources for the whole-circuit benches
 sources: $(STREAMS)/stream_pwl.spice $(STREAMS)/levels_pwl.spice \

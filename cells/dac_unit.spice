@@ -15,14 +15,4 @@ xrefn_n bot_n refn_n vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xreset_n top_n p1 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 kOhm at ss_cold, phi1 only
 xtransfer_n top_n p2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.66 kOhm at 0.3 V, ss_cold
 
-* Estimated wire loads
-* Bottom plate: metal3 plate over field (about 6 fF) plus switch routing.
-cbot_p bot_p vss 15f
-cbot_n bot_n vss 15f
-* Top plate: via stack and route to both switches.
-ctop_p top_p vss 4f
-ctop_n top_n vss 4f
-* Summing bus: share of one element.
-csum_p sump vss 5f
-csum_n sumn vss 5f
 .ends dac_unit
