@@ -50,10 +50,16 @@ set tile_width 20.0
 set tile_height 34.0
 set unit_size 15.66
 
-# Capacitor placement: met3 of the generated unit spans 8.76 um either side of its centre
+# Capacitor placement: met3 of the generated unit spans 8.76 um either side of its centre.
+# The top-plate contact covers 20% of the plate, a strip from 2.255 um left of the centre to
+# 0.795 um right of it. Magic counts met4 over the bottom plate as wiring capacitance although
+# capm shields it, so a full contact would add 4.5% to every unit in the extracted netlist.
 set cap_x 10.0
 set cap_y 25.53
-set cap_top_plate_bottom [expr {$cap_y - 7.635}]
+set contact_coverage 20
+set contact_left [expr {$cap_x - 2.255}]
+set contact_right [expr {$cap_x + 0.795}]
+set cap_top_plate_bottom [expr {$cap_y - 7.63}]
 
 # Switch row
 set device_y 13.6
@@ -83,7 +89,7 @@ set stub_bottom 0.2
 set track_pitch 0.6
 set track_first 0.5
 set track_width 0.3
-set track_index {vss 0 vdd 1 vrefp 2 vrefn 3 p1 4 p2 5 sump 6 sumn 7}
+set track_index {p1 0 p2 1 vdd 2 vrefp 3 sump 4 vss 5 sumn 6 vrefn 7}
 
 proc track_y {index} {
     global track_pitch track_first
@@ -97,10 +103,11 @@ proc stub {x top} {
 
 # Unit capacitor with its bottom plate on met3 and top plate on met4
 proc unit_capacitor {name} {
-    global unit_size cap_x cap_y
+    global unit_size cap_x cap_y contact_coverage
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $unit_size
     dict set p l $unit_size
+    dict set p ccov $contact_coverage
     box [um [expr {$cap_x - 8.76}]] [um [expr {$cap_y - 8.03}]] \
         [um [expr {$cap_x - 8.76}]] [um [expr {$cap_y - 8.03}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
@@ -167,7 +174,8 @@ rect metal2 10.66 [expr {$bridge_y - 0.2}] 11.65 [expr {$bridge_y + 0.2}]
 via2 11.45 $bridge_y
 rect metal3 11.2 [expr {$bridge_y - 0.25}] 11.7 [expr {$bridge_y + 0.95}]
 via3 11.45 [expr {$bridge_y + 0.7}]
-rect metal4 11.15 [expr {$bridge_y + 0.48}] 11.75 [expr {$cap_top_plate_bottom + 0.5}]
+rect metal4 [expr {$contact_right - 0.6}] [expr {$bridge_y + 0.48}] 11.67 [expr {$bridge_y + 0.92}]
+rect metal4 [expr {$contact_right - 0.6}] [expr {$bridge_y + 0.48}] $contact_right [expr {$cap_top_plate_bottom + 0.5}]
 
 # Bodies: the PMOS well ring to vdd, the NMOS rings joined to vss
 rect metal1 [expr {$stub(vdd) - 0.19}] [expr {$device_y + 2.54}] [expr {$pfet_x + 0.865}] [expr {$device_y + 2.77}]
@@ -185,7 +193,7 @@ load dac_array_dummy
 unit_capacitor dummy_cap
 
 # Join the plates with met4 and take the bottom plate down to the vrefn stub
-rect metal4 [expr {$cap_x + 6.5}] [expr {$cap_y - 1.0}] [expr {$cap_x + 8.6}] [expr {$cap_y + 1.0}]
+rect metal4 [expr {$contact_right - 0.5}] [expr {$cap_y - 1.0}] [expr {$cap_x + 8.6}] [expr {$cap_y + 1.0}]
 rect metal3 4.85 [expr {$device_y - 0.25}] 5.55 [expr {$cap_y - 7.9}]
 via2 5.2 $device_y
 stub $stub(dummy) [expr {$device_y + 0.2}]
@@ -212,8 +220,9 @@ set columns 6
 set array_width [expr {$columns * $tile_width}]
 set array_height [expr {$rows * $tile_height}]
 
-# Shared buses on met2 left of the array, in this order from the array outwards
-set buses {vrefn vrefp vdd vss p1 p2 sump sumn}
+# Shared buses on met2 left of the array, in this order from the array outwards.
+# Quiet nets lie between and beside the summing buses, here and in the track channels.
+set buses {vrefn sump vss sumn vrefp vdd p1 p2}
 set bus_width 0.8
 set bus_pitch 1.5
 set column_index 0
@@ -221,7 +230,7 @@ foreach net $buses {
     set bus_x($net) [expr {-1.2 - $bus_pitch * $column_index}]
     incr column_index
 }
-set left_edge [expr {$bus_x(sumn) - $bus_width / 2}]
+set left_edge [expr {$bus_x([lindex $buses end]) - $bus_width / 2}]
 set right_edge [expr {$array_width + 1.0}]
 
 for {set row 0} {$row < $rows} {incr row} {
@@ -243,7 +252,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set core_column [expr {$column - 1}]
         if {!$in_core || $column < 1 || $column > 4} {
             getcell dac_array_dummy child 0 0 parent [um $base_x] [um $base_y]
-            via1 [expr {$base_x + $stub(dummy)}] [expr {$base_y + [track_y 3]}]
+            via1 [expr {$base_x + $stub(dummy)}] [expr {$base_y + [track_y [dict get $track_index vrefn]]}]
             continue
         }
         getcell dac_array_tile child 0 0 parent [um $base_x] [um $base_y]
