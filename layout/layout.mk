@@ -8,6 +8,9 @@ LAYOUT_BUILD := build/layout
 
 layout: $(LAYOUT_BUILD)/dac_array.gds
 
+# Sign-off reads the drawn array, and CI reaches it through make test
+signoff: layout
+
 # Magic prints every box it draws, so its log goes to a file and only the script's own lines are shown
 $(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl
 	mkdir -p $(@D)
