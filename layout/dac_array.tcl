@@ -51,13 +51,12 @@ set tile_height 34.0
 set unit_size 15.66
 
 # Capacitor placement: met3 of the generated unit spans 8.76 um either side of its centre.
-# The top-plate contact covers 20% of the plate, a strip from 2.255 um left of the centre to
-# 0.795 um right of it. Magic counts met4 over the bottom plate as wiring capacitance although
+# The top-plate contact covers 20% of the plate, a strip that ends 0.795 um right of the
+# centre. Magic counts met4 over the bottom plate as wiring capacitance although
 # capm shields it, so a full contact would add 4.5% to every unit in the extracted netlist.
 set cap_x 10.0
 set cap_y 25.53
 set contact_coverage 20
-set contact_left [expr {$cap_x - 2.255}]
 set contact_right [expr {$cap_x + 0.795}]
 set cap_top_plate_bottom [expr {$cap_y - 7.63}]
 
@@ -139,7 +138,7 @@ proc source_jog {strip_x stub_x} {
 puts "dac_array: drawing the unit tile"
 load dac_array_tile
 
-# Draw the switches
+# Draw the switches, sized as in the unit's schematic
 set gate_options {topc 0 botc 1 viagt 100}
 device pfet_01v8_lvt refp_switch $pfet_x $device_y [dict merge $gate_options {w 4 l 0.35}]
 device nfet_01v8 refn_switch $refn_x $device_y [dict merge $gate_options {w 4 l 0.15}]
