@@ -51,13 +51,13 @@ set tile_height 34.0
 set unit_size 15.66
 
 # Capacitor placement: met3 of the generated unit spans 8.76 um either side of its centre.
-# The top-plate contact covers 20% of the plate, a strip that ends 0.795 um right of the
-# centre. Magic counts met4 over the bottom plate as wiring capacitance although
-# capm shields it, so a full contact would add 4.5% to every unit in the extracted netlist.
+# The top-plate contact is a strip over 10% of the plate, which the generator centres 0.73 um
+# left of the plate's centre. Magic counts met4 over the bottom plate as wiring capacitance
+# although capm shields it, so a full contact would add 4.5% to every extracted unit.
 set cap_x 10.0
 set cap_y 25.53
-set contact_coverage 20
-set contact_right [expr {$cap_x + 0.795}]
+set contact_coverage 10
+set contact_right [expr {$cap_x - 0.73 + 0.5 * 15.26 * $contact_coverage / 100.0}]
 set cap_top_plate_bottom [expr {$cap_y - 7.63}]
 
 # Switch row

@@ -44,13 +44,13 @@ The shared nets run on met2 buses left of the array, labelled at their top ends.
 
 ## Extraction
 
-The top-plate contact covers 20% of the plate (the generator's `ccov`). Magic counts met4 over the bottom plate as wiring capacitance although capm lies between them and shields it, and a full contact put 22.5 fF from each top plate to its own bottom plate in the extracted netlist, 4.5% of Cu. With the narrow contact that term is 6.4 fF (1.3%). It is left in the netlist as extracted, so the extracted unit reads high by that amount against the damping capacitor, which is still simulated as a schematic.
+The top-plate contact covers 10% of the plate (the generator's `ccov`). Magic counts met4 over the bottom plate as wiring capacitance although capm lies between them and shields it. A full contact put 22.5 fF from each top plate to its own bottom plate in the extracted netlist, 4.5% of Cu, and the narrow one leaves 4.2 fF (0.85%). The term is left in the netlist as extracted, so the extracted unit reads high by that amount against the damping capacitor, which is still simulated as a schematic.
 
 | extracted net | capacitance (fF) |
 |---|---|
-| each top-plate route, all couplings | 8.95 to 8.97 |
-| of which to its own bottom plate | 6.43 |
-| each bottom plate, all couplings | 16.8 |
+| each top-plate route, all couplings | 6.92 to 6.93 |
+| of which to its own bottom plate | 4.23 |
+| each bottom plate, all couplings | 14.4 to 14.8 |
 | sump | 150.3 |
 | sumn | 151.3 |
-| all wiring (dac_array.wiring_fF) | 1511 |
+| all wiring (dac_array.wiring_fF) | 1488 |
