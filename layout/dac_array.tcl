@@ -146,7 +146,7 @@ device nfet_01v8 reset_switch $reset_x $device_y [dict merge $gate_options {w 2 
 device nfet_01v8 transfer_switch $transfer_x $device_y [dict merge $gate_options {w 2 l 0.15}]
 unit_capacitor unit_cap
 
-# Gate contacts and their stubs
+# Gate contacts and their stubs, at the tops of the generator's lower gate pads
 gate_stub $stub(refp_gate) [expr {$device_y - 2.025}]
 gate_stub $stub(refn_gate) [expr {$device_y - 2.005}]
 gate_stub $stub(p1) [expr {$device_y - 1.005}]
