@@ -6,15 +6,16 @@ Ardivo settled output after a supply step
 .include benches/fixture/testbed.spice
 .include build/streams/supply_pwl.spice
 
-* supply, stepped toward mid-range at cycle 8 of each 16-cycle code block
+* supply, stepped toward mid-range at cycle 8 of each 18-cycle code block and back at cycle 14
 .param step={vdd > 1.8 ? -0.1 : 0.1}
-.param block1={4*period} block2={20*period} block3={36*period}
+.param block1={8*period} block2={26*period} block3={44*period}
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd}
 + {block1+8*period} {vdd} {block1+8*period+10n} {vdd+step}
-+ {block2} {vdd+step} {block2+10n} {vdd}
++ {block1+14*period} {vdd+step} {block1+14*period+10n} {vdd}
 + {block2+8*period} {vdd} {block2+8*period+10n} {vdd+step}
-+ {block3} {vdd+step} {block3+10n} {vdd}
-+ {block3+8*period} {vdd} {block3+8*period+10n} {vdd+step})
++ {block2+14*period} {vdd+step} {block2+14*period+10n} {vdd}
++ {block3+8*period} {vdd} {block3+8*period+10n} {vdd+step}
++ {block3+14*period} {vdd+step} {block3+14*period+10n} {vdd})
 rsupply vdd_src vdd 0.2
 
 * clock, low in the sample phase for the first half period
@@ -25,10 +26,10 @@ xencoder clk rst_n test_therm code0 code1 code2 code3 d0 d1 d2 d3 d4 d5 d6 d7 ov
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .control
-save v(outp) v(outn)
-tran 0.5n 17.8u 0 2n uic
+save v(outp) v(outn) v(vdd)
+tran 0.5n 20.84u 0 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat v(outp) v(outn)
+wrdata supply.dat v(outp) v(outn) v(vdd)
 .endc
 .end

@@ -324,7 +324,9 @@ proc measure::decay_fit {samples pole} {
 }
 
 # Extrapolate the settled level of a window of held samples
-proc measure::settled_level {samples first count} {
+# With a pole given, the decay is fitted at that pole alone. Otherwise the
+# pole is searched.
+proc measure::settled_level {samples first count {pole {}}} {
     if {$count < 4 || $first < 0 || $first + $count > [llength $samples]} {
         error "a settled level needs four samples inside [llength $samples], not $first+$count"
     }
@@ -332,6 +334,9 @@ proc measure::settled_level {samples first count} {
     set spread [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
     if {$spread < 1e-9} {
         return [lindex $window end]
+    }
+    if {$pole ne {}} {
+        return [lindex [decay_fit $window $pole] 0]
     }
 
     # Search the pole by golden section on the fit residual
@@ -355,4 +360,118 @@ proc measure::held_output {path period count} {
     set table [read_table $path {time v(outp) v(outn)}]
     set difference [difference [dict get $table v(outp)] [dict get $table v(outn)]]
     return [held_samples [dict get $table time] $difference [expr {$period / 2 - 2e-9}] $period $count]
+}
+
+# Supply edges, as crossings of the level midway between the supply's two
+# levels after a start time
+proc measure::supply_edges {times values start} {
+    set levels {}
+    foreach time $times value $values {
+        if {$time >= $start} {
+            lappend levels $value
+        }
+    }
+    if {[llength $levels] < 2} {
+        error "no supply trace after [format %.4g $start] s"
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$high - $low < 0.05} {
+        error "the supply does not step after [format %.4g $start] s"
+    }
+    set threshold [expr {($low + $high) / 2}]
+    set edges {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$time >= $start && $previous_value ne {}
+                && ($previous_value - $threshold) * ($value - $threshold) < 0} {
+            lappend edges [expr {$previous_time + ($threshold - $previous_value)
+                * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+# Settled shift at each supply edge
+# Sample k holds code k - latency. Samples are grouped by code and by the
+# supply edges before their read time, and the first sample after a code
+# change or a supply edge is left out. Each edge with the same code on both
+# sides gives the settled level of the last window samples before and after
+# it. The shift is the level at the stepped supply less that at the nominal
+# one, so the step and its return read alike. The supply must start at its
+# nominal level. Returns edge time, code and shift in volts for each edge.
+proc measure::supply_shifts {codes samples read_times edges window pole} {
+    variable latency
+    set count [llength $samples]
+    if {$count != [llength $read_times]} {
+        error "samples and read times differ in length"
+    }
+    if {[llength $edges] == 0} {
+        error "no supply edge"
+    }
+
+    # Group the samples
+    set groups {}
+    set group {}
+    set previous {}
+    for {set k $latency} {$k < $count} {incr k} {
+        set code [lindex $codes [expr {min($k - $latency, [llength $codes] - 1)}]]
+        set interval 0
+        foreach edge $edges {
+            if {$edge < [lindex $read_times $k]} {
+                incr interval
+            }
+        }
+        set key [list $code $interval]
+        if {$key ne $previous} {
+            if {[llength $group]} {
+                lappend groups $previous $group
+            }
+            set group {}
+            set previous $key
+            continue
+        }
+        lappend group [lindex $samples $k]
+    }
+    if {[llength $group]} {
+        lappend groups $previous $group
+    }
+
+    # Level on each side of each edge
+    set result {}
+    for {set index 0} {$index < [llength $edges]} {incr index} {
+        set before {}
+        set after {}
+        foreach {key values} $groups {
+            lassign $key code interval
+            if {$interval == $index} {
+                set before [list $code $values]
+            } elseif {$interval == $index + 1 && $after eq {}} {
+                set after [list $code $values]
+            }
+        }
+        set time [lindex $edges $index]
+        if {$before eq {} || $after eq {} || [lindex $before 0] != [lindex $after 0]} {
+            continue
+        }
+        set levels {}
+        foreach side [list $before $after] {
+            set values [lindex $side 1]
+            if {[llength $values] < $window} {
+                error [format "the edge at %.4g s has only %d settled samples on one side, not %d" \
+                    $time [llength $values] $window]
+            }
+            lappend levels [settled_level $values [expr {[llength $values] - $window}] $window $pole]
+        }
+        lassign $levels level_before level_after
+        set shift [expr {$level_after - $level_before}]
+        if {$index % 2} {
+            set shift [expr {-$shift}]
+        }
+        lappend result [list $time [lindex $before 0] $shift]
+    }
+    return $result
 }

@@ -4,35 +4,46 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set period 325.5208e-9
 
-# Blocks of 16 cycles after four reset cycles; the supply steps at cycle 8
-# of each block and returns at its end, as in benches/supply.sp. Each level
-# is extrapolated from the five held samples before the step or the end.
-set first_block 4
-set block 16
-set step_cycle 8
+# Level of each window, fitted at the integrator pole
 set window 5
+set pole [expr {2.0 / 3}]
+
+# Edges after the supply ramp and reset, three steps and their returns
+set start 2e-6
+set expected 6
 
 if {[catch {
     set directory $::env(SIGNOFF_DIR)
     set codes [measure::read_codes tests/cases/supply_codes.txt]
-    set samples [measure::held_output [file join $directory supply.dat] $period [expr {[llength $codes] + $measure::latency}]]
+    set count [expr {[llength $codes] + $measure::latency}]
+    set path [file join $directory supply.dat]
+    set samples [measure::held_output $path $period $count]
+    set read_times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend read_times [expr {$period / 2 - 2e-9 + $k * $period}]
+    }
+    set table [measure::read_table $path {time v(vdd)}]
+    set edges [measure::supply_edges [dict get $table time] [dict get $table v(vdd)] $start]
+    if {[llength $edges] != $expected} {
+        error "found [llength $edges] supply edges, not $expected"
+    }
+    set shifts [measure::supply_shifts $codes $samples $read_times $edges $window $pole]
+    if {[llength $shifts] != $expected} {
+        error "measured [llength $shifts] of $expected supply edges at a held code"
+    }
     set pairs {}
-    for {set start $first_block} {$start + $block <= [llength $codes]} {incr start $block} {
-        set before [measure::settled_level $samples \
-            [expr {$start + $step_cycle - $window + $measure::latency}] $window]
-        set after [measure::settled_level $samples \
-            [expr {$start + $block - $window + $measure::latency}] $window]
-        puts [format "post_supply: code %d, %+.5f V before, %+.5f V after" \
-            [lindex $codes $start] $before $after]
-        lappend pairs $before $after
+    set index 0
+    foreach entry $shifts {
+        lassign $entry time code shift
+        puts [format "post_supply: %s at %.3f us, code %d, shift %+.1f uV" \
+            [expr {$index % 2 ? "return" : "step"}] [expr {$time * 1e6}] $code [expr {$shift * 1e6}]]
+        lappend pairs 0.0 $shift
+        incr index
     }
-    if {[llength $pairs] != 6} {
-        error "expected three code blocks, found [expr {[llength $pairs] / 2}]"
-    }
-    set shift [measure::worst_shift $pairs]
+    set worst [measure::worst_shift $pairs]
 } message]} {
     puts stderr "post_supply: $message"
     exit 1
 }
 
-puts [format "shift_pct_fs = %.6g" $shift]
+puts [format "shift_pct_fs = %.6g" $worst]

@@ -66,6 +66,27 @@ check "worst shift in the other order" {[near [measure::worst_shift {0.8 0.798 0
 check "positive shift" {[near [measure::worst_shift {-0.8 -0.7984 0.0 0.0001}] 0.1 1e-9]}
 check "odd list is refused" {[fails {measure::worst_shift {0.1 0.2 0.3}}]}
 
+# Supply edges
+set supply_times {0 1 2 3 4 5 6 7}
+set supply_values {0 1.8 1.8 1.9 1.9 1.8 1.8 1.8}
+set edges [measure::supply_edges $supply_times $supply_values 1]
+check "supply step and return are found" {[llength $edges] == 2 && [near [lindex $edges 0] 2.5 1e-9] && [near [lindex $edges 1] 4.5 1e-9]}
+check "the ramp is left out" {[llength [measure::supply_edges $supply_times $supply_values 0.5]] == 2}
+check "a flat supply fails" {[fails {measure::supply_edges $supply_times {0 1.8 1.8 1.8 1.8 1.8 1.8 1.8} 1}]}
+
+# Supply shifts, one held code, a step at 6.5 and its return at 13.5
+set shift_codes [lrepeat 20 8]
+set shift_samples {}
+set shift_times {}
+for {set k 0} {$k < 22} {incr k} {
+    lappend shift_times [expr {$k + 0.5}]
+    lappend shift_samples [expr {$k >= 7 && $k < 14 ? 0.8004 : 0.8}]
+}
+set shifts [measure::supply_shifts $shift_codes $shift_samples $shift_times {6.5 13.5} 4 [expr {2.0 / 3}]]
+check "step reads +0.4 mV" {[near [lindex $shifts 0 2] 0.0004 1e-9]}
+check "return reads +0.4 mV too" {[near [lindex $shifts 1 2] 0.0004 1e-9]}
+check "a short window fails" {[fails {measure::supply_shifts $shift_codes $shift_samples $shift_times {6.5 13.5} 7 [expr {2.0 / 3}]}]}
+
 # Settling of a known exponential
 set times {}
 set values {}

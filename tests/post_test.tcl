@@ -79,26 +79,72 @@ check "levels read even steps" {[near [dict get $figures min_step_lsb] 1.01 0.00
 write_held [file join $work levels.dat] $samples 1
 check "garbled levels data fails" {[catch {run_post post_levels.tcl}] == 1}
 
-# Supply shift of 1.2 mV on the code 8 block
-set codes [measure::read_codes [file join $here cases supply_codes.txt]]
-set samples [response $codes $pole]
-set shifted {}
-set index 0
-foreach value $samples {
-    set cycle [expr {$index - 2}]
-    set offset 0.0
-    if {$cycle >= 44} {
-        set offset 0.0012
-    } elseif {$cycle >= 12 && $cycle < 20} {
-        set offset -0.0004
-    }
-    lappend shifted [expr {$value + $offset}]
-    incr index
+# Supply steps of the bench, three 18-cycle code blocks from cycle 8,
+# each stepped at its cycle 8 and returned at its cycle 14
+set supply_edges {}
+foreach block {8 26 44} {
+    lappend supply_edges [expr {($block + 8) * $period}] [expr {($block + 14) * $period}]
 }
-write_held [file join $work supply.dat] $shifted
+
+# Write a held output with its supply, the offset of each supply interval
+# building up with the integrator pole from the true edge times
+proc write_supply {path targets {garble 0}} {
+    global period here supply_edges
+    set pole [expr {2.0 / 3}]
+    set codes [measure::read_codes [file join $here cases supply_codes.txt]]
+    set samples [response $codes $pole]
+    set channel [open $path w]
+    puts $channel " time v(outp) v(outn) v(vdd)"
+    set offset 0.0
+    set index 0
+    foreach value $samples {
+        set read [expr {$index * $period + $period / 2 - 2e-9}]
+        set interval 0
+        foreach edge $supply_edges {
+            if {$edge < $read} {
+                incr interval
+            }
+        }
+        set offset [expr {$pole * $offset + (1 - $pole) * [lindex $targets $interval]}]
+        set level [expr {$value + $offset}]
+        foreach time [list [expr {$read - 20e-9}] $read] {
+            set supply [expr {$interval % 2 ? 1.9 : 1.8}]
+            puts $channel [format " %.12e %.9f %.9f %.4f" $time [expr {0.9 + $level / 2}] [expr {0.9 - $level / 2}] $supply]
+        }
+        if {$garble && $index == 30} {
+            puts $channel " 1.0e-5 0.9 0.9"
+        }
+        incr index
+    }
+    close $channel
+}
+
+# Shift of +0.1 % FS on the code 8 block
+set supply [file join $work supply.dat]
+write_supply $supply {0 0 0 0 0 0.0016 0}
 set figures [run_post post_supply.tcl]
-check "supply reads a 0.075 % FS shift" {[near [dict get $figures shift_pct_fs] 0.075 0.001]}
-file delete [file join $work supply.dat]
+check "supply reads a +0.100 % FS shift" {[near [dict get $figures shift_pct_fs] 0.100 0.005]}
+
+# Unequal shifts on two blocks, in both orders
+write_supply $supply {0 0 0 0.00064 0 -0.00112 0}
+set figures [run_post post_supply.tcl]
+check "supply picks -0.07 % FS on the last block" {[near [dict get $figures shift_pct_fs] -0.070 0.005]}
+write_supply $supply {0 0 0 -0.00112 0 0.00064 0}
+set figures [run_post post_supply.tcl]
+check "supply picks -0.07 % FS on the middle block" {[near [dict get $figures shift_pct_fs] -0.070 0.005]}
+
+# Step and return unequal, in both orders
+write_supply $supply {0 0.00032 -0.00064 0 0 0 0}
+set figures [run_post post_supply.tcl]
+check "supply picks the return's +0.06 % FS" {[near [dict get $figures shift_pct_fs] 0.060 0.005]}
+write_supply $supply {0 0.00096 0.00064 0 0 0 0}
+set figures [run_post post_supply.tcl]
+check "supply picks the step's +0.06 % FS" {[near [dict get $figures shift_pct_fs] 0.060 0.005]}
+
+# Bad input
+write_supply $supply {0 0 0 0 0 0 0} 1
+check "garbled supply data fails" {[catch {run_post post_supply.tcl}] == 1}
+file delete $supply
 check "missing supply data fails" {[catch {run_post post_supply.tcl}] == 1}
 
 # Settling of a known exponential after the transfer phase rises
