@@ -13,7 +13,9 @@ include model/modulator.mk
 
 # Code sources for the whole-circuit benches
 sources: $(STREAMS)/stream_pwl.spice $(STREAMS)/levels_pwl.spice \
-	$(STREAMS)/supply_pwl.spice $(STREAMS)/settle_pwl.spice
+	$(STREAMS)/supply_pwl.spice $(STREAMS)/settle_pwl.spice \
+	$(STREAMS)/levels_bits.spice $(STREAMS)/supply_bits.spice $(STREAMS)/settle_bits.spice \
+	$(STREAMS)/startup_bits.spice
 
 $(STREAMS)/stream_pwl.spice: $(STREAMS)/stream.txt scripts/codes_pwl.tcl
 	tclsh scripts/codes_pwl.tcl $< $@
@@ -28,6 +30,20 @@ $(STREAMS)/supply_pwl.spice: tests/cases/supply_codes.txt scripts/codes_pwl.tcl
 $(STREAMS)/settle_pwl.spice: tests/cases/settle_codes.txt scripts/codes_pwl.tcl
 	tclsh scripts/codes_pwl.tcl $< $@ 325.5208 1 22
 
+# Encoder bits from the RTL for the benches that hold codes
+$(STREAMS)/%_bits.spice: tests/cases/%_codes.txt $(ENCODER_BUILD)/encoder_pwl.vvp
+	mkdir -p $(@D)
+	vvp -n $(ENCODER_BUILD)/encoder_pwl.vvp +codes=$< +out=$@
+
+$(STREAMS)/settle_bits.spice: tests/cases/settle_codes.txt $(ENCODER_BUILD)/encoder_pwl.vvp
+	mkdir -p $(@D)
+	vvp -n $(ENCODER_BUILD)/encoder_pwl.vvp +codes=$< +out=$@ +stretch=22
+
+# The start-up bench releases reset halfway up its 10 us ramp
+$(STREAMS)/startup_bits.spice: tests/cases/startup_codes.txt $(ENCODER_BUILD)/encoder_pwl.vvp
+	mkdir -p $(@D)
+	vvp -n $(ENCODER_BUILD)/encoder_pwl.vvp +codes=$< +out=$@ +ramp=10000 +release=5000
+
 # Whole circuit at the typical corner on a modulator stream
 main: encoder sources
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
@@ -35,9 +51,10 @@ main: encoder sources
 # Tests, then sign-off of every configuration
 test: encoder streams sources unit-tests encoder-test boot-switch signoff
 
-unit-tests: streams
+unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/measure_test.tcl
 	tclsh tests/codes_pwl_test.tcl
+	tclsh tests/encoder_pwl_test.tcl
 	tclsh tests/check_boot_switch_test.tcl
 	tclsh tests/post_test.tcl
 

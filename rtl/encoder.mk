@@ -12,6 +12,11 @@ $(ENCODER_BUILD)/encoder_rtl.vvp: $(ENCODER_SOURCES) rtl/encoder_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s encoder_cosim -o $@ $^
 
+# Bit generator for the static-code benches
+$(ENCODER_BUILD)/encoder_pwl.vvp: $(ENCODER_SOURCES) rtl/encoder_pwl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s encoder_pwl -o $@ $^
+
 # Kit-cell view
 $(ENCODER_BUILD)/encoder_cells.spice: $(ENCODER_SOURCES) rtl/synth.tcl
 	mkdir -p $(@D)
