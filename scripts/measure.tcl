@@ -200,21 +200,26 @@ proc measure::settle_time {times values start tolerance} {
         error "the waveform has no step after $start"
     }
     set last_out {}
+    set index 0
     foreach time $times value $values {
-        if {$time < $start} {
-            continue
+        if {$time >= $start && abs($value - $final) > $band} {
+            set last_out $index
         }
-        if {abs($value - $final) > $band} {
-            set last_out $time
-        }
+        incr index
     }
     if {$last_out eq {}} {
         return 0.0
     }
-    if {$last_out >= [lindex $times end-1]} {
+    if {$last_out >= [llength $times] - 2} {
         error "the waveform never settles"
     }
-    return [expr {$last_out - $start}]
+
+    # Interpolate the entry into the band
+    set t0 [lindex $times $last_out]
+    set t1 [lindex $times $last_out+1]
+    set e0 [expr {abs([lindex $values $last_out] - $final) - $band}]
+    set e1 [expr {abs([lindex $values $last_out+1] - $final) - $band}]
+    return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1) - $start}]
 }
 
 # Read a code file, one code a line
@@ -474,4 +479,236 @@ proc measure::supply_shifts {codes samples read_times edges window pole} {
         lappend result [list $time [lindex $before 0] $shift]
     }
     return $result
+}
+
+# Mean of a sampled waveform between two times, by the trapezoid rule
+proc measure::time_average {times values first last} {
+    if {$last <= $first} {
+        error "the averaging window is empty"
+    }
+    if {$first < [lindex $times 0] || $last > [lindex $times end]} {
+        error [format "the window %.4g to %.4g s lies outside the waveform" $first $last]
+    }
+    set sum 0.0
+    set previous_time $first
+    set previous_value [value_at $times $values $first]
+    foreach time $times value $values {
+        if {$time <= $first} {
+            continue
+        }
+        if {$time >= $last} {
+            break
+        }
+        set sum [expr {$sum + ($time - $previous_time) * ($value + $previous_value) / 2}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [value_at $times $values $last]
+    set sum [expr {$sum + ($last - $previous_time) * ($value + $previous_value) / 2}]
+    return [expr {$sum / ($last - $first)}]
+}
+
+# Supply power over whole clock cycles, from the supply voltage and the
+# current of its source (negative when it delivers)
+proc measure::supply_power {times voltages currents period first_cycle cycles} {
+    if {$cycles < 1} {
+        error "the power window needs at least one cycle"
+    }
+    set power {}
+    foreach voltage $voltages current $currents {
+        lappend power [expr {-$voltage * $current}]
+    }
+    set first [expr {$first_cycle * $period}]
+    set average [time_average $times $power $first [expr {$first + $cycles * $period}]]
+    if {$average <= 0} {
+        error "the supply delivers no power"
+    }
+    return $average
+}
+
+# Last entry of a sampled trace into a band that it then keeps to its end,
+# interpolated between the last sample outside and the first inside. The
+# trace must end with at least dwell samples in the band.
+proc measure::band_entry {times values center half_width dwell} {
+    set count [llength $values]
+    if {$count != [llength $times] || $count == 0} {
+        error "band entry needs equal, non-empty times and values"
+    }
+    if {$half_width <= 0} {
+        error "the band has no width"
+    }
+    set last_out -1
+    for {set k 0} {$k < $count} {incr k} {
+        if {abs([lindex $values $k] - $center) > $half_width} {
+            set last_out $k
+        }
+    }
+    if {$last_out == $count - 1} {
+        error [format "ends at %.6g, outside %.6g +/- %.3g" [lindex $values end] $center $half_width]
+    }
+    if {$count - 1 - $last_out < $dwell} {
+        error "stays in its band for only [expr {$count - 1 - $last_out}] samples at the end, not $dwell"
+    }
+    if {$last_out < 0} {
+        return [lindex $times 0]
+    }
+    set t0 [lindex $times $last_out]
+    set t1 [lindex $times $last_out+1]
+    set e0 [expr {abs([lindex $values $last_out] - $center) - $half_width}]
+    set e1 [expr {abs([lindex $values $last_out+1] - $center) - $half_width}]
+    return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1)}]
+}
+
+# Start-up time from the end of the supply ramp, once a cycle at the held
+# read time. Each signal is a list of name, held values, band centre, band
+# half-width and whether the band is relative to the final value. Returns
+# the time from the ramp's end (0 when every signal is in band by then) and
+# each signal's entry time and supply.
+proc measure::startup {times supply ramp_end signals dwell} {
+    set entries {}
+    set latest {}
+    foreach signal $signals {
+        lassign $signal name values center half_width
+        if {[catch {band_entry $times $values $center $half_width $dwell} entry]} {
+            error "$name $entry"
+        }
+        lappend entries $name $entry [value_at $times $supply $entry]
+        if {$latest eq {} || $entry > $latest} {
+            set latest $entry
+        }
+    }
+    return [list [expr {max(0.0, $latest - $ramp_end)}] $entries]
+}
+
+# Phase margin of a loop gain given as real and imaginary parts against
+# frequency: the first fall of the magnitude through 1, interpolated in log
+# frequency, with the phase unwrapped from the lowest frequency. Returns
+# unity frequency, phase margin in degrees and the gain in dB at the first
+# point.
+proc measure::phase_margin {frequencies real_parts imaginary_parts} {
+    set count [llength $frequencies]
+    if {$count < 2 || $count != [llength $real_parts] || $count != [llength $imaginary_parts]} {
+        error "a loop gain needs equal lists of at least two points"
+    }
+    set pi [expr {acos(-1)}]
+    set phases {}
+    set magnitudes {}
+    set previous {}
+    foreach re $real_parts im $imaginary_parts {
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$previous ne {}} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set previous $phase
+    }
+    if {[lindex $magnitudes 0] <= 1} {
+        error "the loop gain is below 1 at the lowest frequency"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set m1 [lindex $magnitudes $k]
+        if {$m1 > 1} {
+            continue
+        }
+        set m0 [lindex $magnitudes $k-1]
+        set f0 [lindex $frequencies $k-1]
+        set f1 [lindex $frequencies $k]
+        if {$f0 <= 0 || $f1 <= $f0} {
+            error "frequencies must rise and be positive"
+        }
+        set share [expr {log($m0) / (log($m0) - log($m1))}]
+        set unity [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        set phase [expr {[lindex $phases $k-1] + $share * ([lindex $phases $k] - [lindex $phases $k-1])}]
+        return [list $unity [expr {180.0 + $phase}] [expr {20 * log10([lindex $magnitudes 0])}]]
+    }
+    error "the loop gain never falls through 1"
+}
+
+# Least-squares polynomial of a given degree, coefficients from the constant up
+proc measure::fit_polynomial {x y degree} {
+    set count [llength $x]
+    set size [expr {$degree + 1}]
+    if {$count != [llength $y] || $count < $size} {
+        error "a degree $degree fit needs two equal lists of at least $size points"
+    }
+
+    # Build the normal equations
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} {
+            set matrix($row,$column) 0.0
+        }
+    }
+    foreach a $x b $y {
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + pow($a, $row + $column)}]
+            }
+            set matrix($row,$size) [expr {$matrix($row,$size) + $b * pow($a, $row)}]
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($matrix($best,$pivot)) < 1e-300} {
+            error "the fit is singular"
+        }
+        for {set column 0} {$column <= $size} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {$matrix($row,$size) / $matrix($row,$row)}]
+    }
+    return $result
+}
+
+# Third harmonic of a sine through the transfer of the nine code levels
+# A cubic is fitted to the levels against the code scaled to +/-1 at codes 8
+# and 0. A sine of amplitude A through y = c0 + c1 x + c2 x^2 + c3 x^3 has a
+# fundamental of c1 A + 3/4 c3 A^3 and a third harmonic of c3 A^3 / 4.
+proc measure::transfer_hd3 {levels amplitude_dbfs} {
+    if {[llength $levels] != 9} {
+        error "the transfer needs nine levels, got [llength $levels]"
+    }
+    set x {}
+    for {set code 0} {$code <= 8} {incr code} {
+        lappend x [expr {($code - 4) / 4.0}]
+    }
+    lassign [fit_polynomial $x $levels 3] c0 c1 c2 c3
+    set amplitude [expr {pow(10, $amplitude_dbfs / 20.0)}]
+    set fundamental [expr {abs($c1 * $amplitude + 0.75 * $c3 * pow($amplitude, 3))}]
+    set third [expr {abs(0.25 * $c3 * pow($amplitude, 3))}]
+    if {$fundamental <= 0} {
+        error "the transfer has no gain"
+    }
+    return [expr {20 * log10(max($third, 1e-300) / $fundamental)}]
+}
+
+# Mean of the output over each cycle that ends at a held read time
+proc measure::cycle_averages {times values first_read period count} {
+    set averages {}
+    for {set k 0} {$k < $count} {incr k} {
+        set last [expr {$first_read + $k * $period}]
+        lappend averages [time_average $times $values [expr {$last - $period}] $last]
+    }
+    return $averages
 }

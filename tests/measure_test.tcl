@@ -87,6 +87,114 @@ check "step reads +0.4 mV" {[near [lindex $shifts 0 2] 0.0004 1e-9]}
 check "return reads +0.4 mV too" {[near [lindex $shifts 1 2] 0.0004 1e-9]}
 check "a short window fails" {[fails {measure::supply_shifts $shift_codes $shift_samples $shift_times {6.5 13.5} 7 [expr {2.0 / 3}]}]}
 
+# Band entry
+set band_times {0 1 2 3 4 5 6}
+check "entry interpolates the band edge" {[near [measure::band_entry $band_times {0.0 0.5 0.97 0.99 1.0 1.0 1.0} 1.0 0.02 2] 2.5 1e-9]}
+check "entry of a trace in band from the start" {[measure::band_entry $band_times {1 1 1 1 1 1 1} 1.0 0.02 2] == 0}
+check "entry from above" {[near [measure::band_entry $band_times {2.0 1.5 1.03 1.01 1.0 1.0 1.0} 1.0 0.02 2] 2.5 1e-9]}
+check "a trace ending outside fails" {[fails {measure::band_entry $band_times {1 1 1 1 1 1 1.1} 1.0 0.02 2}]}
+check "a late entry without dwell fails" {[fails {measure::band_entry $band_times {0 0 0 0 0 1 1} 1.0 0.02 3}]}
+set early {a {0 1 1 1 1 1 1} 1.0 0.1}
+set late {b {0 0 0.85 0.95 1 1 1} 1.0 0.1}
+lassign [measure::startup $band_times {0 1 2 3 3 3 3} 2.0 [list $early $late] 2] time entries
+check "start-up takes the later entry" {[near $time 0.5 1e-9]}
+check "start-up gives the supply at entry" {[near [lindex $entries 1] 0.9 1e-9] && [near [lindex $entries 5] 2.5 1e-9]}
+lassign [measure::startup $band_times {0 1 2 3 3 3 3} 2.0 [list $late $early] 2] time entries
+check "start-up takes the later entry listed first" {[near $time 0.5 1e-9]}
+lassign [measure::startup $band_times {0 1 2 3 3 3 3} 3.0 [list $late $early] 2] time entries
+check "start-up in band by the ramp's end reads 0" {$time == 0}
+
+# Loop gain of real poles on the bench's grid, 40 points a decade from 10 Hz
+proc pole_loop {gain poles} {
+    set frequencies {}
+    set real_parts {}
+    set imaginary_parts {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set frequency [expr {10.0 * pow(10, $k / 40.0)}]
+        set re $gain
+        set im 0.0
+        foreach pole $poles {
+            # divide by 1 + j f / pole
+            set x [expr {$frequency / $pole}]
+            set scale [expr {1 + $x * $x}]
+            lassign [list [expr {($re + $im * $x) / $scale}] [expr {($im - $re * $x) / $scale}]] re im
+        }
+        lappend frequencies $frequency
+        lappend real_parts $re
+        lappend imaginary_parts $im
+    }
+    return [list $frequencies $real_parts $imaginary_parts]
+}
+
+# Unity frequency and margin of the same loop found by bisection
+proc pole_margin {gain poles} {
+    set low 1.0
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude $gain
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1, $middle / $pole)}]
+        }
+        if {$magnitude > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set phase 0.0
+    foreach pole $poles {
+        set phase [expr {$phase - atan($low / $pole) * 180 / acos(-1)}]
+    }
+    return [list $low [expr {180 + $phase}]]
+}
+
+# Phase margin of a two-pole loop, 1000 with poles at 10 kHz and 20 MHz
+lassign [pole_margin 1000 {1e4 2e7}] unity margin
+lassign [measure::phase_margin {*}[pole_loop 1000 {1e4 2e7}]] found_unity found_margin low_gain
+check "two-pole loop margin is 65.6 deg by hand" {[near $margin 65.59 0.01]}
+check "two-pole loop margin is read within 0.1 deg" {[near $found_margin $margin 0.1]}
+check "two-pole loop unity frequency within 0.5 %" {[near $found_unity $unity [expr {0.005 * $unity}]]}
+check "two-pole loop gain at 10 Hz is 60 dB" {[near $low_gain 60 0.01]}
+
+# A three-pole loop past -180 deg at unity reads a negative margin
+lassign [pole_margin 1000 {1e4 2e6 2e6}] unity margin
+lassign [measure::phase_margin {*}[pole_loop 1000 {1e4 2e6 2e6}]] found_unity found_margin
+check "three-pole loop margin reads -23.0 deg" {[near $margin -22.99 0.01] && [near $found_margin $margin 0.1]}
+
+# Loops that cannot be read
+check "a loop under 1 everywhere fails" {[fails {measure::phase_margin {*}[pole_loop 0.5 {1e4}]}]}
+check "a loop that never crosses 1 fails" {[fails {measure::phase_margin {*}[pole_loop 1e12 {1e4}]}]}
+check "unequal lists fail" {[fails {measure::phase_margin {1 2 3} {2 1} {0 0}}]}
+
+# Polynomial fit and the third harmonic of a transfer
+set coefficients [measure::fit_polynomial {-2 -1 0 1 2 3} {-7 0 1 2 9 28} 3]
+check "cubic fit recovers 1 + x^3" {[near [lindex $coefficients 0] 1 1e-9] && [near [lindex $coefficients 1] 0 1e-9] && [near [lindex $coefficients 3] 1 1e-9]}
+check "a fit with too few points fails" {[fails {measure::fit_polynomial {0 1 2} {0 1 2} 3}]}
+set cubic {}
+set square {}
+for {set code 0} {$code <= 8} {incr code} {
+    set x [expr {($code - 4) / 4.0}]
+    lappend cubic [expr {0.8 * ($x + 1e-4 * $x * $x * $x) + 0.001}]
+    lappend square [expr {0.8 * ($x + 1e-3 * $x * $x)}]
+}
+# 1e-4 A^2 / 4 against 1 + 3e-4 A^2 / 4 with A at -3 dBFS is -98.04 dBc
+check "HD3 of x + 1e-4 x^3 at -3 dBFS is -98.04 dBc" {[near [measure::transfer_hd3 $cubic -3] -98.04 0.01]}
+set negative {}
+foreach level $cubic {
+    lappend negative [expr {-$level}]
+}
+check "HD3 does not depend on the sign of the gain" {[near [measure::transfer_hd3 $negative -3] -98.04 0.01]}
+check "HD3 at full scale is 6 dB higher" {[near [measure::transfer_hd3 $cubic 0] -92.04 0.01]}
+check "a square term gives no HD3" {[measure::transfer_hd3 $square -3] < -200}
+check "eight levels are refused for HD3" {[fails {measure::transfer_hd3 [lrange $cubic 0 7] -3}]}
+
+# Cycle averages
+set cycle_times {0 1 2 3 4}
+set cycle_values {0 2 0 4 0}
+check "cycle average of a triangle" {[measure::cycle_averages $cycle_times $cycle_values 2 2 2] eq {1.0 2.0}}
+check "a cycle before the trace fails" {[fails {measure::cycle_averages $cycle_times $cycle_values 1 2 1}]}
+
 # Settling of a known exponential
 set times {}
 set values {}
@@ -100,12 +208,20 @@ for {set k 0} {$k <= 3000} {incr k} {
     }
 }
 set settle [measure::settle_time $times $values 20e-9 1e-3]
-check "tau 10 ns settles to 0.1 % in 69 ns" {[near $settle 69.08e-9 0.15e-9]}
+check "tau 10 ns settles to 0.1 % in 69 ns" {[near $settle 69.08e-9 0.02e-9]}
 set falling {}
 foreach value $values {
     lappend falling [expr {-$value}]
 }
 check "falling step settles alike" {[near [measure::settle_time $times $falling 20e-9 1e-3] 69.08e-9 0.15e-9]}
+set coarse_times {}
+set coarse_values {}
+for {set k 0} {$k <= 150} {incr k} {
+    set time [expr {$k * 2e-9}]
+    lappend coarse_times $time
+    lappend coarse_values [expr {$time < 20e-9 ? -0.8 : -0.8 + 0.5 * (1 - exp(-($time - 20e-9) / 10e-9))}]
+}
+check "a 2 ns grid is interpolated to 0.1 ns" {[near [measure::settle_time $coarse_times $coarse_values 20e-9 1e-3] 69.08e-9 0.1e-9]}
 set ringing [lreplace $values 2000 2000 [expr {[lindex $values 2000] + 0.01}]]
 check "a late excursion is caught" {[near [measure::settle_time $times $ringing 20e-9 1e-3] 180e-9 0.15e-9]}
 check "a step still moving at the end fails" {[fails {measure::settle_time [lrange $times 0 300] [lrange $values 0 300] 20e-9 1e-3}]}
