@@ -184,6 +184,8 @@ spath_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate path_check_xcmfb_xoutn path_on 0
 lpath_check_xcmfb_xoutn path_check_xcmfb_xoutn level_xcmfb_xoutn 100G
 bstart_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcheck.xcmfb.xoutn.gate) - v(level_xcmfb_xoutn)) * v(start_strength)
 
+.options klu
+
 .control
 set num_threads=1
 set failed = 0
@@ -220,7 +222,7 @@ alter vlevel_vcmfb dc = $vcmfb_start
 
 * clocked transient, code 4
 alter vpath_on dc = 0
-save v(sump) v(sumn) v(outp) v(outn) v(vcmfb) v(check_sump) v(check_outp) v(check_outn) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
+save v(sump) v(sumn) v(outp) v(outn) v(vcm) v(vcmfb) v(check_sump) v(check_outp) v(check_outn) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
 tran 0.1n 4069.00n 0 0.5n
 
 * levels at the end of each phase, preset because a failed measure keeps its old value
@@ -416,6 +418,18 @@ if xcmfb_xoutn_1 < -999
   set failed = 1
 end
 set xcmfb_xoutn_1 = "$&xcmfb_xoutn_1"
+let vcm_2 = -1000
+meas tran vcm_2 find v(vcm) at=3905.24n
+if vcm_2 < -999
+  set failed = 1
+end
+set vcm_2 = "$&vcm_2"
+let vcm_1 = -1000
+meas tran vcm_1 find v(vcm) at=4067.00n
+if vcm_1 < -999
+  set failed = 1
+end
+set vcm_1 = "$&vcm_1"
 
 * every switch that is on must be bootstrapped, which also catches a renamed instance
 if $xdamping_xoutput_p_2 < $vdd_level + 0.3
@@ -481,9 +495,10 @@ alter vpath_on dc = 1
 alter @vstart_strength[pwl] = [ 0 0 1n 0 ]
 delete all
 save all
-set pm_worst = 1000
-set cm_pm_worst = 1000
 set saturation_worst = 1000
+set boot_worst = 0
+set wr_singlescale
+set wr_vecnames
 
 * freeze the switches in phi2
 alter @vphase_p1[pulse] = [ 0 0 0 1n 1n 1n 2n ]
@@ -682,6 +697,45 @@ if $margin < 50m
   set failed = 1
 end
 
+* Each conducting boot switch must see the gate drive of the transient, within 10 mV.
+* The drive is the gate less the switch's input, the node that sets its channel level.
+let drive_change = abs((v(xdamping.xoutput_p.gate) - v(outp)) - ($xdamping_xoutput_p_2 - $outp_2)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xdamping.xoutput_p gate drive in phi2 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xdamping.xoutput_n.gate) - v(outn)) - ($xdamping_xoutput_n_2 - $outn_2)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xdamping.xoutput_n gate drive in phi2 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xcmfb.xvcmp.gate) - v(vcm)) - ($xcmfb_xvcmp_2 - $vcm_2)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xcmfb.xvcmp gate drive in phi2 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xcmfb.xvcmn.gate) - v(vcm)) - ($xcmfb_xvcmn_2 - $vcm_2)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xcmfb.xvcmn gate drive in phi2 is $drive_change mV away from the transient"
+  set failed = 1
+end
+
 * DM loop gain, voltage then current injection
 alter vinjectp acmag = 0.5
 alter vinjectn acmag = -0.5
@@ -696,29 +750,11 @@ ac dec 40 10 1g
 let through = i(vinjectp) - i(vinjectn)
 let ti = -(1 + through) / through
 let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_dm_2.dat loop_re loop_im
 alter iinjectp acmag = 0
 alter iinjectn acmag = 0
-let unity = -1
-let phase_at_unity = -1000
-let lowgain = -1000
-meas ac unity when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-meas ac lowgain find loop_db at=100
-if unity < 0 or phase_at_unity < -999 or lowgain < -999
-  echo "loop: dm unity crossing in phi2 not found"
-  set failed = 1
-end
-let dm_pm_2 = 180 + phase_at_unity
-set dm_pm_2 = "$&dm_pm_2"
-let dm_ugf_2 = unity/1e6
-set dm_ugf_2 = "$&dm_ugf_2"
-let dm_gain_2 = lowgain
-set dm_gain_2 = "$&dm_gain_2"
-if $dm_pm_2 < $pm_worst
-  set pm_worst = $dm_pm_2
-end
 
 * CM loop gain, voltage then current injection
 alter vinjectp acmag = 0.5
@@ -734,29 +770,11 @@ ac dec 40 10 1g
 let through = i(vinjectp) + i(vinjectn)
 let ti = -(1 + through) / through
 let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_cm_2.dat loop_re loop_im
 alter iinjectp acmag = 0
 alter iinjectn acmag = 0
-let unity = -1
-let phase_at_unity = -1000
-let lowgain = -1000
-meas ac unity when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-meas ac lowgain find loop_db at=100
-if unity < 0 or phase_at_unity < -999 or lowgain < -999
-  echo "loop: cm unity crossing in phi2 not found"
-  set failed = 1
-end
-let cm_pm_2 = 180 + phase_at_unity
-set cm_pm_2 = "$&cm_pm_2"
-let cm_ugf_2 = unity/1e6
-set cm_ugf_2 = "$&cm_ugf_2"
-let cm_gain_2 = lowgain
-set cm_gain_2 = "$&cm_gain_2"
-if $cm_pm_2 < $cm_pm_worst
-  set cm_pm_worst = $cm_pm_2
-end
 
 * freeze the switches in phi1
 alter @vphase_p1[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
@@ -955,6 +973,45 @@ if $margin < 50m
   set failed = 1
 end
 
+* Each conducting boot switch must see the gate drive of the transient, within 10 mV.
+* The drive is the gate less the switch's input, the node that sets its channel level.
+let drive_change = abs((v(xdamping.xcommon_p.gate) - v(vcm)) - ($xdamping_xcommon_p_1 - $vcm_1)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xdamping.xcommon_p gate drive in phi1 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xdamping.xcommon_n.gate) - v(vcm)) - ($xdamping_xcommon_n_1 - $vcm_1)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xdamping.xcommon_n gate drive in phi1 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xcmfb.xoutp.gate) - v(outp)) - ($xcmfb_xoutp_1 - $outp_1)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xcmfb.xoutp gate drive in phi1 is $drive_change mV away from the transient"
+  set failed = 1
+end
+let drive_change = abs((v(xcmfb.xoutn.gate) - v(outn)) - ($xcmfb_xoutn_1 - $outn_1)) * 1000
+set drive_change = "$&drive_change"
+if $drive_change > $boot_worst
+  set boot_worst = $drive_change
+end
+if $drive_change > 10
+  echo "loop: xcmfb.xoutn gate drive in phi1 is $drive_change mV away from the transient"
+  set failed = 1
+end
+
 * DM loop gain, voltage then current injection
 alter vinjectp acmag = 0.5
 alter vinjectn acmag = -0.5
@@ -969,29 +1026,11 @@ ac dec 40 10 1g
 let through = i(vinjectp) - i(vinjectn)
 let ti = -(1 + through) / through
 let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_dm_1.dat loop_re loop_im
 alter iinjectp acmag = 0
 alter iinjectn acmag = 0
-let unity = -1
-let phase_at_unity = -1000
-let lowgain = -1000
-meas ac unity when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-meas ac lowgain find loop_db at=100
-if unity < 0 or phase_at_unity < -999 or lowgain < -999
-  echo "loop: dm unity crossing in phi1 not found"
-  set failed = 1
-end
-let dm_pm_1 = 180 + phase_at_unity
-set dm_pm_1 = "$&dm_pm_1"
-let dm_ugf_1 = unity/1e6
-set dm_ugf_1 = "$&dm_ugf_1"
-let dm_gain_1 = lowgain
-set dm_gain_1 = "$&dm_gain_1"
-if $dm_pm_1 < $pm_worst
-  set pm_worst = $dm_pm_1
-end
 
 * CM loop gain, voltage then current injection
 alter vinjectp acmag = 0.5
@@ -1007,42 +1046,22 @@ ac dec 40 10 1g
 let through = i(vinjectp) + i(vinjectn)
 let ti = -(1 + through) / through
 let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_cm_1.dat loop_re loop_im
 alter iinjectp acmag = 0
 alter iinjectn acmag = 0
-let unity = -1
-let phase_at_unity = -1000
-let lowgain = -1000
-meas ac unity when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-meas ac lowgain find loop_db at=100
-if unity < 0 or phase_at_unity < -999 or lowgain < -999
-  echo "loop: cm unity crossing in phi1 not found"
-  set failed = 1
-end
-let cm_pm_1 = 180 + phase_at_unity
-set cm_pm_1 = "$&cm_pm_1"
-let cm_ugf_1 = unity/1e6
-set cm_ugf_1 = "$&cm_ugf_1"
-let cm_gain_1 = lowgain
-set cm_gain_1 = "$&cm_gain_1"
-if $cm_pm_1 < $cm_pm_worst
-  set cm_pm_worst = $cm_pm_1
-end
 
 * report
 let saturation_mv = $saturation_worst * 1000
 echo "loop: phi2 output cm $outcm_2 V, summing cm $sumcm_2 V, vcmfb $vcmfb_2 V, frozen vcmfb moved $vcmfb_shift_2 mV"
 echo "loop: phi1 output cm $outcm_1 V, summing cm $sumcm_1 V, vcmfb $vcmfb_1 V, frozen vcmfb moved $vcmfb_shift_1 mV"
-echo "loop: phi2 DM unity $dm_ugf_2 MHz, PM $dm_pm_2 deg, gain at 100 Hz $dm_gain_2 dB; CM unity $cm_ugf_2 MHz, PM $cm_pm_2 deg"
-echo "loop: phi1 DM unity $dm_ugf_1 MHz, PM $dm_pm_1 deg, gain at 100 Hz $dm_gain_1 dB; CM unity $cm_ugf_1 MHz, PM $cm_pm_1 deg"
 echo "loop: worst OTA saturation margin $&saturation_mv mV"
+echo "loop: largest boot switch gate drive change when frozen $boot_worst mV"
 if $failed
-  echo "loop: a check failed, no phase margin printed"
+  echo "loop: a check failed, the loop gain data are not used"
 else
-  echo "pm_deg = $pm_worst"
-  echo "cm_pm_deg = $cm_pm_worst"
+  echo "loop: every operating point check passed" > loop_checks.txt
 end
 .endc
 
