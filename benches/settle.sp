@@ -2,21 +2,23 @@ Ardivo settling of a full-scale step
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/fixture/core.spice
-.include cells/encoder_rtl.spice
 .include benches/fixture/testbed.spice
 .include build/streams/settle_pwl.spice
+.include build/streams/settle_bits.spice
 
 * supply
 vsupply vdd_src 0 pwl(0 0 {ramp} {vdd})
 rsupply vdd_src vdd 0.2
 
-* circuit
-xencoder clk rst_n test_therm code0 code1 code2 code3 d0 d1 d2 d3 d4 d5 d6 d7 overrange vdd 0 encoder_rtl
+* circuit, encoder bits from the RTL
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
+.options klu
+
 .control
+set num_threads=1
 save v(outp) v(outn) v(xcore.p2)
-tran 0.1n 8.3242u 0 0.2n uic
+tran 0.1n 8.3242u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(outp) v(outn) v(xcore.p2)

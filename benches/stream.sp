@@ -17,7 +17,10 @@ vclk clk_drive 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 xencoder clk rst_n test_therm code0 code1 code2 code3 d0 d1 d2 d3 d4 d5 d6 d7 overrange vdd 0 encoder_rtl
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
+.options klu
+
 .control
+set num_threads=1
 save v(outp) v(outn)
 tran 0.5n 31.2u 0 2n uic
 set wr_singlescale
