@@ -2,19 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// Runs the encoder RTL on a code file with the stimulus timing of the
-// whole-circuit testbed and writes d[7:0] as ngspice PWL sources with the
-// levels and edges of the output bridge in the RTL view. Every time is in
-// picoseconds.
-//
-//   vvp -n encoder_pwl.vvp +codes=FILE +out=FILE [+stretch=CYCLE]
-//       [+ramp=NS] [+release=NS]
-//
-// The supply ramp lasts 1 us unless +ramp gives it, and reset is released
-// three cycles after the ramp unless +release gives the time.
-// Stimulus crossings sit at the middle of the testbed's 1 ns edges, and each
-// input reaches the logic after the input bridge delay. An output change
-// leaves the logic after the d_cosim delay and ramps as the output bridge.
+// The times follow the testbed and the bridges of the RTL view, so that the
+// bits match the co-simulated encoder. Stimulus crossings sit at the middle
+// of the testbed's 1 ns edges and reach the logic after the input bridge
+// delay. An output change leaves the logic after the d_cosim delay and ramps
+// as the output bridge does. Times are in picoseconds.
 module encoder_pwl;
 
     // Testbed timing
