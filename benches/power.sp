@@ -18,16 +18,14 @@ vclk clk_drive 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 xencoder clk rst_n test_therm code0 code1 code2 code3 d0 d1 d2 d3 d4 d5 d6 d7 overrange vdd 0 encoder_cells
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
+.options klu
+
 .control
+set num_threads=1
 save v(vdd) i(vsupply)
-tran 0.5n 10.417u 0 2n uic
-let supply_power = -v(vdd) * i(vsupply)
-meas tran power_w avg supply_power from=5.2083u to=10.417u
-if power_w > 0
-  let supply_mw = power_w * 1000
-  print supply_mw
-else
-  echo "power: no supply power measured"
-end
+tran 0.5n 6.5105u 0 2n uic
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat v(vdd) i(vsupply)
 .endc
 .end
