@@ -329,8 +329,8 @@ proc measure::decay_fit {samples pole} {
 }
 
 # Extrapolate the settled level of a window of held samples
-# With a pole given, the decay is fitted at that pole alone. Otherwise the
-# pole is searched.
+# The pole is searched from 0.2 to 0.95, or between the two bounds given.
+# With one pole given, the decay is fitted at that pole alone.
 proc measure::settled_level {samples first count {pole {}}} {
     if {$count < 4 || $first < 0 || $first + $count > [llength $samples]} {
         error "a settled level needs four samples inside [llength $samples], not $first+$count"
@@ -340,13 +340,16 @@ proc measure::settled_level {samples first count {pole {}}} {
     if {$spread < 1e-9} {
         return [lindex $window end]
     }
-    if {$pole ne {}} {
+    if {[llength $pole] == 1} {
         return [lindex [decay_fit $window $pole] 0]
     }
 
     # Search the pole by golden section on the fit residual
     set low 0.2
     set high 0.95
+    if {[llength $pole] == 2} {
+        lassign $pole low high
+    }
     set ratio [expr {(sqrt(5.0) - 1) / 2}]
     for {set step 0} {$step < 60} {incr step} {
         set left [expr {$high - $ratio * ($high - $low)}]

@@ -4,9 +4,12 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set period 325.5208e-9
 
-# Level of each window, fitted at the integrator pole
+# Level of each window, with the pole searched near the integrator's 2/3
+# The pole moves with the corner, and a fixed 2/3 leaves up to 1.6 mV of the
+# code step in the level before a supply step at ss_cold. A free search would
+# follow the element noise of a mismatch sample at code 4.
 set window 5
-set pole [expr {2.0 / 3}]
+set pole {0.55 0.8}
 
 # Edges after the supply ramp and reset, three steps and their returns
 set start 2e-6

@@ -117,9 +117,8 @@ foreach block {8 26 44} {
 
 # Write a held output with its supply, the offset of each supply interval
 # building up with the integrator pole from the true edge times
-proc write_supply {path targets {garble 0}} {
+proc write_supply {path targets {garble 0} {pole 0.6666666666666666} {noise 0.0}} {
     global period here supply_edges
-    set pole [expr {2.0 / 3}]
     set codes [measure::read_codes [file join $here cases supply_codes.txt]]
     set samples [response $codes $pole]
     set channel [open $path w]
@@ -136,6 +135,9 @@ proc write_supply {path targets {garble 0}} {
         }
         set offset [expr {$pole * $offset + (1 - $pole) * [lindex $targets $interval]}]
         set level [expr {$value + $offset}]
+        if {[lindex $codes [expr {max(0, $index - 2)}]] == 4} {
+            set level [expr {$level + ($index % 2 ? $noise : -$noise)}]
+        }
         foreach time [list [expr {$read - 20e-9}] $read] {
             set supply [expr {$interval % 2 ? 1.9 : 1.8}]
             puts $channel [format " %.12e %.9f %.9f %.4f" $time [expr {0.9 + $level / 2}] [expr {0.9 - $level / 2}] $supply]
@@ -153,6 +155,15 @@ set supply [file join $work supply.dat]
 write_supply $supply {0 0 0 0 0 0.0016 0}
 set figures [run_post post_supply.tcl]
 check "supply reads a +0.100 % FS shift" {[near [dict get $figures shift_pct_fs] 0.100 0.005]}
+
+# The same shift with the pole of 0.665 seen at ss_cold, and with 20 uV of
+# element noise toggling each cycle at code 4
+write_supply $supply {0 0 0 0 0 0.0016 0} 0 0.665
+set figures [run_post post_supply.tcl]
+check "supply reads +0.100 % FS with a pole of 0.665" {[near [dict get $figures shift_pct_fs] 0.100 0.005]}
+write_supply $supply {0 0 0 0 0 0.0016 0} 0 0.6666666666666666 20e-6
+set figures [run_post post_supply.tcl]
+check "supply reads +0.100 % FS through element noise" {[near [dict get $figures shift_pct_fs] 0.100 0.005]}
 
 # Unequal shifts on two blocks, in both orders
 write_supply $supply {0 0 0 0.00064 0 -0.00112 0}
