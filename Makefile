@@ -46,7 +46,8 @@ $(STREAMS)/startup_bits.spice: tests/cases/startup_codes.txt $(ENCODER_BUILD)/en
 	vvp -n $(ENCODER_BUILD)/encoder_pwl.vvp +codes=$< +out=$@ +ramp=10000 +release=5000
 
 # Whole circuit at the typical corner on a modulator stream
-main: encoder sources
+main: encoder sources layout
+	@echo "main: stream bench at tt, about 4 CPU-minutes, figures when it ends"
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
 
 # Tests, then sign-off of every configuration
