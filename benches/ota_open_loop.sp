@@ -25,10 +25,11 @@ cdriven driven inn 1
 vdrivep drivep 0 dc 0 ac 0.5
 vdriven driven 0 dc 0 ac -0.5
 
-* common-mode feedback stand-in, stiff at DC so that the outputs sit at 0.9 V, and slowed to 1 ms
-* so that it stays still in the AC and transient runs
+* common-mode feedback stand-in
+* It puts the outputs at 0.9 V at DC through a 100 GH inductor, and vcmfb is held by 1 nF in the AC
+* runs, so each output shows its own gain and the two sides are not forced to mirror each other.
 ecmfb cmfb_drive vbp vol='100 * ((v(outp) + v(outn))/2 - 0.9)'
-rcmfb cmfb_drive vcmfb 1meg
+lcmfb cmfb_drive vcmfb 100G
 ccmfb vcmfb 0 1n
 
 * transfer-phase load per side: CF and CD into CS and the summing-node parasitics, next stage, CMFB
@@ -76,6 +77,102 @@ set failed = 0
 op
 let current = -i(vsupply_ota) * 1e6
 set current = "$&current"
+let outcm = (v(outp) + v(outn))/2
+echo "ota_open_loop: mid-scale outputs at $&outcm V, vcmfb at $&v(vcmfb) V, vbp at $&v(vbp) V"
+
+* saturation margin of every device at mid-scale
+set saturation_mid = 1000
+let margin = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xtail
+end
+let margin = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xinp
+end
+let margin = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xinn
+end
+let margin = abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xcascp
+end
+let margin = abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xcascn
+end
+let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xloadp
+end
+let margin = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xloadn
+end
+let margin = abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xlinefixed
+end
+let margin = abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xlinecm
+end
+let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xdrivep
+end
+let margin = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xdriven
+end
+let margin = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xcasp
+end
+let margin = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xcasn
+end
+let margin = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xsourcep
+end
+let margin = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xsourcen
+end
+echo "ota_open_loop: least saturation margin at mid-scale $saturation_mid V, $saturation_mid_device"
 
 * open-loop gain at mid-scale
 ac dec 40 1 1g
@@ -85,9 +182,14 @@ let gain_phase = 180/pi * cph(gain)
 let dc_gain = -1000
 let unity = -1
 let phase_at_unity = -1000
+let second_pole = -1
 meas ac dc_gain find gain_db at=10
 meas ac unity when gain_db=0
 meas ac phase_at_unity find gain_phase when gain_db=0
+meas ac second_pole when gain_phase=-135
+if dc_gain < -999 or unity < 0 or phase_at_unity < -999 or second_pole < 0
+  set failed = 1
+end
 
 * phase margin at the transfer-phase feedback factor, (CF + CD)/(CF + CD + CS + parasitics)
 let loop_db = gain_db + db(12/16.5)
@@ -95,39 +197,168 @@ let loop_unity = -1
 let loop_phase = -1000
 meas ac loop_unity when loop_db=0
 meas ac loop_phase find gain_phase when loop_db=0
-if dc_gain < -999 or unity < 0 or phase_at_unity < -999 or loop_unity < 0 or loop_phase < -999
+if loop_unity < 0 or loop_phase < -999
   set failed = 1
 end
 let gbw = unity / 1e6
-let margin = 180 + loop_phase
+let phase_margin = 180 + loop_phase
 let unity_margin = 180 + phase_at_unity
-echo "ota_open_loop: phase margin $&unity_margin deg with unity feedback"
+let p2 = second_pole / 1e6
+echo "ota_open_loop: phase margin $&unity_margin deg with unity feedback, 135 deg of lag at $&p2 MHz"
 set dc_gain = "$&dc_gain"
 set gbw = "$&gbw"
-set margin = "$&margin"
+set phase_margin = "$&phase_margin"
+set p2 = "$&p2"
 
-* gain of each side with the outputs 0.35 V either side of 0.9 V
-alterparam vod = 0.7
-reset
-ac dec 10 1 100
-let plus_side = db(2 * v(outp) / v(inp, inn))
-let minus_side = db(2 * v(outn) / v(inp, inn))
-let plus_gain = -1000
-let minus_gain = -1000
-meas ac plus_gain find plus_side at=10
-meas ac minus_gain find minus_side at=10
-if plus_gain < -999 or minus_gain < -999
-  set failed = 1
+* gain of each output 0.35 V either side of 0.9 V, both signs of the offset
+* Each side is read on its own, so the worse of the two outputs at each level is kept.
+set plus_worst = 1000
+set minus_worst = 1000
+set saturation_swing = 1000
+foreach offset 0.7 -0.7
+  alterparam vod = $offset
+  reset
+  op
+  let level_p = v(outp)
+  let level_n = v(outn)
+  set level_p = "$&level_p"
+  set level_n = "$&level_n"
+  echo "ota_open_loop: outputs at $level_p V and $level_n V"
+  if abs(abs($level_p - $level_n) - 0.7) > 1m
+    echo "ota_open_loop: the outputs did not reach 0.35 V either side of 0.9 V"
+    set failed = 1
+  end
+let margin = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xtail
 end
-set plus_gain = "$&plus_gain"
-set minus_gain = "$&minus_gain"
-op
-let outp_level = v(outp)
-let outn_level = v(outn)
-echo "ota_open_loop: outputs at $&outp_level V and $&outn_level V for the swing gain"
+let margin = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xinp
+end
+let margin = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xinn
+end
+let margin = abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xcascp
+end
+let margin = abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xcascn
+end
+let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xloadp
+end
+let margin = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xloadn
+end
+let margin = abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xlinefixed
+end
+let margin = abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xlinecm
+end
+let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xdrivep
+end
+let margin = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xdriven
+end
+let margin = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xcasp
+end
+let margin = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xcasn
+end
+let margin = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xsourcep
+end
+let margin = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xsourcen
+end
+  ac dec 10 1 100
+  let side_p = db(2 * v(outp) / v(inp, inn))
+  let side_n = db(2 * v(outn) / v(inp, inn))
+  let gain_p = -1000
+  let gain_n = -1000
+  meas ac gain_p find side_p at=10
+  meas ac gain_n find side_n at=10
+  if gain_p < -999 or gain_n < -999
+    set failed = 1
+  end
+  echo "ota_open_loop: offset $offset V, gain $&gain_p dB on outp and $&gain_n dB on outn"
+  if $level_p > 0.9
+    let gain_high = gain_p
+    let gain_low = gain_n
+  else
+    let gain_high = gain_n
+    let gain_low = gain_p
+  end
+  if gain_high < $plus_worst
+    set plus_worst = "$&gain_high"
+  end
+  if gain_low < $minus_worst
+    set minus_worst = "$&gain_low"
+  end
+end
+echo "ota_open_loop: least saturation margin at 0.35 V either side $saturation_swing V, $saturation_swing_device"
+set plus_gain = $plus_worst
+set minus_gain = $minus_worst
+let saturation_mv = $saturation_mid * 1000
+if $saturation_swing < $saturation_mid
+  let saturation_mv = $saturation_swing * 1000
+end
+set saturation_mv = "$&saturation_mv"
 
 * slew of each side, from the 30% to the 70% point of a step that moves each output by 0.4 V
 * The input edge kicks the outputs the wrong way through CF first, so the peak derivative is not used.
+* The 1 F coupling capacitors of the AC runs stall the trapezoidal time step, so they are made small.
+alter cdrivep 1p
+alter cdriven 1p
+alterparam vod = 0
+reset
 tran 0.05n 120n
 set slew = 1e9
 foreach side slew_outp slew_outn
@@ -145,7 +376,7 @@ foreach side slew_outp slew_outn
     set failed = 1
   else
     let rate = abs(high - low) / (t_high - t_low) / 1e6
-    echo "ota_open_loop: $side moves $&finish V from $&start V at $&rate V/us"
+    echo "ota_open_loop: $side moves to $&finish V from $&start V at $&rate V/us"
     if rate < $slew
       set slew = "$&rate"
     end
@@ -157,11 +388,13 @@ if $failed
 else
   echo "dc_gain_db = $dc_gain"
   echo "gbw_mhz = $gbw"
-  echo "pm_deg = $margin"
+  echo "pm_deg = $phase_margin"
+  echo "second_pole_mhz = $p2"
   echo "gain_db_at_plus_0v35 = $plus_gain"
   echo "gain_db_at_minus_0v35 = $minus_gain"
   echo "current_ua = $current"
   echo "slew_v_per_us = $slew"
+  echo "saturation_mv = $saturation_mv"
 end
 .endc
 

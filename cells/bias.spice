@@ -1,4 +1,4 @@
-* Constant-gm bias
+* Constant-gm bias with drift cancellation
 
 .subckt bias vbp vbnc vdd vss
 
@@ -10,17 +10,34 @@ xunit core core vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 
 xwide vgate core degen vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4x the unit device
 xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=15
 
+* threshold-referenced current
+* The core current rises with temperature, and a gate-source voltage over a resistor falls with it.
+* The sense device runs in weak inversion, where its gate-source voltage falls fastest, and the
+* follower puts that voltage across xctat_res.
+xctat_feed ctat_drive vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the core current
+xctat_sense ctat_drive ctat_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ weak inversion, for the steepest fall with temperature
+xctat_follow ctat_mirror ctat_drive ctat_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, keeps ctat_drive under vdd at 1.5 V
+xctat_res ctat_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xctat_mirror ctat_mirror ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
+xctat_copy ctat_sink ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
+xctat_sink ctat_sink ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
+xctat_add vbp ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1.6x, most of the OTA reference
+
 * current-source gate for the OTA
-xcopy vbp core vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ twice the core current, about 8 uA
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as the OTA current sources
+* Half the core current is added to the threshold-referenced current. The sum still rises by about
+* 12% from ss_cold to tt and from tt to ff_hot, which keeps the input pair's gm, falling with
+* temperature at a fixed current, near constant.
+xcopy vbp core vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the core current
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as the OTA current sources, about 4 uA
 
 * cascode gate, one drop above the cascode gate-source voltage
 xcopy_cascode vbnc vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ core current
 xcascode_diode vbnc vbnc drop vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same density and body bias as the OTA cascodes
-xdrop drop vss vss sky130_fd_pr__res_high_po w=0.35 l=33
+xdrop drop vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * start-up
 * The weak pull-up holds kick high until the core conducts, and kick then pulls the mirror gate down.
+* The threshold-referenced branch has no zero-current state of its own once the core runs.
 xpullup kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well under 1 uA
 xsense kick core vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ overpowers the pull-up once the core runs
 xkick vgate kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized to start, not to bias
