@@ -32,6 +32,9 @@ ecmfb cmfb_drive vbp vol='100 * ((v(outp) + v(outn))/2 - 0.9)'
 lcmfb cmfb_drive vcmfb 100G
 ccmfb vcmfb 0 1n
 
+* start the search at mid-scale, away from the state where the inputs sit high and the pair is off
+.nodeset v(inp)=0.3 v(inn)=0.3 v(outp)=0.9 v(outn)=0.9
+
 * transfer-phase load per side: CF and CD into CS and the summing-node parasitics, next stage, CMFB
 cfeedp outp sump 12p
 cfeedn outn sumn 12p
@@ -79,6 +82,10 @@ let current = -i(vsupply_ota) * 1e6
 set current = "$&current"
 let outcm = (v(outp) + v(outn))/2
 echo "ota_open_loop: mid-scale outputs at $&outcm V, vcmfb at $&v(vcmfb) V, vbp at $&v(vbp) V"
+if abs(outcm - 0.9) > 10m
+  echo "ota_open_loop: the outputs are not at 0.9 V in the mid-scale operating point"
+  set failed = 1
+end
 
 * saturation margin of every device at mid-scale
 set saturation_mid = 1000
@@ -123,18 +130,6 @@ set margin = "$&margin"
 if $margin < $saturation_mid
   set saturation_mid = $margin
   set saturation_mid_device = xloadn
-end
-let margin = abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xlinefixed
-end
-let margin = abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xlinecm
 end
 let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"
@@ -269,18 +264,6 @@ set margin = "$&margin"
 if $margin < $saturation_swing
   set saturation_swing = $margin
   set saturation_swing_device = xloadn
-end
-let margin = abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinefixed.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xlinefixed
-end
-let margin = abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlinecm.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xlinecm
 end
 let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"

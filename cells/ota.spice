@@ -11,21 +11,19 @@ xinp drivep_top inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5
 xinn driven_top inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 200 um2 for 1/f noise
 
 * first-stage loads, cascoded
-* The loads are long and run in strong inversion, so their gm is a third of the input pair's and
-* their 1/f noise is small. Their gate line is their own, so the drivers keep their small size.
 xcascp drivep_top vbnc loadp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lifts the stage-one output resistance
 xcascn driven_top vbnc loadn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lifts the stage-one output resistance
-xloadp loadp vbnl vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 600 um2 for 1/f noise
-xloadn loadn vbnl vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 600 um2 for 1/f noise
+xloadp loadp cmsense vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ same density as the drivers, 0.3 of their width
+xloadn loadn cmsense vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ same density as the drivers, 0.3 of their width
 
 * stage-one common mode
-* The load gate line is a diode fed half from vbp and half from vcmfb. A high output common mode
-* lifts vcmfb, starves the diode and lets the stage-one outputs rise, which the drivers turn into a
-* lower output. The common-mode feedback so sets both stages, and the drivers' gate level is
-* whatever carries the current sources' current.
-xloadbias vbnl vbnl vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ half a load
-xlinefixed vbnl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 ad=3.26 as=3.26 pd=23.08 ps=23.08 $ a quarter of the load current
-xlinecm vbnl vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 ad=3.26 as=3.26 pd=23.08 ps=23.08 $ a quarter of the load current, from the feedback
+* The load gates sit at the midpoint of two 2 MOhm resistors, so the loads act as a diode for the
+* common mode and as current sources for the difference. The drivers then mirror the loads.
+* The capacitors carry fast common-mode steps, which the resistors alone pass too slowly.
+xsensep drivep_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xsensen driven_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xbypassp cmsense drivep_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
+xbypassn cmsense driven_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
 
 * second stage
 xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/3 of the load, about 120 uA
