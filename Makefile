@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all sources main test unit-tests boot-switch bias-ramp signoff clean
+.PHONY: all sources main test unit-tests boot-switch bias-ramp bias-zero noise signoff clean
 
 all: encoder streams sources main
 
@@ -40,6 +40,7 @@ unit-tests: streams
 	tclsh tests/codes_pwl_test.tcl
 	tclsh tests/check_boot_switch_test.tcl
 	tclsh tests/post_test.tcl
+	tclsh tests/noise_test.tcl
 
 boot-switch:
 	$(SIGNOFF) sim $(CONFIG) boot_switch --corner ss_cold
@@ -55,6 +56,17 @@ signoff: encoder sources
 bias-ramp:
 	$(SIGNOFF) sim $(CONFIG) bias_ramp --corner ss_cold --out build/signoff/bias_ramp_ss_cold
 	$(SIGNOFF) sim $(CONFIG) bias_ramp --corner ff_hot --out build/signoff/bias_ramp_ff_hot
+
+# Bias start-up from zero current and on a 10 ms ramp, and the integrator noise, at every corner
+bias-zero:
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) bias_zero --corner $$corner --out build/signoff/bias_zero_$$corner || exit 1; \
+	done
+
+noise:
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
