@@ -514,11 +514,29 @@ if across > worst
   let worst = across
   set worst_place = "xstress_high.xdischarge gate to source"
 end
+* every gate must be discharged late in the off phase, or the switch has latched on
+let off_worst = -1
+meas tran off_low find v(xstress_low.gate) at=330n
+meas tran off_mid find v(xstress_mid.gate) at=330n
+meas tran off_high find v(xstress_high.gate) at=330n
+let off_worst = off_low
+if off_mid > off_worst
+  let off_worst = off_mid
+end
+if off_high > off_worst
+  let off_worst = off_high
+end
+echo "boot_switch: highest gate late in the off phase $&off_worst V"
+
 let supply = v(vdd)[0]
 echo "boot_switch: worst oxide voltage $&worst V at $worst_place"
 
 let passed = 1
 if worst <= 0
+  let passed = 0
+end
+if off_worst < -0.5 or off_worst > 0.1
+  echo "boot_switch: a gate is not discharged in the off phase"
   let passed = 0
 end
 if vin_low < 0 or vout_low < 0 or vin_mid < 0 or vout_mid < 0

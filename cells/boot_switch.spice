@@ -32,6 +32,6 @@ xtrack control gate bottom vss sky130_fd_pr__nfet_01v8 w={0.42*size} l=0.15 ad={
 * discharge the gate while off
 * The cascode gate sits at vdd so that neither device sees the lifted gate voltage across its oxide.
 xcascode gate vdd drop vss sky130_fd_pr__nfet_01v8 w={2*size} l=0.15 ad={0.58*size} as={0.58*size} pd={4.58*size} ps={4.58*size} $ limits its source to vdd less a threshold, wide to load drop
-xdischarge drop onb vss vss sky130_fd_pr__nfet_01v8 w={0.42*size} l=0.5 ad={0.12*size} as={0.12*size} pd={1.42*size} ps={1.42*size} $ weak, so the gate discharge pulls less on the bottom plate
+xdischarge drop onb vss vss sky130_fd_pr__nfet_01v8 w={1*size} l=0.15 ad={0.29*size} as={0.29*size} pd={2.58*size} ps={2.58*size} $ turns the switch off in about 1 ns
 
 .ends boot_switch
