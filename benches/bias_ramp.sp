@@ -16,6 +16,7 @@ cvbnc vbnc 0 1p
 
 .control
 set num_threads=1
+option klu
 save v(vdd) @m.xbias.xmirror_diode.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 100n 1.1m 0 1u uic
 let bias = abs(@m.xbias.xmirror_diode.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -51,6 +51,7 @@ rstress_high stress_high stress_high_rest 100k
 
 .control
 set num_threads=1
+option klu
 tran 20p 345n
 
 * preset every result, because a failed measure keeps its old value

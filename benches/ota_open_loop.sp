@@ -74,6 +74,7 @@ rslew_refn slew_sumn slew_sump_ref 1G
 
 .control
 set num_threads=1
+option klu
 set failed = 0
 
 * operating point at mid-scale
@@ -337,11 +338,12 @@ set saturation_mv = "$&saturation_mv"
 
 * slew of each side, from the 30% to the 70% point of a step that moves each output by 0.4 V
 * The input edge kicks the outputs the wrong way through CF first, so the peak derivative is not used.
-* The 1 F coupling capacitors of the AC runs stall the trapezoidal time step, so they are made small.
-alter cdrivep 1p
-alter cdriven 1p
+* The 1 F coupling capacitors of the AC runs stall the trapezoidal time step, so they are made small
+* after the reset, which would restore them.
 alterparam vod = 0
 reset
+alter cdrivep 1p
+alter cdriven 1p
 tran 0.05n 120n
 set slew = 1e9
 foreach side slew_outp slew_outn
