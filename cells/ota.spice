@@ -3,7 +3,7 @@
 .subckt ota inp inn outp outn vcmfb vbp vbnc vdd vss
 
 * tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ 9x the bias diode, about 72 uA
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ 18x the bias diode, about 72 uA
 
 * input pair
 * The wells go to vdd, not to the tail, because the raised threshold leaves room for the first-stage cascodes.
@@ -30,8 +30,8 @@ xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 
 xdriven outn_low driven_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/3 of the load, about 120 uA
 xcasp outp vbnc outp_low vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gain at 0.55 V output
 xcasn outn vbnc outn_low vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gain at 0.55 V output
-xsourcep outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 15x the bias diode, saturated to 1.3 V at ss_cold
-xsourcen outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 15x the bias diode, saturated to 1.3 V at ss_cold
+xsourcep outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 30x the bias diode, saturated to 1.3 V at ss_cold
+xsourcen outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 30x the bias diode, saturated to 1.3 V at ss_cold
 
 * Miller compensation with nulling resistor
 xnullp drivep_top millerp vss sky130_fd_pr__res_high_po w=1 l=6
