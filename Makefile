@@ -67,7 +67,7 @@ boot-switch:
 
 signoff: encoder sources
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+		case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 

@@ -270,6 +270,13 @@ write_startup $startup [reach 8.0e-6 11.0] [reach 0.9 9.0] [reach 0.4 11.75 0.01
 set figures [run_post post_startup.tcl]
 check "late output reads 1.5 us" {[near [dict get $figures time_us] 1.5 0.01]}
 
+# The output band follows its own settled level within the gain tolerance
+write_startup $startup [reach 8.0e-6 8.0] [reach 0.9 9.0] [reach 0.404 9.5]
+set figures [run_post post_startup.tcl]
+check "an output settled 1 % high reads 0" {[dict get $figures time_us] == 0}
+write_startup $startup [reach 8.0e-6 8.0] [reach 0.9 9.0] [reach 0.41 9.5]
+check "an output settled 2.5 % high fails" {[catch {run_post post_startup.tcl}] == 1}
+
 # No figure for a trace that never settles or settles at a wrong level
 write_startup $startup [reach 8.0e-6 8.0] [reach 0.9 9.0] {0.4 + 0.01 * sin(3.0 * $t)}
 check "a ringing output fails" {[catch {run_post post_startup.tcl}] == 1}
