@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all sources main test unit-tests boot-switch bias-ramp bias-zero noise signoff clean
+.PHONY: all sources main test unit-tests boot-switch bias-ramp crossings bias-zero noise signoff clean
 
 all: encoder streams sources layout main
 
@@ -70,6 +70,10 @@ signoff: encoder sources
 		case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the ranges
+crossings: encoder sources layout
+	$(SIGNOFF) run signoff/crossings.toml
 
 # Bias alone on a 1 ms supply ramp at both extremes, run outside CI
 bias-ramp:
