@@ -60,6 +60,7 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/check_boot_switch_test.tcl
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
+	tclsh tests/run_times_test.tcl
 
 boot-switch:
 	$(SIGNOFF) sim $(CONFIG) boot_switch --corner ss_cold
