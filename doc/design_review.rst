@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below names its failing case, its severity, the fix that went into the plan and the test or run that covers it. Where the covering test belongs to a later part of the project, the row says so and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work started, the first cut was reviewed once it worked at typical, and the changed plan was reviewed again. A second review of the plan added three cases (S1 to S3), each of which was run in the project. Each finding below names its failing case, its severity, the fix and the test or run that covers it. Where the covering test belongs to a later part of the project, or the fix has not yet met its figure, the row says so and the item stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,108 @@ The plan was reviewed before design work started. Each finding below names its f
      - Minor
      - The levels and stream benches read the held output once a cycle at the end of the sample phase.
      - ``scripts/post_levels.tcl`` and ``scripts/post_stream.tcl``, tested in ``tests/measure_test.tcl``.
+   * - R13
+     - OTA 1/f noise is four times its budget: 9.3 to 11.2 uV in band input-referred, almost all from the first-stage NMOS loads.
+     - Serious
+     - The in-band output noise became a bench figure (``benches/noise.sp``, .noise of the integrator frozen in each phase, thermal part as the whole-band variance over the oversampling ratio and 1/f part as the 20 Hz to 20 kHz integral), held by the project row noise_inband to 11 uV. The quieter first stage is not built yet. The first attempt (long 600 um2 loads on their own gate line) met every OTA budget open loop but broke the integrator's common-mode operating point and was taken back.
+     - The noise_inband row, open in ``signoff/pending`` with its figures (about 20 to 27 uV). A second attempt is recorded in the failure notes.
+   * - R14
+     - The supply bench read its windows after the supply edges, so a true +0.100 % FS shift read -0.058 % FS.
+     - Serious
+     - Windows are timed from the supply edges found in the bench data, and both the step and its return are measured.
+     - ``tests/post_test.tcl``: a +0.100 % FS shift building up with the 2/3 pole at the true step time reads +0.100 within 0.005, and reads -0.0577 on the old windows. The supply_step row on 8 samples at every corner.
+   * - R15
+     - The start-up figure was 0 by construction and judged only the bias, with behavioural phases and drivers.
+     - Serious
+     - ``benches/startup.sp`` runs the whole core from 0 V on a 10 us ramp with the references, the phase generator, the drivers and the encoder bits. The figure is the time from the ramp's end to the last entry into band of the bias current (2 %), the output common mode (10 mV) and the differential output (1 mV of its settled level), and no figure is printed unless each ends at its design value.
+     - The startup row, and the start-up cases of ``tests/post_test.tcl`` and ``tests/measure_test.tcl`` (in band early, late, never, at a wrong level).
+   * - R16
+     - The boot switch oxide reached 2.074 V at ff_hot, above VDD, and no bench printed it.
+     - Serious
+     - The bottom plate is held through the on edge and grounded by a wider device driven from a local inverter. ``benches/boot_switch.sp`` prints the worst voltage across any device's oxide over a cycle. The worst oxide fell at every corner but is still above VDD.
+     - The boot_oxide and boot_oxide_headroom rows, open in ``signoff/pending`` with their figures.
+   * - R17
+     - The transfer phase pulls the output away for about 40 ns, and nothing stated what a continuous-time next stage sees.
+     - Serious
+     - The levels bench prints the held and the period-averaged level of each code and the HD3 of each transfer, from a cubic fitted to the nine levels. The port table of the README says that the rated figures hold for a next stage that samples in the second half of the sample phase, and gives the averaged error.
+     - ``benches/levels.sp`` at every corner, and the HD3 case of ``tests/measure_test.tcl``. The model's averaged output mode comes with the model (pending).
+   * - R18
+     - The encoder test passed with the top block's dither tied to 0 and with every block dithered.
+     - Serious
+     - The encoder testbench checks that the top block's zero-state choice follows the dither and that the lower blocks ignore it, and that the in-band error of unequal element weights on a long modulator stream lies at least 20 dB below thermometer coding.
+     - ``make encoder-test``, and ``make encoder-mutants``, which applies both planted RTL bugs to copies and requires the named check to fail.
+   * - R19
+     - The phase margin, the start-up band and the power window were computed in ngspice control code without tests.
+     - Serious
+     - Each is in ``scripts/measure.tcl``, read by a post script from the bench data.
+     - ``tests/measure_test.tcl`` (two- and three-pole loops of known margin, start-up traces, settle data with four transfer phases) and ``tests/post_test.tcl``.
+   * - R20
+     - The simulation cost left no room for the rest of the specification.
+     - Serious
+     - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors, and the power bench averages ten cycles after reset.
+     - The bench run times that CI prints, and the CI time in the README.
+   * - R21
+     - The pending list left out the tester procedure, the datasheet and the test mode on transistors, and the settling and phase margin rows were counted on the schematic array.
+     - Minor
+     - All three are on the pending list. The array is drawn and both rows are judged on its extracted netlist.
+     - ``signoff/pending``, and ``signoff/dac_array.toml``.
+   * - R22
+     - The OTA open-loop bench printed the same gain for both sides, because its CMFB stand-in forced symmetry.
+     - Minor
+     - The stand-in acts at DC only, so each side's gain at +/-0.35 V is read on its own.
+     - ``benches/ota_open_loop.sp`` and the ota_gain_plus_swing and ota_gain_minus_swing rows.
+   * - R23
+     - The PTAT bias left GBW 3 % above 25 MHz at ss_cold.
+     - Minor
+     - A threshold-referenced branch is added to the constant-gm core, so the OTA current stays within 15 % of typical.
+     - The ota_current and ota_gbw rows at every corner and at the crossings.
+   * - R24
+     - Sampled OTA thermal noise is about 10 uV by hand, against 6 uV in the budget, and was not simulated.
+     - Minor
+     - The noise bench prints the thermal part on its own.
+     - ``benches/noise.sp``. The thermal part is about 16 to 23 uV, above the hand estimate, and is open with R13.
+   * - R25
+     - ``make`` ran a 15-minute transient and printed nothing until it ended.
+     - Minor
+     - The stream bench takes about 4 CPU-minutes after the cuts, and ``make`` says what it runs first.
+     - The Makefile.
+   * - P1
+     - If the noise fix left the first-stage loads setting the drivers' gate level, the second pole would fall below the crossover.
+     - Serious
+     - ``benches/ota_open_loop.sp`` prints the second pole (the frequency of 135 degrees of lag) and the phase margin at every corner.
+     - The ota_phase_margin row, and the phase_margin row at ss_cold.
+   * - P2
+     - The noise budget was an SNR and left 0.6 dB for distortion.
+     - Serious
+     - The budget now has lines for HD3 and shaped mismatch, and OTA noise of at most 11 uV.
+     - The noise_inband row (open), and the model's printed terms with the sndr row (pending).
+   * - P3
+     - A start-up timed from the supply crossing 1.62 V never starts at ss_cold.
+     - Serious
+     - Timed from the ramp's end, as R15.
+     - The startup row and its known-answer tests.
+   * - P4
+     - The model's block runs were uncounted.
+     - Serious
+     - The model bench will run block-level transients and .noise only.
+     - Comes with the model (pending).
+   * - P5
+     - The drawn array had no locked limits.
+     - Serious
+     - ``signoff/dac_array.limits.toml`` is included by ``signoff/dac_array.toml``, and ``signoff/ardivo.toml`` gives dac_array its layout key.
+     - ``signoff run signoff/dac_array.toml``: DRC, LVS, extraction and array_phase_margin, with a planted missing via that LVS must catch.
+   * - S1
+     - Each transfer phase pulls the output away from its held level, and a continuous-time next stage averages that into distortion.
+     - Serious, holds in part
+     - As R17. The averaged transfer's HD3 is printed at every corner. It was -84.7 dBc at tt and -84.2 dBc at ss_cold on the levels bench at commit 4b2a7d6 with the schematic OTA, worse than the -87 to -90 dBc of the review and far from the -63 dBc of the case, so the rated figures hold for a next stage that samples late in the sample phase only.
+     - ``benches/levels.sp`` (hd3_averaged_dbc) at every corner.
+   * - S2
+     - Bootstrapped switches could turn off in the frozen loop and noise benches and read the phase margin high.
+     - Does not hold
+     - The loop bench holds each boot gate at its transient level and now fails unless every conducting switch's frozen gate drive matches the transient within 10 mV (0.13 mV at tt).
+     - ``benches/loop.sp`` and ``benches/noise.sp``.
+   * - S3
+     - A fast start-up ramp could start a bias that stays off on a slow supply.
+     - Does not hold
+     - ``benches/bias_zero.sp`` runs the bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp. The bias started in 0.59 to 0.76 us from zero current at the three corners (``signoff sim signoff/ardivo.toml bias_zero --corner CORNER`` at commit 9853ac3).
+     - The bias_zero_state row at every corner and at the crossings, and the bias_ramp_supply row at ss_cold (open, 1.546 V against 1.5 V).
