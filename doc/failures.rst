@@ -43,32 +43,42 @@ A 1 TOhm resistor could not hold the frozen loop bench
 
 With the switches frozen, the summing nodes and vcmfb leak picoamperes through the off switches, and the solver resolves currents only to about 1 pA, so a 1 TOhm path to the transient's level left them volts away. Each floating node is instead held by a 100 GH inductor to a level source set from the transient at the same corner. It is a short at DC and above 6 TOhm at every frequency of the AC runs. The bench prints no phase margin unless the output common mode, the summing common mode and every OTA device's saturation match the transient, as the design review asks.
 
-The OTA current follows temperature
------------------------------------
+The OTA current followed temperature
+------------------------------------
 
-The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA draws 0.68 times its typical current at ss_cold and 1.38 times at ff_hot. Typical was set to 296 uA so that ff_hot stays at 409 uA, under the 420 uA budget, which leaves a GBW of only 25.8 MHz at ss_cold against the 25 MHz target (the same ota_open_loop runs). A temperature-compensating term in the bias is the fix planned for the corner work.
+The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA drew 0.68 times its typical current at ss_cold and 1.38 times at ff_hot, and GBW cleared 25 MHz by only 3 % at ss_cold. A threshold-referenced branch (a wide nfet_01v8 in weak inversion, a follower and a res_high_po) now adds a current that falls with temperature. A current held flat made GBW fall at ff_hot, because the input pair's gm per microampere drops as it warms, so the sum is left rising by about 12 % a corner step: 273, 304 and 342 uA at ss_cold, tt and ff_hot, with GBW of 37.6, 32.2 and 31.5 MHz (``signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER`` at commit 9853ac3).
 
-The boot switch overshoots VDD at ff_hot (open)
------------------------------------------------
+The boot switch oxide is above VDD (open)
+------------------------------------------
 
-At ff_hot the bottom plate of the boot capacitor undershoots ground at the off edge, so the gate-drain voltage of the device that grounds it (``xground``) reaches 2.08 V against VDD = 1.98 V for under 1 ns, in a hand transient of the switch made while it was designed. Every other device stayed within VDD + 0.02 V there, and no committed bench prints this figure yet. This misses the "no oxide above VDD" budget by 0.1 V and is open for the corner work.
+At ff_hot the bottom plate of the boot capacitor undershot ground at the off edge, so the device that grounds it (``xground``) saw 2.079 V across its oxide against VDD = 1.98 V. The bench now prints the worst voltage across any device's oxide over a cycle. The first attempt holds the bottom plate through the on edge and grounds it with a device three times wider, driven from a local inverter that rises fast and falls slowly. The worst oxide fell to 1.717, 1.838 and 2.011 V at ss_cold, tt and ff_hot, still 31 to 97 mV above VDD, from coupling onto the bottom plate, gate and cascode nodes at the edges (``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit 9853ac3). The rows stay open.
 
-Magic's full rules caught two met1 spacing errors in the first drawn tile
--------------------------------------------------------------------------
+A weaker gate discharge let the boot switch float on
+----------------------------------------------------
 
-A source jog began 0.135 um from the opposite source-drain strip, and the via1 pad on each gate pad rose 0.025 um above the generator's pad to the same spacing (met1.2). Each jog now starts at its own strip's edge and each gate via is centred 0.19 um below the pad's top. ``signoff run signoff/dac_array.toml`` then passed Magic's and KLayout's DRC.
+One step of that attempt weakened the gate discharge. It passed the lone switch bench, but inside the integrator at ff_hot it lost to the pull-up and left the gate at 0.8 V while off. The full-strength discharge was restored, and the boot switch bench now fails when a gate is not discharged while off.
 
-The extraction counted each MIM top-plate contact as wiring
-------------------------------------------------------------
+The quieter OTA broke the integrator's operating point
+------------------------------------------------------
 
-Magic counts met4 over met3 as wiring capacitance even where capm lies between them, so a top-plate contact over the whole plate put 22.5 fF (4.5 % of Cu) from each top plate to its own bottom plate in the extracted netlist, and the gain error at tt moved from -0.03 % to +1.24 %. The contact now covers a tenth of the plate (the generator's ``ccov`` of 10), which leaves 4.2 fF (0.85 %) and a gain error of +0.80 % at tt (``signoff sim signoff/ardivo.toml levels --corner tt`` on the extracted array at commit 761828a). The remainder is left in the netlist as extracted.
+The first attempt at the noise budget gave the first-stage loads 600 um2 each, with gm about 0.7 of the input pair's, on a gate line of their own fed from vbp and vcmfb. Open loop it met every OTA budget, with 3.5 to 4.4 uV of input-referred noise in band. In the integrator the gain from vcmfb to the output common mode became very large, the loop bench's walk of vcmfb to its operating point diverged to 23 V, and the transient latched with both outputs at 0 V. The change was taken back, and the integrator's in-band output noise stays at 20.2, 23.6 and 27.4 uV at ss_cold, tt and ff_hot against 11 uV (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit 9853ac3). The whole-band thermal part sets most of it, from the loads, the input pair and the drivers.
 
-The summing buses coupled to their neighbours
+The open-loop bench stalled on its coupling capacitors
+------------------------------------------------------
+
+The 1 F capacitors that close the OTA's DC loop in ``benches/ota_open_loop.sp`` stalled the transient for 300 s at tt, with either integration method, and ``reset`` restores them. They are now altered after the reset. An OTA-alone probe with an ideal CMFB also found a latched operating point at ss_cold, so the bench starts from a mid-scale ``.nodeset``.
+
+A fixed pole moved the supply step at ss_cold
 ---------------------------------------------
 
-In the first drawn array the met1 tracks ran in port order, which put 53 fF between sump and sumn and 56 fF between p2 and sump. The tracks were reordered so that only the supplies and references lie beside the summing tracks, and p2 to sump fell to 5 fF.
+The supply bench extrapolates each level from a first-order decay. With its pole fixed at 2/3, the code step left part of itself in the level at ss_cold, whose pole is about 0.665, and the shift read -0.098 % FS. The fit now searches the pole from 0.55 to 0.8 and reads +0.0022 % FS there, with the step and its return agreeing.
 
-A directory hid the layout target
----------------------------------
+The co-simulated encoder moved a held level by 84 uV
+----------------------------------------------------
 
-``make layout`` did nothing at first, because the folder ``layout/`` exists and make took the target as up to date. The target is declared phony in ``layout/layout.mk``.
+When the static-code benches moved from the co-simulated encoder to PWL bits, the code 8 level of the levels bench moved by 79 uV, more than the 32 uV allowed for a cost cut. A 12-cycle run at code 8 showed the cause: at reltol 1e-5 the two decks agree within 2.8 uV, and at the bench's 1e-4 the PWL deck is within 7 uV of that while the co-simulated deck is 84 uV off. The cut was kept. The stream bench still co-simulates the encoder and can carry an error of that size at a held code 8.
+
+The start-up band sat on the ideal level
+----------------------------------------
+
+With the drawn array the gain moves by about 0.8 %, and the start-up bench's output, settled at 0.4032 V for code 6, never entered a 1 mV band around the ideal 0.4 V. The band now sits on the output's own settled level, and no figure is printed unless that level lies within 2 % of the ideal one.
