@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix.
+Each failure met while the design was built, with its cause and its fix.
 
 The array's schematic was incomplete for sign-off
 -------------------------------------------------
@@ -82,3 +82,23 @@ The start-up band sat on the ideal level
 ----------------------------------------
 
 With the drawn array the gain moves by about 0.8 %, and the start-up bench's output, settled at 0.4032 V for code 6, never entered a 1 mV band around the ideal 0.4 V. The band now sits on the output's own settled level, and no figure is printed unless that level lies within 2 % of the ideal one.
+
+Magic's full rules caught two met1 spacing errors in the first drawn tile
+-------------------------------------------------------------------------
+
+A source jog began 0.135 um from the opposite source-drain strip, and the via1 pad on each gate pad rose 0.025 um above the generator's pad to the same spacing (met1.2). Each jog now starts at its own strip's edge and each gate via is centred 0.19 um below the pad's top. ``signoff run signoff/dac_array.toml`` then passed Magic's and KLayout's DRC.
+
+The extraction counted each MIM top-plate contact as wiring
+------------------------------------------------------------
+
+Magic counts met4 over met3 as wiring capacitance even where capm lies between them, so a top-plate contact over the whole plate put 22.5 fF (4.5 % of Cu) from each top plate to its own bottom plate in the extracted netlist, and the gain error at tt moved from -0.03 % to +1.24 %. The contact now covers a tenth of the plate (the generator's ``ccov`` of 10), which leaves 4.2 fF (0.85 %) and a gain error of +0.80 % at tt (``signoff sim signoff/ardivo.toml levels --corner tt`` on the extracted array at commit 761828a). The remainder is left in the netlist as extracted.
+
+The summing buses coupled to their neighbours
+---------------------------------------------
+
+In the first drawn array the met1 tracks ran in port order, which put 53 fF between sump and sumn and 56 fF between p2 and sump. The tracks were reordered so that only the supplies and references lie beside the summing tracks, and p2 to sump fell to 5 fF.
+
+A directory hid the layout target
+---------------------------------
+
+``make layout`` did nothing at first, because the folder ``layout/`` exists and make took the target as up to date. The target is declared phony in ``layout/layout.mk``.
