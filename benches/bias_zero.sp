@@ -11,7 +11,7 @@ cvbp_zero vbp_zero 0 2p
 cvbnc_zero vbnc_zero 0 1p
 * Every PMOS gate starts at vdd and every NMOS gate at vss, the state with no current.
 .ic v(vdd_up)={vdd} v(xzero.vgate)={vdd} v(xzero.ctat_mirror)={vdd} v(vbp_zero)={vdd} v(xzero.kick)={vdd}
-+ v(xzero.core)=0 v(xzero.degen)=0 v(xzero.ctat_drive)=0 v(xzero.ctat_gate)=0 v(xzero.ctat_sink)=0 v(vbnc_zero)=0
++ v(xzero.core)=0 v(xzero.degen)=0 v(xzero.cascode_gate)=0 v(xzero.ctat_drive)=0 v(xzero.ctat_gate)=0 v(xzero.ctat_sink)=0 v(vbnc_zero)=0
 
 * supply ramped from 0 V
 vsupply_ramp vdd_ramp_source 0 pwl(0 0 10m {vdd})

@@ -7,8 +7,9 @@
 xmirror core vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 mirror, long for output resistance
 xmirror_diode vgate vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 mirror, long for output resistance
 xunit core core vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion at about 4 uA
-xwide vgate core degen vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4x the unit device
-xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=15
+xwide wide_drain core degen vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4x the unit device
+xwide_cascode vgate vbnc wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ holds xwide's drain near 0.3 V, so the loop ignores vdd
+xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=13.2 $ sets the core current, about 2.8 uA at ss_cold
 
 * threshold-referenced current
 * The core current rises with temperature, and a gate-source voltage over a resistor falls with it.
@@ -18,17 +19,26 @@ xctat_feed ctat_drive vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 
 xctat_sense ctat_drive ctat_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ weak inversion, for the steepest fall with temperature
 xctat_follow ctat_mirror ctat_drive ctat_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, keeps ctat_drive under vdd at 1.5 V
 xctat_res ctat_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=300
-xctat_mirror ctat_mirror ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
-xctat_copy ctat_sink ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
-xctat_sink ctat_sink ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, so the copies hold against the swing of vbp
-xctat_add vbp ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1.6x, most of the OTA reference
+xctat_mirror ctat_mirror ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
+xctat_copy ctat_sink ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
+xctat_sink ctat_sink ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
+xctat_add add_drain ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=8 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99 $ 1.9x, most of the OTA reference
 
 * current-source gate for the OTA
-* Half the core current is added to the threshold-referenced current. The sum still rises by about
+* A copy of the core current is added to the threshold-referenced current. The sum still rises by about
 * 12% from ss_cold to tt and from tt to ff_hot, which keeps the input pair's gm, falling with
 * temperature at a fixed current, near constant.
-xcopy vbp core vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the core current
+xcopy copy_drain core vss vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58 $ about a third of the core current
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as the OTA current sources, about 4 uA
+
+* sink cascodes
+* vbp is only 0.25 V at vdd = 1.5 V at ss_cold, so the cascodes hold both sinks near 0.15 V.
+* Left on vbp, the sinks' drains followed vdd and the current rose 3.4 % from 1.5 to 1.62 V.
+xadd_cascode vbp cascode_gate add_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion, saturated with 0.1 V across it at vdd = 1.5 V
+xcopy_shield vbp cascode_gate copy_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, saturated with 0.1 V across it at vdd = 1.5 V
+xcascode_feed cascode_gate vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the core current
+xcascode_reference cascode_gate cascode_gate cascode_low vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as the sink cascodes
+xcascode_res cascode_low vss vss sky130_fd_pr__res_high_po w=0.35 l=78 $ about 0.13 V at half the core current
 
 * cascode gate, one drop above the cascode gate-source voltage
 xcopy_cascode vbnc vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ core current
