@@ -53,10 +53,20 @@ The boot switch oxide is above VDD (open)
 
 At ff_hot the bottom plate of the boot capacitor undershot ground at the off edge, so the device that grounds it (``xground``) saw 2.079 V across its oxide against VDD = 1.98 V. The bench now prints the worst voltage across any device's oxide over a cycle. The first attempt holds the bottom plate through the on edge and grounds it with a device three times wider, driven from a local inverter that rises fast and falls slowly. The worst oxide fell to 1.717, 1.838 and 2.011 V at ss_cold, tt and ff_hot, still 31 to 97 mV above VDD, from coupling onto the bottom plate, gate and cascode nodes at the edges (``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit 9853ac3). The rows stay open.
 
+The second attempt at the boot switch oxide missed too
+------------------------------------------------------
+
+The second attempt added a pull-up for the bottom-plate ground's gate that waits for the gate discharge, which removed the bottom plate's undershoot at the off edge, with a cancelling capacitor, a dummy device on the control node and a precharge of the gate from VDD. The best such cell reached 1.651, 1.814 and 1.990 V at ss_cold, tt and ff_hot, still above VDD, and its new devices were not yet in the bench's oxide list, so it was not kept. Two causes remain. The switch couples back through the kick device's gate onto its own phase line, which the bench drives through 200 Ohm, and lifts it 8 to 15 mV above VDD. And almost every device sits at exactly VDD while the switch is off, so any edge coupling onto a weakly held node (the control node, the ground device's gate, the gate node, the bottom plate) crosses the limit, and each fix moved the excess to another device. Stiffer phase drivers for the boot switches, or a switch whose off-state stress sits below VDD, is the next step.
+
 A weaker gate discharge let the boot switch float on
 ----------------------------------------------------
 
 One step of that attempt weakened the gate discharge. It passed the lone switch bench, but inside the integrator at ff_hot it lost to the pull-up and left the gate at 0.8 V while off. The full-strength discharge was restored, and the boot switch bench now fails when a gate is not discharged while off.
+
+The bias reached its current late on a slow supply
+--------------------------------------------------
+
+On a 10 ms ramp at ss_cold the bias current came within 2 % of its final value only at 1.546 V, because it still rose 3.4 % from 1.5 to 1.62 V. Longer output sinks barely helped, because the models' output conductance at a low drain voltage hardly falls with length. The devices that feed vbp now sit under lvt cascodes that hold their drains near 0.15 V, with the cascode gate from a branch of its own, and the core's wide device has an lvt cascode too. The rise fell to about 1 %, and the current is in band from 1.422 V (``signoff sim signoff/ardivo.toml bias_zero --corner ss_cold`` at commit a3863b0).
 
 The quieter OTA broke the integrator's operating point
 ------------------------------------------------------
