@@ -51,33 +51,41 @@ One budget of the plan is missed. At ff_hot the boot switch's bottom-plate devic
 
 ## Build and test
 
-You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Tcl with tcllib, and `signoff`, the project's sign-off command. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
+You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Tcl with tcllib, and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
 
 ```
 make
 make test
 ```
 
-`make` builds the encoder's two views and the modulator's code streams from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test, the boot switch bench at ss_cold and `signoff run` on every configuration in `signoff/`. On 8 cores `make test` took 11.5 minutes with an optimised build of ngspice 45 and 62.5 minutes with the stock build, whose whole-circuit runs take about 4.5 times the CPU (`bash .ci/run` on clean clones of commit 09ce73f).
+`make` builds the encoder's views and bit files, the modulator's code streams and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs, the boot switch bench at ss_cold and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). CI then prints the wall time of every bench run. Other targets: `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture`.
 
 ## Blocks
 
 | block | file | function |
 |---|---|---|
 | phase_gen | cells/phase_gen.spice | non-overlapping phases from the clock, early φ1 φ2 for the top plates and delayed φ1d φ2d for the bottom plates |
-| element_driver | cells/element_driver.spice | latch transparent in φ2, bottom-plate gate logic |
+| element_driver | cells/element_driver.spice | 24 transistors: a pass-gate latch transparent in φ2 with a weak keeper, and NAND gates that drive the bottom-plate switches |
 | boot_switch | cells/boot_switch.spice | bootstrapped NMOS switch for VCM and the output, gate held at VDD above the input |
 | dac_unit | cells/dac_unit.spice | Cu per side, lvt PMOS to VREFP, NMOS to VREFN, NMOS top-plate switches |
-| dac_array | cells/dac_array.spice | eight dac_unit instances |
+| dac_array | cells/dac_array.spice, layout/dac_array.tcl | eight dac_unit instances, drawn in Magic and simulated as extracted |
 | damping | cells/damping.spice | CD of eight units per side, reset to VREFN and VCM in φ1 |
-| ota | cells/ota.spice | two-stage Miller OTA, pfet_01v8_lvt input pair |
+| ota | cells/ota.spice | two-stage Miller OTA, pfet_01v8_lvt input pair, cascoded NMOS in both stages |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback |
-| bias | cells/bias.spice | constant-gm bias with start-up |
+| bias | cells/bias.spice | constant-gm bias with a threshold-referenced branch that cancels its drift, cascoded outputs and start-up |
 | integrator | cells/integrator.spice | ota, cmfb, bias, CF and damping |
 | ardivo_core | cells/ardivo_core.spice | phase_gen, eight drivers, the array and the integrator |
 | encoder | rtl/encoder.sv | reset synchroniser, switching-block tree, dither LFSR, thermometer test mode |
 
-The encoder has two views with the same ports. `cells/encoder_rtl.spice` runs the RTL in Icarus through ngspice's d_cosim, and `build/encoder/encoder_cells.spice` is the Yosys netlist of sky130_fd_sc_hd cells, which the power bench simulates as kit transistors. The switching blocks follow the gate-level form in I. Galton, "Spectral Shaping of Circuit Errors in Digital-to-Analog Converters", Section II.C.
+The encoder has two views with the same ports. `cells/encoder_rtl.spice` runs the RTL in Icarus through ngspice's d_cosim, and `build/encoder/encoder_cells.spice` is the Yosys netlist of sky130_fd_sc_hd cells, which the power bench simulates as kit transistors. The benches that hold codes take d[7:0] from PWL files that `rtl/encoder_pwl.sv` writes from the same RTL and code file. The switching blocks follow the gate-level form in I. Galton, "Spectral Shaping of Circuit Errors in Digital-to-Analog Converters", Section II.C.
+
+## Drawn array
+
+`layout/dac_array.tcl` draws dac_array in Magic from the kit's device generators and writes `build/layout/dac_array.gds` (`make layout`). The 16 units fill a 4 x 4 common-centroid core, each element's P and N units point-symmetric about the centre, inside a ring of 20 dummy units tied to VREFN. Each unit's four switches sit below it in the same orientation, every top-plate route is the same, and the script draws its own straight wires. The block measures 133.1 x 204.0 um. `layout/README.md` gives the floorplan, the tracks and the extracted capacitances. The picture below is made by `make layout-picture` with KLayout, whose scripts are Python or Ruby, so `layout/picture.py` is the one script of the project that is not Tcl.
+
+![dac_array layout](doc/dac_array_layout.png)
+
+`signoff/ardivo.toml` simulates the extracted array (capacitance only) wherever a bench uses dac_array, and `signoff/dac_array.toml` takes the array through DRC, LVS, extraction and its phase margin row.
 
 ## Ports
 
@@ -92,22 +100,28 @@ The encoder has two views with the same ports. `cells/encoder_rtl.spice` runs th
 | vrefp, vrefn, vcm | input | 1.3, 0.5 and 0.9 V |
 | outp, outn | output | differential output, loaded by 2 pF per side |
 
+The output is exact while the clock is low (φ1). The rated figures hold for a next stage that samples the output in the second half of φ1, as a switched-capacitor filter on the same clock does. In φ2 the array's charge and the reset CD pull the output away for about 40 to 60 ns, so a continuous-time next stage sees a period-averaged level that differs from the held one by a function of the code. The levels bench prints both levels for each code and the HD3 of each transfer at -3 dBFS (see Results).
+
 ## Benches
 
-The whole-circuit benches feed the clock, codes and references through a source impedance with real edges, ramp the references with the supply, load each output with 2 pF and read the held output once a cycle, 2 ns before the end of φ1. A code reaches the output two cycles after it is driven.
+The whole-circuit benches feed the clock, codes and references through a source impedance with real edges, ramp the references with the supply, load each output with 2 pF and read the held output once a cycle, 2 ns before the end of φ1. A code reaches the output two cycles after it is driven. Every transient deck sets `klu`, and every figure is computed by a Tcl post script in `scripts/` from the data the deck writes.
 
 | bench | what it runs | rows |
 |---|---|---|
-| stream | 96 cycles of a -3 dBFS modulator stream, peak residual against the ideal lossy integrator after fitting gain and offset, first 24 cycles dropped | function_typical, function |
-| levels | codes 0 to 8, ten cycles each, each level extrapolated from its last five held samples | levels_monotonic, gain_error |
-| supply | codes 4, 0 and 8 for 16 cycles each, a 100 mV step toward mid-range after eight, levels extrapolated from five held samples before the step and at the end | supply_step |
-| power | 32 cycles of the stream with the kit-cell encoder, supply power over the last 16 | power |
-| settle | code 0 then 8, the transfer phase of that cycle stretched to 1 us, settling to 0.1% of the step | settling |
-| loop | loop gain in each phase with the switches frozen, differential and common mode | phase_margin, cm_phase_margin |
-| startup | bias and integrator from 0 V on a 10 us supply ramp, timed from the ramp's end | startup |
-| boot_switch | Ron at 0.5, 0.9 and 1.3 V, run at ss_cold by `make test` | design review R1 |
-| ota_open_loop | OTA alone under its φ2 load | OTA budget |
-| phase_gen | non-overlap gap and φ2d window under the estimated phase-line loads | phase_gen budget |
-| bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | design review R11 |
+| stream | 96 cycles of a -3 dBFS modulator stream with the co-simulated encoder RTL, peak residual against the ideal lossy integrator after fitting gain and offset, first 24 cycles dropped | function_typical, function |
+| levels | codes 0 to 8, ten cycles each, held and period-averaged level of each code extrapolated from its last five cycles, HD3 of both transfers from a fitted cubic | levels_monotonic, gain_error |
+| supply | codes 4, 0 and 8 for 18 cycles each, a 100 mV supply step toward mid-range at cycle 8 and its return at cycle 14, windows timed from the supply edges, worst shift of the six | supply_step (8 mismatch samples) |
+| power | 20 cycles of the stream with the kit-cell encoder, supply power averaged over cycles 10 to 20 after reset | power |
+| settle | code 0 then 8, the transfer phase of that cycle stretched to 1 us, settling to 0.1 % of the step, crossing interpolated | settling |
+| loop | loop gain in each phase with the switches frozen, differential and common mode, with operating-point and boot-gate self-checks | phase_margin, cm_phase_margin, array_phase_margin |
+| startup | whole core from 0 V on a 10 us ramp with the references, reset released halfway, then code 6; time from the ramp's end until bias current, output common mode and differential output are all in band | startup |
+| noise | .noise of the integrator frozen in each phase, in-band output noise with its thermal and 1/f parts (an estimate, since ngspice has no periodic noise analysis) | noise_inband |
+| bias_zero | bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp | bias_zero_state, bias_ramp_supply |
+| boot_switch | Ron at 0.5, 0.9 and 1.3 V and the worst oxide voltage of every device over a cycle | boot_ron_*, boot_oxide, boot_oxide_headroom |
+| ota_open_loop | OTA alone under its φ2 load: gain, GBW, phase margin, second pole, slew, current, saturation | ota_* |
+| phase_gen | non-overlap gap and φ2d window under the estimated phase-line loads | phase_gap, phase_window |
+| bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
 
-A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time.
+A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time. The supply bench searches that pole from 0.55 to 0.8.
+
+The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `signoff/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges, and `doc/crossings.rst` records them.
