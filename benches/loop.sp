@@ -204,21 +204,27 @@ alter vlevel_xdamping_xcommon_n dc = boot_start
 alter vlevel_xcmfb_xoutp dc = boot_start
 alter vlevel_xcmfb_xoutn dc = boot_start
 
-* find the vcmfb level that puts the outputs at vcm, two Newton steps
-set vcmfb_start = $vbcm
-repeat 2
-  alter vlevel_vcmfb dc = $vcmfb_start
+* find the vcmfb level that puts the outputs at vcm
+* It is bisected, because the outputs clip within millivolts of the level and a Newton step from
+* outside that range can throw vcmfb far off. The bounds are kept as vectors in a plot of their own,
+* because a value copied into a variable keeps only six digits.
+op
+set walk_plot = "$curplot"
+let vcmfb_low = $vbcm - 0.3
+let vcmfb_high = $vbcm + 0.3
+let vcmfb_middle = $vbcm
+repeat 24
+  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
-  let error0 = (v(outp) + v(outn))/2 - 0.9
-  set error0 = "$&error0"
-  let step = $vcmfb_start + 0.1m
-  alter vlevel_vcmfb dc = step
-  op
-  let slope = ((v(outp) + v(outn))/2 - 0.9 - $error0) / 0.1m
-  let vcmfb_start = $vcmfb_start - $error0 / slope
-  set vcmfb_start = "$&vcmfb_start"
+  let error_cm = (v(outp) + v(outn))/2 - 0.9
+  if error_cm > 0
+    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  else
+    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+  end
 end
-alter vlevel_vcmfb dc = $vcmfb_start
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 
 * clocked transient, code 4
 alter vpath_on dc = 0
@@ -511,8 +517,8 @@ alter @vphase_p2d[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 alter @vphase_p2db[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 * Hold every floating node at its transient value, except that vcmfb and the summing difference
 * are walked until the outputs match the transient. The gain from vcmfb to the output common mode
-* is about 250, so a millivolt left on the stage-one bypass capacitors at the end of the phase would
-* otherwise move the frozen outputs by volts.
+* is several thousand, so a millivolt left on the stage-one bypass capacitors at the end of the phase
+* would otherwise move the frozen outputs by volts.
 alter vlevel_sump dc = $sump_2
 alter vlevel_sumn dc = $sumn_2
 alter vlevel_vcmfb dc = $vcmfb_2
@@ -528,33 +534,43 @@ let target_cm = ($outp_2 + $outn_2)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_2 - $outn_2
 set target_dm = "$&target_dm"
-set level_vcmfb = $vcmfb_2
 set level_sump = $sump_2
-repeat 3
-  alter vlevel_vcmfb dc = $level_vcmfb
+op
+set walk_plot = "$curplot"
+let vcmfb_middle = $vcmfb_2
+let vcmfb_low = vcmfb_middle - 50m
+let vcmfb_high = vcmfb_middle + 50m
+repeat 2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   alter vlevel_sump dc = $level_sump
   op
-  let error_cm = (v(outp) + v(outn))/2 - $target_cm
-  set error_cm = "$&error_cm"
   let error_dm = v(outp) - v(outn) - $target_dm
   set error_dm = "$&error_dm"
-  let nudge = $level_vcmfb + 0.1m
-  alter vlevel_vcmfb dc = nudge
   let nudge = $level_sump + 1u
   alter vlevel_sump dc = nudge
   op
-  let slope_cm = ((v(outp) + v(outn))/2 - $target_cm - $error_cm) / 0.1m
-  set slope_cm = "$&slope_cm"
   let slope_dm = (v(outp) - v(outn) - $target_dm - $error_dm) / 1u
   set slope_dm = "$&slope_dm"
-  let level_vcmfb = $level_vcmfb - $error_cm / $slope_cm
-  set level_vcmfb = "$&level_vcmfb"
   let level_sump = $level_sump - $error_dm / $slope_dm
   set level_sump = "$&level_sump"
+  alter vlevel_sump dc = $level_sump
+  let {$walk_plot}.vcmfb_low = $vcmfb_2 - 50m
+  let {$walk_plot}.vcmfb_high = $vcmfb_2 + 50m
+  repeat 30
+    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+    op
+    let error_cm = (v(outp) + v(outn))/2 - $target_cm
+    if error_cm > 0
+      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+    else
+      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    end
+  end
 end
-alter vlevel_vcmfb dc = $level_vcmfb
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 alter vlevel_sump dc = $level_sump
-let vcmfb_shift_2 = ($level_vcmfb - $vcmfb_2) * 1000
+let vcmfb_shift_2 = ({$walk_plot}.vcmfb_middle - $vcmfb_2) * 1000
 set vcmfb_shift_2 = "$&vcmfb_shift_2"
 op
 
@@ -606,22 +622,13 @@ if $margin < 50m
   echo "loop: xinn in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_worst
   set saturation_worst = $margin
 end
 if $margin < 50m
-  echo "loop: xcascp in phi2 has $margin V above saturation, less than 50 mV"
-  set failed = 1
-end
-let margin = abs(@m.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_worst
-  set saturation_worst = $margin
-end
-if $margin < 50m
-  echo "loop: xcascn in phi2 has $margin V above saturation, less than 50 mV"
+  echo "loop: xshift in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -787,8 +794,8 @@ alter @vphase_p2d[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter @vphase_p2db[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 * Hold every floating node at its transient value, except that vcmfb and the summing difference
 * are walked until the outputs match the transient. The gain from vcmfb to the output common mode
-* is about 250, so a millivolt left on the stage-one bypass capacitors at the end of the phase would
-* otherwise move the frozen outputs by volts.
+* is several thousand, so a millivolt left on the stage-one bypass capacitors at the end of the phase
+* would otherwise move the frozen outputs by volts.
 alter vlevel_sump dc = $sump_1
 alter vlevel_sumn dc = $sumn_1
 alter vlevel_vcmfb dc = $vcmfb_1
@@ -804,33 +811,43 @@ let target_cm = ($outp_1 + $outn_1)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_1 - $outn_1
 set target_dm = "$&target_dm"
-set level_vcmfb = $vcmfb_1
 set level_sump = $sump_1
-repeat 3
-  alter vlevel_vcmfb dc = $level_vcmfb
+op
+set walk_plot = "$curplot"
+let vcmfb_middle = $vcmfb_1
+let vcmfb_low = vcmfb_middle - 50m
+let vcmfb_high = vcmfb_middle + 50m
+repeat 2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   alter vlevel_sump dc = $level_sump
   op
-  let error_cm = (v(outp) + v(outn))/2 - $target_cm
-  set error_cm = "$&error_cm"
   let error_dm = v(outp) - v(outn) - $target_dm
   set error_dm = "$&error_dm"
-  let nudge = $level_vcmfb + 0.1m
-  alter vlevel_vcmfb dc = nudge
   let nudge = $level_sump + 1u
   alter vlevel_sump dc = nudge
   op
-  let slope_cm = ((v(outp) + v(outn))/2 - $target_cm - $error_cm) / 0.1m
-  set slope_cm = "$&slope_cm"
   let slope_dm = (v(outp) - v(outn) - $target_dm - $error_dm) / 1u
   set slope_dm = "$&slope_dm"
-  let level_vcmfb = $level_vcmfb - $error_cm / $slope_cm
-  set level_vcmfb = "$&level_vcmfb"
   let level_sump = $level_sump - $error_dm / $slope_dm
   set level_sump = "$&level_sump"
+  alter vlevel_sump dc = $level_sump
+  let {$walk_plot}.vcmfb_low = $vcmfb_1 - 50m
+  let {$walk_plot}.vcmfb_high = $vcmfb_1 + 50m
+  repeat 30
+    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+    op
+    let error_cm = (v(outp) + v(outn))/2 - $target_cm
+    if error_cm > 0
+      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+    else
+      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    end
+  end
 end
-alter vlevel_vcmfb dc = $level_vcmfb
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 alter vlevel_sump dc = $level_sump
-let vcmfb_shift_1 = ($level_vcmfb - $vcmfb_1) * 1000
+let vcmfb_shift_1 = ({$walk_plot}.vcmfb_middle - $vcmfb_1) * 1000
 set vcmfb_shift_1 = "$&vcmfb_shift_1"
 op
 
@@ -882,22 +899,13 @@ if $margin < 50m
   echo "loop: xinn in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_worst
   set saturation_worst = $margin
 end
 if $margin < 50m
-  echo "loop: xcascp in phi1 has $margin V above saturation, less than 50 mV"
-  set failed = 1
-end
-let margin = abs(@m.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_worst
-  set saturation_worst = $margin
-end
-if $margin < 50m
-  echo "loop: xcascn in phi1 has $margin V above saturation, less than 50 mV"
+  echo "loop: xshift in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])

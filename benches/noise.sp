@@ -141,21 +141,27 @@ alter vlevel_xdamping_xcommon_n dc = boot_start
 alter vlevel_xcmfb_xoutp dc = boot_start
 alter vlevel_xcmfb_xoutn dc = boot_start
 
-* find the vcmfb level that puts the outputs at vcm, two Newton steps
-set vcmfb_start = $vbcm
-repeat 2
-  alter vlevel_vcmfb dc = $vcmfb_start
+* find the vcmfb level that puts the outputs at vcm
+* It is bisected, because the outputs clip within millivolts of the level and a Newton step from
+* outside that range can throw vcmfb far off. The bounds are kept as vectors in a plot of their own,
+* because a value copied into a variable keeps only six digits.
+op
+set walk_plot = "$curplot"
+let vcmfb_low = $vbcm - 0.3
+let vcmfb_high = $vbcm + 0.3
+let vcmfb_middle = $vbcm
+repeat 24
+  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
-  let error0 = (v(check_outp) + v(check_outn))/2 - 0.9
-  set error0 = "$&error0"
-  let step = $vcmfb_start + 0.1m
-  alter vlevel_vcmfb dc = step
-  op
-  let slope = ((v(check_outp) + v(check_outn))/2 - 0.9 - $error0) / 0.1m
-  let vcmfb_start = $vcmfb_start - $error0 / slope
-  set vcmfb_start = "$&vcmfb_start"
+  let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+  if error_cm > 0
+    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  else
+    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+  end
 end
-alter vlevel_vcmfb dc = $vcmfb_start
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 
 * clocked transient, code 4
 alter vpath_on dc = 0
@@ -370,7 +376,7 @@ alter @vphase_p2b[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter @vphase_p2d[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 alter @vphase_p2db[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 * Hold every floating node at its transient value, except that vcmfb and the summing difference
-* are walked until the outputs match the transient, because the outputs move by about 250 times
+* are walked until the outputs match the transient, because the outputs move by thousands of times
 * any error left on vcmfb.
 alter vlevel_sump dc = $sump_2
 alter vlevel_sumn dc = $sumn_2
@@ -387,31 +393,41 @@ let target_cm = ($outp_2 + $outn_2)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_2 - $outn_2
 set target_dm = "$&target_dm"
-set level_vcmfb = $vcmfb_2
 set level_sump = $sump_2
-repeat 3
-  alter vlevel_vcmfb dc = $level_vcmfb
+op
+set walk_plot = "$curplot"
+let vcmfb_middle = $vcmfb_2
+let vcmfb_low = vcmfb_middle - 50m
+let vcmfb_high = vcmfb_middle + 50m
+repeat 2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   alter vlevel_sump dc = $level_sump
   op
-  let error_cm = (v(check_outp) + v(check_outn))/2 - $target_cm
-  set error_cm = "$&error_cm"
   let error_dm = v(check_outp) - v(check_outn) - $target_dm
   set error_dm = "$&error_dm"
-  let nudge = $level_vcmfb + 0.1m
-  alter vlevel_vcmfb dc = nudge
   let nudge = $level_sump + 1u
   alter vlevel_sump dc = nudge
   op
-  let slope_cm = ((v(check_outp) + v(check_outn))/2 - $target_cm - $error_cm) / 0.1m
-  set slope_cm = "$&slope_cm"
   let slope_dm = (v(check_outp) - v(check_outn) - $target_dm - $error_dm) / 1u
   set slope_dm = "$&slope_dm"
-  let level_vcmfb = $level_vcmfb - $error_cm / $slope_cm
-  set level_vcmfb = "$&level_vcmfb"
   let level_sump = $level_sump - $error_dm / $slope_dm
   set level_sump = "$&level_sump"
+  alter vlevel_sump dc = $level_sump
+  let {$walk_plot}.vcmfb_low = $vcmfb_2 - 50m
+  let {$walk_plot}.vcmfb_high = $vcmfb_2 + 50m
+  repeat 30
+    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+    op
+    let error_cm = (v(check_outp) + v(check_outn))/2 - $target_cm
+    if error_cm > 0
+      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+    else
+      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    end
+  end
 end
-alter vlevel_vcmfb dc = $level_vcmfb
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 alter vlevel_sump dc = $level_sump
 op
 
@@ -449,16 +465,10 @@ if $margin < 50m
   echo "noise: xinn in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xcheck.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < 50m
-  echo "noise: xcascp in phi2 has $margin V above saturation, less than 50 mV"
-  set failed = 1
-end
-let margin = abs(@m.xcheck.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < 50m
-  echo "noise: xcascn in phi2 has $margin V above saturation, less than 50 mV"
+  echo "noise: xshift in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -538,7 +548,7 @@ alter @vphase_p2b[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 alter @vphase_p2d[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter @vphase_p2db[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 * Hold every floating node at its transient value, except that vcmfb and the summing difference
-* are walked until the outputs match the transient, because the outputs move by about 250 times
+* are walked until the outputs match the transient, because the outputs move by thousands of times
 * any error left on vcmfb.
 alter vlevel_sump dc = $sump_1
 alter vlevel_sumn dc = $sumn_1
@@ -555,31 +565,41 @@ let target_cm = ($outp_1 + $outn_1)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_1 - $outn_1
 set target_dm = "$&target_dm"
-set level_vcmfb = $vcmfb_1
 set level_sump = $sump_1
-repeat 3
-  alter vlevel_vcmfb dc = $level_vcmfb
+op
+set walk_plot = "$curplot"
+let vcmfb_middle = $vcmfb_1
+let vcmfb_low = vcmfb_middle - 50m
+let vcmfb_high = vcmfb_middle + 50m
+repeat 2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   alter vlevel_sump dc = $level_sump
   op
-  let error_cm = (v(check_outp) + v(check_outn))/2 - $target_cm
-  set error_cm = "$&error_cm"
   let error_dm = v(check_outp) - v(check_outn) - $target_dm
   set error_dm = "$&error_dm"
-  let nudge = $level_vcmfb + 0.1m
-  alter vlevel_vcmfb dc = nudge
   let nudge = $level_sump + 1u
   alter vlevel_sump dc = nudge
   op
-  let slope_cm = ((v(check_outp) + v(check_outn))/2 - $target_cm - $error_cm) / 0.1m
-  set slope_cm = "$&slope_cm"
   let slope_dm = (v(check_outp) - v(check_outn) - $target_dm - $error_dm) / 1u
   set slope_dm = "$&slope_dm"
-  let level_vcmfb = $level_vcmfb - $error_cm / $slope_cm
-  set level_vcmfb = "$&level_vcmfb"
   let level_sump = $level_sump - $error_dm / $slope_dm
   set level_sump = "$&level_sump"
+  alter vlevel_sump dc = $level_sump
+  let {$walk_plot}.vcmfb_low = $vcmfb_1 - 50m
+  let {$walk_plot}.vcmfb_high = $vcmfb_1 + 50m
+  repeat 30
+    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+    op
+    let error_cm = (v(check_outp) + v(check_outn))/2 - $target_cm
+    if error_cm > 0
+      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+    else
+      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    end
+  end
 end
-alter vlevel_vcmfb dc = $level_vcmfb
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 alter vlevel_sump dc = $level_sump
 op
 
@@ -617,16 +637,10 @@ if $margin < 50m
   echo "noise: xinn in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xcheck.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < 50m
-  echo "noise: xcascp in phi1 has $margin V above saturation, less than 50 mV"
-  set failed = 1
-end
-let margin = abs(@m.xcheck.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < 50m
-  echo "noise: xcascn in phi1 has $margin V above saturation, less than 50 mV"
+  echo "noise: xshift in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])

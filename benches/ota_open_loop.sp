@@ -108,17 +108,11 @@ if $margin < $saturation_mid
   set saturation_mid = $margin
   set saturation_mid_device = xinn
 end
-let margin = abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_mid
   set saturation_mid = $margin
-  set saturation_mid_device = xcascp
-end
-let margin = abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xcascn
+  set saturation_mid_device = xshift
 end
 let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"
@@ -242,17 +236,11 @@ if $margin < $saturation_swing
   set saturation_swing = $margin
   set saturation_swing_device = xinn
 end
-let margin = abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_swing
   set saturation_swing = $margin
-  set saturation_swing_device = xcascp
-end
-let margin = abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcascn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xcascn
+  set saturation_swing_device = xshift
 end
 let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"

@@ -3,40 +3,51 @@
 .subckt ota inp inn outp outn vcmfb vbp vbnc vdd vss
 
 * tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ 18x the bias diode, about 72 uA
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 $ 29x the bias diode, about 110 uA for slew into the larger Miller capacitors
 
 * input pair
-* The wells go to vdd, not to the tail, because the raised threshold leaves room for the first-stage cascodes.
-xinp drivep_top inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 200 um2 for 1/f noise
-xinn driven_top inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 200 um2 for 1/f noise
+* The wells go to vdd, not to the tail, because the raised threshold leaves room for the tail.
+xinp drivep_top inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ near weak inversion for gm per current, 400 um2 for 1/f noise
+xinn driven_top inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ near weak inversion for gm per current, 400 um2 for 1/f noise
 
-* first-stage loads, cascoded
-xcascp drivep_top vbnc loadp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lifts the stage-one output resistance
-xcascn driven_top vbnc loadn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lifts the stage-one output resistance
-xloadp loadp cmsense vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ same density as the drivers, 0.3 of their width
-xloadn loadn cmsense vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ same density as the drivers, 0.3 of their width
+* first-stage loads, degenerated
+* About 0.18 V across each source resistor cuts the load's share of the stage-one noise to its
+* thermal noise, about 1/R, and suppresses the load transistor's 1/f noise by (1 + gm R) squared.
+xloadp drivep_top cmsense loadp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ same density as the drivers
+xloadn driven_top cmsense loadn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ same density as the drivers
+xdegenp loadp vss vss sky130_fd_pr__res_high_po w=1 l=9
+xdegenn loadn vss vss sky130_fd_pr__res_high_po w=1 l=9
 
 * stage-one common mode
 * The load gates sit at the midpoint of two 2 MOhm resistors, so the loads act as a diode for the
-* common mode and as current sources for the difference. The drivers then mirror the loads.
-* The capacitors carry fast common-mode steps, which the resistors alone pass too slowly.
+* common mode and as current sources for the difference. xshift lifts the midpoint above the
+* stage-one outputs by about the drop on the source resistors less the loads' body effect, so the
+* drivers see the loads' gate-source voltage and mirror them. Only the common mode sees its noise.
 xsensep drivep_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xsensen driven_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xbypassp cmsense drivep_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
 xbypassn cmsense driven_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
+xshift cmsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.15 uA, centres the output common mode between ss_cold and ff_hot
 
 * second stage
-xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/3 of the load, about 120 uA
-xdriven outn_low driven_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/3 of the load, about 120 uA
+xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ about 120 uA
+xdriven outn_low driven_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ about 120 uA
 xcasp outp vbnc outp_low vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gain at 0.55 V output
 xcasn outn vbnc outn_low vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gain at 0.55 V output
 xsourcep outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 30x the bias diode, saturated to 1.3 V at ss_cold
 xsourcen outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 30x the bias diode, saturated to 1.3 V at ss_cold
 
 * Miller compensation with nulling resistor
-xnullp drivep_top millerp vss sky130_fd_pr__res_high_po w=1 l=6
-xnulln driven_top millern vss sky130_fd_pr__res_high_po w=1 l=6
-xmillerp millerp outp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xmillern millern outn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* The resistor is kept short, because its noise reaches the output almost unshaped above the
+* loop's crossover.
+xnullp drivep_top millerp vss sky130_fd_pr__res_high_po w=1 l=3
+xnulln driven_top millern vss sky130_fd_pr__res_high_po w=1 l=3
+xmillerp millerp outp sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xmillern millern outn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+
+* differential load
+* Above the loop's crossover the second stage's own noise is limited only by the output capacitance,
+* which in phi1 is light. This capacitor adds to it for the difference alone.
+xdiffload outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ota
