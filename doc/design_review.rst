@@ -75,8 +75,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R13
      - OTA 1/f noise is four times its budget: 9.3 to 11.2 uV in band input-referred, almost all from the first-stage NMOS loads.
      - Serious
-     - The in-band output noise became a bench figure (``benches/noise.sp``, .noise of the integrator frozen in each phase, thermal part as the whole-band variance over the oversampling ratio and 1/f part as the 20 Hz to 20 kHz integral), held by the project row noise_inband to 11 uV. The quieter first stage is not built yet. The first attempt (long 600 um2 loads on their own gate line) met every OTA budget open loop but broke the integrator's common-mode operating point and was taken back.
-     - The noise_inband row, open in ``signoff/pending`` with its figures (about 20 to 27 uV). A second attempt is recorded in the failure notes.
+     - The in-band output noise became a bench figure (``benches/noise.sp``, .noise of the integrator frozen in each phase, thermal part as the whole-band variance over the oversampling ratio and 1/f part as the 20 Hz to 20 kHz integral), held by the project row noise_inband to 11 uV. The first attempt (long 600 um2 loads on their own gate line) broke the integrator's common-mode operating point and was taken back. The second gives the first-stage loads res_high_po source resistors, lifts their gate line by a small current so that the drivers still mirror them, and doubles the input pair to 400 um2 each with larger Miller capacitors.
+     - The noise_inband row at every corner and at the crossings.
    * - R14
      - The supply bench read its windows after the supply edges, so a true +0.100 % FS shift read -0.058 % FS.
      - Serious
@@ -131,7 +131,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Sampled OTA thermal noise is about 10 uV by hand, against 6 uV in the budget, and was not simulated.
      - Minor
      - The noise bench prints the thermal part on its own.
-     - ``benches/noise.sp``. The thermal part is about 16 to 23 uV, above the hand estimate, and is open with R13.
+     - ``benches/noise.sp``. The thermal part was 16 to 23 uV with the first cut's OTA, above the hand estimate, and is 7.4 to 10.5 uV with the quieter first stage.
    * - R25
      - ``make`` ran a 15-minute transient and printed nothing until it ended.
      - Minor
@@ -146,7 +146,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The noise budget was an SNR and left 0.6 dB for distortion.
      - Serious
      - The budget now has lines for HD3 and shaped mismatch, and OTA noise of at most 11 uV.
-     - The noise_inband row (open), and the model's printed terms with the sndr row (pending).
+     - The noise_inband row, and the model's printed terms with the sndr row (pending).
    * - P3
      - A start-up timed from the supply crossing 1.62 V never starts at ss_cold.
      - Serious

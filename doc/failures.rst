@@ -71,7 +71,12 @@ On a 10 ms ramp at ss_cold the bias current came within 2 % of its final value o
 The quieter OTA broke the integrator's operating point
 ------------------------------------------------------
 
-The first attempt at the noise budget gave the first-stage loads 600 um2 each, with gm about 0.7 of the input pair's, on a gate line of their own fed from vbp and vcmfb. Open loop it met every OTA budget, with 3.5 to 4.4 uV of input-referred noise in band. In the integrator the gain from vcmfb to the output common mode became very large, the loop bench's walk of vcmfb to its operating point diverged to 23 V, and the transient latched with both outputs at 0 V. The change was taken back, and the integrator's in-band output noise stays at 20.2, 23.6 and 27.4 uV at ss_cold, tt and ff_hot against 11 uV (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit 9853ac3). The whole-band thermal part sets most of it, from the loads, the input pair and the drivers.
+The first attempt at the noise budget gave the first-stage loads 600 um2 each, with gm about 0.7 of the input pair's, on a gate line of their own fed from vbp and vcmfb. Open loop it met every OTA budget, with 3.5 to 4.4 uV of input-referred noise in band. In the integrator the gain from vcmfb to the output common mode became very large, the loop bench's walk of vcmfb to its operating point diverged to 23 V, and the transient latched with both outputs at 0 V. The change was taken back, and the integrator's in-band output noise stayed at 20.2, 23.6 and 27.4 uV at ss_cold, tt and ff_hot against 11 uV (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit 9853ac3). The whole-band thermal part sets most of it, from the loads, the input pair and the drivers.
+
+The second noise attempt needed a new operating-point search
+-------------------------------------------------------------
+
+The second attempt keeps the drivers mirroring the loads. Each load has a res_high_po source resistor with about 0.18 V across it, which cuts its thermal and 1/f noise, and a small PMOS current (``xshift``) lifts the loads' gate line by the same drop. The input pair grew to 400 um2 each, the Miller capacitors to 48 x 48 um, and a differential MIM capacitor across the outputs holds down the second stage's noise. With 0.25 V across the resistors the output common mode of the frozen benches moved 15 mV at ss_cold, because the shift device and the resistors track differently, so the drop was cut to 0.18 V. A short nulling resistor with the differential capacitor took the OTA's phase margin to 50 to 53 degrees, so a 3-square resistor was kept, and 52 um Miller capacitors cut the slew at ss_cold to 8.8 V/us, so 48 um was kept. A loop that trimmed the shift current from a replica of the drivers latched the integrator at every corner and was dropped. The outputs now move by thousands of times any vcmfb error, so the Newton walk of vcmfb in the loop and noise benches diverged, and both benches now bisect vcmfb instead. The in-band noise is 7.75, 9.39 and 10.91 uV at ss_cold, tt and ff_hot (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit b401192). The OTA current rose to 294, 346 and 401 uA, 1 % over the 15 % band at ff_hot, and the loop bench now takes 4 to 7 CPU-minutes for its bisection.
 
 The open-loop bench stalled on its coupling capacitors
 ------------------------------------------------------
