@@ -1,0 +1,189 @@
+Crossings
+=========
+
+The specification's ranges allow corners that the three sign-off corners do not reach: a slow process at the lowest supply and temperature with passives at either extreme, and a fast process at the highest temperature at the lowest supply or with passives at the other extreme. ``signoff/crossings.toml`` runs each block's shortest bench there, with the block budgets of ``signoff/blocks.rows.toml`` and the integrator's settling and loop rows on the extracted array. You run it with ``make crossings``, and CI runs it with every other configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - supply
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 27 C
+     - 1.8 V
+     - typical
+   * - ss_cold_typical_passives
+     - ss
+     - -40 C
+     - 1.62 V
+     - typical
+   * - ff_hot_low_supply
+     - ff
+     - 85 C
+     - 1.62 V
+     - low
+   * - ss_cold_low_passives
+     - ss
+     - -40 C
+     - 1.62 V
+     - low
+   * - ff_hot_high_passives
+     - ff
+     - 85 C
+     - 1.98 V
+     - high
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/crossings.toml`` at commit 0a89363, schematic blocks with the extracted array. A dash is a run that printed no figure because its own checks failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss, typical passives
+     - ff, 1.62 V
+     - ss, low passives
+     - ff, high passives
+   * - settling (ns)
+     - at most 140
+     - 62.3
+     - 53.2
+     - 71.4
+     - 38.7
+     - 110.0
+   * - phase_margin (deg)
+     - at least 60
+     - 69.9
+     - 75.3
+     - 65.0
+     - \-
+     - \-
+   * - cm_phase_margin (deg)
+     - at least 45
+     - 111.4
+     - 111.7
+     - 108.8
+     - \-
+     - \-
+   * - noise_inband (uV)
+     - at most 11
+     - 9.38
+     - 8.33
+     - 10.87
+     - \-
+     - \-
+   * - ota_gbw (MHz)
+     - at least 25
+     - 26.3
+     - 36.4
+     - 25.9
+     - 48.6
+     - 16.6
+   * - ota_gain (dB)
+     - at least 80
+     - 85.9
+     - 86.4
+     - 79.9
+     - 85.7
+     - 85.3
+   * - ota_gain_plus_swing (dB)
+     - at least 74
+     - 82.4
+     - 80.7
+     - 73.4
+     - 79.6
+     - 82.8
+   * - ota_gain_minus_swing (dB)
+     - at least 74
+     - 87.5
+     - 88.6
+     - 82.0
+     - 88.0
+     - 86.3
+   * - ota_phase_margin (deg)
+     - at least 60
+     - 70.1
+     - 74.8
+     - 63.7
+     - 73.9
+     - 66.1
+   * - ota_slew (V/us)
+     - at least 10
+     - 14.0
+     - 14.7
+     - 20.4
+     - 20.7
+     - 10.5
+   * - ota_saturation (mV)
+     - at least 50
+     - 178
+     - 148
+     - 126
+     - 137
+     - 139
+   * - ota_current (uA)
+     - 294 to 397
+     - 344
+     - 374
+     - 379
+     - 497
+     - 253
+   * - bias_zero_state (us)
+     - at most 10
+     - 1.06
+     - 1.09
+     - 0.96
+     - 0.95
+     - 1.18
+   * - boot_ron_low / mid / high (Ohm)
+     - at most 1000
+     - 237 / 252 / 265
+     - 257 / 283 / 309
+     - 292 / 313 / 332
+     - 266 / 295 / 325
+     - 221 / 229 / 236
+   * - boot_oxide (V)
+     - at most 1.98
+     - 1.838
+     - 1.719
+     - 1.653
+     - 1.728
+     - 2.022
+   * - boot_oxide_headroom (V)
+     - at least 0
+     - -0.038
+     - -0.099
+     - -0.033
+     - -0.108
+     - -0.042
+   * - phase_gap (ns)
+     - at least 1.5
+     - 2.78
+     - 3.85
+     - 3.22
+     - 3.85
+     - 2.27
+   * - phase_window (ns)
+     - at least 145
+     - 160.9
+     - 160.2
+     - 160.7
+     - 160.2
+     - 161.2
+
+What the crossings show
+-----------------------
+
+The phase generator, the boot switch's on-resistance, the bias start-up and the integrator's settling hold everywhere. Every other miss comes from the bias, whose current follows 1/R of its res_high_po resistors. With the passives low at ss the OTA draws 497 uA, and with them high at ff it draws 253 uA and its GBW falls to 16.6 MHz, since the Miller capacitors are high there too. At both passive crossings the second stage's current then differs so far from what the common-mode feedback can supply that the output common mode sits 17 mV low or 12 mV high, outside the 10 mV check of the frozen loop and noise benches, so those benches print no figure there. At ff with a 1.62 V supply the OTA's gain falls just under its floor (79.9 dB at mid-scale, 73.4 dB on the rising side at 0.35 V). The boot switch oxide misses as it does at the sign-off corners.
+
+None of these is mended yet, and each stands in ``signoff/pending`` under its ``crossings`` key. A bias whose current does not follow the poly resistors, or OTA margins that cover a 1/R spread of about 30 %, is the next step.
+
+The first crossing run, at commit ffff947 with the first cut's first stage, passed settling, both loop margins and the OTA gains at every crossing and missed ota_gbw (22.96 MHz) and ota_current (375 and 251 uA against the first stage's own band) at the passive crossings, and noise_inband (21.0 to 27.5 uV) everywhere. The quieter first stage met the noise row at the sign-off corners and widened the current spread.
