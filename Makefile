@@ -51,7 +51,7 @@ main: encoder sources layout
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
 
 # Tests, then sign-off of every configuration
-test: encoder streams sources unit-tests encoder-test encoder-mutants boot-switch signoff
+test: encoder streams sources unit-tests encoder-test encoder-mutants signoff
 
 unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/measure_test.tcl
@@ -62,6 +62,7 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
 
+# Boot switch on-resistance at ss_cold, also judged at every corner by the boot_ron rows of signoff run
 boot-switch:
 	$(SIGNOFF) sim $(CONFIG) boot_switch --corner ss_cold
 	tclsh scripts/check_boot_switch.tcl build/signoff/ardivo.sim.boot_switch/spec/boot_switch/ss_cold/run.log
