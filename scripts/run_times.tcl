@@ -26,6 +26,7 @@ proc run_summary {runs} {
     foreach run $runs {
         lassign $run config bench corner seconds
         set corner [lindex [split $corner /] 0]
+        regsub {_sample_[0-9]+$} $corner {} corner
         set key [list $config $bench $corner]
         if {![dict exists $table $key]} {
             dict set table $key [list 0 0 0]

@@ -19,8 +19,8 @@ proc make_run {folder start seconds} {
 set start 1700000000
 make_run [file join $work ardivo spec levels tt] $start 150
 make_run [file join $work ardivo spec levels ff_hot] $start 120
-make_run [file join $work ardivo spec supply tt sample1] $start 110
-make_run [file join $work ardivo spec supply tt sample2] $start 130
+make_run [file join $work ardivo spec supply tt_sample_1] $start 110
+make_run [file join $work ardivo spec supply tt_sample_2] $start 130
 
 set runs [run_times [file normalize $work]]
 check "four runs are found" {[llength $runs] == 4}

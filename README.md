@@ -9,45 +9,76 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-This release is the first cut: every block is a hand-written transistor netlist, shown working at the typical corner. Corners, mismatch and the drawn array come next, so several rows below are measured but not yet closed.
+Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every locked transistor row is met at all three corners, the supply step on eight mismatch samples at each. The real-number model with the SNDR rows, the encoder's logic bench, reset test and flow, and the datasheet come next, and the boot switch oxide, the OTA current band at ff_hot and the crossings with the passives at the other extreme are still open (see Results).
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, kit models), from the run named under each table. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure comes from a simulation of hand-written SPICE with junction areas and kit models. The blocks are schematics with estimated wire loads, except dac_array, which is simulated as extracted from its layout (capacitance only) in every bench that uses it. Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, stream residual | at most 0.1 % FS | 0.0224 | | | met |
-| function, stream residual | at most 0.1 % FS | 0.0224 | 0.0414 | 0.0438 | met |
-| levels_monotonic, smallest step | at least 0.5 LSB | 0.9996 | 0.9998 | 0.9993 | met |
-| gain_error | within +/-2 % | -0.029 | -0.015 | -0.060 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0150 | -0.0127 | -0.0231 | met |
-| power | at most 1.2 mW at tt | 0.641 | 0.409 | 0.961 | met |
-| settling to 0.1 % | at most 140 ns | 42.9 | 41.0 | 39.6 | met on the schematic array |
-| phase_margin, worse phase | at least 60 deg | 68.4 | 70.5 | 64.9 | met on the schematic array |
-| cm_phase_margin | at least 45 deg | 107.4 | 109.1 | 105.8 | met |
-| startup, from the ramp's end | at most 10 us | 0 | 0 | 0 | met |
+| function_typical, stream residual | at most 0.1 % FS | 0.0217 | | | met |
+| function, stream residual | at most 0.1 % FS | 0.0217 | 0.0416 | 0.0424 | met |
+| levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
+| gain_error | within +/-2 % | +0.787 | +0.723 | +0.855 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0268 | -0.0235 | -0.0478 | met |
+| power | at most 1.2 mW at tt | 0.795 | | | met |
+| settling to 0.1 %, extracted array | at most 140 ns | 62.3 | 69.6 | 64.8 | met |
+| phase_margin, worse phase, extracted array | at least 60 deg | 69.9 | 74.0 | 65.9 | met |
+| array_phase_margin (dac_array configuration) | at least 60 deg | 69.9 | 74.0 | 65.9 | met |
+| cm_phase_margin | at least 45 deg | 111.4 | 114.0 | 109.0 | met |
+| startup, from the ramp's end | at most 10 us | 3.14 | 3.35 | 3.13 | met |
 | sndr, shaping_gain, model_step | | | | | model not built, pending |
 | logic_bench, logic_reset | | | | | not built, pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
 
-Run: `bash .ci/run` on a clean clone of commit 09ce73f, whose `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 10 of 18 spec items met and the other eight on the pending list. The power row is judged at tt only, and its ss_cold and ff_hot figures come from `signoff sim signoff/ardivo.toml power --corner CORNER` at the same commit. The settling and phase margin rows ask for the extracted array, so until the array is drawn they hold for the schematic array with its estimated wire loads. The startup figure is 0 because the bias current is already within 2 % of its final value when the 10 us ramp ends.
+Run: `bash .ci/run` on a clean clone of commit 7d840d5 with an empty HOME. Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 25 of 36 spec items met and the other 11 on the pending list, and `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
 
-The block budgets come from the project benches, each run as `signoff sim signoff/ardivo.toml BENCH --corner CORNER` at commit 0f84d05.
+The project's own rows, from the same run, hold the budgets of the plan:
 
-| block figure | budget | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| boot_switch Ron at 0.5 / 0.9 / 1.3 V | at most 1 kOhm at ss_cold | 232 / 246 / 258 | 246 / 268 / 289 | 224 / 233 / 240 |
-| OTA DC gain, mid-scale | at least 80 dB | 93.6 | 94.8 | 90.4 |
-| OTA DC gain at +/-0.35 V per side | at least 74 dB | 92.3 | 92.8 | 89.3 |
-| OTA unity-gain frequency, φ2 load | at least 25 MHz | 31.2 | 25.8 | 36.8 |
-| OTA phase margin, φ2 feedback | at least 60 deg | 68.4 | 72.2 | 63.1 |
-| OTA slew rate per side | at least 10 V/us at ss_cold | 27.5 | 14.3 | 40.8 |
-| OTA current | at most 420 uA | 296 | 201 | 409 |
-| phase_gen smallest non-overlap gap | at least 1.5 ns at ff_hot | 2.78 | 3.85 | 2.27 |
-| phase_gen φ2d rise to φ2 fall | at least 145 ns at ss_cold | 160.9 | 160.3 | 161.2 |
+| row | budget | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.38 | 7.75 | 10.92 | met |
+| ota_gbw, φ2 load | at least 25 MHz | 26.3 | 27.8 | 27.7 | met |
+| ota_gain, mid-scale | at least 80 dB | 85.9 | 86.8 | 84.0 | met |
+| ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.5 / 89.0 | 81.3 / 84.8 | met |
+| ota_phase_margin, φ2 feedback | at least 60 deg | 70.0 | 74.9 | 64.8 | met |
+| ota_slew, per side | at least 10 V/us | 14.0 | 11.3 | 20.7 | met |
+| ota_saturation, least margin | at least 50 mV | 178 | 156 | 116 | met |
+| ota_current | 294 to 397 uA (346 +/-15 %) | 344 | 295 | 402 | missed at ff_hot, pending |
+| boot_ron_low / mid / high, at 0.5 / 0.9 / 1.3 V | at most 1 kOhm | 237 / 252 / 265 | 250 / 273 / 296 | 229 / 238 / 246 | met |
+| boot_oxide, worst oxide voltage | at most 1.98 V | 1.838 | 1.717 | 2.011 | missed at ff_hot, pending |
+| boot_oxide_headroom, VDD less worst oxide | at least 0 V | -0.038 | -0.097 | -0.031 | missed, pending |
+| bias_zero_state, from zero current | at most 10 us | 1.06 | 1.23 | 0.94 | met |
+| bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.422 | | met |
+| phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
+| phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
 
-One budget of the plan is missed. At ff_hot the boot switch's bottom-plate device sees 2.08 V across its gate oxide for under 1 ns at the off edge, 0.1 V above VDD, against the rule of no oxide above VDD (seen in a transient of the boot switch at ff_hot while the block was designed; no committed bench prints this figure yet). The OTA's unity-gain frequency at ss_cold clears 25 MHz by only 3 %, because the bias current falls with temperature. Both are open for the corner work and described in `doc/failures.rst`.
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.47 to +0.37 mV at tt, and the averaged transfer's HD3 at -3 dBFS is -85.0, -81.9 and -114.9 dBc at tt, ss_cold and ff_hot, against -99.4, -98.4 and -97.6 dBc for the held transfer. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+
+The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands. Those rows stand in `signoff/pending` under their `crossings` keys.
+
+### Simulation cost
+
+Seconds of wall time for each bench run in the same CI run, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread, so a run's wall time is close to its CPU time. `make test` took 1558 s and the whole of `.ci/run` 26.0 minutes, with 136.7 CPU-minutes in all.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stream | 253 | 267 | 234 |
+| levels | 183 | 193 | 175 |
+| supply | 924 for 8 samples | 994 for 8 samples | 876 for 8 samples |
+| power | 321 |  |  |
+| settle | 56 | 57 | 54 |
+| loop | 275 | 208 | 301 |
+| startup | 74 | 75 | 75 |
+| noise | 26 | 30 | 26 |
+| boot_switch | 3 | 3 | 3 |
+| ota_open_loop | 1 | 1 | 0 |
+| phase_gen | 8 | 8 | 8 |
+| bias_zero | 0 | 1 | 1 |
+| loop, dac_array configuration | 314 | 231 | 336 |
+
+The benches of `signoff/ardivo.toml` took 5714 s in all, those of `signoff/crossings.toml` 1629 s over its five corners and the array configuration 881 s. The loop bench is the most expensive block bench (3.5 to 5.5 minutes a run), because it bisects vcmfb to its operating point in each frozen phase, and it runs 11 times. The supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
