@@ -111,7 +111,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The simulation cost left no room for the rest of the specification.
      - Serious
      - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors, and the power bench averages ten cycles after reset.
-     - The bench run times that CI prints, and the CI time in the README.
+     - The bench run times that CI prints, and the CI time in the README (26 minutes for the CI run of commit 7d840d5).
    * - R21
      - The pending list left out the tester procedure, the datasheet and the test mode on transistors, and the settling and phase margin rows were counted on the schematic array.
      - Minor
@@ -125,8 +125,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R23
      - The PTAT bias left GBW 3 % above 25 MHz at ss_cold.
      - Minor
-     - A threshold-referenced branch is added to the constant-gm core, so the OTA current stays within 15 % of typical.
-     - The ota_current and ota_gbw rows at every corner and at the crossings.
+     - A threshold-referenced branch is added to the constant-gm core. GBW now clears 25 MHz at every corner (26.3 to 27.8 MHz with the quieter first stage), and the OTA current is 295, 344 and 402 uA at ss_cold, tt and ff_hot, 1 % over the 15 % band at ff_hot (CI run of commit 7d840d5).
+     - The ota_gbw row, and the ota_current row, open at ff_hot. At the crossings with the passives at the other extreme both leave their bands (``doc/crossings.rst``).
    * - R24
      - Sampled OTA thermal noise is about 10 uV by hand, against 6 uV in the budget, and was not simulated.
      - Minor
@@ -165,7 +165,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - S1
      - Each transfer phase pulls the output away from its held level, and a continuous-time next stage averages that into distortion.
      - Serious, holds in part
-     - As R17. The averaged transfer's HD3 is printed at every corner. It was -84.7 dBc at tt and -84.2 dBc at ss_cold on the levels bench at commit 4b2a7d6 with the schematic OTA, worse than the -87 to -90 dBc of the review and far from the -63 dBc of the case, so the rated figures hold for a next stage that samples late in the sample phase only.
+     - As R17. The averaged transfer's HD3 is printed at every corner. In the CI run of commit 7d840d5 it was -85.0, -81.9 and -114.9 dBc at tt, ss_cold and ff_hot (held transfer -99.4, -98.4 and -97.6 dBc), worse than the -87 to -90 dBc of the review's hand run and far from the -63 dBc of the case. The rated figures therefore hold for a next stage that samples late in the sample phase only, and the model's averaged output mode will carry the difference.
      - ``benches/levels.sp`` (hd3_averaged_dbc) at every corner.
    * - S2
      - Bootstrapped switches could turn off in the frozen loop and noise benches and read the phase margin high.
