@@ -15,8 +15,8 @@ xinn driven_top inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 a
 * thermal noise, about 1/R, and suppresses the load transistor's 1/f noise by (1 + gm R) squared.
 xloadp drivep_top cmsense loadp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ same density as the drivers
 xloadn driven_top cmsense loadn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ same density as the drivers
-xdegenp loadp vss vss sky130_fd_pr__res_high_po w=1 l=9
-xdegenn loadn vss vss sky130_fd_pr__res_high_po w=1 l=9
+xdegenp loadp vss vss sky130_fd_pr__res_high_po w=1 l=9 $ nine squares, about 0.18 V at the load current
+xdegenn loadn vss vss sky130_fd_pr__res_high_po w=1 l=9 $ nine squares, about 0.18 V at the load current
 
 * stage-one common mode
 * The load gates sit at the midpoint of two 2 MOhm resistors, so the loads act as a diode for the
@@ -48,6 +48,6 @@ xmillern millern outn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 * differential load
 * Above the loop's crossover the second stage's own noise is limited only by the output capacitance,
 * which in phi1 is light. This capacitor adds to it for the difference alone.
-xdiffload outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdiffload outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF across the outputs
 
 .ends ota
