@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all sources main test unit-tests boot-switch bias-ramp crossings bias-zero noise signoff clean
+.PHONY: all sources main test unit-tests bias-ramp crossings bias-zero noise signoff clean
 
 all: encoder streams sources layout main
 
@@ -57,15 +57,9 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/measure_test.tcl
 	tclsh tests/codes_pwl_test.tcl
 	tclsh tests/encoder_pwl_test.tcl
-	tclsh tests/check_boot_switch_test.tcl
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
-
-# Boot switch on-resistance at ss_cold, also judged at every corner by the boot_ron rows of signoff run
-boot-switch:
-	$(SIGNOFF) sim $(CONFIG) boot_switch --corner ss_cold
-	tclsh scripts/check_boot_switch.tcl build/signoff/ardivo.sim.boot_switch/spec/boot_switch/ss_cold/run.log
 
 signoff: encoder sources
 	for config in signoff/*.toml; do \

@@ -16,7 +16,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - A transmission gate passing VCM at ss_cold (1.62 V, -40 C) has the NMOS below threshold and the PMOS off, so bottom plates stop 0.1 to 0.3 V short.
      - Serious
      - Bottom plates go to VREFN in the transfer phase, VREFP is switched by pfet_01v8_lvt, and every switch that passes VCM or the output is a bootstrapped NMOS (``boot_switch``).
-     - ``benches/boot_switch.sp`` at ss_cold (``make boot-switch``, Ron at 0.5, 0.9 and 1.3 V against 1 kOhm), and the settling, gain_error and supply_step rows at ss_cold.
+     - ``benches/boot_switch.sp`` with the boot_ron rows (Ron at 0.5, 0.9 and 1.3 V against 1 kOhm) at every corner and at the crossings, and the settling, gain_error and supply_step rows at ss_cold.
    * - R2
      - A pfet_01v8 input pair at a 0.5 V input common mode leaves under 0.1 V for the tail at ss_cold.
      - Serious

@@ -104,28 +104,6 @@ check "start-up takes the later entry listed first" {[near $time 0.5 1e-9]}
 lassign [measure::startup $band_times {0 1 2 3 3 3 3} 3.0 [list $late $early] 2] time entries
 check "start-up in band by the ramp's end reads 0" {$time == 0}
 
-# Loop gain of real poles on the bench's grid, 40 points a decade from 10 Hz
-proc pole_loop {gain poles} {
-    set frequencies {}
-    set real_parts {}
-    set imaginary_parts {}
-    for {set k 0} {$k <= 320} {incr k} {
-        set frequency [expr {10.0 * pow(10, $k / 40.0)}]
-        set re $gain
-        set im 0.0
-        foreach pole $poles {
-            # divide by 1 + j f / pole
-            set x [expr {$frequency / $pole}]
-            set scale [expr {1 + $x * $x}]
-            lassign [list [expr {($re + $im * $x) / $scale}] [expr {($im - $re * $x) / $scale}]] re im
-        }
-        lappend frequencies $frequency
-        lappend real_parts $re
-        lappend imaginary_parts $im
-    }
-    return [list $frequencies $real_parts $imaginary_parts]
-}
-
 # Unity frequency and margin of the same loop found by bisection
 proc pole_margin {gain poles} {
     set low 1.0

@@ -295,22 +295,16 @@ check "garbled start-up data fails" {[catch {run_post post_startup.tcl}] == 1}
 file delete $startup
 check "missing start-up data fails" {[catch {run_post post_startup.tcl}] == 1}
 
-# Write a loop gain of real poles, 40 points a decade from 10 Hz
+# Write a loop gain of real poles
 proc write_loop {name gain poles {garble 0}} {
     global work
     set channel [open [file join $work $name] w]
     puts $channel " frequency loop_re loop_im"
-    for {set k 0} {$k <= 320} {incr k} {
-        set frequency [expr {10.0 * pow(10, $k / 40.0)}]
-        set re $gain
-        set im 0.0
-        foreach pole $poles {
-            set x [expr {$frequency / $pole}]
-            set scale [expr {1 + $x * $x}]
-            lassign [list [expr {($re + $im * $x) / $scale}] [expr {($im - $re * $x) / $scale}]] re im
-        }
+    lassign [pole_loop $gain $poles] frequencies real_parts imaginary_parts
+    set k 0
+    foreach frequency $frequencies re $real_parts im $imaginary_parts {
         puts $channel [format " %.8e %.8e %.8e" $frequency $re $im]
-        if {$garble && $k == 100} {
+        if {$garble && [incr k] == 101} {
             puts $channel " 1e4 nan"
         }
     }

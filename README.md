@@ -89,7 +89,7 @@ make
 make test
 ```
 
-`make` builds the encoder's views and bit files, the modulator's code streams and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). CI then prints the wall time of every bench run. Other targets: `make boot-switch`, `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture`.
+`make` builds the encoder's views and bit files, the modulator's code streams and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). CI then prints the wall time of every bench run. Other targets: `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture`.
 
 ## Blocks
 
