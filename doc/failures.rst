@@ -58,6 +58,13 @@ The second attempt at the boot switch oxide missed too
 
 The second attempt added a pull-up for the bottom-plate ground's gate that waits for the gate discharge, which removed the bottom plate's undershoot at the off edge, with a cancelling capacitor, a dummy device on the control node and a precharge of the gate from VDD. The best such cell reached 1.651, 1.814 and 1.990 V at ss_cold, tt and ff_hot, still above VDD, and its new devices were not yet in the bench's oxide list, so it was not kept. Two causes remain. The switch couples back through the kick device's gate onto its own phase line, which the bench drives through 200 Ohm, and lifts it 8 to 15 mV above VDD. And almost every device sits at exactly VDD while the switch is off, so any edge coupling onto a weakly held node (the control node, the ground device's gate, the gate node, the bottom plate) crosses the limit, and each fix moved the excess to another device. Stiffer phase drivers for the boot switches, or a switch whose off-state stress sits below VDD, is the next step.
 
+The third attempt at the boot switch oxide missed, and the rows stay open
+-------------------------------------------------------------------------
+
+The third attempt tried three cells and one change outside the cell, and none was kept. A gate driver built as a latch across the boot capacitor, flipped by a MIM capacitor from onb, with no cascode and no discharge device, reached 2.16 to 2.76 V, and at ff_hot with a 3 x 3 um kick capacitor it never closed. The capacitor moves the control node by a fixed step while both plates move by the input plus the boot voltage. Gating the ground device straight from onb, without the local inverter, gave 1.903, 1.950 and 2.006 V at tt, ss_cold and ff_hot, because the bottom plate's undershoot at the on edge returned. Precharging the boot capacitor below VDD needs a level that the cell can't make on its own. Fed from an ideal source 0.3 V below VDD the switch still reads 414 to 610 Ohm at ss_cold, but a threshold drop, the only level the cell has without a static current, is 0.5 to 0.8 V there and takes it to 906 to 2266 Ohm, over the 1 kOhm limit. Stiffer phase drivers, the step that the second attempt named, change nothing. With the bench's drivers at 200, 50 and 10 Ohm the worst oxide stays at 1.838, 1.838 and 1.839 V at tt, 1.717, 1.729 and 1.729 V at ss_cold and 2.010, 2.012 and 2.012 V at ff_hot, because the excess comes from the cell's own nodes (the ground device's gate and the bottom plate at the edges), not from the line. These runs used the bench's circuit and corner headers from ``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit d5ae3c9, with the cell or the driver resistance changed in a copy.
+
+Late in the off phase the boot capacitor holds exactly VDD and every device gated by a phase line has a terminal on the other rail, so the cell has no node that sits below VDD without a static current or a second supply. The figures of the kept cell (1.717, 1.838 and 2.011 V) stay in the pending list as the best after three attempts. A supply for the boot switches a little below VDD, shared by the cells that use them, is the change that analysis leaves.
+
 A weaker gate discharge let the boot switch float on
 ----------------------------------------------------
 
