@@ -90,7 +90,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R16
      - The boot switch oxide reached 2.074 V at ff_hot, above VDD, and no bench printed it.
      - Serious
-     - The bottom plate is held through the on edge and grounded by a wider device driven from a local inverter. ``benches/boot_switch.sp`` prints the worst voltage across any device's oxide over a cycle. The worst oxide fell at every corner but is still above VDD.
+     - The bottom plate is held through the on edge and grounded by a wider device driven from a local inverter. ``benches/boot_switch.sp`` prints the worst voltage across any device's oxide over a cycle. The worst oxide fell at every corner but is still above VDD after three attempts (``doc/failures.rst``), because the cell has no node below VDD without a static current or a second supply.
      - The boot_oxide and boot_oxide_headroom rows, open in ``signoff/pending`` with their figures.
    * - R17
      - The transfer phase pulls the output away for about 40 ns, and nothing stated what a continuous-time next stage sees.
