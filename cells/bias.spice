@@ -22,14 +22,17 @@ xctat_res ctat_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 xctat_mirror ctat_mirror ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
 xctat_copy ctat_sink ctat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
 xctat_sink ctat_sink ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long, for output resistance against vdd
-xctat_add add_drain ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=8 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99 $ 1.9x, most of the OTA reference
+xctat_add add_drain ctat_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=42.5 l=8 nf=4 ad=6.16 as=9.24 pd=43.66 ps=65.49 $ 2.1x, about seven tenths of the OTA reference
 
 * current-source gate for the OTA
-* A copy of the core current is added to the threshold-referenced current. The sum still rises by about
-* 12% from ss_cold to tt and from tt to ff_hot, which keeps the input pair's gm, falling with
-* temperature at a fixed current, near constant.
-xcopy copy_drain core vss vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58 $ about a third of the core current
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as the OTA current sources, about 4 uA
+* A copy of the core current is added to the threshold-referenced current. The sum rises by about 5 %
+* from ss_cold to tt and 8 % from tt to ff_hot, and the OTA's second stage spreads it further, because
+* its shift current and the drop on its source resistors track vbp differently.
+* A larger threshold-referenced share narrows the spread at the sign-off corners, where the resistors
+* are high at ss_cold and low at ff_hot, but with typical resistors it lifts the OTA current at ss_cold
+* to more than 15 % over typical.
+xcopy copy_drain core vss vss sky130_fd_pr__nfet_01v8_lvt w=7.6 l=2 ad=2.2 as=2.2 pd=15.78 ps=15.78 $ about a third of the core current
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as the OTA current sources, about 4.6 uA
 
 * sink cascodes
 * vbp is only 0.25 V at vdd = 1.5 V at ss_cold, so the cascodes hold both sinks near 0.15 V.
