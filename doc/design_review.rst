@@ -125,8 +125,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R23
      - The PTAT bias left GBW 3 % above 25 MHz at ss_cold.
      - Minor
-     - A threshold-referenced branch is added to the constant-gm core. GBW now clears 25 MHz at every corner (26.3 to 27.8 MHz with the quieter first stage), and the OTA current is 295, 344 and 402 uA at ss_cold, tt and ff_hot, 1 % over the 15 % band at ff_hot (CI run of commit 7d840d5).
-     - The ota_gbw row, and the ota_current row, open at ff_hot. At the crossings with the passives at the other extreme both leave their bands (``doc/crossings.rst``).
+     - A threshold-referenced branch is added to the constant-gm core. GBW now clears 25 MHz at every corner (26.3 to 27.8 MHz with the quieter first stage), and the OTA current, with vbp weighted toward the threshold-referenced branch, is 315, 350 and 393 uA at ss_cold, tt and ff_hot, inside the band from 15 % under typical to 397 uA (``signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER`` at commit 7108aad).
+     - The ota_gbw and ota_current rows. At the crossings with the passives at the other extreme both leave their bands, and with typical passives at ss_cold the current does (``doc/crossings.rst``).
    * - R24
      - Sampled OTA thermal noise is about 10 uV by hand, against 6 uV in the budget, and was not simulated.
      - Minor
