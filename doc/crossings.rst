@@ -40,7 +40,7 @@ The specification's ranges allow corners that the three sign-off corners do not 
 Results
 -------
 
-The figures below come from ``signoff run signoff/crossings.toml`` at commit 0a89363, schematic blocks with the extracted array, and the CI run of commit 7d840d5 gave the same figures. A dash is a run that printed no figure because its own checks failed.
+The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit fa2aed8, schematic blocks with the extracted array. A dash is a run that printed no figure because its own checks failed.
 
 .. list-table::
    :header-rows: 1
@@ -54,95 +54,95 @@ The figures below come from ``signoff run signoff/crossings.toml`` at commit 0a8
      - ff, high passives
    * - settling (ns)
      - at most 140
-     - 62.3
-     - 53.2
-     - 71.4
-     - 38.7
-     - 110.0
+     - 61.8
+     - 48.7
+     - 72.9
+     - 34.2
+     - 113.3
    * - phase_margin (deg)
      - at least 60
-     - 69.9
-     - 75.3
-     - 65.0
+     - 70.3
+     - 76.9
+     - 64.6
      - \-
      - \-
    * - cm_phase_margin (deg)
      - at least 45
      - 111.4
      - 111.7
-     - 108.8
+     - 108.7
      - \-
      - \-
    * - noise_inband (uV)
      - at most 11
-     - 9.38
-     - 8.33
-     - 10.87
+     - 9.40
+     - 8.41
+     - 10.86
      - \-
      - \-
    * - ota_gbw (MHz)
      - at least 25
-     - 26.3
-     - 36.4
-     - 25.9
-     - 48.6
-     - 16.6
+     - 26.8
+     - 39.3
+     - 25.5
+     - 52.2
+     - 16.3
    * - ota_gain (dB)
      - at least 80
      - 85.9
-     - 86.4
+     - 86.2
      - 79.9
-     - 85.7
+     - 85.5
      - 85.3
    * - ota_gain_plus_swing (dB)
      - at least 74
-     - 82.4
-     - 80.7
-     - 73.4
-     - 79.6
+     - 82.3
+     - 80.5
+     - 73.5
+     - 79.3
      - 82.8
    * - ota_gain_minus_swing (dB)
      - at least 74
-     - 87.5
-     - 88.6
+     - 87.4
+     - 88.5
      - 82.0
-     - 88.0
+     - 87.8
      - 86.3
    * - ota_phase_margin (deg)
      - at least 60
-     - 70.1
-     - 74.8
-     - 63.7
-     - 73.9
-     - 66.1
+     - 70.4
+     - 76.3
+     - 63.3
+     - 75.1
+     - 65.5
    * - ota_slew (V/us)
      - at least 10
-     - 14.0
-     - 14.7
-     - 20.4
-     - 20.7
-     - 10.5
+     - 14.2
+     - 15.3
+     - 20.1
+     - 21.9
+     - 10.3
    * - ota_saturation (mV)
      - at least 50
-     - 178
-     - 148
-     - 126
-     - 137
-     - 139
+     - 176
+     - 142
+     - 125
+     - 131
+     - 138
    * - ota_current (uA)
-     - 294 to 397
-     - 344
-     - 374
-     - 379
-     - 497
-     - 253
+     - 298 to 397
+     - 350
+     - 399
+     - 372
+     - 530
+     - 248
    * - bias_zero_state (us)
      - at most 10
-     - 1.06
-     - 1.09
-     - 0.96
-     - 0.95
-     - 1.18
+     - 1.15
+     - 1.15
+     - 1.04
+     - 1.00
+     - 1.29
    * - boot_ron_low / mid / high (Ohm)
      - at most 1000
      - 237 / 252 / 265
@@ -182,8 +182,10 @@ The figures below come from ``signoff run signoff/crossings.toml`` at commit 0a8
 What the crossings show
 -----------------------
 
-The phase generator, the boot switch's on-resistance, the bias start-up and the integrator's settling hold everywhere. Every other miss comes from the bias, whose current follows 1/R of its res_high_po resistors. With the passives low at ss the OTA draws 497 uA, and with them high at ff it draws 253 uA and its GBW falls to 16.6 MHz, since the Miller capacitors are high there too. At both passive crossings the second stage's current then differs so far from what the common-mode feedback can supply that the output common mode sits 17 mV low or 12 mV high, outside the 10 mV check of the frozen loop and noise benches, so those benches print no figure there. At ff with a 1.62 V supply the OTA's gain falls just under its floor (79.9 dB at mid-scale, 73.4 dB on the rising side at 0.35 V). The boot switch oxide misses as it does at the sign-off corners.
+The phase generator, the boot switch's on-resistance, the bias start-up and the integrator's settling hold everywhere. Every other miss comes from the bias, whose current follows 1/R of its res_high_po resistors, and from the OTA's second stage, which spreads the bias current further. With the passives low at ss the OTA draws 530 uA, and with them high at ff it draws 248 uA and its GBW falls to 16.3 MHz, since the Miller capacitors are high there too. With typical passives at ss the current is 399 uA, just over the band, because vbp now leans on the threshold-referenced branch, which falls with temperature once the resistors no longer rise to cancel it. At both passive crossings the second stage's current then differs so far from what the common-mode feedback can supply that the output common mode sits 20 mV low or 11 to 12 mV high, outside the 10 mV check of the frozen loop and noise benches, so those benches print no figure there. At ff with a 1.62 V supply the OTA's gain falls just under its floor (79.9 dB at mid-scale, 73.5 dB on the rising side at 0.35 V). The boot switch oxide misses as it does at the sign-off corners.
 
-None of these is mended yet, and each stands in ``signoff/pending`` under its ``crossings`` key. A bias whose current does not follow the poly resistors, or OTA margins that cover a 1/R spread of about 30 %, is the next step.
+None of these is mended yet, and each stands in ``signoff/pending`` under its ``crossings`` key. A second stage whose current tracks the tail linearly (the shift device at the tail's length and density, or source resistors on the drivers matched to the loads'), or a switched-capacitor resistor in the bias core so that gm follows the clock and the capacitors, is the next step.
+
+The second crossing run, at commit 0a89363 before the bias was weighted toward its threshold-referenced branch, drew 374, 379, 497 and 253 uA at the four crossings and gave 16.6 MHz of GBW with high passives at ff.
 
 The first crossing run, at commit ffff947 with the first cut's first stage, passed settling, both loop margins and the OTA gains at every crossing and missed ota_gbw (22.96 MHz) and ota_current (375 and 251 uA against the first stage's own band) at the passive crossings, and noise_inband (21.0 to 27.5 uV) everywhere. The quieter first stage met the noise row at the sign-off corners and widened the current spread.

@@ -9,7 +9,7 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every locked transistor row is met at all three corners, the supply step on eight mismatch samples at each. The real-number model with the SNDR rows, the encoder's logic bench, reset test and flow, and the datasheet come next, and the boot switch oxide, the OTA current band at ff_hot and the crossings with the passives at the other extreme are still open (see Results).
+Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every locked transistor row is met at all three corners, the supply step on eight mismatch samples at each. The real-number model with the SNDR rows, the encoder's logic bench, reset test and flow, and the datasheet come next, and the boot switch oxide (out of reach in this cell after three attempts) and the crossings with the passives at the other extreme are still open (see Results).
 
 ## Results
 
@@ -21,64 +21,64 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | function, stream residual | at most 0.1 % FS | 0.0217 | 0.0416 | 0.0424 | met |
 | levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
 | gain_error | within +/-2 % | +0.787 | +0.723 | +0.855 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0268 | -0.0235 | -0.0478 | met |
-| power | at most 1.2 mW at tt | 0.795 | | | met |
-| settling to 0.1 %, extracted array | at most 140 ns | 62.3 | 69.6 | 64.8 | met |
-| phase_margin, worse phase, extracted array | at least 60 deg | 69.9 | 74.0 | 65.9 | met |
-| array_phase_margin (dac_array configuration) | at least 60 deg | 69.9 | 74.0 | 65.9 | met |
-| cm_phase_margin | at least 45 deg | 111.4 | 114.0 | 109.0 | met |
-| startup, from the ramp's end | at most 10 us | 3.14 | 3.35 | 3.13 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0274 | -0.0241 | -0.0478 | met |
+| power | at most 1.2 mW at tt | 0.814 | | | met |
+| settling to 0.1 %, extracted array | at most 140 ns | 61.8 | 65.1 | 66.8 | met |
+| phase_margin, worse phase, extracted array | at least 60 deg | 70.3 | 75.8 | 65.4 | met |
+| array_phase_margin (dac_array configuration) | at least 60 deg | 70.3 | 75.8 | 65.4 | met |
+| cm_phase_margin | at least 45 deg | 111.4 | 114.1 | 108.9 | met |
+| startup, from the ramp's end | at most 10 us | 3.15 | 3.38 | 3.13 | met |
 | sndr, shaping_gain, model_step | | | | | model not built, pending |
 | logic_bench, logic_reset | | | | | not built, pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
 
-Run: `bash .ci/run` on a clean clone of commit 7d840d5 with an empty HOME, repeated on commit d97d329 (24.7 minutes) with the same figures. Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 25 of 36 spec items met and the other 11 on the pending list, and `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
+Run: `bash .ci/run` on a clean clone of commit fa2aed8 with an empty HOME (24.3 minutes). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 26 of 36 spec items met and the other 10 on the pending list, `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.38 | 7.75 | 10.92 | met |
-| ota_gbw, φ2 load | at least 25 MHz | 26.3 | 27.8 | 27.7 | met |
-| ota_gain, mid-scale | at least 80 dB | 85.9 | 86.8 | 84.0 | met |
-| ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.5 / 89.0 | 81.3 / 84.8 | met |
-| ota_phase_margin, φ2 feedback | at least 60 deg | 70.0 | 74.9 | 64.8 | met |
-| ota_slew, per side | at least 10 V/us | 14.0 | 11.3 | 20.7 | met |
-| ota_saturation, least margin | at least 50 mV | 178 | 156 | 116 | met |
-| ota_current | 294 to 397 uA (346 +/-15 %) | 344 | 295 | 402 | missed at ff_hot, pending |
+| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.40 | 7.83 | 10.90 | met |
+| ota_gbw, φ2 load | at least 25 MHz | 26.8 | 30.2 | 27.1 | met |
+| ota_gain, mid-scale | at least 80 dB | 85.9 | 86.7 | 84.1 | met |
+| ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.3 / 87.4 | 81.3 / 88.9 | 81.4 / 84.9 | met |
+| ota_phase_margin, φ2 feedback | at least 60 deg | 70.4 | 76.6 | 64.4 | met |
+| ota_slew, per side | at least 10 V/us | 14.2 | 11.7 | 20.3 | met |
+| ota_saturation, least margin | at least 50 mV | 176 | 151 | 115 | met |
+| ota_current | 298 to 397 uA (typical 350, -15 % to the first band's ceiling) | 350 | 315 | 393 | met |
 | boot_ron_low / mid / high, at 0.5 / 0.9 / 1.3 V | at most 1 kOhm | 237 / 252 / 265 | 250 / 273 / 296 | 229 / 238 / 246 | met |
-| boot_oxide, worst oxide voltage | at most 1.98 V | 1.838 | 1.717 | 2.011 | missed at ff_hot, pending |
-| boot_oxide_headroom, VDD less worst oxide | at least 0 V | -0.038 | -0.097 | -0.031 | missed, pending |
-| bias_zero_state, from zero current | at most 10 us | 1.06 | 1.23 | 0.94 | met |
-| bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.422 | | met |
+| boot_oxide, worst oxide voltage | at most 1.98 V | 1.838 | 1.717 | 2.011 | missed at ff_hot after three attempts, pending |
+| boot_oxide_headroom, VDD less worst oxide | at least 0 V | -0.038 | -0.097 | -0.031 | missed after three attempts, pending |
+| bias_zero_state, from zero current | at most 10 us | 1.15 | 1.30 | 1.02 | met |
+| bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.416 | | met |
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.47 to +0.37 mV at tt, and the averaged transfer's HD3 at -3 dBFS is -85.0, -81.9 and -114.9 dBc at tt, ss_cold and ff_hot, against -99.4, -98.4 and -97.6 dBc for the held transfer. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.47 to +0.42 mV at tt and by up to +2.4 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -86.6, -78.1 and -105.7 dBc at tt, ss_cold and ff_hot, against -98.5, -98.3 and -97.4 dBc for the held transfer. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
-The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands. Those rows stand in `signoff/pending` under their `crossings` keys.
+The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 399 uA, just over its band. Those rows stand in `signoff/pending` under their `crossings` keys.
 
 ### Simulation cost
 
-Seconds of wall time for each bench run in the same CI run, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread, so a run's wall time is close to its CPU time. `make test` took 1558 s and the whole of `.ci/run` 26.0 minutes, with 136.7 CPU-minutes in all.
+Seconds of wall time for each bench run in the same CI run, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread, so a run's wall time is close to its CPU time. `make test` took 1457 s and the whole of `.ci/run` 24.3 minutes, and the bench runs of the three configurations add up to 126.1 minutes.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stream | 253 | 267 | 234 |
-| levels | 183 | 193 | 175 |
-| supply | 924 for 8 samples | 994 for 8 samples | 876 for 8 samples |
-| power | 321 |  |  |
-| settle | 56 | 57 | 54 |
-| loop | 275 | 208 | 301 |
-| startup | 74 | 75 | 75 |
-| noise | 26 | 30 | 26 |
+| stream | 228 | 246 | 214 |
+| levels | 164 | 171 | 154 |
+| supply | 869 for 8 samples | 916 for 8 samples | 818 for 8 samples |
+| power | 260 |  |  |
+| settle | 52 | 54 | 53 |
+| loop | 259 | 196 | 291 |
+| startup | 72 | 72 | 73 |
+| noise | 23 | 27 | 24 |
 | boot_switch | 3 | 3 | 3 |
-| ota_open_loop | 1 | 1 | 0 |
-| phase_gen | 8 | 8 | 8 |
+| ota_open_loop | 1 | 1 | 1 |
+| phase_gen | 7 | 8 | 8 |
 | bias_zero | 0 | 1 | 1 |
-| loop, dac_array configuration | 314 | 231 | 336 |
+| loop, dac_array configuration | 259 | 197 | 292 |
 
-The benches of `signoff/ardivo.toml` took 5714 s in all, those of `signoff/crossings.toml` 1629 s over its five corners and the array configuration 881 s. The loop bench is the most expensive block bench (3.5 to 5.5 minutes a run), because it bisects vcmfb to its operating point in each frozen phase, and it runs 11 times. The supply row's 24 mismatch runs are the largest single part.
+The benches of `signoff/ardivo.toml` took 5273 s in all, those of `signoff/crossings.toml` 1547 s over its five corners and the array configuration 748 s. The loop bench is the most expensive block bench (3 to 5 minutes a run), because it bisects vcmfb to its operating point in each frozen phase, and it runs 11 times. The supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
