@@ -17,8 +17,8 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, stream residual | at most 0.1 % FS | 0.0217 | | | met |
-| function, stream residual | at most 0.1 % FS | 0.0217 | 0.0416 | 0.0424 | met |
+| function_typical, stream residual | at most 0.1 % FS | 0.0216 | | | met |
+| function, stream residual | at most 0.1 % FS | 0.0216 | 0.0416 | 0.0424 | met |
 | levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
 | gain_error | within +/-2 % | +0.787 | +0.723 | +0.855 | met |
 | supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0274 | -0.0241 | -0.0478 | met |
