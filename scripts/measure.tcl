@@ -192,6 +192,8 @@ proc measure::worst_shift {pairs} {
 }
 
 # Settling time to a band around the final value
+# The trace starts at the start time with its value there, so a step that is
+# in band by its first sample settles within that sample.
 proc measure::settle_time {times values start tolerance} {
     set final [lindex $values end]
     set initial [value_at $times $values $start]
@@ -199,27 +201,18 @@ proc measure::settle_time {times values start tolerance} {
     if {$band <= 0} {
         error "the waveform has no step after $start"
     }
-    set last_out {}
-    set index 0
+    set after_times [list $start]
+    set after_values [list $initial]
     foreach time $times value $values {
-        if {$time >= $start && abs($value - $final) > $band} {
-            set last_out $index
+        if {$time > $start} {
+            lappend after_times $time
+            lappend after_values $value
         }
-        incr index
     }
-    if {$last_out eq {}} {
-        return 0.0
-    }
-    if {$last_out >= [llength $times] - 2} {
+    if {[catch {band_entry $after_times $after_values $final $band 2} entry]} {
         error "the waveform never settles"
     }
-
-    # Interpolate the entry into the band
-    set t0 [lindex $times $last_out]
-    set t1 [lindex $times $last_out+1]
-    set e0 [expr {abs([lindex $values $last_out] - $final) - $band}]
-    set e1 [expr {abs([lindex $values $last_out+1] - $final) - $band}]
-    return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1) - $start}]
+    return [expr {$entry - $start}]
 }
 
 # Read a code file, one code a line
@@ -297,7 +290,7 @@ proc measure::run_levels {codes samples min_length window} {
     return $levels
 }
 
-# First rising crossing of a threshold after a time
+# Rising crossings of a threshold
 proc measure::rising_edges {times values threshold} {
     set edges {}
     set previous_time {}
@@ -373,9 +366,11 @@ proc measure::held_output {path period count} {
 # Supply edges, as crossings of the level midway between the supply's two
 # levels after a start time
 proc measure::supply_edges {times values start} {
+    set after_times {}
     set levels {}
     foreach time $times value $values {
         if {$time >= $start} {
+            lappend after_times $time
             lappend levels $value
         }
     }
@@ -388,19 +383,12 @@ proc measure::supply_edges {times values start} {
         error "the supply does not step after [format %.4g $start] s"
     }
     set threshold [expr {($low + $high) / 2}]
-    set edges {}
-    set previous_time {}
-    set previous_value {}
-    foreach time $times value $values {
-        if {$time >= $start && $previous_value ne {}
-                && ($previous_value - $threshold) * ($value - $threshold) < 0} {
-            lappend edges [expr {$previous_time + ($threshold - $previous_value)
-                * ($time - $previous_time) / ($value - $previous_value)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $edges
+
+    # Find falling edges as rising edges of the negated trace
+    set rising [rising_edges $after_times $levels $threshold]
+    set negated [lmap level $levels {expr {-$level}}]
+    set falling [rising_edges $after_times $negated [expr {-$threshold}]]
+    return [lsort -real [concat $rising $falling]]
 }
 
 # Settled shift at each supply edge

@@ -30,10 +30,9 @@ if {[catch {
     for {set read [expr {$period / 2 - 2e-9}]} {$read <= [lindex $times end]} {set read [expr {$read + $period}]} {
         lappend reads $read
     }
-    set supply [measure::held_samples $times [dict get $table v(vdd)] [lindex $reads 0] $period [llength $reads]]
-    set positive [measure::held_samples $times [dict get $table v(outp)] [lindex $reads 0] $period [llength $reads]]
-    set negative [measure::held_samples $times [dict get $table v(outn)] [lindex $reads 0] $period [llength $reads]]
-    set probe [measure::held_samples $times [dict get $table i(vprobe)] [lindex $reads 0] $period [llength $reads]]
+    foreach {name column} {supply v(vdd) positive v(outp) negative v(outn) probe i(vprobe)} {
+        set $name [measure::held_samples $times [dict get $table $column] [lindex $reads 0] $period [llength $reads]]
+    }
     set bias {}
     set common {}
     set difference {}

@@ -316,20 +316,17 @@ set checks [file join $work loop_checks.txt]
 set channel [open $checks w]
 puts $channel "loop: every operating point check passed"
 close $channel
-write_loop loop_dm_2.dat 1000 {1e4 2e7}
-write_loop loop_dm_1.dat 1000 {1e4 5e6}
-write_loop loop_cm_2.dat 100 {1e5 3e7}
-write_loop loop_cm_1.dat 100 {1e5 1e8}
-set figures [run_post post_loop.tcl]
-check "loop takes the worse DM margin, phi1" {[near [dict get $figures pm_deg] 38.76 0.1]}
-check "loop takes the worse CM margin, phi2" {[near [dict get $figures cm_pm_deg] 72.98 0.1]}
-write_loop loop_dm_2.dat 1000 {1e4 5e6}
-write_loop loop_dm_1.dat 1000 {1e4 2e7}
-write_loop loop_cm_2.dat 100 {1e5 1e8}
-write_loop loop_cm_1.dat 100 {1e5 3e7}
-set figures [run_post post_loop.tcl]
-check "loop takes the worse DM margin, phi2" {[near [dict get $figures pm_deg] 38.76 0.1]}
-check "loop takes the worse CM margin, phi1" {[near [dict get $figures cm_pm_deg] 72.98 0.1]}
+foreach {dm_worse cm_worse} {1 2 2 1} {
+    set dm_better [expr {3 - $dm_worse}]
+    set cm_better [expr {3 - $cm_worse}]
+    write_loop loop_dm_$dm_better.dat 1000 {1e4 2e7}
+    write_loop loop_dm_$dm_worse.dat 1000 {1e4 5e6}
+    write_loop loop_cm_$cm_worse.dat 100 {1e5 3e7}
+    write_loop loop_cm_$cm_better.dat 100 {1e5 1e8}
+    set figures [run_post post_loop.tcl]
+    check "loop takes the worse DM margin, phi$dm_worse" {[near [dict get $figures pm_deg] 38.76 0.1]}
+    check "loop takes the worse CM margin, phi$cm_worse" {[near [dict get $figures cm_pm_deg] 72.98 0.1]}
+}
 
 # Bad input
 write_loop loop_cm_1.dat 100 {1e5 3e7} 1
