@@ -51,9 +51,9 @@ The weak-inversion constant-gm bias gives a current proportional to T/R, so the 
 The OTA current left its band at ff_hot
 ---------------------------------------
 
-After the quieter first stage the OTA drew 295, 344 and 402 uA at ss_cold, tt and ff_hot, 1 % over the 15 % band at ff_hot. Most of that spread is the resistor corner and the second stage, not temperature alone. The sign-off corners take res_high_po 14 % high at ss_cold and 15 % low at ff_hot, both bias branches go as 1/R, and the second stage's current is set by a few millivolts of difference between the load resistors' drop, the shift drop and the loads' body effect, so it rises as about the 1.6 to 1.9 power of the bias current. With typical resistors the old cell drew more at ss_cold (374 uA) than at tt.
+After the quieter first stage the OTA drew 295, 344 and 402 uA at ss_cold, tt and ff_hot (CI run of commit 7d840d5), 1 % over the 15 % band at ff_hot. Most of that spread is the resistor corner and the second stage, not temperature alone. The sign-off corners take res_high_po 14 % high at ss_cold and 15 % low at ff_hot, both bias branches go as 1/R, and the second stage's current is set by a few millivolts of difference between the load resistors' drop, the shift drop and the loads' body effect, so it rises as about the 1.6 to 1.9 power of the bias current. With typical resistors the old cell drew more at ss_cold (374 uA, crossing run at commit 0a89363) than at tt.
 
-The second attempt weights vbp toward the threshold-referenced current (about seven tenths of it, with a fifth less of the core's copy), which gives 315, 350 and 393 uA with GBW of 30.2, 26.8 and 27.1 MHz and in-band noise of 7.83, 9.40 and 10.90 uV (``signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER`` and ``noise`` at commit 0b649e4 of the working branch, the cell now on main). Lowering the current at ff_hot this way lowered the noise too, because the drivers and the nulling resistors set most of it. Two trials on the way were dropped. A four-fifths share (349, 365 and 390 uA) met every sign-off row but drew 443 uA at ss_cold with typical passives, 1.22 times typical, because the threshold-referenced current only looks flat when the resistors are high at ss_cold. A share that kept typical at 346 uA left GBW at 25.96 MHz at ff_hot. Wider bias resistors widened the spread. The band now runs from 15 % under the new typical to the old ceiling of 397 uA. With typical passives at ss_cold the current is 399 uA, a crossing miss that stays listed.
+The second attempt weights vbp toward the threshold-referenced current (about seven tenths of it, with a fifth less of the core's copy), which gives 315, 350 and 393 uA with GBW of 30.2, 26.8 and 27.1 MHz and in-band noise of 7.83, 9.40 and 10.90 uV (CI run of commit fa2aed8). Lowering the current at ff_hot this way lowered the noise too, because the drivers and the nulling resistors set most of it. Three trials on the way were dropped, the first two run with ``signoff sim`` on trial cells and the third in a hand deck. A four-fifths share (349, 365 and 390 uA) met every sign-off row but drew 443 uA at ss_cold with typical passives, 1.22 times typical, because the threshold-referenced current only looks flat when the resistors are high at ss_cold. A share that kept typical at 346 uA left GBW at 25.96 MHz at ff_hot. Wider bias resistors widened the spread. The band now runs from 15 % under the new typical to the old ceiling of 397 uA. With typical passives at ss_cold the current is 399 uA, a crossing miss that stays listed.
 
 The boot switch oxide is above VDD (open)
 ------------------------------------------
