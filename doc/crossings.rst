@@ -40,7 +40,7 @@ The specification's ranges allow corners that the three sign-off corners do not 
 Results
 -------
 
-The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit fa2aed8, schematic blocks with the extracted array. A dash is a run that printed no figure because its own checks failed.
+The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit fa2aed8, schematic blocks with the extracted array, and the CI run of commit fab50e4 gave the same figures. A dash is a run that printed no figure because its own checks failed.
 
 .. list-table::
    :header-rows: 1

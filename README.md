@@ -32,7 +32,7 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | logic_bench, logic_reset | | | | | not built, pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
 
-Run: `bash .ci/run` on a clean clone of commit fa2aed8 with an empty HOME (24.3 minutes). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 26 of 36 spec items met and the other 10 on the pending list, `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
+Run: `bash .ci/run` on a clean clone of commit fa2aed8 with an empty HOME (24.3 minutes), repeated on commit fab50e4 (24.0 minutes) with every figure identical. Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 26 of 36 spec items met and the other 10 on the pending list, `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
