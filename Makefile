@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all sources main test unit-tests bias-ramp crossings bias-zero noise signoff clean
+.PHONY: all sources main test unit-tests logic-bench reset-test flow bias-ramp crossings bias-zero noise signoff clean
 
 all: encoder streams sources layout main
 
@@ -60,6 +60,19 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
+	tclsh tests/icarus_bench_test.tcl
+	tclsh tests/flow_test.tcl
+
+# Encoder bench against its reference model, and the reset test on both views
+logic-bench:
+	tclsh scripts/icarus_bench.tcl logic
+
+reset-test: $(ENCODER_BUILD)/encoder_cells.spice
+	tclsh scripts/icarus_bench.tcl reset
+
+# Encoder through the stock flow, about a CPU-minute
+flow:
+	tclsh scripts/flow.tcl
 
 signoff: encoder sources
 	for config in signoff/*.toml; do \
