@@ -11,6 +11,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 set_input_delay 5 -clock clk -clock_fall [get_ports {code[*]}]
 
 # Element bits, caught by the driver latches as the transfer phase ends
+# The 20 ns before the falling edge leave room for the latch set-up and the
+# wires to the array.
 set_output_delay 20 -clock clk -clock_fall [get_ports {d[*] overrange}]
 set_load 0.02 [all_outputs]
 

@@ -3,7 +3,7 @@
 namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {
-        slow sky130_fd_sc_hd__ss_100C_1v60.lib
+        slow sky130_fd_sc_hd__ss_n40C_1v60.lib
         fast sky130_fd_sc_hd__ff_n40C_1v95.lib
     }
 }
@@ -16,6 +16,22 @@ proc flow::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Liberty file of each corner in the flow's configuration
+proc flow::config_libraries {text} {
+    set libraries [dict create]
+    if {![regexp -line {^export CORNERS = (.*)$} $text -> names]} {
+        error "the configuration sets no CORNERS"
+    }
+    foreach corner $names {
+        set key [string toupper $corner]_LIB_FILES
+        if {![regexp -line "^export $key = (\\S+)\\s*\$" $text -> path]} {
+            error "the configuration gives no single $key"
+        }
+        dict set libraries $corner [file tail $path]
+    }
+    return $libraries
 }
 
 # Count the detailed router's violations
@@ -110,6 +126,14 @@ proc flow::run {} {
         error "FLOW_HOME and PDK_ROOT must be set"
     }
     set library_folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+
+    # Time the corners that the flow repaired
+    set repaired [config_libraries [read_text [file join $root flow config.mk]]]
+    foreach {corner library} $corners {
+        if {![dict exists $repaired $corner] || [dict get $repaired $corner] ne $library} {
+            error "flow/config.mk does not repair the $corner corner with $library"
+        }
+    }
 
     # Start from an empty work folder
     set work [file join $root build flow]

@@ -9,6 +9,21 @@ proc case_file {name} {
     return [file join $::cases $name]
 }
 
+# Corner libraries of the flow's configuration
+puts "flow_test: flow configuration"
+set libraries [flow::config_libraries [flow::read_text [case_file flow_config_good.mk]]]
+check "slow corner takes slow.lib" {[dict get $libraries slow] eq "slow.lib"}
+check "fast corner takes fast.lib" {[dict get $libraries fast] eq "fast.lib"}
+set libraries [flow::config_libraries [flow::read_text [file join $here .. flow config.mk]]]
+check "the project's slow corner is the script's" {[dict get $libraries slow] eq [dict get $flow::corners slow]}
+check "the project's fast corner is the script's" {[dict get $libraries fast] eq [dict get $flow::corners fast]}
+check "configuration without CORNERS fails" {
+    [fails {flow::config_libraries [flow::read_text [case_file flow_config_no_corners.mk]]}]}
+check "configuration without the fast library fails" {
+    [fails {flow::config_libraries [flow::read_text [case_file flow_config_no_fast.mk]]}]}
+check "two slow libraries fail" {
+    [fails {flow::config_libraries [flow::read_text [case_file flow_config_two_slow.mk]]}]}
+
 # Router violations
 puts "flow_test: routing reports"
 check "empty report after a clean last pass is 0" {
