@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ardivo.toml
 STREAMS := build/streams
 
-.PHONY: all sources main test unit-tests bias-ramp crossings bias-zero noise signoff clean
+.PHONY: all sources main test unit-tests bias-ramp crossings bias-zero noise tester datasheet signoff clean
 
 all: encoder streams sources layout main
 
@@ -16,7 +16,7 @@ include layout/layout.mk
 sources: $(STREAMS)/stream_pwl.spice $(STREAMS)/levels_pwl.spice \
 	$(STREAMS)/supply_pwl.spice $(STREAMS)/settle_pwl.spice \
 	$(STREAMS)/levels_bits.spice $(STREAMS)/supply_bits.spice $(STREAMS)/settle_bits.spice \
-	$(STREAMS)/startup_bits.spice
+	$(STREAMS)/startup_bits.spice $(STREAMS)/test_mode_pwl.spice $(STREAMS)/tester_pwl.spice
 
 $(STREAMS)/stream_pwl.spice: $(STREAMS)/stream.txt scripts/codes_pwl.tcl
 	tclsh scripts/codes_pwl.tcl $< $@
@@ -30,6 +30,13 @@ $(STREAMS)/supply_pwl.spice: tests/cases/supply_codes.txt scripts/codes_pwl.tcl
 # The settling bench stretches the transfer phase of cycle 22
 $(STREAMS)/settle_pwl.spice: tests/cases/settle_codes.txt scripts/codes_pwl.tcl
 	tclsh scripts/codes_pwl.tcl $< $@ 325.5208 1 22
+
+# Codes and test pin for the thermometer-mode benches
+$(STREAMS)/test_mode_pwl.spice: tests/cases/test_mode_codes.txt scripts/test_mode_pwl.tcl scripts/codes_pwl.tcl scripts/elements.tcl
+	tclsh scripts/test_mode_pwl.tcl $< $@
+
+$(STREAMS)/tester_pwl.spice: tests/cases/tester_codes.txt scripts/test_mode_pwl.tcl scripts/codes_pwl.tcl scripts/elements.tcl
+	tclsh scripts/test_mode_pwl.tcl $< $@
 
 # Encoder bits from the RTL for the benches that hold codes
 $(STREAMS)/%_bits.spice: tests/cases/%_codes.txt $(ENCODER_BUILD)/encoder_pwl.vvp
@@ -60,6 +67,8 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
+	tclsh tests/test_mode_test.tcl
+	tclsh tests/datasheet_test.tcl
 
 signoff: encoder sources
 	for config in signoff/*.toml; do \
@@ -86,6 +95,26 @@ noise:
 	for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; \
 	done
+
+# Tester procedure on two mismatch samples at tight tolerances, run outside CI
+# signoff takes at least two samples for a bench that no row asks for.
+tester: encoder sources layout
+	@echo "tester: two mismatch samples at tt, about 30 CPU-minutes each, figures when they end"
+	$(SIGNOFF) sim $(CONFIG) tester --corner tt --samples 2 -j 2 --out build/signoff/tester
+	tclsh scripts/tester_summary.tcl build/signoff/tester/spec/tester build/tester/tester.rst
+
+# Results table and plots from a sign-off run of the whole circuit
+RUN ?= build/signoff/ardivo
+SPECTRUM ?= tests/cases/spectrum_short.dat
+LEVELS_RUN ?= $(RUN)/spec/levels/tt
+SETTLE_RUN ?= $(RUN)/spec/settle/tt
+LOOP_RUN ?= $(RUN)/spec/loop/tt
+NOISE_RUN ?= $(RUN)/spec/noise/tt
+
+datasheet:
+	@echo "datasheet: results table and plots from $(RUN)"
+	tclsh scripts/results_table.tcl build/datasheet/results.rst $(CONFIG) $(RUN)
+	tclsh scripts/datasheet_plots.tcl build/datasheet $(SPECTRUM) $(LEVELS_RUN) $(SETTLE_RUN) $(LOOP_RUN) $(NOISE_RUN)
 
 clean:
 	rm -rf build

@@ -726,6 +726,14 @@ else
   echo "thermal_uv_phi1 = $&thermal_uv_1"
   echo "flicker_uv_phi1 = $&flicker_uv_1"
 end
+
+* write the output noise spectra for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_phi2.dat noise1.onoise_spectrum
+wrdata noise_phi2_wide.dat noise3.onoise_spectrum
+wrdata noise_phi1.dat noise5.onoise_spectrum
+wrdata noise_phi1_wide.dat noise7.onoise_spectrum
 .endc
 
 .end
