@@ -525,6 +525,10 @@ noise v(check_outp, check_outn) vnoise_in dec 20 20 20k
 let flicker = -1
 let flicker = onoise_total
 set flicker_2 = "$&flicker"
+set totals = "$curplot"
+setplot previous
+set spectrum_2 = "$curplot"
+setplot $totals
 noise v(check_outp, check_outn) vnoise_in dec 20 20k 10g 100000
 let wide = -1
 let wide = onoise_total
@@ -697,6 +701,10 @@ noise v(check_outp, check_outn) vnoise_in dec 20 20 20k
 let flicker = -1
 let flicker = onoise_total
 set flicker_1 = "$&flicker"
+set totals = "$curplot"
+setplot previous
+set spectrum_1 = "$curplot"
+setplot $totals
 noise v(check_outp, check_outn) vnoise_in dec 20 20k 10g 100000
 let wide = -1
 let wide = onoise_total
@@ -727,13 +735,13 @@ else
   echo "flicker_uv_phi1 = $&flicker_uv_1"
 end
 
-* write the output noise spectra for the datasheet
+* write the in-band output noise spectra for the datasheet
+* Each noise run leaves its totals plot current, and its spectrum is the plot before. The
+* whole-band runs keep one point of spectrum, because they print summaries.
 set wr_singlescale
 set wr_vecnames
-wrdata noise_phi2.dat noise1.onoise_spectrum
-wrdata noise_phi2_wide.dat noise3.onoise_spectrum
-wrdata noise_phi1.dat noise5.onoise_spectrum
-wrdata noise_phi1_wide.dat noise7.onoise_spectrum
+wrdata noise_phi2.dat {$spectrum_2}.onoise_spectrum
+wrdata noise_phi1.dat {$spectrum_1}.onoise_spectrum
 .endc
 
 .end

@@ -144,7 +144,7 @@ proc plots::source_of {folder} {
 
 # Corner and commit of a run folder, for the plot titles
 proc plots::run_label {folder} {
-    set label "run [file normalize $folder]"
+    set label "run $folder"
     if {[file readable [file join $folder run.sp]]} {
         set channel [open [file join $folder run.sp] r]
         set first [gets $channel]
@@ -172,7 +172,7 @@ proc plots::gnuplot {script} {
 }
 
 proc plots::header {output title subtitle} {
-    return "set terminal pngcairo size 720,440 font 'sans,9'\nset output '$output'\nset title \"$title\\n{/*0.8 $subtitle}\"\nset grid\n"
+    return "set terminal pngcairo noenhanced size 720,440 font 'sans,9'\nset output '$output'\nset title \"$title\\n$subtitle\" font 'sans,8'\nset grid\nset key top left\n"
 }
 
 proc plots::main {output spectrum levels_run settle_run loop_run noise_run commit} {
@@ -186,8 +186,9 @@ proc plots::main {output spectrum levels_run settle_run loop_run noise_run commi
     set rows [read_spectrum $spectrum]
     write_rows [file join $data spectrum.txt] $rows
     set source [expr {[string match */spec/model* [file normalize $spectrum]] ? "model" : "test input, not a model run"}]
-    gnuplot "[header [file join $output spectrum.png] {Output spectrum with and without shaping} "$source, [file normalize $spectrum], $commit"]
+    gnuplot "[header [file join $output spectrum.png] {Output spectrum with and without shaping} "$source, $spectrum, $commit"]
 set logscale x
+set key top right
 set xlabel 'frequency (Hz)'
 set ylabel 'dBFS'
 set arrow from 20000, graph 0 to 20000, graph 1 nohead dashtype 2
@@ -217,13 +218,25 @@ plot '[file join $data levels.txt]' using 1:2 with linespoints title 'level', ''
     puts "datasheet_plots: settling from $settle_run"
     set table [measure::read_table [file join $settle_run settle.dat] {time v(outp) v(outn) v(xcore.p2)}]
     lassign [settling $table 20e-9 200e-9] rows final initial
+    set step [expr {$final - $initial}]
+    set rows [lmap row $rows {
+        lassign $row time value
+        list $time $value [expr {100 * ($value - $final) / $step}]
+    }]
     write_rows [file join $data settle.txt] $rows
-    set band [expr {1e-3 * abs($final - $initial)}]
     gnuplot "[header [file join $output settle.png] {Full-scale step in one transfer phase} "[source_of $settle_run], [run_label $settle_run], $commit"]
-set xlabel 'time from the transfer phase (ns)'
+set multiplot layout 2,1
+set xrange \[-20:200\]
 set ylabel 'differential output (V)'
+plot '[file join $data settle.txt]' using 1:2 with lines title 'output'
+unset title
+set key bottom right
+set xlabel 'time from the transfer phase (ns)'
+set ylabel 'error (% of the step)'
+set yrange \[-0.5:0.5\]
 set arrow from 140, graph 0 to 140, graph 1 nohead dashtype 2
-plot '[file join $data settle.txt]' using 1:2 with lines title 'output', [expr {$final + $band}] with lines dashtype 3 title '0.1% band', [expr {$final - $band}] with lines dashtype 3 notitle
+plot '' using 1:3 with lines title 'output less its final value', 0.1 with lines dashtype 3 title '0.1% band', -0.1 with lines dashtype 3 notitle
+unset multiplot
 "
 
     # Loop gain in both phases
@@ -235,6 +248,7 @@ plot '[file join $data settle.txt]' using 1:2 with lines title 'output', [expr {
     }
     gnuplot "[header [file join $output loop.png] {Differential loop gain, switches frozen in each phase} "[source_of $loop_run], [run_label $loop_run], $commit"]
 set logscale x
+set key bottom left
 set xlabel 'frequency (Hz)'
 set ylabel 'gain (dB)'
 set y2label 'phase (deg)'
@@ -246,11 +260,9 @@ plot '[file join $data loop_2.txt]' using 1:2 with lines title 'gain, transfer p
     # Output noise in both phases
     puts "datasheet_plots: noise from $noise_run"
     foreach phase {2 1} {
-        set rows [concat [noise_density [file join $noise_run noise_phi$phase.dat]] \
-            [lrange [noise_density [file join $noise_run noise_phi${phase}_wide.dat]] 1 end]]
-        write_rows [file join $data noise_$phase.txt] $rows
+        write_rows [file join $data noise_$phase.txt] [noise_density [file join $noise_run noise_phi$phase.dat]]
     }
-    gnuplot "[header [file join $output noise.png] {Differential output noise, .noise estimate with the switches frozen} "[source_of $noise_run], [run_label $noise_run], $commit"]
+    gnuplot "[header [file join $output noise.png] {In-band differential output noise, .noise estimate with the switches frozen} "[source_of $noise_run], [run_label $noise_run], $commit"]
 set logscale xy
 set xlabel 'frequency (Hz)'
 set ylabel 'output noise (V/sqrt(Hz))'
