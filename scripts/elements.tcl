@@ -122,8 +122,12 @@ proc elements::fit_levels {triples} {
     return [list $pole $levels]
 }
 
-# Samples of the thermometer windows as previous, present and code, each
-# window's codes held at most hold cycles (all when hold is empty)
+# Samples of the thermometer windows as previous, present and code
+# A held sample is read while the elements sample the next code, and moves
+# by about 27 uV for each element that the next code switches. So only a
+# sample whose code is also held before and after it is used, and that
+# sample's predecessor is clean too. With a hold, only the first hold
+# cycles of each code are read, as on a bench that holds each code that long.
 proc elements::window_triples {codes marks samples {hold {}}} {
     set latency $measure::latency
     set triples {}
@@ -132,18 +136,22 @@ proc elements::window_triples {codes marks samples {hold {}}} {
         set run 0
         for {set k $start} {$k < $end} {incr k} {
             set run [expr {$k > $start && [lindex $codes $k] == [lindex $codes $k-1] ? $run + 1 : 0}]
-            if {$hold ne {} && $run >= $hold} {
+            if {$hold ne {} && $run >= $hold - 1} {
+                continue
+            }
+            set code [lindex $codes $k]
+            if {$k < 1 || $k + 1 >= [llength $codes] || [lindex $codes $k-1] != $code || [lindex $codes $k+1] != $code} {
                 continue
             }
             set sample [expr {$k + $latency}]
             if {$sample >= [llength $samples]} {
                 error "code $k has no held sample $latency cycles later"
             }
-            lappend triples [list [lindex $samples $sample-1] [lindex $samples $sample] [lindex $codes $k]]
+            lappend triples [list [lindex $samples $sample-1] [lindex $samples $sample] $code]
         }
     }
     if {[llength $triples] == 0} {
-        error "the code file has no thermometer window"
+        error "the code file has no thermometer window with a code held three cycles"
     }
     return $triples
 }

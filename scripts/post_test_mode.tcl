@@ -26,7 +26,8 @@ if {[catch {
     lassign [elements::check_patterns $codes $marks $words $skip] pattern_errors shaped
 
     # Fit the levels in thermometer mode
-    lassign [elements::fit_levels [elements::window_triples $codes $marks $held]] pole levels
+    set triples [elements::window_triples $codes $marks $held]
+    lassign [elements::fit_levels $triples] pole levels
     set steps [elements::steps $levels]
     lassign [elements::extremes $steps] low step_min high step_max
 
@@ -37,7 +38,7 @@ if {[catch {
     exit 1
 }
 
-puts [format "post_test_mode: pole %.5f from %d thermometer cycles" $pole [llength [lsearch -all $marks 1]]]
+puts [format "post_test_mode: pole %.5f from %d held samples in thermometer mode" $pole [llength $triples]]
 for {set k 0} {$k < 8} {incr k} {
     puts [format "step_%d_mv = %.5f" $k [expr {1000 * [lindex $steps $k]}]]
 }

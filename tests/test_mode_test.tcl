@@ -22,8 +22,9 @@ proc levels_of {steps} {
     return $levels
 }
 
-# Held samples of the lossy integrator, two cycles late
-proc integrate {codes levels pole {lost {}}} {
+# Held samples of the lossy integrator, two cycles late, each read moved
+# by kick volts for each code step that the elements sample meanwhile
+proc integrate {codes levels pole {lost {}} {kick 0.0}} {
     set state 0.0
     set samples {0.0 0.0}
     set index 0
@@ -33,7 +34,8 @@ proc integrate {codes levels pole {lost {}}} {
             set code [lindex $codes $index-1]
         }
         set state [expr {$pole * $state + (1 - $pole) * [dict get $levels $code]}]
-        lappend samples $state
+        set next [lindex $codes [expr {min($index + 1, [llength $codes] - 1)}]]
+        lappend samples [expr {$state + $kick * ($next - $code)}]
         incr index
     }
     return $samples
@@ -107,8 +109,18 @@ check "fit reads the pole of 0.665" {[near $pole 0.665 1e-9]}
 check "fit reads element 2 at 200.08 mV" {[near [lindex $found 2] 0.20008 1e-9]}
 check "fit reads element 6 at 199.92 mV" {[near [lindex $found 6] 0.19992 1e-9]}
 check "fit reads the level of code 0" {[near [dict get $levels 0] -0.8 1e-9]}
-lassign [elements::fit_levels [elements::window_triples $codes $marks $samples 2]] pole
-check "fit reads the pole from two cycles a code" {[near $pole 0.665 1e-9]}
+lassign [elements::read_plan [file join $here cases tester_codes.txt]] long_codes long_marks
+set long [integrate $long_codes [levels_of $swapped] 0.665]
+lassign [elements::fit_levels [elements::window_triples $long_codes $long_marks $long 4]] pole levels
+check "fit reads the first four of twelve cycles a code" {[near $pole 0.665 1e-9] && [near [lindex [elements::steps $levels] 2] 0.19992 1e-9]}
+check "one cycle a code cannot give the pole" {[fails {elements::fit_levels [elements::window_triples $long_codes $long_marks $long 3]}]}
+
+# Leave out the reads that see the next code, 27 uV an element
+set samples [integrate $codes [levels_of $steps] 0.665 {} 27e-6]
+set found [elements::steps [lindex [elements::fit_levels [elements::window_triples $codes $marks $samples]] 1]]
+check "fit reads element 7 through the next code's kick" {[near [lindex $found 7] 0.2 1e-9]}
+check "fit reads element 0 through the next code's kick" {[near [lindex $found 0] 0.2 1e-9]}
+check "a window of single codes fails" {[fails {elements::window_triples {4 4 4 0 1 2 4} {0 0 0 1 1 1 0} [lrepeat 9 0.0]}]}
 
 # Pick the extremes in both orders
 lassign [elements::extremes $steps] low low_value high high_value
