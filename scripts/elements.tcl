@@ -364,3 +364,20 @@ proc elements::unit_capacitances {netlist shown} {
     }
     return [list $units $damping]
 }
+
+# Recovered less drawn weight differences between two samples, in sigma of a
+# difference of two element weights. Each sample is a list of rows of
+# element, step, recovered weight, drawn weight and difference.
+proc elements::sample_difference {first second} {
+    if {[llength $first] != 8 || [llength $second] != 8} {
+        error "each sample needs eight elements"
+    }
+    set scale [expr {[weight_sigma] * sqrt(2.0)}]
+    set result {}
+    foreach a $first b $second {
+        set recovered [expr {[lindex $a 2] - [lindex $b 2]}]
+        set drawn [expr {[lindex $a 3] - [lindex $b 3]}]
+        lappend result [list $recovered $drawn [expr {($recovered - $drawn) / $scale}]]
+    }
+    return $result
+}

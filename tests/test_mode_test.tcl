@@ -249,5 +249,22 @@ check "a missing unit fails" {[catch {run_post post_tester.tcl}] == 1}
 file delete [file join $work run.log]
 check "missing log fails" {[catch {run_post post_tester.tcl}] == 1}
 
+# Two samples whose recovered weights share a bow of 50 ppm on element 7
+set first {}
+set second {}
+for {set k 0} {$k < 8} {incr k} {
+    set bow [expr {$k == 7 ? 5e-5 : 0.0}]
+    set one [expr {1 + 2e-4 * sin($k)}]
+    set two [expr {1 - 2e-4 * cos($k)}]
+    lappend first [list $k 0.2 [expr {$one + $bow + ($k == 3 ? $sigma : 0)}] $one 0]
+    lappend second [list $k 0.2 [expr {$two + $bow}] $two 0]
+}
+set differences [elements::sample_difference $first $second]
+check "the shared bow cancels between samples" {[near [lindex $differences 7 2] 0.0 1e-6]}
+check "one sigma on element 3 reads 0.707 sigma of a difference" {[near [lindex $differences 3 2] 0.7071 0.0001]}
+set differences [elements::sample_difference $second $first]
+check "swapped samples read -0.707 sigma on element 3" {[near [lindex $differences 3 2] -0.7071 0.0001]}
+check "a sample of seven elements fails" {[fails {elements::sample_difference [lrange $first 0 6] $second}]}
+
 file delete -force $work
 finish test_mode
