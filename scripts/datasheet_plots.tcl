@@ -50,8 +50,16 @@ proc plots::read_spectrum {path} {
 }
 
 # Held levels of the nine codes and their INL against the best line
+# The last read of a run is taken while the elements sample the next code,
+# which moves it by tens of microvolts, so each level is extrapolated from
+# the window samples before it.
 proc plots::levels {codes held run window} {
-    set levels [measure::run_levels $codes $held $run $window]
+    set levels {}
+    foreach entry [measure::code_runs $codes $run] {
+        lassign $entry code start end
+        set first [expr {$end + $measure::latency - 1 - $window}]
+        dict set levels $code [measure::settled_level $held $first $window]
+    }
     if {[dict keys $levels] ne {0 1 2 3 4 5 6 7 8}} {
         error "the levels run holds codes [dict keys $levels], not 0 to 8 in order"
     }

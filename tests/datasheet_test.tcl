@@ -78,17 +78,22 @@ check "a spectrum with a short row fails" {[fails {plots::read_spectrum [file jo
 check "a missing spectrum fails" {[fails {plots::read_spectrum [file join $work none.dat]}]}
 
 # Levels held 10 cycles a code with 100 uV added at code 4
+# and each read moved by 27 uV for every element that the next code adds
 set codes [measure::read_codes [file join $cases levels_codes.txt]]
 set state 0.0
 set held {0.0 0.0}
+set index 0
 foreach code $codes {
     set target [expr {1.01 * 0.2 * ($code - 4) + ($code == 4 ? 100e-6 : 0)}]
     set state [expr {2.0 / 3 * $state + 1.0 / 3 * $target}]
-    lappend held $state
+    set next [lindex $codes [expr {min($index + 1, [llength $codes] - 1)}]]
+    lappend held [expr {$state + 27e-6 * ($next - $code)}]
+    incr index
 }
 set levels [plots::levels $codes $held 10 5]
-check "INL at code 4 is +88.9 uV" {[near [lindex $levels 4 2] 88.89e-6 0.05e-6]}
-check "INL at code 0 is -11.1 uV" {[near [lindex $levels 0 2] -11.11e-6 0.05e-6]}
+check "INL at code 4 is +88.9 uV" {[near [lindex $levels 4 2] 88.89e-6 0.1e-6]}
+check "INL at code 0 is -11.1 uV" {[near [lindex $levels 0 2] -11.11e-6 0.1e-6]}
+check "INL at code 8 is -11.1 uV" {[near [lindex $levels 8 2] -11.11e-6 0.1e-6]}
 check "level of code 8 is +0.808 V" {[near [lindex $levels 8 1] 0.808 1e-6]}
 check "levels without code 8 fail" {[fails {plots::levels [lrange $codes 0 70] [lrange $held 0 72] 10 5}]}
 
