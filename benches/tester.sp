@@ -33,5 +33,10 @@ set wr_vecnames
 wrdata tester.dat v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 * Print the unit capacitances drawn in this run, because another run draws others
 show c : capacitance
+* Print the damping capacitors by name, because show cuts names after 21 characters
+print @c.xcore.xintegrator.xdamping.xcap_p0.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p1.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p2.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p3.c1[capacitance]
+print @c.xcore.xintegrator.xdamping.xcap_p4.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p5.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p6.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_p7.c1[capacitance]
+print @c.xcore.xintegrator.xdamping.xcap_n0.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n1.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n2.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n3.c1[capacitance]
+print @c.xcore.xintegrator.xdamping.xcap_n4.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n5.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n6.c1[capacitance] @c.xcore.xintegrator.xdamping.xcap_n7.c1[capacitance]
 .endc
 .end

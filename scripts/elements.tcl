@@ -278,7 +278,8 @@ proc elements::weight_sigma {} {
     return [expr {$unit_sigma / sqrt(2.0) * sqrt(7.0 / 8.0)}]
 }
 
-# Capacitances printed by "show c : capacitance", as a dict by device name
+# Capacitances printed by "show c : capacitance" and by "print" of
+# @NAME[capacitance], as a dict by device name
 proc elements::read_show {path} {
     if {![file readable $path]} {
         error "no log $path"
@@ -290,7 +291,12 @@ proc elements::read_show {path} {
     set devices {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "device"} {
+        if {[regexp {^@(\S+)\[capacitance\] = (\S+)$} [string trim $line] -> device value]} {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path gives $device the capacitance '$value'"
+            }
+            dict set result $device $value
+        } elseif {[lindex $fields 0] eq "device"} {
             set devices [lrange $fields 1 end]
         } elseif {[lindex $fields 0] eq "capacitance" && [llength $devices]} {
             set values [lrange $fields 1 end]
@@ -314,7 +320,8 @@ proc elements::read_show {path} {
 
 # Units and damping capacitors of the drawn array and the integrator
 # The extracted array names its capacitors by number, so each one's element
-# and side come from its top-plate net (xunitK_top_p) in the netlist.
+# and side come from its top-plate net (xunitK_top_p) in the netlist. Their
+# names are short enough to come whole from show, which cuts longer ones.
 proc elements::unit_capacitances {netlist shown} {
     if {![file readable $netlist]} {
         error "no netlist $netlist"
@@ -341,6 +348,9 @@ proc elements::unit_capacitances {netlist shown} {
                 continue
             }
             set device "c.xcore.xarray.[string tolower $name].c1"
+            if {[string length $device] > 21} {
+                error "$device is longer than the 21 characters that show prints"
+            }
             if {![dict exists $shown $device]} {
                 error "the log gives no capacitance for $device"
             }

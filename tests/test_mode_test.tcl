@@ -199,11 +199,6 @@ proc write_run {units damping} {
     }
     puts $channel ".ends dac_array"
     close $channel
-    foreach side {p n} {
-        for {set k 0} {$k < 8} {incr k} {
-            lappend shown "c.xcore.xintegrator.xdamping.xcap_$side$k.c1" [lindex [dict get $damping $side] $k]
-        }
-    }
     set channel [open [file join $work run.log] w]
     puts $channel "No. of Data Rows : 1000"
     set names [dict keys $shown]
@@ -214,6 +209,12 @@ proc write_run {units damping} {
         puts $channel "      model  [join [lmap name $block {string cat C}] {  }]"
         puts $channel "capacitance  [join [lmap name $block {format %.10e [dict get $shown $name]}] {  }]"
         puts $channel ""
+    }
+    foreach side {p n} {
+        for {set k 0} {$k < 8} {incr k} {
+            puts $channel [format "@c.xcore.xintegrator.xdamping.xcap_%s%d.c1\[capacitance\] = %.10e" \
+                $side $k [lindex [dict get $damping $side] $k]]
+        }
     }
     close $channel
 }
@@ -246,6 +247,11 @@ close $channel
 check "garbled capacitance fails" {[catch {run_post post_tester.tcl}] == 1}
 write_run [dict remove $units 4] $damping
 check "a missing unit fails" {[catch {run_post post_tester.tcl}] == 1}
+set channel [open [file join $work long.spice] w]
+puts $channel ".subckt dac_array a b\nX100 xunit0_top_p xunit0_bot_p sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66\n.ends dac_array"
+close $channel
+catch {elements::unit_capacitances [file join $work long.spice] [dict create c.xcore.xarray.x100.c1 1e-12]} message
+check "a unit name that show would cut fails" {[string match "*21 characters*" $message]}
 file delete [file join $work run.log]
 check "missing log fails" {[catch {run_post post_tester.tcl}] == 1}
 
