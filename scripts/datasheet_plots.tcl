@@ -285,9 +285,9 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 2
     }
     if {[catch {exec git rev-parse --short HEAD} commit]} {
-        set commit "no commit"
+        set commit "plotted outside git"
     } else {
-        set commit "commit $commit"
+        set commit "plotted at commit $commit"
     }
     if {[catch {plots::main {*}$argv $commit} message]} {
         puts stderr "datasheet_plots: $message"
