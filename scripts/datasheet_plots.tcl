@@ -180,7 +180,7 @@ proc plots::gnuplot {script} {
 }
 
 proc plots::header {output title subtitle} {
-    return "set terminal pngcairo noenhanced size 720,440 font 'sans,9'\nset output '$output'\nset title \"$title\\n$subtitle\" font 'sans,8'\nset grid\nset key top left\n"
+    return "set terminal pngcairo noenhanced size 720,460 font 'sans,9'\nset output '$output'\nset title \"$title\\n$subtitle\" font 'sans,8'\nset grid\nset key top left\n"
 }
 
 proc plots::main {output spectrum levels_run settle_run loop_run noise_run commit} {
@@ -194,7 +194,7 @@ proc plots::main {output spectrum levels_run settle_run loop_run noise_run commi
     set rows [read_spectrum $spectrum]
     write_rows [file join $data spectrum.txt] $rows
     set source [expr {[string match */spec/model* [file normalize $spectrum]] ? "model" : "test input, not a model run"}]
-    gnuplot "[header [file join $output spectrum.png] {Output spectrum with and without shaping} "$source, $spectrum, $commit"]
+    gnuplot "[header [file join $output spectrum.png] {Output spectrum with and without shaping} "$source\\n$spectrum, $commit"]
 set logscale x
 set key top right
 set xlabel 'frequency (Hz)'
@@ -212,7 +212,7 @@ plot '[file join $data spectrum.txt]' using 1:3 with lines title 'thermometer co
         list $code $level [expr {$inl * 1e6}]
     }]
     write_rows [file join $data levels.txt] $rows
-    gnuplot "[header [file join $output levels.png] {Held output levels and INL} "[source_of $levels_run], [run_label $levels_run], $commit"]
+    gnuplot "[header [file join $output levels.png] {Held output levels and INL} "[source_of $levels_run]\\n[run_label $levels_run], $commit"]
 set xlabel 'code'
 set ylabel 'held differential output (V)'
 set y2label 'INL against the best line (uV)'
@@ -232,7 +232,7 @@ plot '[file join $data levels.txt]' using 1:2 with linespoints title 'level', ''
         list $time $value [expr {100 * ($value - $final) / $step}]
     }]
     write_rows [file join $data settle.txt] $rows
-    gnuplot "[header [file join $output settle.png] {Full-scale step in one transfer phase} "[source_of $settle_run], [run_label $settle_run], $commit"]
+    gnuplot "[header [file join $output settle.png] {Full-scale step in one transfer phase} "[source_of $settle_run]\\n[run_label $settle_run], $commit"]
 set multiplot layout 2,1
 set xrange \[-20:200\]
 set ylabel 'differential output (V)'
@@ -254,7 +254,7 @@ unset multiplot
         set table [measure::read_table [file join $loop_run loop_dm_$phase.dat] {frequency loop_re loop_im}]
         write_rows [file join $data loop_$phase.txt] [bode [dict get $table frequency] [dict get $table loop_re] [dict get $table loop_im]]
     }
-    gnuplot "[header [file join $output loop.png] {Differential loop gain, switches frozen in each phase} "[source_of $loop_run], [run_label $loop_run], $commit"]
+    gnuplot "[header [file join $output loop.png] {Differential loop gain, switches frozen in each phase} "[source_of $loop_run]\\n[run_label $loop_run], $commit"]
 set logscale x
 set key bottom left
 set xlabel 'frequency (Hz)'
@@ -270,7 +270,7 @@ plot '[file join $data loop_2.txt]' using 1:2 with lines title 'gain, transfer p
     foreach phase {2 1} {
         write_rows [file join $data noise_$phase.txt] [noise_density [file join $noise_run noise_phi$phase.dat]]
     }
-    gnuplot "[header [file join $output noise.png] {In-band differential output noise, .noise estimate with the switches frozen} "[source_of $noise_run], [run_label $noise_run], $commit"]
+    gnuplot "[header [file join $output noise.png] {In-band differential output noise, .noise estimate with the switches frozen} "[source_of $noise_run]\\n[run_label $noise_run], $commit"]
 set logscale xy
 set xlabel 'frequency (Hz)'
 set ylabel 'output noise (V/sqrt(Hz))'
