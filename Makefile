@@ -10,6 +10,7 @@ all: encoder streams sources layout main
 
 include rtl/encoder.mk
 include model/modulator.mk
+include model/model.mk
 include layout/layout.mk
 
 # Code sources for the whole-circuit benches
@@ -53,15 +54,16 @@ main: encoder sources layout
 # Tests, then sign-off of every configuration
 test: encoder streams sources unit-tests encoder-test encoder-mutants signoff
 
-unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
+unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp model
 	tclsh tests/measure_test.tcl
 	tclsh tests/codes_pwl_test.tcl
 	tclsh tests/encoder_pwl_test.tcl
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
+	tclsh tests/model_test.tcl
 
-signoff: encoder sources
+signoff: encoder sources model
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,273 @@
+# Block decks of the model benches
+
+namespace eval decks {
+    variable period 325.52e-9
+    variable half 162.76e-9
+}
+
+# Title and includes of a deck run in the bench's own folder
+proc decks::head {title root} {
+    set text "* $title\n\n"
+    append text ".include $::env(SIGNOFF_HEADER)\n"
+    append text ".include $::env(SIGNOFF_NETLIST)\n"
+    foreach cell {damping cmfb integrator} {
+        append text ".include [file join $root cells $cell.spice]\n"
+    }
+    return $text
+}
+
+# Supply, references and the phases as plain pulses, as in the noise bench
+proc decks::sources {} {
+    return {
+.param period=325.52n half=162.76n
+
+* supply and references
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_source 0 1.3
+vrefn_source vrefn_source 0 0.5
+vcm_source vcm_source 0 0.9
+rrefp vrefp_source vrefp 2
+rrefn vrefn_source vrefn 2
+rcm vcm_source vcm 2
+
+* phases, clock high is phi2, starting in phi1
+vphase_p2 p2_source 0 pulse(0 {vdd} {half+2n} 0.3n 0.3n {half-2.3n} {period})
+vphase_p2b p2b_source 0 pulse({vdd} 0 {half+2n} 0.3n 0.3n {half-2.3n} {period})
+vphase_p2d p2d_source 0 pulse(0 {vdd} {half+3.5n} 0.3n 0.3n {half-2.3n} {period})
+vphase_p2db p2db_source 0 pulse({vdd} 0 {half+3.5n} 0.3n 0.3n {half-2.3n} {period})
+vphase_p1 p1_source 0 pulse({vdd} 0 {half-1.5n} 0.3n 0.3n {half+4.7n} {period})
+vphase_p1b p1b_source 0 pulse(0 {vdd} {half-1.5n} 0.3n 0.3n {half+4.7n} {period})
+vphase_p1d p1d_source 0 pulse({vdd} 0 {half} 0.3n 0.3n {half+4.7n} {period})
+vphase_p1db p1db_source 0 pulse(0 {vdd} {half} 0.3n 0.3n {half+4.7n} {period})
+rphase_p1 p1_source p1 50
+cphase_p1 p1 0 60f
+rphase_p1b p1b_source p1b 50
+cphase_p1b p1b 0 60f
+rphase_p1d p1d_source p1d 50
+cphase_p1d p1d 0 60f
+rphase_p1db p1db_source p1db 50
+cphase_p1db p1db 0 60f
+rphase_p2 p2_source p2 50
+cphase_p2 p2 0 60f
+rphase_p2b p2b_source p2b 50
+cphase_p2b p2b 0 60f
+rphase_p2d p2d_source p2d 50
+cphase_p2d p2d 0 60f
+rphase_p2db p2db_source p2db 50
+cphase_p2db p2db 0 60f
+}
+}
+
+# PWL of one element's bit, one value a cycle
+# A bit for cycle j is set in the gap after the delayed sample phase falls in
+# cycle j - 1, when every bottom-plate switch is off, so the change makes no
+# glitch and the sample phase of cycle j holds it.
+proc decks::bit_pwl {bits} {
+    variable period
+    variable half
+    set points [list 0 [lindex $bits 0]]
+    set previous [lindex $bits 0]
+    for {set cycle 1} {$cycle < [llength $bits]} {incr cycle} {
+        set bit [lindex $bits $cycle]
+        if {$bit != $previous} {
+            set edge [expr {($cycle - 1) * $period + $half + 1.8e-9}]
+            lappend points [format %.5e $edge] $previous [format %.5e [expr {$edge + 0.2e-9}]] $bit
+            set previous $bit
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+# Element gates from bit sources, each through 50 Ohm and its wire load
+proc decks::element_gates {patterns} {
+    set text "\n* element gates\n"
+    append text "bgate_or gate_or_source 0 v=max(v(p1d_source), v(p2d_source))\n"
+    for {set k 0} {$k < 8} {incr k} {
+        set bit "bit$k"
+        append text "vbit$k $bit 0 [bit_pwl [lindex $patterns $k]]\n"
+        append text "brefp_p_b$k refp_p_b${k}_source 0 v=v($bit)*v(p1db_source) + (1-v($bit))*v(vdd)\n"
+        append text "brefn_p$k refn_p${k}_source 0 v=v($bit)*v(p2d_source) + (1-v($bit))*v(gate_or_source)\n"
+        append text "brefp_n_b$k refp_n_b${k}_source 0 v=v($bit)*v(vdd) + (1-v($bit))*v(p1db_source)\n"
+        append text "brefn_n$k refn_n${k}_source 0 v=v($bit)*v(gate_or_source) + (1-v($bit))*v(p2d_source)\n"
+        foreach gate [list refp_p_b$k refn_p$k refp_n_b$k refn_n$k] {
+            append text "r$gate ${gate}_source $gate 50\n"
+            append text "c$gate $gate 0 60f\n"
+        }
+    }
+    return $text
+}
+
+# Array instance on given summing nodes
+proc decks::array {name sump sumn} {
+    set ports {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend ports refp_p_b$k refn_p$k refp_n_b$k refn_n$k
+    }
+    return "$name [join $ports { }] p1 p2 vrefp vrefn $sump $sumn vdd 0 dac_array\n"
+}
+
+# Element charges, CF and CD with the summing nodes and outputs held
+# Cycles 0 and 1 settle the boot switches and cycle 2, with every bit at 0,
+# is the reference. Element k is set alone in cycle 4 + 2k, between cycles
+# with every bit at 0. The outputs step 0.4 V apart in the sample phase of
+# cycle 21 and stay apart through its transfer phase.
+proc decks::capacitance {root} {
+    variable period
+    set cycles 23
+    set patterns {}
+    for {set k 0} {$k < 8} {incr k} {
+        set bits {}
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            lappend bits [expr {$cycle == 4 + 2 * $k ? 1 : 0}]
+        }
+        lappend patterns $bits
+    }
+    set step [expr {21 * $period + 0.1 * $period}]
+    set text [head "Element charges and integrator capacitors" $root]
+    append text [sources]
+    append text [element_gates $patterns]
+    append text "\n* summing nodes and outputs held by the bench\n"
+    append text "vsump sump 0 0.3\nvsumn sumn 0 0.3\n"
+    append text [format "voutp outp 0 pwl(0 0.9 %.5e 0.9 %.5e 1.3)\n" $step [expr {$step + 5e-9}]]
+    append text [format "voutn outn 0 pwl(0 0.9 %.5e 0.9 %.5e 0.5)\n" $step [expr {$step + 5e-9}]]
+    append text [array xarray sump sumn]
+    append text "xintegrator sump sumn outp outn vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator\n"
+    append text "\n.control\nset num_threads=1\nset numdgt=12\nsave i(vsump) i(vsumn)\n"
+    append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period}]]
+    append text "* each window runs from a quarter period into one cycle to a quarter into the next\n"
+    append text "* Each charge is printed, because a value copied into a variable keeps only six digits.\n"
+    for {set cycle 2} {$cycle < $cycles - 1} {incr cycle} {
+        set from [expr {$cycle * $period + $period / 4}]
+        set to [expr {$from + $period}]
+        foreach side {p n} {
+            append text "let charge = 1e30\n"
+            append text [format "meas tran charge integ i(vsum%s) from=%.5e to=%.5e\n" $side $from $to]
+            append text "if charge < 1e29\n  let charge_${side}_$cycle = charge\n  print charge_${side}_$cycle\nend\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# OTA gain against differential output level, loop closed at DC only
+proc decks::amplifier {root levels} {
+    set text [head "OTA static gain against output level" $root]
+    append text {
+.param vod=0
+vsupply vdd 0 {vdd}
+xbias vbp vbnc vdd 0 bias
+xdut inp inn outp outn vcmfb vbp vbnc vdd 0 ota
+rfeedp outn shiftp 1G
+rfeedn outp shiftn 1G
+vshiftp shiftp inp {0.6 - vod/2}
+vshiftn shiftn inn {0.6 + vod/2}
+cdrivep drivep inp 1
+cdriven driven inn 1
+vdrivep drivep 0 dc 0 ac 0.5
+vdriven driven 0 dc 0 ac -0.5
+
+* common-mode stand-in of the bench, outputs at 0.9 V at DC
+ecmfb cmfb_drive vbp vol='100 * ((v(outp) + v(outn))/2 - 0.9)'
+lcmfb cmfb_drive vcmfb 100G
+ccmfb vcmfb 0 1n
+.nodeset v(inp)=0.3 v(inn)=0.3 v(outp)=0.9 v(outn)=0.9
+cloadp outp 0 3.1p
+cloadn outn 0 3.1p
+
+.control
+set num_threads=1
+}
+    foreach level $levels {
+        append text "alterparam vod = $level\nreset\nop\n"
+        append text "let level = v(outp) - v(outn)\nset level = \"\$&level\"\n"
+        append text "ac lin 1 10 10\n"
+        append text "let gain = mag(v(outp, outn) / v(inp, inn))\n"
+        append text "echo \"gain $level \$level \$&gain\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Frozen-phase noise, the noise bench's own deck on this bench's netlist
+proc decks::noise {root} {
+    set path [file join $root benches noise.sp]
+    if {![file readable $path]} {
+        error "no noise deck $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [head "Integrator output noise in each phase" $root]
+    set dropped 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.(lib|include)\s} $line]} {
+            incr dropped
+            continue
+        }
+        append text $line\n
+    }
+    if {$dropped == 0} {
+        error "$path has no .lib or .include line to replace"
+    }
+    return $text
+}
+
+# Integrator and array on a code sequence, from the noise bench's operating point
+# The noise deck's fixture is reused up to its clocked transient, with its
+# fixed code 4 gates replaced by bit sources. The held output goes to a data
+# file in the bench's folder.
+proc decks::integrator {root patterns data} {
+    variable period
+    set path [file join $root benches noise.sp]
+    if {![file readable $path]} {
+        error "no noise deck $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [head "Integrator and array on a code sequence" $root]
+    set state copy
+    set marks 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.(lib|include)\s} $line]} {
+            continue
+        }
+        if {[string match "* element gates for code 4*" $line]} {
+            append text [element_gates $patterns]
+            set state skip
+            incr marks
+            continue
+        }
+        if {[string match "* integrator cell with its own array*" $line]} {
+            append text "\n$line\n" [array xcheck_array check_sump check_sumn]
+            set state array
+            incr marks
+            continue
+        }
+        if {$state eq "array"} {
+            if {[regexp {^(xcheck_array|\+)} $line]} {
+                continue
+            }
+            set state copy
+        }
+        if {[string match "* clocked transient*" $line]} {
+            incr marks
+            break
+        }
+        if {$state eq "copy"} {
+            append text $line\n
+        }
+    }
+    if {$marks != 3} {
+        error "$path no longer has the sections that the integrator deck replaces"
+    }
+    set cycles [llength [lindex $patterns 0]]
+    append text "* clocked transient on the bit sequence\n"
+    append text "alter vpath_on dc = 0\n"
+    append text "save v(check_outp) v(check_outn)\n"
+    append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
+    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "wrdata $data v(check_outp) v(check_outn)\n"
+    append text ".endc\n.end\n"
+    return $text
+}

@@ -1,0 +1,200 @@
+# Model spectrum measurements
+
+package require math::fourier
+
+namespace eval spectrum {
+    variable rate 3.072e6
+    variable band 20e3
+    variable full_scale 0.8
+    # Half-width of the Blackman-Harris main lobe, and the bins near DC that it fills
+    variable lobe 4
+}
+
+# Read named columns from a table with a header line
+proc spectrum::read_columns {path names} {
+    if {![file readable $path]} {
+        error "no model output $path"
+    }
+    set channel [open $path r]
+    set header [gets $channel]
+    set positions {}
+    foreach name $names {
+        set position [lsearch -exact $header $name]
+        if {$position < 0} {
+            close $channel
+            error "$path has no column $name"
+        }
+        lappend positions $position
+        set column($name) {}
+    }
+    set width [llength $header]
+    set row 1
+    while {[gets $channel line] >= 0} {
+        incr row
+        if {[llength $line] != $width} {
+            close $channel
+            error "$path line $row has [llength $line] fields, not $width"
+        }
+        foreach name $names position $positions {
+            set value [lindex $line $position]
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$path line $row holds '$value', not a number"
+            }
+            lappend column($name) $value
+        }
+    }
+    close $channel
+    set result {}
+    foreach name $names {
+        lappend result $name $column($name)
+    }
+    return $result
+}
+
+# Four-term Blackman-Harris window
+proc spectrum::window {count} {
+    set result {}
+    set step [expr {2.0 * acos(-1) / $count}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$step * $k}]
+        lappend result [expr {0.35875 - 0.48829 * cos($x) + 0.14128 * cos(2 * $x) - 0.01168 * cos(3 * $x)}]
+    }
+    return $result
+}
+
+# One-sided mean-square power per bin, so that a bin range sums to the power in it
+proc spectrum::power {samples} {
+    set count [llength $samples]
+    if {$count < 64 || ($count & ($count - 1)) != 0} {
+        error "a spectrum needs a power of two of at least 64 samples, not $count"
+    }
+    set weights [window $count]
+    set energy 0.0
+    set windowed {}
+    foreach value $samples weight $weights {
+        lappend windowed [expr {$value * $weight}]
+        set energy [expr {$energy + $weight * $weight}]
+    }
+    set scale [expr {2.0 / ($count * $energy)}]
+    set result {}
+    foreach bin [lrange [math::fourier::dft $windowed] 0 [expr {$count / 2}]] {
+        lassign $bin re im
+        lappend result [expr {$scale * ($re * $re + $im * $im)}]
+    }
+    return $result
+}
+
+# Highest in-band bin for a record length
+proc spectrum::band_bins {count} {
+    variable rate
+    variable band
+    return [expr {int(floor($band * $count / $rate))}]
+}
+
+# Sum of in-band bins, less the bins near DC and near the tone
+proc spectrum::band_power {powers count {tone -1}} {
+    variable lobe
+    set last [band_bins $count]
+    set sum 0.0
+    for {set k [expr {$lobe + 1}]} {$k <= $last} {incr k} {
+        if {$tone >= 0 && abs($k - $tone) <= $lobe} {
+            continue
+        }
+        set sum [expr {$sum + [lindex $powers $k]}]
+    }
+    return $sum
+}
+
+# Power in the tone's main lobe
+proc spectrum::tone_power {powers tone} {
+    variable lobe
+    if {$tone <= 2 * $lobe} {
+        error "tone bin $tone lies in the lobe of DC"
+    }
+    set sum 0.0
+    for {set k [expr {$tone - $lobe}]} {$k <= $tone + $lobe} {incr k} {
+        set sum [expr {$sum + [lindex $powers $k]}]
+    }
+    return $sum
+}
+
+# In-band SNDR of a tone on a coherent bin, and the error's rms
+proc spectrum::sndr {samples tone} {
+    set count [llength $samples]
+    if {$tone > [band_bins $count]} {
+        error "tone bin $tone lies outside the band"
+    }
+    set powers [power $samples]
+    set signal [tone_power $powers $tone]
+    set error [band_power $powers $count $tone]
+    if {$error <= 0 || $signal <= 0} {
+        error "the spectrum has no tone or no error"
+    }
+    return [list [expr {10 * log10($signal / $error)}] [expr {sqrt($error)}] [expr {sqrt(2 * $signal)}]]
+}
+
+# Output less the best gain and offset fit of a reference
+proc spectrum::residual {output reference} {
+    set count [llength $output]
+    if {$count < 2 || $count != [llength $reference]} {
+        error "a residual needs two equal records"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $reference y $output {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {abs($denominator) < 1e-30} {
+        error "the reference does not vary"
+    }
+    set gain [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $gain * $sx) / $count}]
+    return [lmap x $reference y $output {expr {$y - $gain * $x - $offset}}]
+}
+
+# In-band rms of an error record
+proc spectrum::inband_rms {samples {tone -1}} {
+    set powers [power $samples]
+    return [expr {sqrt([band_power $powers [llength $samples] $tone])}]
+}
+
+# Shaping gain from two noise-free runs on drawn and ideal weights
+# Each coding's mismatch error is its drawn output less the fitted ideal one.
+# Returns the gain in dB and both in-band rms errors.
+proc spectrum::shaping_gain {shaped_drawn shaped_ideal thermometer_drawn thermometer_ideal} {
+    set shaped [inband_rms [residual $shaped_drawn $shaped_ideal]]
+    set thermometer [inband_rms [residual $thermometer_drawn $thermometer_ideal]]
+    if {$shaped <= 0} {
+        error "the shaped run shows no mismatch error"
+    }
+    if {$thermometer <= 0} {
+        error "the thermometer run shows no mismatch error"
+    }
+    return [list [expr {20 * log10($thermometer / $shaped)}] $shaped $thermometer]
+}
+
+# Amplitude spectrum in dBFS, one line a bin up to the band's edge
+proc spectrum::dbfs {samples} {
+    variable full_scale
+    variable rate
+    set count [llength $samples]
+    set weights [window $count]
+    set gain 0.0
+    set windowed {}
+    foreach value $samples weight $weights {
+        lappend windowed [expr {$value * $weight}]
+        set gain [expr {$gain + $weight}]
+    }
+    set last [band_bins $count]
+    set result {}
+    foreach bin [lrange [math::fourier::dft $windowed] 1 $last] {
+        lassign $bin re im
+        set amplitude [expr {2.0 * hypot($re, $im) / $gain}]
+        lappend result [expr {20 * log10(max($amplitude, 1e-15) / $full_scale)}]
+    }
+    return $result
+}

@@ -1,0 +1,187 @@
+# Model bench measurement tests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts model_bench.tcl]
+set cases [file join $here cases]
+
+source [file join $here harness.tcl]
+
+set pi [expr {acos(-1)}]
+
+# Sum of sines on whole bins of a record
+proc tones {count components} {
+    global pi
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {bin amplitude} $components {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $bin * $n / $count + 0.3 * $bin)}]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# A -3 dBFS tone with one in-band error tone 80 dB under it, and a larger one out of band
+puts "model_test: SNDR of known tones"
+set count 8192
+set tone 11
+set amplitude [expr {0.8 * pow(10, -3 / 20.0)}]
+set record [tones $count [list $tone $amplitude 30 [expr {$amplitude * 1e-4}] 300 [expr {$amplitude * 1e-2}]]]
+lassign [spectrum::sndr $record $tone] sndr error signal
+check "SNDR of a tone 80 dB over its error is 80 dB" {[near $sndr 80.0 0.05]}
+check "the error's rms is 4.0 uV" {[near $error [expr {$amplitude * 1e-4 / sqrt(2)}] 0.02e-6]}
+check "the tone's peak is 0.566 V" {[near $signal $amplitude 1e-4]}
+check "a tone outside the band fails" {[fails {spectrum::sndr $record 60}]}
+check "a tone in the lobe of DC fails" {[fails {spectrum::sndr $record 3}]}
+
+# Mismatch errors 20 dB apart, each beside a gain and offset that the fit removes
+puts "model_test: shaping gain of known errors"
+set ideal [tones $count [list $tone $amplitude]]
+set shaped_error [tones $count [list 20 1e-5]]
+set thermometer_error [tones $count [list 25 1e-4]]
+set shaped [lmap x $ideal e $shaped_error {expr {1.01 * $x + 0.003 + $e}}]
+set thermometer [lmap x $ideal e $thermometer_error {expr {0.99 * $x - 0.002 + $e}}]
+lassign [spectrum::shaping_gain $shaped $ideal $thermometer $ideal] gain shaped_rms thermometer_rms
+check "errors ten times apart give 20 dB" {[near $gain 20.0 0.01]}
+check "the shaped error is 7.07 uV rms" {[near $shaped_rms [expr {1e-5 / sqrt(2)}] 1e-8]}
+lassign [spectrum::shaping_gain $thermometer $ideal $shaped $ideal] gain
+check "the codings swapped give -20 dB" {[near $gain -20.0 0.01]}
+check "ideal weights in both codings fail" {[fails {spectrum::shaping_gain $ideal $ideal $thermometer $ideal}]}
+check "a residual of a record on itself is zero" {[spectrum::inband_rms [spectrum::residual $shaped $shaped]] < 1e-12}
+check "records of unequal length fail" {[fails {spectrum::residual [lrange $shaped 1 end] $ideal}]}
+
+# Unit capacitances from synthetic charges
+puts "model_test: capacitances from charges"
+proc synthetic_charges {units_p units_n cf cd} {
+    set charges {}
+    foreach side {p n} sign {1 -1} units [list $units_p $units_n] {
+        set base [expr {$sign * 1.6e-12}]
+        for {set cycle 2} {$cycle <= 21} {incr cycle} {
+            dict set charges $side $cycle $base
+        }
+        # Split each element's charge unevenly between its two windows, as the coupling does
+        for {set k 0} {$k < 8} {incr k} {
+            set moved [expr {-$sign * 0.8 * [lindex $units $k]}]
+            set cycle [expr {4 + 2 * $k}]
+            dict set charges $side [expr {$cycle - 1}] [expr {$base + 0.1e-15}]
+            dict set charges $side $cycle [expr {$base + $moved - 0.1e-15}]
+        }
+        dict set charges $side 20 [expr {$base + $sign * 0.4 * $cf}]
+        dict set charges $side 21 [expr {$base - $sign * 0.4 * $cd}]
+    }
+    return $charges
+}
+set units_p {0.50e-12 0.51e-12 0.49e-12 0.50e-12 0.505e-12 0.495e-12 0.50e-12 0.50e-12}
+set units_n {0.52e-12 0.50e-12 0.50e-12 0.48e-12 0.50e-12 0.50e-12 0.50e-12 0.50e-12}
+set caps [model::capacitances [synthetic_charges $units_p $units_n 8e-12 4e-12]]
+check "element 1 P delivers 0.51 pF" {[near [lindex [dict get $caps cu_p] 1] 0.51e-12 1e-18]}
+check "element 3 N delivers 0.48 pF" {[near [lindex [dict get $caps cu_n] 3] 0.48e-12 1e-18]}
+check "CF is 8 pF" {[near [dict get $caps cf_p] 8e-12 1e-18]}
+check "CD is 4 pF" {[near [dict get $caps cd_n] 4e-12 1e-18]}
+set broken [synthetic_charges $units_p $units_n 8e-12 4e-12]
+dict set broken p 10 [expr {[dict get $broken p 10] + 1.6e-12}]
+check "an element moving charge the wrong way fails" {[fails {model::capacitances $broken}]}
+check "a unit of twice the size fails" {[fails {model::capacitances [synthetic_charges [lreplace $units_p 0 0 1e-12] $units_n 8e-12 4e-12]}]}
+set text {}
+foreach side {p n} {
+    for {set cycle 2} {$cycle <= 21} {incr cycle} {
+        append text "charge_${side}_$cycle = [dict get [synthetic_charges $units_p $units_n 8e-12 4e-12] $side $cycle]\n"
+    }
+}
+check "charges read back from a log" {[near [lindex [dict get [model::capacitances [model::read_charges $text]] cu_p] 2] 0.49e-12 1e-18]}
+check "a log without cycle 21 fails" {[fails {model::read_charges [regsub {charge_n_21 = \S+} $text {}]}]}
+check "a garbled charge fails" {[fails {model::read_charges [regsub {charge_p_5 = \S+} $text {charge_p_5 = 1.2.3}]}]}
+
+# OTA input against output level
+puts "model_test: OTA static input"
+set pairs {}
+foreach level $model::levels {
+    lappend pairs $level [expr {1.0 / (1e-4 + 1e-4 * $level * $level)}]
+}
+set coefficients [model::amplifier_input $pairs]
+check "1/A of 1e-4 gives a linear term of 1e-4" {[near [lindex $coefficients 0] 1e-4 1e-12]}
+check "1/A rising as v^2 gives a cubic term of 3.3e-5" {[near [lindex $coefficients 2] [expr {1e-4 / 3}] 1e-12]}
+check "even terms stay zero" {[near [lindex $coefficients 1] 0 1e-12]}
+set text {}
+foreach {level gain} $pairs {
+    append text "gain $level $level $gain\n"
+}
+check "gains read back from a log" {[llength [model::read_gains $text $model::levels]] == 18}
+check "a missing level fails" {[fails {model::read_gains [join [lrange [split $text \n] 1 end] \n] $model::levels}]}
+check "an output that missed its level fails" {[fails {model::read_gains [regsub {gain 0.2 0.2} $text {gain 0.2 0.25}] $model::levels}]}
+check "a garbled gain fails" {[fails {model::read_gains [regsub {gain 0.4 0.4 \S+} $text {gain 0.4 0.4 nan}] $model::levels}]}
+
+# Step errors, the worst picked in either order
+puts "model_test: step error"
+check "a step 0.5% long reads +0.5%" {[near [model::step_error 0.0 {0.2} 0.1 {0.301}] 0.5 1e-9]}
+check "a step 0.3% short reads -0.3%" {[near [model::step_error 0.1 {0.3} 0.0 {0.1994}] -0.3 1e-9]}
+check "the worst of +0.1% and -0.3% is -0.3%" {[near [model::step_error 0.0 {0.2 0.4} 0.0 {0.2002 0.3988}] -0.3 1e-9]}
+check "the worst of -0.3% and +0.1% is -0.3%" {[near [model::step_error 0.0 {0.4 0.2} 0.0 {0.3988 0.2002}] -0.3 1e-9]}
+check "unequal step counts fail" {[fails {model::step_error 0.0 {0.2 0.4} 0.0 {0.2}}]}
+check "a step that does not move fails" {[fails {model::step_error 0.0 {0.0001} 0.0 {0.0001}}]}
+
+# Settling of an exponential transfer with a 20 ns time constant
+puts "model_test: settling"
+set times {}
+set outp {}
+set outn {}
+for {set k 0} {$k <= 8000} {incr k} {
+    set time [expr {$k * 0.5e-9}]
+    set phase_start [expr {$model::step_cycle * $model::period + $model::half}]
+    set value 0.0
+    if {$time > $phase_start} {
+        set value [expr {0.27 * (1 - exp(-($time - $phase_start) / 20e-9))}]
+    }
+    lappend times $time
+    lappend outp [expr {0.9 + $value / 2}]
+    lappend outn [expr {0.9 - $value / 2}]
+}
+set table [dict create time $times v(check_outp) $outp v(check_outn) $outn]
+set expected [expr {exp(-($model::half - 3e-9) / 20e-9)}]
+set settling [model::settling $table $model::step_cycle 0.0]
+check "a 20 ns decay leaves exp(-8) of the step" {[near $settling $expected [expr {0.02 * $expected}]]}
+check "a phase with no step fails" {[fails {model::settling $table 2 0.0}]}
+
+# Noise terms and kT/C
+puts "model_test: noise terms"
+set figures [dict create thermal_uv_phi1 3.0 thermal_uv_phi2 4.0 flicker_uv_phi1 2.0 flicker_uv_phi2 4.0]
+lassign [model::noise_terms $figures 4e-12 8e-12 4e-12] thermal flicker
+check "3 and 4 uV of sampled noise add to 5 uV" {[near $thermal 5e-6 1e-12]}
+check "4 uV of phi2 1/f at beta 0.75 gives 6 uV through the loop" {[near $flicker 6e-6 1e-12]}
+check "a missing noise figure fails" {[fails {model::noise_terms [dict remove $figures flicker_uv_phi1] 4e-12 8e-12 4e-12}]}
+check "kT/C of 4 pF at 85 C is 11.3 uV" {[near [model::ktc 4e-12 85] 11.3e-6 0.05e-6]}
+
+# SV model runs, short records
+puts "model_test: SV model runs"
+set model_tb [file join $root build model model_tb.vvp]
+set output [file join $root build model test_output.dat]
+proc run_model {parameters} {
+    global model_tb output
+    exec vvp -n $model_tb +params=$parameters +out=$output +samples=4096 +warmup=256 +bin=3
+    return [spectrum::read_columns $output {shaped_drawn shaped_ideal thermometer_drawn thermometer_ideal shaped_linear}]
+}
+set columns [run_model [file join $cases model_params_equal.txt]]
+set residual [spectrum::residual [dict get $columns shaped_drawn] [dict get $columns shaped_ideal]]
+check "equal units give no shaped mismatch error with the OTA on" {[tcl::mathfunc::max {*}[lmap x $residual {expr {abs($x)}}]] < 1e-12}
+set residual [spectrum::residual [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]]
+check "equal units give no thermometer mismatch error" {[tcl::mathfunc::max {*}[lmap x $residual {expr {abs($x)}}]] < 1e-12}
+set residual [spectrum::residual [dict get $columns shaped_ideal] [dict get $columns shaped_linear]]
+check "the OTA curve shows as distortion" {[tcl::mathfunc::max {*}[lmap x $residual {expr {abs($x)}}]] > 1e-7}
+set columns [run_model [file join $cases model_params_drawn.txt]]
+lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
+    [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] gain
+check "drawn units are shaped by more than 20 dB" {$gain > 20}
+check "a garbled parameter file fails" {[fails {run_model [file join $cases model_params_garbled.txt]}]}
+check "a missing parameter file fails" {[fails {run_model [file join $cases no_such_params.txt]}]}
+file delete $output
+
+# Broken model output
+puts "model_test: broken model output"
+check "a missing output fails" {[fails {spectrum::read_columns [file join $cases no_such.dat] {shaped_noisy}}]}
+check "a garbled output fails" {[fails {spectrum::read_columns [file join $cases model_output_garbled.dat] {shaped_noisy thermometer_noisy}}]}
+check "a missing column fails" {[fails {spectrum::read_columns [file join $cases model_output_garbled.dat] {shaped_drawn}}]}
+check "a record of 1000 samples fails" {[fails {spectrum::power [lrepeat 1000 0.0]}]}
+
+finish model_test
