@@ -42,6 +42,9 @@ module dac_model #(
     real averaged_error [9];
     bit  averaged_mode;
 
+    // Offset charge of each transfer, set by the step testbench only
+    real extra = 0.0;
+
     // State
     real state;
     real weight_p [8];
@@ -186,6 +189,8 @@ module dac_model #(
                 charge -= REFERENCE * weight_n[k];
             end
         end
+
+        charge += extra;
 
         // Solve the charge balance with the OTA's static input
         previous = state;

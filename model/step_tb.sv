@@ -13,15 +13,25 @@ module step_tb;
     );
 
     initial begin
+        real    start, offset;
         string  path;
         integer file, status, cycle;
         logic [7:0] word;
 
         if (!$value$plusargs("words=%s", path))
             $fatal(1, "step_tb: no +words=FILE given");
+        if (!$value$plusargs("start=%f", start))
+            start = 0.0;
+        if (!$value$plusargs("offset=%f", offset))
+            offset = 0.0;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "step_tb: cannot read %s", path);
+
+        // Start from a given level, with an offset in volts a transfer
+        #1;
+        model.state = start;
+        model.extra = offset * (model.cf + model.cd);
 
         // One transfer a word, each held level printed
         cycle = 0;

@@ -189,6 +189,9 @@ set num_threads=1
 }
 
 # Frozen-phase noise, the noise bench's own deck on this bench's netlist
+# Its transient starts from the walked operating point, because a mismatch
+# sample's offset otherwise leaves the outputs clipped and the frozen phases
+# off their common mode.
 proc decks::noise {root} {
     set path [file join $root benches noise.sp]
     if {![file readable $path]} {
@@ -199,15 +202,20 @@ proc decks::noise {root} {
     close $channel
     set text [head "Integrator output noise in each phase" $root]
     set dropped 0
+    set walked 0
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.(lib|include)\s} $line]} {
             incr dropped
             continue
         }
+        if {[string match "* clocked transient*" $line]} {
+            append text [walk]
+            incr walked
+        }
         append text $line\n
     }
-    if {$dropped == 0} {
-        error "$path has no .lib or .include line to replace"
+    if {$dropped == 0 || $walked != 1} {
+        error "$path no longer has the lines that the model's noise deck replaces"
     }
     return $text
 }
@@ -262,6 +270,7 @@ proc decks::integrator {root patterns data} {
         error "$path no longer has the sections that the integrator deck replaces"
     }
     set cycles [llength [lindex $patterns 0]]
+    append text [walk]
     append text "* clocked transient on the bit sequence\n"
     append text "alter vpath_on dc = 0\n"
     append text "save v(check_outp) v(check_outn)\n"
@@ -270,4 +279,62 @@ proc decks::integrator {root patterns data} {
     append text "wrdata $data v(check_outp) v(check_outn)\n"
     append text ".endc\n.end\n"
     return $text
+}
+
+# Walk the summing difference and vcmfb until the outputs start at zero
+# differential and at vcm. A mismatch sample's OTA offset would otherwise
+# start the outputs clipped, far from any code's level. Both are bisected with
+# their bounds as vectors, as in the noise bench.
+proc decks::walk {} {
+    return {
+* start the outputs at zero differential
+setplot $walk_plot
+let sump_low = 0.28
+let sump_high = 0.32
+let sump_middle = 0.3
+alter vlevel_sump dc = {$walk_plot}.sump_low
+op
+let sign_low = v(check_outp) - v(check_outn)
+set sign_low = "$&sign_low"
+alter vlevel_sump dc = {$walk_plot}.sump_high
+op
+let sign_high = v(check_outp) - v(check_outn)
+if sign_high * $sign_low > 0
+  echo "walk failed: the summing difference does not bracket zero output"
+end
+repeat 2
+  repeat 34
+    let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
+    alter vlevel_sump dc = {$walk_plot}.sump_middle
+    op
+    let error_dm = v(check_outp) - v(check_outn)
+    if error_dm * $sign_low > 0
+      let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
+    else
+      let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
+    end
+  end
+  let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle - 0.05
+  let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle + 0.05
+  repeat 26
+    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+    op
+    let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+    if error_cm > 0
+      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+    else
+      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    end
+  end
+  let {$walk_plot}.sump_low = {$walk_plot}.sump_middle - 1m
+  let {$walk_plot}.sump_high = {$walk_plot}.sump_middle + 1m
+end
+alter vlevel_sump dc = {$walk_plot}.sump_middle
+alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+op
+let start_dm = v(check_outp) - v(check_outn)
+let start_cm = (v(check_outp) + v(check_outn))/2
+echo "walk start $&start_dm $&start_cm"
+}
 }

@@ -110,7 +110,7 @@ foreach {level gain} $pairs {
 }
 check "gains read back from a log" {[llength [model::read_gains $text $model::levels]] == 18}
 check "a missing level fails" {[fails {model::read_gains [join [lrange [split $text \n] 1 end] \n] $model::levels}]}
-check "an output that missed its level fails" {[fails {model::read_gains [regsub {gain 0.2 0.2} $text {gain 0.2 0.25}] $model::levels}]}
+check "an output that missed its level fails" {[fails {model::read_gains [regsub {gain 0.2 0.2} $text {gain 0.2 0.3}] $model::levels}]}
 check "a garbled gain fails" {[fails {model::read_gains [regsub {gain 0.4 0.4 \S+} $text {gain 0.4 0.4 nan}] $model::levels}]}
 
 # Step errors, the worst picked in either order
@@ -119,6 +119,17 @@ check "a step 0.5% long reads +0.5%" {[near [model::step_error 0.0 {0.2} 0.1 {0.
 check "a step 0.3% short reads -0.3%" {[near [model::step_error 0.1 {0.3} 0.0 {0.1994}] -0.3 1e-9]}
 check "the worst of +0.1% and -0.3% is -0.3%" {[near [model::step_error 0.0 {0.2 0.4} 0.0 {0.2002 0.3988}] -0.3 1e-9]}
 check "the worst of -0.3% and +0.1% is -0.3%" {[near [model::step_error 0.0 {0.4 0.2} 0.0 {0.3988 0.2002}] -0.3 1e-9]}
+set model_levels {0.1 0.05 0.02 0.01}
+set transistor_levels {}
+set sum 0.0
+set power 1.0
+foreach level $model_levels {
+    set sum [expr {$sum + $power}]
+    set power [expr {$power * 2.0 / 3}]
+    lappend transistor_levels [expr {$level + 30e-6 * $sum}]
+}
+check "an offset of 30 uV a transfer is fitted back" {[near [model::step_offset $transistor_levels $model_levels [expr {2.0 / 3}]] 30e-6 1e-12]}
+check "a fit with no levels fails" {[fails {model::step_offset {} {} 0.5}]}
 check "unequal step counts fail" {[fails {model::step_error 0.0 {0.2 0.4} 0.0 {0.2}}]}
 check "a step that does not move fails" {[fails {model::step_error 0.0 {0.0001} 0.0 {0.0001}}]}
 
@@ -143,6 +154,26 @@ set expected [expr {exp(-($model::half - 3e-9) / 20e-9)}]
 set settling [model::settling $table $model::step_cycle 0.0]
 check "a 20 ns decay leaves exp(-8) of the step" {[near $settling $expected [expr {0.02 * $expected}]]}
 check "a phase with no step fails" {[fails {model::settling $table 2 0.0}]}
+
+# Averaged less held errors through a settling sequence
+puts "model_test: averaged output errors"
+set codes [model::averaged_codes]
+set held {0.0}
+set averaged {0.0}
+set level 0.0
+for {set j 1} {$j <= [llength $codes] - 1} {incr j} {
+    set code [lindex $codes $j-1]
+    set previous $level
+    set level [expr {2.0 / 3 * $level + 0.2 / 3 * ($code - 4) * 1.0}]
+    lappend held $level
+    lappend averaged [expr {$level + 10e-6 * ($code - 4) + 0.1 * ($level - $previous)}]
+}
+set errors [model::averaged_errors $codes $held $averaged]
+check "code 8 is 40 uV over its held level" {[near [lindex $errors 8] 40e-6 1e-12]}
+check "code 0 is 40 uV under its held level" {[near [lindex $errors 0] -40e-6 1e-12]}
+check "code 4 has no error" {[near [lindex $errors 4] 0.0 1e-12]}
+check "a sequence without code 0 fails" {[fails {model::averaged_errors [lrepeat [llength $codes] 4] $held $averaged}]}
+check "levels longer than the codes fail" {[fails {model::averaged_errors [lrange $codes 0 10] $held $averaged}]}
 
 # Noise terms and kT/C
 puts "model_test: noise terms"
