@@ -581,8 +581,9 @@ proc model::main {mode} {
     lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] sndr error_rms amplitude
     lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
         [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] shaping shaped_mismatch thermometer_mismatch
+    # The tone's own bins are left out, because settling shifts its phase, which is no distortion
     set distortion [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_ideal] \
-        [dict get $columns shaped_linear]]]
+        [dict get $columns shaped_linear]] $tone_bin]
     lassign [spectrum::sndr [dict get $columns shaped_linear] $tone_bin] quantisation_sndr quantisation
     set noise [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_noisy] \
         [dict get $columns shaped_drawn]]]
