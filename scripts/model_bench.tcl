@@ -29,7 +29,7 @@ proc model::read_charges {text} {
         }
     }
     foreach side {p n} {
-        for {set cycle 2} {$cycle <= 21} {incr cycle} {
+        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
             if {![dict exists $charges $side $cycle]} {
                 error "no charge for side $side in cycle $cycle"
             }
@@ -38,14 +38,14 @@ proc model::read_charges {text} {
     return $charges
 }
 
-# Unit capacitances, CF and CD from the charges
+# Unit capacitances and CD from the charges
 # Cycle 2 has every bit at 0 and is the reference. Element k is set in cycle
 # 4 + 2k, which moves 0.8 V Cu more into its P side and 0.8 V Cu less into
 # its N side. Its bottom plates also couple into the summing buses as they
 # rise in the sample phase and fall in the transfer phase, so the windows of
 # the cycle before and its own are taken together, which cancels that
-# coupling. The outputs step 0.4 V apart inside cycle 20's window, which
-# moves CF, and stay apart through cycle 21's transfer, which moves CD.
+# coupling. The outputs stay 0.4 V apart through cycle 21's transfer, which
+# moves CD.
 proc model::capacitances {charges} {
     variable reference
     set result {}
@@ -63,7 +63,6 @@ proc model::capacitances {charges} {
             error "the elements of side $side move charge both ways"
         }
         dict set result cu_$side $units
-        dict set result cf_$side [expr {abs([dict get $charges $side 20] - $base) / 0.4}]
         dict set result cd_$side [expr {abs([dict get $charges $side 21] - $base) / 0.4}]
     }
     foreach unit [concat [dict get $result cu_p] [dict get $result cu_n]] {
@@ -71,14 +70,28 @@ proc model::capacitances {charges} {
             error [format "a unit delivers %.4g F, not about 0.5 pF" $unit]
         }
     }
-    foreach name {cf_p cf_n} {
-        if {[dict get $result $name] < 6e-12 || [dict get $result $name] > 10e-12} {
-            error [format "%s is %.4g F, not about 8 pF" $name [dict get $result $name]]
-        }
-    }
     foreach name {cd_p cd_n} {
         if {[dict get $result $name] < 3e-12 || [dict get $result $name] > 5e-12} {
             error [format "%s is %.4g F, not about 4 pF" $name [dict get $result $name]]
+        }
+    }
+    return $result
+}
+
+# CF of each side from the feedback deck's log
+proc model::read_feedback {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^feedback_([pn])\s*=\s*(\S+)\s*$} $line -> side value]} {
+            if {![string is double -strict $value] || !($value >= 6e-12 && $value <= 10e-12)} {
+                error "CF of side $side is '$value', not about 8 pF"
+            }
+            dict set result cf_$side $value
+        }
+    }
+    foreach side {p n} {
+        if {![dict exists $result cf_$side]} {
+            error "no CF for side $side"
         }
     }
     return $result
@@ -326,6 +339,8 @@ proc model::block_figures {root} {
     # Capacitances as delivered charge
     set log [simulate capacitance [decks::capacitance $root]]
     set caps [capacitances [read_charges $log]]
+    set log [simulate feedback [decks::feedback $root]]
+    set caps [dict merge $caps [read_feedback $log]]
     set spread {}
     foreach unit [concat [dict get $caps cu_p] [dict get $caps cu_n]] {
         lappend spread $unit
@@ -360,57 +375,30 @@ proc model::block_figures {root} {
     return [dict create caps $caps amplifier $amplifier noise $noise unit_sigma $unit_sigma]
 }
 
-# Code of each cycle of the averaged-output deck
-proc model::averaged_codes {} {
-    set codes {4 4 4}
-    foreach code {5 6 7 8 3 2 1 0 4} {
-        lappend codes {*}[lrepeat 6 $code]
-    }
-    return $codes
-}
-
-# Element bits of a code sequence, alternate elements at code 4, thermometer otherwise
-proc model::code_patterns {codes} {
-    set patterns {}
-    for {set k 0} {$k < 8} {incr k} {
-        set bits {}
-        foreach code $codes {
-            if {$code == 4} {
-                lappend bits [expr {$k % 2 == 0}]
-            } else {
-                lappend bits [expr {$k < $code}]
-            }
-        }
-        lappend patterns $bits
-    }
-    return $patterns
-}
-
 # Averaged less held output against code, settled
 # Window j ends at held read j and holds the transfer of cycle j - 1. Its
 # averaged less held difference carries the code's own error and a part of
-# the step h[j] - h[j-1] that is still settling, so both are fitted over the
-# windows two cycles or more into each code, and the step part is removed.
-proc model::averaged_errors {codes held averaged} {
-    if {[llength $held] != [llength $averaged] || [llength $held] > [llength $codes] + 1} {
-        error "held and averaged levels do not match the codes"
-    }
-    set groups {}
-    for {set j 3} {$j < [llength $held]} {incr j} {
-        set code [lindex $codes $j-1]
-        if {[lindex $codes $j-2] != $code || [lindex $codes $j-3] != $code} {
-            continue
-        }
-        dict lappend groups $code [list [expr {[lindex $averaged $j] - [lindex $held $j]}] \
-            [expr {[lindex $held $j] - [lindex $held $j-1]}]]
-    }
-    if {[lsort -integer [dict keys $groups]] ne {0 1 2 3 4 5 6 7 8}} {
-        error "the sequence settles codes [lsort -integer [dict keys $groups]], not 0 to 8"
+# the step h[j] - h[j-1] that is still settling. Each code starts near its
+# level, so the steps are small, and the step part is fitted over every code
+# from window 2 on and removed. Runs maps each code to its held and averaged
+# levels.
+proc model::averaged_errors {runs} {
+    if {[lsort -integer [dict keys $runs]] ne {0 1 2 3 4 5 6 7 8}} {
+        error "the runs hold codes [lsort -integer [dict keys $runs]], not 0 to 8"
     }
     set numerator 0.0
     set denominator 0.0
     set means {}
-    dict for {code pairs} $groups {
+    dict for {code run} $runs {
+        lassign $run held averaged
+        if {[llength $held] != [llength $averaged] || [llength $held] < 4} {
+            error "code $code has [llength $held] held and [llength $averaged] averaged levels"
+        }
+        set pairs {}
+        for {set j 2} {$j < [llength $held]} {incr j} {
+            lappend pairs [list [expr {[lindex $averaged $j] - [lindex $held $j]}] \
+                [expr {[lindex $held $j] - [lindex $held $j-1]}]]
+        }
         set count [llength $pairs]
         set mean_difference [expr {[tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 0}]] / $count}]
         set mean_step [expr {[tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]] / $count}]
@@ -435,14 +423,19 @@ proc model::check_walk {log} {
     if {[string match "*walk failed*" $log]} {
         error "the integrator deck could not walk its outputs to zero differential"
     }
-    if {![regexp {walk start (\S+) (\S+)} $log -> differential common]
-        || ![string is double -strict $differential] || ![string is double -strict $common]} {
+    set starts [regexp -all -inline {walk start (\S+) (\S+)} $log]
+    if {[llength $starts] == 0} {
         error "the integrator deck printed no starting point"
     }
-    if {abs($differential) > 1e-3 || abs($common - 0.9) > 10e-3} {
-        error "the integrator deck starts at $differential V differential and $common V common mode"
+    foreach {line differential common} $starts {
+        if {![string is double -strict $differential] || ![string is double -strict $common]} {
+            error "the integrator deck printed '$line'"
+        }
+        if {abs($differential) > 1e-3 || abs($common - 0.9) > 10e-3} {
+            error "the integrator deck starts $differential V off its level and at $common V common mode"
+        }
+        puts [format "model: integrator deck starts %+.2e V off its level, %.4f V common mode" $differential $common]
     }
-    puts [format "model: integrator deck starts at %+.2e V differential, %.4f V common mode" $differential $common]
 }
 
 # Step patterns: alternate elements at 1, the others set from the step cycle
@@ -468,18 +461,21 @@ proc model::averaged {root figures settling ktc thermal flicker seed parameters}
     variable half
     variable tone_bin
     set directory $::env(SIGNOFF_DIR)
-    set codes [averaged_codes]
-    set data [file join $directory averaged.dat]
-    set log [simulate averaged [decks::integrator $root [code_patterns $codes] $data]]
+    set cycles 6
+    set patterns [lrepeat 8 {1 1}]
+    set log [simulate averaged [decks::integrator $root $patterns {} [decks::averaged $root $directory $cycles]]]
     check_walk $log
-    set table [measure::read_table $data {time v(check_outp) v(check_outn)}]
-    set times [dict get $table time]
-    set difference [measure::difference [dict get $table v(check_outp)] [dict get $table v(check_outn)]]
-    set count [llength $codes]
-    set held [measure::held_samples $times $difference [expr {$half - 2e-9}] $period $count]
-    set averaged [linsert [measure::cycle_averages $times $difference [expr {$half - 2e-9 + $period}] \
-        $period [expr {$count - 1}]] 0 [lindex $held 0]]
-    set errors [averaged_errors $codes $held $averaged]
+    set runs {}
+    for {set code 0} {$code <= 8} {incr code} {
+        set table [measure::read_table [file join $directory averaged_$code.dat] {time v(check_outp) v(check_outn)}]
+        set times [dict get $table time]
+        set difference [measure::difference [dict get $table v(check_outp)] [dict get $table v(check_outn)]]
+        set held [measure::held_samples $times $difference [expr {$half - 2e-9}] $period $cycles]
+        set averaged [linsert [measure::cycle_averages $times $difference [expr {$half - 2e-9 + $period}] \
+            $period [expr {$cycles - 1}]] 0 [lindex $held 0]]
+        dict set runs $code [list $held $averaged]
+    }
+    set errors [averaged_errors $runs]
     set code 0
     foreach error $errors {
         puts [format "model: code %d averaged less held %+.1f uV" $code [expr {$error * 1e6}]]

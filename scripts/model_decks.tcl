@@ -75,6 +75,7 @@ proc decks::bit_pwl {bits} {
             set previous $bit
         }
     }
+    lappend points 1 $previous
     return "pwl([join $points { }])"
 }
 
@@ -106,11 +107,11 @@ proc decks::array {name sump sumn} {
     return "$name [join $ports { }] p1 p2 vrefp vrefn $sump $sumn vdd 0 dac_array\n"
 }
 
-# Element charges, CF and CD with the summing nodes and outputs held
+# Element charges and CD with the summing nodes and outputs held
 # Cycles 0 and 1 settle the boot switches and cycle 2, with every bit at 0,
 # is the reference. Element k is set alone in cycle 4 + 2k, between cycles
 # with every bit at 0. The outputs step 0.4 V apart in the sample phase of
-# cycle 21 and stay apart through its transfer phase.
+# cycle 21 and stay apart through its transfer phase, which moves CD.
 proc decks::capacitance {root} {
     variable period
     set cycles 23
@@ -123,7 +124,7 @@ proc decks::capacitance {root} {
         lappend patterns $bits
     }
     set step [expr {21 * $period + 0.1 * $period}]
-    set text [head "Element charges and integrator capacitors" $root]
+    set text [head "Element charges and damping capacitors" $root]
     append text [sources]
     append text [element_gates $patterns]
     append text "\n* summing nodes and outputs held by the bench\n"
@@ -131,12 +132,15 @@ proc decks::capacitance {root} {
     append text [format "voutp outp 0 pwl(0 0.9 %.5e 0.9 %.5e 1.3)\n" $step [expr {$step + 5e-9}]]
     append text [format "voutn outn 0 pwl(0 0.9 %.5e 0.9 %.5e 0.5)\n" $step [expr {$step + 5e-9}]]
     append text [array xarray sump sumn]
-    append text "xintegrator sump sumn outp outn vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator\n"
+    append text "xdamping sump sumn outp outn vrefn vcm p1 p1d p1db p2 p2d p2db vdd 0 damping\n"
+    append text "\n* A charge integrated at the bench's reltol scatters by 0.05 to 0.1 % from unit to unit,\n"
+    append text "* more than the mismatch, so this deck alone runs at 1e-7, where the scatter is 0.006 %.\n"
+    append text ".options reltol=1e-7\n"
     append text "\n.control\nset num_threads=1\nset numdgt=12\nsave i(vsump) i(vsumn)\n"
     append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period}]]
     append text "* each window runs from a quarter period into one cycle to a quarter into the next\n"
     append text "* Each charge is printed, because a value copied into a variable keeps only six digits.\n"
-    for {set cycle 2} {$cycle < $cycles - 1} {incr cycle} {
+    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
         set from [expr {$cycle * $period + $period / 4}]
         set to [expr {$from + $period}]
         foreach side {p n} {
@@ -146,6 +150,37 @@ proc decks::capacitance {root} {
         }
     }
     append text ".endc\n.end\n"
+    return $text
+}
+
+# CF of each side as the AC charge that an output moves into its held summing node
+proc decks::feedback {root} {
+    set text [head "Integrator feedback capacitors" $root]
+    append text [sources]
+    append text {
+* summing nodes and outputs held by the bench, in the sample phase, where CD is apart
+vsump sump 0 0.3
+vsumn sumn 0 0.3
+voutp outp 0 dc 0.9 ac 0
+voutn outn 0 dc 0.9 ac 0
+xintegrator sump sumn outp outn vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator
+
+.control
+set num_threads=1
+set numdgt=12
+op
+alter voutp ac = 1
+ac lin 1 100k 100k
+let feedback_p = mag(i(vsump)) / (2 * pi * 100k)
+print feedback_p
+alter voutp ac = 0
+alter voutn ac = 1
+ac lin 1 100k 100k
+let feedback_n = mag(i(vsumn)) / (2 * pi * 100k)
+print feedback_n
+.endc
+.end
+}
     return $text
 }
 
@@ -224,7 +259,7 @@ proc decks::noise {root} {
 # The noise deck's fixture is reused up to its clocked transient, with its
 # fixed code 4 gates replaced by bit sources. The held output goes to a data
 # file in the bench's folder.
-proc decks::integrator {root patterns data} {
+proc decks::integrator {root patterns data {tail {}}} {
     variable period
     set path [file join $root benches noise.sp]
     if {![file readable $path]} {
@@ -269,6 +304,10 @@ proc decks::integrator {root patterns data} {
     if {$marks != 3} {
         error "$path no longer has the sections that the integrator deck replaces"
     }
+    if {$tail ne {}} {
+        append text $tail ".endc\n.end\n"
+        return $text
+    }
     set cycles [llength [lindex $patterns 0]]
     append text [walk]
     append text "* clocked transient on the bit sequence\n"
@@ -285,8 +324,8 @@ proc decks::integrator {root patterns data} {
 # differential and at vcm. A mismatch sample's OTA offset would otherwise
 # start the outputs clipped, far from any code's level. Both are bisected with
 # their bounds as vectors, as in the noise bench.
-proc decks::walk {} {
-    return {
+proc decks::walk {{target 0}} {
+    return [string map [list @TARGET@ $target] {
 * start the outputs at zero differential
 setplot $walk_plot
 let sump_low = 0.28
@@ -294,21 +333,21 @@ let sump_high = 0.32
 let sump_middle = 0.3
 alter vlevel_sump dc = {$walk_plot}.sump_low
 op
-let sign_low = v(check_outp) - v(check_outn)
-set sign_low = "$&sign_low"
+let sign_low = v(check_outp) - v(check_outn) - @TARGET@
+set sign_side = "$&sign_low"
 alter vlevel_sump dc = {$walk_plot}.sump_high
 op
-let sign_high = v(check_outp) - v(check_outn)
-if sign_high * $sign_low > 0
-  echo "walk failed: the summing difference does not bracket zero output"
+let sign_high = v(check_outp) - v(check_outn) - @TARGET@
+if sign_high * $sign_side > 0
+  echo "walk failed: the summing difference does not bracket the output level"
 end
 repeat 2
   repeat 34
     let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
     alter vlevel_sump dc = {$walk_plot}.sump_middle
     op
-    let error_dm = v(check_outp) - v(check_outn)
-    if error_dm * $sign_low > 0
+    let error_dm = v(check_outp) - v(check_outn) - @TARGET@
+    if error_dm * $sign_side > 0
       let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
     else
       let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
@@ -333,8 +372,37 @@ end
 alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 op
-let start_dm = v(check_outp) - v(check_outn)
+let start_dm = v(check_outp) - v(check_outn) - @TARGET@
 let start_cm = (v(check_outp) + v(check_outn))/2
 echo "walk start $&start_dm $&start_cm"
+}]
 }
+
+# Each code held from its own settled level, for the averaged output
+# The bits are held for the whole run of a code, and the operating point is
+# walked to the code's nominal level, so a few cycles settle it.
+proc decks::averaged {root directory cycles} {
+    variable period
+    set tail ""
+    set first 1
+    for {set code 0} {$code <= 8} {incr code} {
+        append tail "\n* code $code\n"
+        for {set k 0} {$k < 8} {incr k} {
+            set bit [expr {$code == 4 ? $k % 2 == 0 : $k < $code}]
+            append tail "alter @vbit$k\[pwl\] = \[ 0 $bit 1 $bit \]\n"
+        }
+        if {!$first} {
+            append tail "destroy all\nalter vpath_on dc = 1\nop\nset walk_plot = \"\$curplot\"\n"
+            append tail "let vcmfb_low = 0\nlet vcmfb_high = 0\nlet vcmfb_middle = \$vcmfb_level\n"
+        }
+        append tail [walk [expr {($code - 4) * 0.2}]]
+        append tail "let vcmfb_keep = {\$walk_plot}.vcmfb_middle\nset vcmfb_level = \"\$&vcmfb_keep\"\n"
+        append tail "alter vpath_on dc = 0\n"
+        append tail "save v(check_outp) v(check_outn)\n"
+        append tail [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
+        append tail "set wr_singlescale\nset wr_vecnames\n"
+        append tail "wrdata [file join $directory averaged_$code.dat] v(check_outp) v(check_outn)\n"
+        set first 0
+    }
+    return $tail
 }

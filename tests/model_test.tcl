@@ -58,7 +58,7 @@ proc synthetic_charges {units_p units_n cf cd} {
     set charges {}
     foreach side {p n} sign {1 -1} units [list $units_p $units_n] {
         set base [expr {$sign * 1.6e-12}]
-        for {set cycle 2} {$cycle <= 21} {incr cycle} {
+        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
             dict set charges $side $cycle $base
         }
         # Split each element's charge unevenly between its two windows, as the coupling does
@@ -68,7 +68,6 @@ proc synthetic_charges {units_p units_n cf cd} {
             dict set charges $side [expr {$cycle - 1}] [expr {$base + 0.1e-15}]
             dict set charges $side $cycle [expr {$base + $moved - 0.1e-15}]
         }
-        dict set charges $side 20 [expr {$base + $sign * 0.4 * $cf}]
         dict set charges $side 21 [expr {$base - $sign * 0.4 * $cd}]
     }
     return $charges
@@ -78,7 +77,9 @@ set units_n {0.52e-12 0.50e-12 0.50e-12 0.48e-12 0.50e-12 0.50e-12 0.50e-12 0.50
 set caps [model::capacitances [synthetic_charges $units_p $units_n 8e-12 4e-12]]
 check "element 1 P delivers 0.51 pF" {[near [lindex [dict get $caps cu_p] 1] 0.51e-12 1e-18]}
 check "element 3 N delivers 0.48 pF" {[near [lindex [dict get $caps cu_n] 3] 0.48e-12 1e-18]}
-check "CF is 8 pF" {[near [dict get $caps cf_p] 8e-12 1e-18]}
+check "CF read from a log" {[near [dict get [model::read_feedback "feedback_p = 8.01e-12\nfeedback_n = 7.99e-12\n"] cf_n] 7.99e-12 1e-18]}
+check "a missing CF fails" {[fails {model::read_feedback "feedback_p = 8.01e-12\n"}]}
+check "a CF of 80 pF fails" {[fails {model::read_feedback "feedback_p = 8.01e-11\nfeedback_n = 7.99e-12\n"}]}
 check "CD is 4 pF" {[near [dict get $caps cd_n] 4e-12 1e-18]}
 set broken [synthetic_charges $units_p $units_n 8e-12 4e-12]
 dict set broken p 10 [expr {[dict get $broken p 10] + 1.6e-12}]
@@ -86,7 +87,7 @@ check "an element moving charge the wrong way fails" {[fails {model::capacitance
 check "a unit of twice the size fails" {[fails {model::capacitances [synthetic_charges [lreplace $units_p 0 0 1e-12] $units_n 8e-12 4e-12]}]}
 set text {}
 foreach side {p n} {
-    for {set cycle 2} {$cycle <= 21} {incr cycle} {
+    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
         append text "charge_${side}_$cycle = [dict get [synthetic_charges $units_p $units_n 8e-12 4e-12] $side $cycle]\n"
     }
 }
@@ -155,25 +156,28 @@ set settling [model::settling $table $model::step_cycle 0.0]
 check "a 20 ns decay leaves exp(-8) of the step" {[near $settling $expected [expr {0.02 * $expected}]]}
 check "a phase with no step fails" {[fails {model::settling $table 2 0.0}]}
 
-# Averaged less held errors through a settling sequence
+# Averaged less held errors while each code settles
 puts "model_test: averaged output errors"
-set codes [model::averaged_codes]
-set held {0.0}
-set averaged {0.0}
-set level 0.0
-for {set j 1} {$j <= [llength $codes] - 1} {incr j} {
-    set code [lindex $codes $j-1]
+set runs {}
+for {set code 0} {$code <= 8} {incr code} {
+    set level [expr {0.2 * ($code - 4) + 0.003}]
+    set held {}
+    set averaged {}
     set previous $level
-    set level [expr {2.0 / 3 * $level + 0.2 / 3 * ($code - 4) * 1.0}]
-    lappend held $level
-    lappend averaged [expr {$level + 10e-6 * ($code - 4) + 0.1 * ($level - $previous)}]
+    for {set j 0} {$j < 6} {incr j} {
+        set level [expr {2.0 / 3 * $level + 1.0 / 3 * 0.2 * ($code - 4)}]
+        lappend held $level
+        lappend averaged [expr {$level + 10e-6 * ($code - 4) + 0.06 * ($level - $previous)}]
+        set previous $level
+    }
+    dict set runs $code [list $held $averaged]
 }
-set errors [model::averaged_errors $codes $held $averaged]
+set errors [model::averaged_errors $runs]
 check "code 8 is 40 uV over its held level" {[near [lindex $errors 8] 40e-6 1e-12]}
 check "code 0 is 40 uV under its held level" {[near [lindex $errors 0] -40e-6 1e-12]}
 check "code 4 has no error" {[near [lindex $errors 4] 0.0 1e-12]}
-check "a sequence without code 0 fails" {[fails {model::averaged_errors [lrepeat [llength $codes] 4] $held $averaged}]}
-check "levels longer than the codes fail" {[fails {model::averaged_errors [lrange $codes 0 10] $held $averaged}]}
+check "runs without code 0 fail" {[fails {model::averaged_errors [dict remove $runs 0]}]}
+check "a run of three cycles fails" {[fails {model::averaged_errors [dict replace $runs 3 [list {0 0 0} {0 0 0}]]}]}
 
 # Noise terms and kT/C
 puts "model_test: noise terms"
