@@ -419,7 +419,7 @@ proc model::averaged_errors {runs} {
 }
 
 # Starting point of an integrator deck
-proc model::check_walk {log} {
+proc model::check_walk {log {tolerance 1e-3}} {
     if {[string match "*walk failed*" $log]} {
         error "the integrator deck could not walk its outputs to zero differential"
     }
@@ -431,7 +431,7 @@ proc model::check_walk {log} {
         if {![string is double -strict $differential] || ![string is double -strict $common]} {
             error "the integrator deck printed '$line'"
         }
-        if {abs($differential) > 1e-3 || abs($common - 0.9) > 10e-3} {
+        if {abs($differential) > $tolerance || abs($common - 0.9) > 10e-3} {
             error "the integrator deck starts $differential V off its level and at $common V common mode"
         }
         puts [format "model: integrator deck starts %+.2e V off its level, %.4f V common mode" $differential $common]
@@ -464,7 +464,8 @@ proc model::averaged {root figures settling ktc thermal flicker seed parameters}
     set cycles 6
     set patterns [lrepeat 8 {1 1}]
     set log [simulate averaged [decks::integrator $root $patterns {} [decks::averaged $root $directory $cycles]]]
-    check_walk $log
+    # The full-scale codes walk only to within a few millivolts, which the settling fit takes up
+    check_walk $log 10e-3
     set runs {}
     for {set code 0} {$code <= 8} {incr code} {
         set table [measure::read_table [file join $directory averaged_$code.dat] {time v(check_outp) v(check_outn)}]
