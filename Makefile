@@ -10,6 +10,7 @@ all: encoder streams sources layout main
 
 include rtl/encoder.mk
 include model/modulator.mk
+include model/model.mk
 include layout/layout.mk
 
 # Code sources for the whole-circuit benches
@@ -60,7 +61,7 @@ main: encoder sources layout
 # Tests, then sign-off of every configuration
 test: encoder streams sources unit-tests encoder-test encoder-mutants signoff
 
-unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
+unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp model
 	tclsh tests/measure_test.tcl
 	tclsh tests/codes_pwl_test.tcl
 	tclsh tests/encoder_pwl_test.tcl
@@ -71,6 +72,7 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp
 	tclsh tests/flow_test.tcl
 	tclsh tests/test_mode_test.tcl
 	tclsh tests/datasheet_test.tcl
+	tclsh tests/model_test.tcl
 
 # Encoder bench against its reference model, and the reset test on both views
 logic-bench:
@@ -83,7 +85,7 @@ reset-test: $(ENCODER_BUILD)/encoder_cells.spice
 flow:
 	tclsh scripts/flow.tcl
 
-signoff: encoder sources
+signoff: encoder sources model
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -118,7 +118,21 @@ Noise and error budget
 Tester procedure
 ----------------
 
-@TESTER@
+The tester procedure measures each element's weight on a finished part. Each step of the output in thermometer mode is one element's charge, so the elements can be read one at a time without access to the array.
+
+1. Run the part at 1.8 V and room temperature with the references at 1.3, 0.5 and 0.9 V and the clock at 3.072 MHz, reset released.
+2. Assert test_therm. It passes two flip-flops, so thermometer coding starts on the third rising clock edge after it is asserted.
+3. Drive code 0 and hold it for at least 12 clock cycles, then step the code up by one, to 8, holding each code as long.
+4. Sample the differential output in the second half of φ1 in every held cycle. Leave out the last sample of each hold, because it is taken while the elements sample the next code and moves by about 27 uV for each element that switches.
+5. Fit the held samples of each code to v[n] = p·v[n-1] + c, with the pole p common to all codes, and take the settled level c/(1-p). Element k's step is the level of code k+1 less that of code k.
+6. Divide each step by the mean of the eight steps. The result is the element's weight. Its nominal step is 200 mV, 201.6 mV on the drawn array, and one sigma of a weight is 0.020 %.
+7. Deassert test_therm. Shaped coding returns on the third rising edge, and no cycle is lost.
+
+``make tester`` runs this procedure on transistors at tt, on two mismatch samples with ngspice at reltol 1e-5 and each code held 12 cycles (``benches/tester.sp``). In the same ngspice session it prints the capacitance of every unit of the array and of CD, as drawn in that sample, so the recovered weights can be held against the drawn ones, Cp/ΣCDp + Cn/ΣCDn relative to the mean. The run below was made at commit 813dc5f and took 1263 s of CPU for both samples. Every element's weight is recovered within 0.24 sigma of the drawn one, and the difference between the two samples within 0.11 sigma. Part of the remaining error repeats in both samples (element 3 reads +0.24 sigma in each), which fits a bow of about 8 uV in a step from the OTA's gain against output level.
+
+.. include:: tester_run.rst
+
+The CI run repeats the procedure's path on transistors at normal tolerances in the test_mode bench: the whole circuit enters thermometer mode mid-stream, steps the code from 0 to 8 with four cycles a code and returns to shaping. Each level is extrapolated by the same fit, which differs from a 12-cycle fit of the tight run by at most 2.8 uV.
 
 Layout
 ------
@@ -130,4 +144,8 @@ The unit array is drawn in Magic from the kit's device generators. Its 16 units 
 Known limitations
 -----------------
 
-@LIMITATIONS@
+The bootstrapped switches that pass VCM and the output stress their own oxide slightly above VDD at the switching edges. The worst oxide voltage over a cycle is 1.717 V at ss_cold, 1.838 V at tt and 2.011 V at ff_hot, 31 to 97 mV above the supply. Three redesigns of the cell did not close it, because the boot capacitor holds exactly VDD while off and edge coupling lifts the weakly held nodes past it. A boot supply a little below VDD, shared by the switches, is the change that remains. You should take this stress into account in your reliability assessment.
+
+At the crossings of the specification's ranges that the sign-off corners do not reach, the bias current follows the poly resistors. With the passives at the other extreme of the process (ss with resistors and capacitors low, ff with them high), the OTA current leaves its band (248 to 530 uA), its GBW falls to 16.3 MHz at ff with high passives, and the output common mode moves by 11 to 20 mV. Settling, the phase generator, the boot switch resistance and the bias start-up hold there. With typical passives at ss the OTA current is 399 uA. These cases are recorded in ``doc/crossings.rst``.
+
+The noise figures come from .noise runs of the integrator with its switches frozen in each phase, because ngspice has no periodic noise analysis. They are estimates.
