@@ -87,7 +87,7 @@ flow:
 
 signoff: encoder sources model
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|*.rows.toml) continue ;; esac; \
+		case $$config in *.limits.toml|*.rows.toml|*.benches.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 

@@ -622,13 +622,31 @@ if $margin < 50m
   echo "loop: xinn in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_worst
   set saturation_worst = $margin
 end
 if $margin < 50m
-  echo "loop: xshift in phi2 has $margin V above saturation, less than 50 mV"
+  echo "loop: xshift1_3 in phi2 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_worst
+  set saturation_worst = $margin
+end
+if $margin < 50m
+  echo "loop: xshift2_3 in phi2 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_worst
+  set saturation_worst = $margin
+end
+if $margin < 50m
+  echo "loop: xshift3_3 in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -899,13 +917,31 @@ if $margin < 50m
   echo "loop: xinn in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_worst
   set saturation_worst = $margin
 end
 if $margin < 50m
-  echo "loop: xshift in phi1 has $margin V above saturation, less than 50 mV"
+  echo "loop: xshift1_3 in phi1 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_worst
+  set saturation_worst = $margin
+end
+if $margin < 50m
+  echo "loop: xshift2_3 in phi1 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_worst
+  set saturation_worst = $margin
+end
+if $margin < 50m
+  echo "loop: xshift3_3 in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])

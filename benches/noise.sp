@@ -465,10 +465,22 @@ if $margin < 50m
   echo "noise: xinn in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xcheck.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < 50m
-  echo "noise: xshift in phi2 has $margin V above saturation, less than 50 mV"
+  echo "noise: xshift1_3 in phi2 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xcheck.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < 50m
+  echo "noise: xshift2_3 in phi2 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xcheck.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < 50m
+  echo "noise: xshift3_3 in phi2 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -641,10 +653,22 @@ if $margin < 50m
   echo "noise: xinn in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
-let margin = abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xcheck.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < 50m
-  echo "noise: xshift in phi1 has $margin V above saturation, less than 50 mV"
+  echo "noise: xshift1_3 in phi1 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xcheck.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < 50m
+  echo "noise: xshift2_3 in phi1 has $margin V above saturation, less than 50 mV"
+  set failed = 1
+end
+let margin = abs(@m.xcheck.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcheck.xota.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < 50m
+  echo "noise: xshift3_3 in phi1 has $margin V above saturation, less than 50 mV"
   set failed = 1
 end
 let margin = abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcheck.xota.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])

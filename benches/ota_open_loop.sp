@@ -108,11 +108,23 @@ if $margin < $saturation_mid
   set saturation_mid = $margin
   set saturation_mid_device = xinn
 end
-let margin = abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_mid
   set saturation_mid = $margin
-  set saturation_mid_device = xshift
+  set saturation_mid_device = xshift1_3
+end
+let margin = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xshift2_3
+end
+let margin = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_mid
+  set saturation_mid = $margin
+  set saturation_mid_device = xshift3_3
 end
 let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"
@@ -236,11 +248,23 @@ if $margin < $saturation_swing
   set saturation_swing = $margin
   set saturation_swing_device = xinn
 end
-let margin = abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
 set margin = "$&margin"
 if $margin < $saturation_swing
   set saturation_swing = $margin
-  set saturation_swing_device = xshift
+  set saturation_swing_device = xshift1_3
+end
+let margin = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xshift2_3
+end
+let margin = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+set margin = "$&margin"
+if $margin < $saturation_swing
+  set saturation_swing = $margin
+  set saturation_swing_device = xshift3_3
 end
 let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set margin = "$&margin"

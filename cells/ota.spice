@@ -19,15 +19,28 @@ xdegenp loadp vss vss sky130_fd_pr__res_high_po w=1 l=9 $ nine squares, about 0.
 xdegenn loadn vss vss sky130_fd_pr__res_high_po w=1 l=9 $ nine squares, about 0.18 V at the load current
 
 * stage-one common mode
-* The load gates sit at the midpoint of two 2 MOhm resistors, so the loads act as a diode for the
-* common mode and as current sources for the difference. xshift lifts the midpoint above the
+* The load gates sit at the midpoint of two 2.1 MOhm resistors, so the loads act as a diode for the
+* common mode and as current sources for the difference. The shift source lifts the midpoint above the
 * stage-one outputs by about the drop on the source resistors less the loads' body effect, so the
 * drivers see the loads' gate-source voltage and mirror them. Only the common mode sees its noise.
-xsensep drivep_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xsensen driven_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xsensep drivep_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ sets the shift with the shift current
+xsensen driven_top cmsense vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ sets the shift with the shift current
 xbypassp cmsense drivep_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
 xbypassn cmsense driven_top sky130_fd_pr__cap_mim_m3_1 w=10.98 l=10.98
-xshift cmsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.15 uA, centres the output common mode between ss_cold and ff_hot
+
+* shift current source
+* The output common mode moves by about 2.5 mV for each 1 % of shift current, so the source is nine
+* units in three strings of three. It keeps the single unit's width, length and corner behaviour with
+* nine times its area, which takes a third off its mismatch.
+xshift1_1 shift_1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, about 0.05 uA a string
+xshift1_2 shift_1_2 vbp shift_1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift1_3 cmsense vbp shift_1_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift2_1 shift_2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift2_2 shift_2_2 vbp shift_2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift2_3 cmsense vbp shift_2_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift3_1 shift_3_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift3_2 shift_3_2 vbp shift_3_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xshift3_3 cmsense vbp shift_3_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * second stage
 xdrivep outp_low drivep_top vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ about 120 uA

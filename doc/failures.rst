@@ -131,3 +131,53 @@ A directory hid the layout target
 ---------------------------------
 
 ``make layout`` did nothing at first, because the folder ``layout/`` exists and make took the target as up to date. The target is declared phony in ``layout/layout.mk``.
+
+The model's unit charges scattered more than the mismatch
+---------------------------------------------------------
+
+The model bench reads each element's charge from a short transient of the extracted array. Read in one window a cycle, the units spread by 0.1 to 0.2 % at nominal, because bottom-plate coupling into the summing buses carried over between cycles. Two windows an element removed that, but at the configuration's reltol of 1e-4 the integration still scattered by 0.05 to 0.1 %, above the mismatch itself (0.03 %), as a run with the element order reversed showed. The capacitance deck now runs at reltol 1e-7 without the OTA, which leaves 0.005 % at nominal and 0.025 to 0.030 % on mismatch samples. A trial with vntol 1e-9 stopped with "timestep too small".
+
+The model's step started from a clipped output
+----------------------------------------------
+
+The step deck first started from the noise deck's operating point. In a mismatch sample the OTA's offset left both outputs clipped near -1.43 V differential, and sample 1 read a step error of -6.5 %. The deck now walks the differential input to a zero start and fits the offset of each transfer.
+
+The output common mode of a mismatch sample missed its band
+-----------------------------------------------------------
+
+On mismatch sample 2 the model's frozen noise deck, whose text comes from the noise bench, ended with the output common mode at 0.911 V at tt, outside its check of VCM within 10 mV, so the bench printed no figure and the sndr and shaping_gain rows stayed open. The switched-capacitor common-mode feedback puts the output common mode off VCM by exactly as much as vcmfb must move from vbp to balance the second stage. Operating points with the mismatch of one device at a time removed (its instance given a huge ``mult``, which the kit's models use only in the mismatch term) put almost all of sample 2's +12.9 mV on the single stage-one shift source, a w=1 l=6 device at about 0.15 uA. The output common mode moves by about 2.5 mV for each 1 % of its current. The same sample read +19.0 mV at ss_cold. The shift source is now nine such units, three strings of three, which keeps the unit's corner behaviour, and the sense resistors are 5 % longer to restore the level that the strings' body effect took off. A single device of the same area at l=12 or l=18, or strings of wider units, moved the output common mode between corners by up to 20 mV, because it falls in other model bins. The operating points of the 24 samples then stay within -6.7 to +7.6 mV of VCM, with the largest single term 4 mV from the bias diode.
+
+Two planted circuit faults for the model did not move it
+--------------------------------------------------------
+
+First-stage loads drawn at a quarter of their size moved the output common mode to 0.778 V, so the noise deck failed, and a crash is no catch. An input pair drawn small (w=140 l=0.35) left the SNDR at 86.05 dB. Nulling resistors drawn ten times long gave 83.27 dB at tt and are kept as the planted fault.
+
+The test-mode levels read the next code
+---------------------------------------
+
+The first fit of the test-mode bench read element 7 at 201.40 mV against about 201.59 mV for the others. The last held sample of each code is taken while the elements sample the next code, which moves it by about 27 uV for each element that switches. Those samples are now left out of the fit. ``scripts/post_levels.tcl`` still ends its window on such a sample, which lifts the held levels of codes 0 to 7 by 74 to 109 uV and code 8 by -10 uV at tt. That is listed, not yet mended.
+
+The tester deck lost the damping capacitors' names
+--------------------------------------------------
+
+ngspice's ``show`` cuts device names after 21 characters, so the first 23-minute tester run could not find the damping capacitors. They are now printed by name, and the post script fails on any array name longer than 21 characters.
+
+Noise spectra were looked up under fixed plot names
+---------------------------------------------------
+
+The noise bench's many operating points number ngspice's plots, so the spectra were not under noise1 and noise3 but noise94 and noise162. The deck now returns to each noise plot with ``setplot previous``.
+
+The logic bench read known outputs as unknown
+---------------------------------------------
+
+Icarus 13's ``$isunknown`` flagged known outputs, so the bench uses a reduction XOR instead. A reset release that waited for the next falling edge skipped an edge, and the block-split tracker then read a split of 2. The reset test's first sample, 2 ns after the assert, found nine unknown bits in the kit-cell view, because the reset had not yet passed the unit-delay buffers. It now samples a twentieth of a period after the assert. The flow's slack parser took "INF" as a number and now accepts digits only.
+
+CI ran the included bench lists as configurations
+-------------------------------------------------
+
+The Makefile's sign-off loop skipped only the limits and row files, so after the three configurations it ran ``signoff/logic.benches.toml``, which is an include of the main configuration, and signoff stopped with a configuration error. The loop now skips ``*.benches.toml`` too.
+
+The model's noise deck wrote into the project's root
+----------------------------------------------------
+
+The model bench runs ngspice from the project's root, and the noise deck's text, taken from the noise bench, ends with the ``wrdata`` lines that write the datasheet's noise spectra. Every model run therefore wrote and overwrote two files in the root. The model's copy of the deck now drops those lines.
