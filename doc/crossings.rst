@@ -189,3 +189,8 @@ None of these is mended yet, and each stands in ``signoff/pending`` under its ``
 The second crossing run, at commit 0a89363 before the bias was weighted toward its threshold-referenced branch, drew 374, 379, 497 and 253 uA at the four crossings and gave 16.6 MHz of GBW with high passives at ff.
 
 The first crossing run, at commit ffff947 with the first cut's first stage, passed settling, both loop margins and the OTA gains at every crossing and missed ota_gbw (22.96 MHz) and ota_current (375 and 251 uA against the first stage's own band) at the passive crossings, and noise_inband (21.0 to 27.5 uV) everywhere. The quieter first stage met the noise row at the sign-off corners and widened the current spread.
+
+After the shift source
+----------------------
+
+The table above predates the OTA's shift source of nine units. In the CI run of commit ab932f3, with that source, the OTA's mid-scale gain at ff with a 1.62 V supply rose to 80.1 dB and now meets its floor, and its rising-side gain there is 73.76 dB. The OTA current is 406 uA at ss with typical passives, 539 uA at ss with low passives and 237 uA at ff with high passives, and the GBW at ff with high passives is 15.8 MHz. With the passives at the other extreme the output common mode of the frozen loop bench sits 22 mV low at ss and 17 to 18 mV high at ff, so the loop and noise benches still print no figure there. The other crossings give phase margins of 63.8 to 77.5 deg and in-band noise of at most 10.84 uV. The OTA bench at ss with low passives took 1065 s of CPU in that run against 1 s before, which is not yet understood.

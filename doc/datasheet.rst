@@ -103,17 +103,108 @@ A code reaches the output two clock cycles after it is sampled. While reset is h
 Results
 -------
 
-@RESULTS@
+Every row below comes from one CI run, ``bash .ci/run`` on a clean clone of commit ab932f3, whose ``signoff run signoff/ardivo.toml`` ended SIGNOFF OPEN with the two boot oxide rows unmet (see Known limitations). The table is generated from that run's values.csv by ``scripts/results_table.tcl`` (``make datasheet RUN=...``), and each line says whether its figure comes from the model, the schematic or the schematic with the extracted array. Rows on mismatch samples give the worst of the eight samples with their mean and sigma.
+
+.. include:: datasheet_results.rst
+   :start-line: 5
+
+The model's SNDR on the eight mismatch samples is 86.85 to 87.90 dB at tt, 88.29 to 89.35 dB at ss_cold and 85.64 to 86.67 dB at ff_hot, and its shaping gain 35.3 to 46.8 dB over all 24 samples. The stretch row of 95 dB is not reached at any corner.
+
+.. image:: datasheet_spectrum.png
+
+The spectrum is the model's held output on mismatch sample 1 at tt from the same run, with shaping and with thermometer coding forced on the same stream. Thermometer coding puts the second harmonic of the elements' mismatch at -88 dBFS, and shaping takes it into the floor.
+
+.. image:: datasheet_levels.png
+
+.. image:: datasheet_settle.png
+
+.. image:: datasheet_loop.png
+
+.. image:: datasheet_noise.png
+
+The levels, settling, loop gain and noise plots are transistor runs at tt from the same CI run (schematic blocks with the extracted array), drawn by ``scripts/datasheet_plots.tcl``.
 
 Held and averaged output
 ------------------------
 
-@AVERAGED@
+The held output is the level at the end of φ1, and every rated figure is for it. A continuous-time next stage sees the period average instead, which differs from the held level by a function of the code. The table gives that difference, averaged less held, from the levels bench (transistors, extracted array) and from the model's averaged mode (a few held cycles of the integrator and array at each code, with the step part fitted out), both at tt in the CI run named under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 2
+     - 4
+     - 6
+     - 8
+   * - levels bench, uV
+     - +536
+     - +300
+     - -53
+     - -395
+     - -413
+   * - model's averaged mode, uV
+     - +184
+     - +195
+     - +3
+     - -189
+     - -178
+
+Most of the difference is linear in the code, a gain error of the averaged output that costs no SNDR. The levels bench reads it two to three times larger than the model's averaged mode. The cause is not known yet, and the levels bench's window ends on a sample taken while the elements sample the next code, which lifts its held levels by 74 to 109 uV (see the design notes). The levels bench puts the averaged transfer's HD3 at -3 dBFS at -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer.
+
+The model gives the averaged output an in-band SNDR of 86.0 dB at tt and 85.7 dB at ff_hot (nominal units, OTA noise from .noise). At ss_cold the averaged-mode deck stopped on its own start check (its walk left the output 11.7 mV off its starting level), so there is no figure there. If your next stage is continuous-time, you should expect 0.6 to 1.4 dB less SNDR than the rated figure where it was measured, and a worse HD3 at the cold corner.
 
 Noise and error budget
 ----------------------
 
-@BUDGET@
+The model prints each error term beside its SNDR. The table gives them for the nominal runs of the CI run named under Results, in uV rms in band at the differential output, against the budget of the design plan. The OTA noise is a .noise estimate with the switches frozen in each phase (the thermal parts of both phases added, the 1/f part referred through the loop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sampled kT/C of CS and CD
+     - 11.3
+     - 10.35
+     - 8.59
+     - 12.05
+   * - OTA noise, thermal and 1/f (.noise estimate)
+     - 11
+     - 13.57
+     - 11.36
+     - 15.72
+   * - OTA distortion
+     - 7.1
+     - 0.12
+     - 0.15
+     - 0.14
+   * - shaped element mismatch (nominal units, 0.05 to 0.13 on the samples)
+     - 3
+     - 0.01
+     - 0.01
+     - 0.02
+   * - quantisation of the modulator
+     - 2.2
+     - 4.89
+     - 4.89
+     - 4.90
+   * - total in band
+     - 17.7
+     - 17.14
+     - 14.58
+     - 19.66
+   * - SNDR, dB
+     - 87.1
+     - 87.44
+     - 88.84
+     - 86.26
+
+The noise bench's own row (the noisier phase alone) gives 7.86 to 10.88 uV, within its 11 uV line, but the model adds both phases, so the OTA term is over its line by 2.6 uV at tt and 4.7 uV at ff_hot. Distortion and mismatch are far under their lines, so the total stays within the budget at tt and ss_cold and 2 uV over it at ff_hot, where the SNDR is still 1.3 dB above the 85 dB row. The quantisation term is about twice the plan's 2.2 uV, and the difference has not been traced yet.
 
 Tester procedure
 ----------------
@@ -146,6 +237,6 @@ Known limitations
 
 The bootstrapped switches that pass VCM and the output stress their own oxide slightly above VDD at the switching edges. The worst oxide voltage over a cycle is 1.717 V at ss_cold, 1.838 V at tt and 2.011 V at ff_hot, 31 to 97 mV above the supply. Three redesigns of the cell did not close it, because the boot capacitor holds exactly VDD while off and edge coupling lifts the weakly held nodes past it. A boot supply a little below VDD, shared by the switches, is the change that remains. You should take this stress into account in your reliability assessment.
 
-At the crossings of the specification's ranges that the sign-off corners do not reach, the bias current follows the poly resistors. With the passives at the other extreme of the process (ss with resistors and capacitors low, ff with them high), the OTA current leaves its band (248 to 530 uA), its GBW falls to 16.3 MHz at ff with high passives, and the output common mode moves by 11 to 20 mV. Settling, the phase generator, the boot switch resistance and the bias start-up hold there. With typical passives at ss the OTA current is 399 uA. These cases are recorded in ``doc/crossings.rst``.
+At the crossings of the specification's ranges that the sign-off corners do not reach, the bias current follows the poly resistors. With the passives at the other extreme of the process (ss with resistors and capacitors low, ff with them high), the OTA current leaves its band (237 to 539 uA), its GBW falls to 15.8 MHz at ff with high passives, and the output common mode moves by 17 to 22 mV. Settling, the phase generator, the boot switch resistance and the bias start-up hold there. With typical passives at ss the OTA current is 406 uA. These figures are from the CI run named under Results. These cases are recorded in ``doc/crossings.rst``.
 
 The noise figures come from .noise runs of the integrator with its switches frozen in each phase, because ngspice has no periodic noise analysis. They are estimates.

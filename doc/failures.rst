@@ -181,3 +181,18 @@ The model's noise deck wrote into the project's root
 ----------------------------------------------------
 
 The model bench runs ngspice from the project's root, and the noise deck's text, taken from the noise bench, ends with the ``wrdata`` lines that write the datasheet's noise spectra. Every model run therefore wrote and overwrote two files in the root. The model's copy of the deck now drops those lines.
+
+The averaged-mode deck stops at ss_cold (open)
+----------------------------------------------
+
+In the CI run of commit ab932f3 the model_averaged bench at ss_cold stopped on its own start check, because the walk that sets the integrator deck's starting level left the output 11.7 mV off its starting level. The same walk lands within 1.4 mV at tt and ff_hot. The check is kept, and the averaged_sndr stretch row has no figure at ss_cold until the walk is mended.
+
+The datasheet plots could not read the model's spectrum
+-------------------------------------------------------
+
+``scripts/datasheet_plots.tcl`` asked for the spectrum header exactly, but the model bench writes the column names followed by a comma and the output mode and noise source, so ``make datasheet`` stopped on the first model spectrum it was given. The reader now takes the column names before the first comma, and a test case with the model's header was added.
+
+The model's fault took most of an hour
+--------------------------------------
+
+Planted against the sndr row, the long nulling resistors were caught on all 24 mismatch samples (81.7 to 84.9 dB) in the CI run of commit ab932f3, but the fault check gives each fault a share of the cores, and the 24 model runs went two at a time for 51 minutes. The fault now fails the project's sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB.

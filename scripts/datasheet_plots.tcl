@@ -11,6 +11,7 @@ namespace eval plots {
 }
 
 # Read a spectrum with a "#" header of frequency_hz shaped_dbfs thermometer_dbfs
+# The model's header goes on after a comma with the output mode and noise source.
 proc plots::read_spectrum {path} {
     if {![file readable $path]} {
         error "no spectrum $path"
@@ -18,7 +19,7 @@ proc plots::read_spectrum {path} {
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set header [string trim [string trimleft [lindex $lines 0] #]]
+    set header [string trim [lindex [split [string trimleft [lindex $lines 0] #] ,] 0]]
     if {[string index [lindex $lines 0] 0] ne "#" || $header ne "frequency_hz shaped_dbfs thermometer_dbfs"} {
         error "$path does not start with the header # frequency_hz shaped_dbfs thermometer_dbfs"
     }

@@ -73,6 +73,7 @@ check "a value for an unknown row fails" {[fails {results::table [file join $cas
 
 puts "plot inputs"
 check "the short spectrum has 14 frequencies" {[llength [plots::read_spectrum [file join $cases spectrum_short.dat]]] == 14}
+check "a spectrum with the model bench's header is read" {[llength [plots::read_spectrum [file join $cases spectrum_model_header.dat]]] == 14}
 check "a spectrum without its header fails" {[fails {plots::read_spectrum [file join $cases spectrum_no_header.dat]}]}
 check "a spectrum with a short row fails" {[fails {plots::read_spectrum [file join $cases spectrum_short_row.dat]}]}
 check "a missing spectrum fails" {[fails {plots::read_spectrum [file join $work none.dat]}]}

@@ -9,7 +9,7 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every locked transistor row is met at all three corners, the supply step on eight mismatch samples at each. The real-number model with the SNDR rows, the encoder's logic bench, reset test and flow, and the datasheet come next, and the boot switch oxide (out of reach in this cell after three attempts) and the crossings with the passives at the other extreme are still open (see Results).
+Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every row of the specification is built. Every locked row is met at all three corners, the supply step and the model's SNDR and shaping gain on eight mismatch samples at each, and so are the encoder's logic bench, reset test and flow. The boot switch oxide (out of reach in this cell after three attempts) and the crossings with the passives at the other extreme are still open (see Results). The datasheet, written for an integrator, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -21,31 +21,39 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | function, stream residual | at most 0.1 % FS | 0.0216 | 0.0416 | 0.0424 | met |
 | levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
 | gain_error | within +/-2 % | +0.787 | +0.723 | +0.855 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0274 | -0.0241 | -0.0478 | met |
-| power | at most 1.2 mW at tt | 0.814 | | | met |
-| settling to 0.1 %, extracted array | at most 140 ns | 61.8 | 65.1 | 66.8 | met |
-| phase_margin, worse phase, extracted array | at least 60 deg | 70.3 | 75.8 | 65.4 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0273 | -0.0241 | -0.0480 | met |
+| power | at most 1.2 mW at tt | 0.829 | | | met |
+| settling to 0.1 %, extracted array | at most 140 ns | 62.0 | 64.1 | 68.4 | met |
+| phase_margin, worse phase, extracted array | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
 | array_phase_margin (dac_array configuration) | at least 60 deg | 70.3 | 75.8 | 65.4 | met |
-| cm_phase_margin | at least 45 deg | 111.4 | 114.1 | 108.9 | met |
-| startup, from the ramp's end | at most 10 us | 3.15 | 3.38 | 3.13 | met |
-| sndr, shaping_gain, model_step | | | | | model not built, pending |
-| logic_bench, logic_reset | | | | | not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
+| cm_phase_margin | at least 45 deg | 111.5 | 114.2 | 109.0 | met |
+| startup, from the ramp's end | at most 10 us | 3.16 | 3.41 | 3.13 | met |
+| sndr, model, worst of 8 mismatch samples | at least 85 dB | 86.85 | 88.29 | 85.64 | met |
+| sndr_typical, model, nominal units (project row) | at least 85 dB | 87.44 | | | met |
+| shaping_gain, model, worst of 8 mismatch samples | at least 20 dB | 35.80 | 37.56 | 35.27 | met |
+| model_step, model against transistors | within +/-0.5 % | +0.0028 | +0.0016 | +0.0033 | met |
+| sndr_stretch, model | at least 95 dB | 86.85 | 88.29 | 85.64 | stretch, not reached |
+| logic_bench, failures | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset, RTL and kit cells | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| flow_setup_slack / flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 139.54 / 0.1148 | | | met |
+| test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
+| test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit fa2aed8 with an empty HOME (24.3 minutes), repeated on commit fab50e4 (24.0 minutes) with every figure identical. Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 26 of 36 spec items met and the other 10 on the pending list, `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 11 of 20 items met and the rest on the pending list. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`). The planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row) and a unit whose top plate lost its via (LVS of dac_array).
+Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.40 | 7.83 | 10.90 | met |
-| ota_gbw, φ2 load | at least 25 MHz | 26.8 | 30.2 | 27.1 | met |
-| ota_gain, mid-scale | at least 80 dB | 85.9 | 86.7 | 84.1 | met |
-| ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.3 / 87.4 | 81.3 / 88.9 | 81.4 / 84.9 | met |
-| ota_phase_margin, φ2 feedback | at least 60 deg | 70.4 | 76.6 | 64.4 | met |
+| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.38 | 7.86 | 10.88 | met |
+| ota_gbw, φ2 load | at least 25 MHz | 26.6 | 30.5 | 26.9 | met |
+| ota_gain, mid-scale | at least 80 dB | 85.9 | 86.6 | 84.2 | met |
+| ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.3 / 88.9 | 81.5 / 85.0 | met |
+| ota_phase_margin, φ2 feedback | at least 60 deg | 70.0 | 77.1 | 63.7 | met |
 | ota_slew, per side | at least 10 V/us | 14.2 | 11.7 | 20.3 | met |
-| ota_saturation, least margin | at least 50 mV | 176 | 151 | 115 | met |
-| ota_current | 298 to 397 uA (typical 350, -15 % to the first band's ceiling) | 350 | 315 | 393 | met |
+| ota_saturation, least margin | at least 50 mV | 177 | 150 | 115 | met |
+| ota_current | 298 to 397 uA (typical 350, -15 % to the first band's ceiling) | 346 | 319 | 386 | met |
 | boot_ron_low / mid / high, at 0.5 / 0.9 / 1.3 V | at most 1 kOhm | 237 / 252 / 265 | 250 / 273 / 296 | 229 / 238 / 246 | met |
 | boot_oxide, worst oxide voltage | at most 1.98 V | 1.838 | 1.717 | 2.011 | missed at ff_hot after three attempts, pending |
 | boot_oxide_headroom, VDD less worst oxide | at least 0 V | -0.038 | -0.097 | -0.031 | missed after three attempts, pending |
@@ -54,42 +62,50 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.47 to +0.42 mV at tt and by up to +2.4 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -86.6, -78.1 and -105.7 dBc at tt, ss_cold and ff_hot, against -98.5, -98.3 and -97.4 dBc for the held transfer. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.0 dB SNDR at tt and 85.7 dB at ff_hot, while at ss_cold its deck stops on its own start check and prints no figure (listed in `signoff/pending`). The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
-The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 399 uA, just over its band. Those rows stand in `signoff/pending` under their `crossings` keys.
+The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys.
 
 ### Simulation cost
 
-Seconds of wall time for each bench run in the same CI run, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread, so a run's wall time is close to its CPU time. `make test` took 1457 s and the whole of `.ci/run` 24.3 minutes, and the bench runs of the three configurations add up to 126.1 minutes.
+Seconds of wall time for each bench run in the CI run of commit ab932f3, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread. That run's machine ran every bench about twice as slowly as the run of commit fa2aed8 before it (levels 354 s at tt against 164 s), and `make test` took 7698 s, far over the 60 minutes that CI may take. Most of the excess was the model's planted fault, whose 24 model runs took 51 minutes on the two cores that the fault check gives it, and which now fails a row of one model run. The crossings' OTA bench at ss with low passives took 1065 s against 1 s before the shift source became nine units, which is not yet understood. Both stand in `signoff/pending` under `ci_time`.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stream | 228 | 246 | 214 |
-| levels | 164 | 171 | 154 |
-| supply | 869 for 8 samples | 916 for 8 samples | 818 for 8 samples |
-| power | 260 |  |  |
-| settle | 52 | 54 | 53 |
-| loop | 259 | 196 | 291 |
-| startup | 72 | 72 | 73 |
-| noise | 23 | 27 | 24 |
-| boot_switch | 3 | 3 | 3 |
-| ota_open_loop | 1 | 1 | 1 |
-| phase_gen | 7 | 8 | 8 |
-| bias_zero | 0 | 1 | 1 |
-| loop, dac_array configuration | 259 | 197 | 292 |
+| stream | 524 | 543 | 490 |
+| levels | 354 | 378 | 353 |
+| supply | 1968 for 8 samples | 2099 for 8 samples | 1720 for 8 samples |
+| power | 614 |  |  |
+| settle | 123 | 130 | 138 |
+| loop | 538 | 391 | 606 |
+| startup | 168 | 151 | 158 |
+| noise | 51 | 56 | 50 |
+| test_mode | 382 |  |  |
+| model, 8 samples and nominal | about 180 a run | about 180 a run | about 180 a run |
+| boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
+| loop, dac_array configuration | 583 | 411 | 632 |
 
-The benches of `signoff/ardivo.toml` took 5273 s in all, those of `signoff/crossings.toml` 1547 s over its five corners and the array configuration 748 s. The loop bench is the most expensive block bench (3 to 5 minutes a run), because it bisects vcmfb to its operating point in each frozen phase, and it runs 11 times. The supply row's 24 mismatch runs are the largest single part.
+The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Their runs took about 3 minutes each here, and the logic, reset and flow benches about 2 minutes together. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
-You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Tcl with tcllib, and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
+You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl with tcllib, gnuplot (Debian's gnuplot-nox) and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
 
 ```
 make
 make test
 ```
 
-`make` builds the encoder's views and bit files, the modulator's code streams and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). CI then prints the wall time of every bench run. Other targets: `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture`.
+`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the wall time of every bench run.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make logic-bench`, `make reset-test`, `make flow` | the encoder's bench, its reset test on the RTL and the kit-cell netlist, and the stock OpenROAD flow, as the logic, reset and flow benches run them |
+| `make tester` | the tester procedure on transistors at tt, two mismatch samples at reltol 1e-5, about 21 CPU-minutes, outside CI |
+| `make datasheet RUN=build/signoff/ardivo SPECTRUM=...` | the datasheet's results table and plots from a sign-off run folder |
+| `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration, block benches at every corner, and the layout picture |
 
 ## Blocks
 
@@ -152,6 +168,13 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | ota_open_loop | OTA alone under its φ2 load: gain, GBW, phase margin, second pole, slew, current, saturation | ota_* |
 | phase_gen | non-overlap gap and φ2d window under the estimated phase-line loads | phase_gap, phase_window |
 | bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
+| test_mode | whole circuit entering thermometer mode mid-stream with test_therm, codes 0 to 8 at four cycles each, then back to shaping | test_mode_step_min, test_mode_step_max, test_mode_patterns, test_mode_return, test_mode_residual (tt) |
+| tester | the datasheet's tester procedure at tt on two mismatch samples at reltol 1e-5, each element's weight against the drawn capacitances, run by `make tester` | none, outside CI |
+| model | block runs at the corner and seed (unit capacitances of the extracted array, OTA gain against level, integrator step and settling, frozen-phase .noise), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, shaping_gain (8 mismatch samples), model_step |
+| model_averaged | the period-averaged output mode, from a few held cycles of the integrator and array at codes 0 to 8 | averaged_sndr (stretch) |
+| logic | self-checking SystemVerilog bench of the encoder against its reference model in Icarus | logic_bench |
+| reset | Icarus reset test of the RTL and of the kit-cell netlist | logic_reset |
+| flow | the encoder through the kit's stock OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack |
 
 A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time. The supply bench searches that pole from 0.55 to 0.8.
 
