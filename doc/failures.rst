@@ -180,7 +180,7 @@ The Makefile's sign-off loop skipped only the limits and row files, so after the
 The model's noise deck wrote into the project's root
 ----------------------------------------------------
 
-The model bench runs ngspice from the project's root, and the noise deck's text, taken from the noise bench, ends with the ``wrdata`` lines that write the datasheet's noise spectra. Every model run therefore wrote and overwrote two files in the root. The model's copy of the deck now drops those lines.
+The model bench runs ngspice from the project's root, and the noise deck's text, taken from the noise bench, ends with the ``wrdata`` lines that write the datasheet's noise spectra. Every model run therefore wrote and overwrote two files in the root. The model bench now runs each tool from its own run folder, where those files land.
 
 The averaged-mode deck stops at ss_cold (open)
 ----------------------------------------------

@@ -297,11 +297,16 @@ proc model::own_cpu {} {
 }
 
 # Run a program in the bench folder and return its output, with its CPU time
+# It runs from that folder too, so a file that a deck writes by a bare name stays there.
 proc model::run {name command} {
     set directory $::env(SIGNOFF_DIR)
     set timing [file join $directory $name.time]
     set log [file join $directory $name.log]
-    if {[catch {exec /usr/bin/time -f "%U %S" -o $timing {*}$command >$log 2>@1} message]} {
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec /usr/bin/time -f "%U %S" -o $timing {*}$command >$log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "$name failed: [lindex [split $message \n] 0] (see $log)"
     }
     set channel [open $log r]

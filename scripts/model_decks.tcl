@@ -247,11 +247,6 @@ proc decks::noise {root} {
             append text [walk]
             incr walked
         }
-
-        # Drop the spectra that the datasheet reads, because this deck runs in the project's root
-        if {[string match "wrdata *" $line]} {
-            continue
-        }
         append text $line\n
     }
     if {$dropped == 0 || $walked != 1} {
