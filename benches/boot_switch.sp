@@ -74,494 +74,114 @@ meas tran vout_high find v(out_high) at=130n
 * time from the on edge until the 1.3 V output is within 1 mV of its held level
 let target = vout_high - 1m
 meas tran settle when v(out_high)=$&target rise=1 from=40n
-* worst voltage across any gate oxide over the cycle, gate to drain, source and body
+
+* highest voltage across each gate oxide over the cycle, gate to drain, source and body
 * Gate to body counts only while the device has no channel, because an inverted channel takes the
 * oxide to the source and drain level and the depletion layer holds the rest.
 * The cycle holds the on edge at 40 ns, the off edge at 140 ns and the next on edge at 340 ns.
-let worst = -1
-set worst_place = none
-let across = maximum(abs(v(xstress_low.gate) - v(in_low)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xmain gate to drain"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(stress_low)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xmain gate to source"
-end
-let across = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(stress_low) + v(in_low) - abs(v(stress_low) - v(in_low)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xmain gate to body"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xcharge gate to drain"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xcharge gate to source"
-end
-let across = maximum(abs(v(xstress_low.ground_gate) - v(xstress_low.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground gate to drain"
-end
-let across = maximum(abs(v(xstress_low.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_low.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground_up gate to drain"
-end
-let across = maximum(abs(v(on) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground_up gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_low.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground_down gate to drain"
-end
-let across = maximum(abs(v(on)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xground_down gate to source"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(in_low)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xlift gate to drain"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xlift gate to source"
-end
-let across = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(xstress_low.bottom) + v(in_low) - abs(v(xstress_low.bottom) - v(in_low)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xlift gate to body"
-end
-let across = maximum(abs(v(xstress_low.control) - v(xstress_low.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xpass gate to drain"
-end
-let across = maximum(abs(v(xstress_low.control) - v(xstress_low.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xpass gate to source"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xhold gate to drain"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xhold gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_low.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xkick gate to drain"
-end
-let across = maximum(abs(v(on) - v(xstress_low.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xkick gate to source"
-end
-let across = maximum(abs(v(on)) * ((v(on) - ((v(xstress_low.bottom) + v(xstress_low.control) - abs(v(xstress_low.bottom) - v(xstress_low.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xkick gate to body"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xtrack gate to drain"
-end
-let across = maximum(abs(v(xstress_low.gate) - v(xstress_low.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xtrack gate to source"
-end
-let across = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(xstress_low.bottom) + v(xstress_low.control) - abs(v(xstress_low.bottom) - v(xstress_low.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xtrack gate to body"
-end
-let across = maximum(abs(v(vdd) - v(xstress_low.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xcascode gate to drain"
-end
-let across = maximum(abs(v(vdd) - v(xstress_low.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xcascode gate to source"
-end
-let across = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_low.drop) + v(xstress_low.gate) - abs(v(xstress_low.drop) - v(xstress_low.gate)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xcascode gate to body"
-end
-let across = maximum(abs(v(onb) - v(xstress_low.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xdischarge gate to drain"
-end
-let across = maximum(abs(v(onb)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_low.xdischarge gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(in_mid)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xmain gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(stress_mid)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xmain gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(stress_mid) + v(in_mid) - abs(v(stress_mid) - v(in_mid)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xmain gate to body"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xcharge gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xcharge gate to source"
-end
-let across = maximum(abs(v(xstress_mid.ground_gate) - v(xstress_mid.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_mid.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground_up gate to drain"
-end
-let across = maximum(abs(v(on) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground_up gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_mid.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground_down gate to drain"
-end
-let across = maximum(abs(v(on)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xground_down gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(in_mid)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xlift gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xlift gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(xstress_mid.bottom) + v(in_mid) - abs(v(xstress_mid.bottom) - v(in_mid)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xlift gate to body"
-end
-let across = maximum(abs(v(xstress_mid.control) - v(xstress_mid.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xpass gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.control) - v(xstress_mid.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xpass gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xhold gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xhold gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_mid.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xkick gate to drain"
-end
-let across = maximum(abs(v(on) - v(xstress_mid.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xkick gate to source"
-end
-let across = maximum(abs(v(on)) * ((v(on) - ((v(xstress_mid.bottom) + v(xstress_mid.control) - abs(v(xstress_mid.bottom) - v(xstress_mid.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xkick gate to body"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xtrack gate to drain"
-end
-let across = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xtrack gate to source"
-end
-let across = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(xstress_mid.bottom) + v(xstress_mid.control) - abs(v(xstress_mid.bottom) - v(xstress_mid.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xtrack gate to body"
-end
-let across = maximum(abs(v(vdd) - v(xstress_mid.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xcascode gate to drain"
-end
-let across = maximum(abs(v(vdd) - v(xstress_mid.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xcascode gate to source"
-end
-let across = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_mid.drop) + v(xstress_mid.gate) - abs(v(xstress_mid.drop) - v(xstress_mid.gate)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xcascode gate to body"
-end
-let across = maximum(abs(v(onb) - v(xstress_mid.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xdischarge gate to drain"
-end
-let across = maximum(abs(v(onb)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_mid.xdischarge gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(in_high)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xmain gate to drain"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(stress_high)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xmain gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(stress_high) + v(in_high) - abs(v(stress_high) - v(in_high)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xmain gate to body"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xcharge gate to drain"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xcharge gate to source"
-end
-let across = maximum(abs(v(xstress_high.ground_gate) - v(xstress_high.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground gate to drain"
-end
-let across = maximum(abs(v(xstress_high.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_high.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground_up gate to drain"
-end
-let across = maximum(abs(v(on) - v(vdd)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground_up gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_high.ground_gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground_down gate to drain"
-end
-let across = maximum(abs(v(on)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xground_down gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(in_high)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xlift gate to drain"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xlift gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(xstress_high.bottom) + v(in_high) - abs(v(xstress_high.bottom) - v(in_high)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xlift gate to body"
-end
-let across = maximum(abs(v(xstress_high.control) - v(xstress_high.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xpass gate to drain"
-end
-let across = maximum(abs(v(xstress_high.control) - v(xstress_high.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xpass gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.top)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xhold gate to drain"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xhold gate to source"
-end
-let across = maximum(abs(v(on) - v(xstress_high.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xkick gate to drain"
-end
-let across = maximum(abs(v(on) - v(xstress_high.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xkick gate to source"
-end
-let across = maximum(abs(v(on)) * ((v(on) - ((v(xstress_high.bottom) + v(xstress_high.control) - abs(v(xstress_high.bottom) - v(xstress_high.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xkick gate to body"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.control)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xtrack gate to drain"
-end
-let across = maximum(abs(v(xstress_high.gate) - v(xstress_high.bottom)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xtrack gate to source"
-end
-let across = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(xstress_high.bottom) + v(xstress_high.control) - abs(v(xstress_high.bottom) - v(xstress_high.control)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xtrack gate to body"
-end
-let across = maximum(abs(v(vdd) - v(xstress_high.gate)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xcascode gate to drain"
-end
-let across = maximum(abs(v(vdd) - v(xstress_high.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xcascode gate to source"
-end
-let across = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_high.drop) + v(xstress_high.gate) - abs(v(xstress_high.drop) - v(xstress_high.gate)))/2)) lt 0.3))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xcascode gate to body"
-end
-let across = maximum(abs(v(onb) - v(xstress_high.drop)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xdischarge gate to drain"
-end
-let across = maximum(abs(v(onb)))
-if across > worst
-  let worst = across
-  set worst_place = "xstress_high.xdischarge gate to source"
-end
-* every gate must be discharged late in the off phase, or the switch has latched on
-let off_worst = -1
+let low_xmain_drain = maximum(abs(v(xstress_low.gate) - v(in_low)))
+let low_xmain_source = maximum(abs(v(xstress_low.gate) - v(stress_low)))
+let low_xmain_body = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(stress_low) + v(in_low) - abs(v(stress_low) - v(in_low)))/2)) lt 0.3))
+let low_xcharge_drain = maximum(abs(v(xstress_low.gate) - v(vdd)))
+let low_xcharge_source = maximum(abs(v(xstress_low.gate) - v(xstress_low.top)))
+let low_xground_drain = maximum(abs(v(xstress_low.ground_gate) - v(xstress_low.bottom)))
+let low_xground_source = maximum(abs(v(xstress_low.ground_gate)))
+let low_xground_up_drain = maximum(abs(v(on) - v(xstress_low.ground_gate)))
+let low_xground_up_source = maximum(abs(v(on) - v(vdd)))
+let low_xground_down_drain = maximum(abs(v(on) - v(xstress_low.ground_gate)))
+let low_xground_down_source = maximum(abs(v(on)))
+let low_xlift_drain = maximum(abs(v(xstress_low.gate) - v(in_low)))
+let low_xlift_source = maximum(abs(v(xstress_low.gate) - v(xstress_low.bottom)))
+let low_xlift_body = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(xstress_low.bottom) + v(in_low) - abs(v(xstress_low.bottom) - v(in_low)))/2)) lt 0.3))
+let low_xpass_drain = maximum(abs(v(xstress_low.control) - v(xstress_low.top)))
+let low_xpass_source = maximum(abs(v(xstress_low.control) - v(xstress_low.gate)))
+let low_xhold_drain = maximum(abs(v(xstress_low.gate) - v(xstress_low.top)))
+let low_xhold_source = maximum(abs(v(xstress_low.gate) - v(xstress_low.control)))
+let low_xkick_drain = maximum(abs(v(on) - v(xstress_low.control)))
+let low_xkick_source = maximum(abs(v(on) - v(xstress_low.bottom)))
+let low_xkick_body = maximum(abs(v(on)) * ((v(on) - ((v(xstress_low.bottom) + v(xstress_low.control) - abs(v(xstress_low.bottom) - v(xstress_low.control)))/2)) lt 0.3))
+let low_xtrack_drain = maximum(abs(v(xstress_low.gate) - v(xstress_low.control)))
+let low_xtrack_source = maximum(abs(v(xstress_low.gate) - v(xstress_low.bottom)))
+let low_xtrack_body = maximum(abs(v(xstress_low.gate)) * ((v(xstress_low.gate) - ((v(xstress_low.bottom) + v(xstress_low.control) - abs(v(xstress_low.bottom) - v(xstress_low.control)))/2)) lt 0.3))
+let low_xcascode_drain = maximum(abs(v(vdd) - v(xstress_low.gate)))
+let low_xcascode_source = maximum(abs(v(vdd) - v(xstress_low.drop)))
+let low_xcascode_body = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_low.drop) + v(xstress_low.gate) - abs(v(xstress_low.drop) - v(xstress_low.gate)))/2)) lt 0.3))
+let low_xdischarge_drain = maximum(abs(v(onb) - v(xstress_low.drop)))
+let low_xdischarge_source = maximum(abs(v(onb)))
+let mid_xmain_drain = maximum(abs(v(xstress_mid.gate) - v(in_mid)))
+let mid_xmain_source = maximum(abs(v(xstress_mid.gate) - v(stress_mid)))
+let mid_xmain_body = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(stress_mid) + v(in_mid) - abs(v(stress_mid) - v(in_mid)))/2)) lt 0.3))
+let mid_xcharge_drain = maximum(abs(v(xstress_mid.gate) - v(vdd)))
+let mid_xcharge_source = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.top)))
+let mid_xground_drain = maximum(abs(v(xstress_mid.ground_gate) - v(xstress_mid.bottom)))
+let mid_xground_source = maximum(abs(v(xstress_mid.ground_gate)))
+let mid_xground_up_drain = maximum(abs(v(on) - v(xstress_mid.ground_gate)))
+let mid_xground_up_source = maximum(abs(v(on) - v(vdd)))
+let mid_xground_down_drain = maximum(abs(v(on) - v(xstress_mid.ground_gate)))
+let mid_xground_down_source = maximum(abs(v(on)))
+let mid_xlift_drain = maximum(abs(v(xstress_mid.gate) - v(in_mid)))
+let mid_xlift_source = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.bottom)))
+let mid_xlift_body = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(xstress_mid.bottom) + v(in_mid) - abs(v(xstress_mid.bottom) - v(in_mid)))/2)) lt 0.3))
+let mid_xpass_drain = maximum(abs(v(xstress_mid.control) - v(xstress_mid.top)))
+let mid_xpass_source = maximum(abs(v(xstress_mid.control) - v(xstress_mid.gate)))
+let mid_xhold_drain = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.top)))
+let mid_xhold_source = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.control)))
+let mid_xkick_drain = maximum(abs(v(on) - v(xstress_mid.control)))
+let mid_xkick_source = maximum(abs(v(on) - v(xstress_mid.bottom)))
+let mid_xkick_body = maximum(abs(v(on)) * ((v(on) - ((v(xstress_mid.bottom) + v(xstress_mid.control) - abs(v(xstress_mid.bottom) - v(xstress_mid.control)))/2)) lt 0.3))
+let mid_xtrack_drain = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.control)))
+let mid_xtrack_source = maximum(abs(v(xstress_mid.gate) - v(xstress_mid.bottom)))
+let mid_xtrack_body = maximum(abs(v(xstress_mid.gate)) * ((v(xstress_mid.gate) - ((v(xstress_mid.bottom) + v(xstress_mid.control) - abs(v(xstress_mid.bottom) - v(xstress_mid.control)))/2)) lt 0.3))
+let mid_xcascode_drain = maximum(abs(v(vdd) - v(xstress_mid.gate)))
+let mid_xcascode_source = maximum(abs(v(vdd) - v(xstress_mid.drop)))
+let mid_xcascode_body = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_mid.drop) + v(xstress_mid.gate) - abs(v(xstress_mid.drop) - v(xstress_mid.gate)))/2)) lt 0.3))
+let mid_xdischarge_drain = maximum(abs(v(onb) - v(xstress_mid.drop)))
+let mid_xdischarge_source = maximum(abs(v(onb)))
+let high_xmain_drain = maximum(abs(v(xstress_high.gate) - v(in_high)))
+let high_xmain_source = maximum(abs(v(xstress_high.gate) - v(stress_high)))
+let high_xmain_body = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(stress_high) + v(in_high) - abs(v(stress_high) - v(in_high)))/2)) lt 0.3))
+let high_xcharge_drain = maximum(abs(v(xstress_high.gate) - v(vdd)))
+let high_xcharge_source = maximum(abs(v(xstress_high.gate) - v(xstress_high.top)))
+let high_xground_drain = maximum(abs(v(xstress_high.ground_gate) - v(xstress_high.bottom)))
+let high_xground_source = maximum(abs(v(xstress_high.ground_gate)))
+let high_xground_up_drain = maximum(abs(v(on) - v(xstress_high.ground_gate)))
+let high_xground_up_source = maximum(abs(v(on) - v(vdd)))
+let high_xground_down_drain = maximum(abs(v(on) - v(xstress_high.ground_gate)))
+let high_xground_down_source = maximum(abs(v(on)))
+let high_xlift_drain = maximum(abs(v(xstress_high.gate) - v(in_high)))
+let high_xlift_source = maximum(abs(v(xstress_high.gate) - v(xstress_high.bottom)))
+let high_xlift_body = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(xstress_high.bottom) + v(in_high) - abs(v(xstress_high.bottom) - v(in_high)))/2)) lt 0.3))
+let high_xpass_drain = maximum(abs(v(xstress_high.control) - v(xstress_high.top)))
+let high_xpass_source = maximum(abs(v(xstress_high.control) - v(xstress_high.gate)))
+let high_xhold_drain = maximum(abs(v(xstress_high.gate) - v(xstress_high.top)))
+let high_xhold_source = maximum(abs(v(xstress_high.gate) - v(xstress_high.control)))
+let high_xkick_drain = maximum(abs(v(on) - v(xstress_high.control)))
+let high_xkick_source = maximum(abs(v(on) - v(xstress_high.bottom)))
+let high_xkick_body = maximum(abs(v(on)) * ((v(on) - ((v(xstress_high.bottom) + v(xstress_high.control) - abs(v(xstress_high.bottom) - v(xstress_high.control)))/2)) lt 0.3))
+let high_xtrack_drain = maximum(abs(v(xstress_high.gate) - v(xstress_high.control)))
+let high_xtrack_source = maximum(abs(v(xstress_high.gate) - v(xstress_high.bottom)))
+let high_xtrack_body = maximum(abs(v(xstress_high.gate)) * ((v(xstress_high.gate) - ((v(xstress_high.bottom) + v(xstress_high.control) - abs(v(xstress_high.bottom) - v(xstress_high.control)))/2)) lt 0.3))
+let high_xcascode_drain = maximum(abs(v(vdd) - v(xstress_high.gate)))
+let high_xcascode_source = maximum(abs(v(vdd) - v(xstress_high.drop)))
+let high_xcascode_body = maximum(abs(v(vdd)) * ((v(vdd) - ((v(xstress_high.drop) + v(xstress_high.gate) - abs(v(xstress_high.drop) - v(xstress_high.gate)))/2)) lt 0.3))
+let high_xdischarge_drain = maximum(abs(v(onb) - v(xstress_high.drop)))
+let high_xdischarge_source = maximum(abs(v(onb)))
+
+* gate of every switch late in the off phase
+let off_low = -1
+let off_mid = -1
+let off_high = -1
 meas tran off_low find v(xstress_low.gate) at=330n
 meas tran off_mid find v(xstress_mid.gate) at=330n
 meas tran off_high find v(xstress_high.gate) at=330n
-let off_worst = off_low
-if off_mid > off_worst
-  let off_worst = off_mid
-end
-if off_high > off_worst
-  let off_worst = off_high
-end
-echo "boot_switch: highest gate late in the off phase $&off_worst V"
-
 let supply = v(vdd)[0]
-echo "boot_switch: worst oxide voltage $&worst V at $worst_place"
 
-let passed = 1
-if worst <= 0
-  let passed = 0
-end
-if off_worst < -0.5 or off_worst > 0.1
-  echo "boot_switch: a gate is not discharged in the off phase"
-  let passed = 0
-end
-if vin_low < 0 or vout_low < 0 or vin_mid < 0 or vout_mid < 0
-  let passed = 0
-end
-if vin_high < 0 or vout_high < 0 or settle < 0
-  let passed = 0
-end
-if passed
-  let ron_0v5 = (vin_low - vout_low) / (vout_low / 100k)
-  let ron_0v9 = (vin_mid - vout_mid) / (vout_mid / 100k)
-  let ron_1v3 = (vin_high - vout_high) / (vout_high / 100k)
-  let settle_ns = (settle - 40n) * 1e9
-  echo "ron_0v5 = $&ron_0v5"
-  echo "ron_0v9 = $&ron_0v9"
-  echo "ron_1v3 = $&ron_1v3"
-  echo "settle_ns = $&settle_ns"
-  let headroom = supply - worst
-  echo "max_oxide_v = $&worst"
-  echo "vdd_v = $&supply"
-  echo "oxide_headroom_v = $&headroom"
-else
-  echo "boot_switch: a measure failed, no figure printed"
-end
+* write every oxide and level for the post script
+set numdgt=12
+print low_xmain_drain low_xmain_source low_xmain_body low_xcharge_drain low_xcharge_source low_xground_drain low_xground_source low_xground_up_drain low_xground_up_source low_xground_down_drain low_xground_down_source low_xlift_drain low_xlift_source low_xlift_body low_xpass_drain low_xpass_source low_xhold_drain low_xhold_source low_xkick_drain low_xkick_source low_xkick_body low_xtrack_drain low_xtrack_source low_xtrack_body low_xcascode_drain low_xcascode_source low_xcascode_body low_xdischarge_drain low_xdischarge_source > boot_oxide.txt
+print mid_xmain_drain mid_xmain_source mid_xmain_body mid_xcharge_drain mid_xcharge_source mid_xground_drain mid_xground_source mid_xground_up_drain mid_xground_up_source mid_xground_down_drain mid_xground_down_source mid_xlift_drain mid_xlift_source mid_xlift_body mid_xpass_drain mid_xpass_source mid_xhold_drain mid_xhold_source mid_xkick_drain mid_xkick_source mid_xkick_body mid_xtrack_drain mid_xtrack_source mid_xtrack_body mid_xcascode_drain mid_xcascode_source mid_xcascode_body mid_xdischarge_drain mid_xdischarge_source >> boot_oxide.txt
+print high_xmain_drain high_xmain_source high_xmain_body high_xcharge_drain high_xcharge_source high_xground_drain high_xground_source high_xground_up_drain high_xground_up_source high_xground_down_drain high_xground_down_source high_xlift_drain high_xlift_source high_xlift_body high_xpass_drain high_xpass_source high_xhold_drain high_xhold_source high_xkick_drain high_xkick_source high_xkick_body high_xtrack_drain high_xtrack_source high_xtrack_body high_xcascode_drain high_xcascode_source high_xcascode_body high_xdischarge_drain high_xdischarge_source >> boot_oxide.txt
+print vin_low vout_low vin_mid vout_mid vin_high vout_high settle off_low off_mid off_high supply > boot_switch.txt
 .endc
 
 .end

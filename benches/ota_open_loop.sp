@@ -79,102 +79,32 @@ set failed = 0
 
 * operating point at mid-scale
 op
-let current = -i(vsupply_ota) * 1e6
-set current = "$&current"
+let current_ua = -i(vsupply_ota) * 1e6
 let outcm = (v(outp) + v(outn))/2
 echo "ota_open_loop: mid-scale outputs at $&outcm V, vcmfb at $&v(vcmfb) V, vbp at $&v(vbp) V"
 if abs(outcm - 0.9) > 10m
   echo "ota_open_loop: the outputs are not at 0.9 V in the mid-scale operating point"
   set failed = 1
 end
+set numdgt=12
+print current_ua > ota_open_loop.txt
 
 * saturation margin of every device at mid-scale
-set saturation_mid = 1000
-let margin = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xtail
-end
-let margin = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xinp
-end
-let margin = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xinn
-end
-let margin = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xshift1_3
-end
-let margin = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xshift2_3
-end
-let margin = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xshift3_3
-end
-let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xloadp
-end
-let margin = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xloadn
-end
-let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xdrivep
-end
-let margin = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xdriven
-end
-let margin = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xcasp
-end
-let margin = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xcasn
-end
-let margin = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xsourcep
-end
-let margin = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_mid
-  set saturation_mid = $margin
-  set saturation_mid_device = xsourcen
-end
-echo "ota_open_loop: least saturation margin at mid-scale $saturation_mid V, $saturation_mid_device"
+let xtail = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let xinp = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let xinn = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let xshift1_3 = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xshift2_3 = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xshift3_3 = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xloadp = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xloadn = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xdrivep = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xdriven = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xcasp = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xcasn = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xsourcep = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
+let xsourcen = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
+print xtail xinp xinn xshift1_3 xshift2_3 xshift3_3 xloadp xloadn xdrivep xdriven xcasp xcasn xsourcep xsourcen > ota_saturation_mid.txt
 
 * open-loop gain at mid-scale
 ac dec 40 1 1g
@@ -207,113 +137,37 @@ let phase_margin = 180 + loop_phase
 let unity_margin = 180 + phase_at_unity
 let p2 = second_pole / 1e6
 echo "ota_open_loop: phase margin $&unity_margin deg with unity feedback, 135 deg of lag at $&p2 MHz"
-set dc_gain = "$&dc_gain"
-set gbw = "$&gbw"
-set phase_margin = "$&phase_margin"
-set p2 = "$&p2"
+print dc_gain gbw phase_margin p2 >> ota_open_loop.txt
 
 * gain of each output 0.35 V either side of 0.9 V, both signs of the offset
-* Each side is read on its own, so the worse of the two outputs at each level is kept.
-set plus_worst = 1000
-set minus_worst = 1000
-set saturation_swing = 1000
+* Each side is read on its own, and the post script keeps the worse output at each level.
 foreach offset 0.7 -0.7
+  if $offset > 0
+    set swing_file = ota_swing_plus.txt
+  else
+    set swing_file = ota_swing_minus.txt
+  end
   alterparam vod = $offset
   reset
   op
   let level_p = v(outp)
   let level_n = v(outn)
-  set level_p = "$&level_p"
-  set level_n = "$&level_n"
-  echo "ota_open_loop: outputs at $level_p V and $level_n V"
-  if abs(abs($level_p - $level_n) - 0.7) > 1m
-    echo "ota_open_loop: the outputs did not reach 0.35 V either side of 0.9 V"
-    set failed = 1
-  end
-let margin = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xtail
-end
-let margin = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xinp
-end
-let margin = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xinn
-end
-let margin = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xshift1_3
-end
-let margin = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xshift2_3
-end
-let margin = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xshift3_3
-end
-let margin = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xloadp
-end
-let margin = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xloadn
-end
-let margin = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xdrivep
-end
-let margin = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xdriven
-end
-let margin = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xcasp
-end
-let margin = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xcasn
-end
-let margin = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xsourcep
-end
-let margin = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
-set margin = "$&margin"
-if $margin < $saturation_swing
-  set saturation_swing = $margin
-  set saturation_swing_device = xsourcen
-end
+  echo "ota_open_loop: outputs at $&level_p V and $&level_n V"
+let xtail = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let xinp = abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let xinn = abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let xshift1_3 = abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift1_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xshift2_3 = abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift2_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xshift3_3 = abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xshift3_3.msky130_fd_pr__pfet_01v8[vdsat])
+let xloadp = abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xloadn = abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xdrivep = abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xdriven = abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xcasp = abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xcasn = abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let xsourcep = abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcep.msky130_fd_pr__pfet_01v8[vdsat])
+let xsourcen = abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsourcen.msky130_fd_pr__pfet_01v8[vdsat])
+  print level_p level_n xtail xinp xinn xshift1_3 xshift2_3 xshift3_3 xloadp xloadn xdrivep xdriven xcasp xcasn xsourcep xsourcen > $swing_file
   ac dec 10 1 100
   let side_p = db(2 * v(outp) / v(inp, inn))
   let side_n = db(2 * v(outn) / v(inp, inn))
@@ -325,28 +179,8 @@ end
     set failed = 1
   end
   echo "ota_open_loop: offset $offset V, gain $&gain_p dB on outp and $&gain_n dB on outn"
-  if $level_p > 0.9
-    let gain_high = gain_p
-    let gain_low = gain_n
-  else
-    let gain_high = gain_n
-    let gain_low = gain_p
-  end
-  if gain_high < $plus_worst
-    set plus_worst = "$&gain_high"
-  end
-  if gain_low < $minus_worst
-    set minus_worst = "$&gain_low"
-  end
+  print gain_p gain_n >> $swing_file
 end
-echo "ota_open_loop: least saturation margin at 0.35 V either side $saturation_swing V, $saturation_swing_device"
-set plus_gain = $plus_worst
-set minus_gain = $minus_worst
-let saturation_mv = $saturation_mid * 1000
-if $saturation_swing < $saturation_mid
-  let saturation_mv = $saturation_swing * 1000
-end
-set saturation_mv = "$&saturation_mv"
 
 * slew of each side, from the 30% to the 70% point of a step that moves each output by 0.4 V
 * The input edge kicks the outputs the wrong way through CF first, so the peak derivative is not used.
@@ -357,7 +191,8 @@ reset
 alter cdrivep 1p
 alter cdriven 1p
 tran 0.05n 120n
-set slew = 1e9
+let rate_slew_outp = -1
+let rate_slew_outn = -1
 foreach side slew_outp slew_outn
   let start = -1000
   let finish = -1000
@@ -372,26 +207,18 @@ foreach side slew_outp slew_outn
   if start < -999 or finish < -999 or t_low < 0 or t_high <= t_low
     set failed = 1
   else
-    let rate = abs(high - low) / (t_high - t_low) / 1e6
-    echo "ota_open_loop: $side moves to $&finish V from $&start V at $&rate V/us"
-    if rate < $slew
-      set slew = "$&rate"
-    end
+    let rate_$side = abs(high - low) / (t_high - t_low) / 1e6
+    echo "ota_open_loop: $side moves to $&finish V from $&start V"
   end
 end
+print rate_slew_outp rate_slew_outn > ota_slew.txt
 
+* Tell the post script whether every measure succeeded
 if $failed
-  echo "ota_open_loop: a measure failed, no figure printed"
+  echo "ota_open_loop: a measure failed"
+  echo "measures_passed = 0" > ota_checks.txt
 else
-  echo "dc_gain_db = $dc_gain"
-  echo "gbw_mhz = $gbw"
-  echo "pm_deg = $phase_margin"
-  echo "second_pole_mhz = $p2"
-  echo "gain_db_at_plus_0v35 = $plus_gain"
-  echo "gain_db_at_minus_0v35 = $minus_gain"
-  echo "current_ua = $current"
-  echo "slew_v_per_us = $slew"
-  echo "saturation_mv = $saturation_mv"
+  echo "measures_passed = 1" > ota_checks.txt
 end
 .endc
 

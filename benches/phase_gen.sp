@@ -61,41 +61,8 @@ meas tran p1d_rise when v(p1d)=half rise=1 td=window_f
 let period_end = rise_edge + 325.52n
 meas tran supply_avg avg i(vdd) from=rise_edge to=period_end
 
-* Check every measure before printing
-let found = 1
-if p1_fall < 0 or p1d_fall < 0 or p2_rise < 0 or p2d_rise < 0
-  let found = 0
-end
-if p2_fall < 0 or p2d_fall < 0 or p1_rise < 0 or p1d_rise < 0
-  let found = 0
-end
-if supply_avg > 0
-  let found = 0
-end
-
-* Gaps of the four pairs at both changes
-let gap_a = p2_rise - p1d_fall
-let gap_b = p2_rise - p1_fall
-let gap_c = p2d_rise - p1d_fall
-let gap_d = p2d_rise - p1_fall
-let gap_e = p1_rise - p2d_fall
-let gap_f = p1_rise - p2_fall
-let gap_g = p1d_rise - p2d_fall
-let gap_h = p1d_rise - p2_fall
-let gap_min = min(vecmin(gap_a), vecmin(gap_b))
-let gap_min = min(gap_min, min(gap_c, gap_d))
-let gap_min = min(gap_min, min(gap_e, gap_f))
-let gap_min = min(gap_min, min(gap_g, gap_h))
-let gap_min_ns = gap_min*1e9
-let p2d_to_p2_fall_ns = (p2_fall - p2d_rise)*1e9
-let current_ua = -supply_avg*1e6
-let p1_to_p1d_ns = (p1d_fall - p1_fall)*1e9
-let p2_to_p2d_ns = (p2d_fall - p2_fall)*1e9
-if found > 0
-  print p1_to_p1d_ns p2_to_p2d_ns
-  print gap_min_ns p2d_to_p2_fall_ns current_ua
-else
-  echo "phase_gen: a measure failed, no figures printed"
-end
+* Write every edge for the post script, which checks and times them
+set numdgt=12
+print p1_fall p1d_fall p2_rise p2d_rise p2_fall p2d_fall p1_rise p1d_rise supply_avg > phase_gen_edges.txt
 .endc
 .end

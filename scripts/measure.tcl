@@ -703,3 +703,173 @@ proc measure::cycle_averages {times values first_read period count} {
     }
     return $averages
 }
+
+# Read the name = value lines that a deck prints into a file
+proc measure::read_values {path} {
+    if {![file readable $path]} {
+        error "no value file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path line $number is not a name = number line: '[string trim $line]'"
+        }
+        if {[dict exists $values $name]} {
+            error "$path holds $name twice"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path holds no value"
+    }
+    return $values
+}
+
+# Named values from a value dictionary, every one of them present
+proc measure::pick {values names} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no value $name"
+        }
+        lappend result $name [dict get $values $name]
+    }
+    return $result
+}
+
+# Smallest of a list of names and values, as name and value
+proc measure::least {values} {
+    set best {}
+    set best_value {}
+    foreach {name value} $values {
+        if {![string is double -strict $value]} {
+            error "$name holds '$value', not a number"
+        }
+        if {$best eq {} || $value < $best_value} {
+            set best $name
+            set best_value $value
+        }
+    }
+    if {$best eq {}} {
+        error "no value to pick from"
+    }
+    return [list $best $best_value]
+}
+
+# Largest of a list of names and values, as name and value
+proc measure::most {values} {
+    set negated {}
+    foreach {name value} $values {
+        if {![string is double -strict $value]} {
+            error "$name holds '$value', not a number"
+        }
+        lappend negated $name [expr {-$value}]
+    }
+    lassign [least $negated] name value
+    return [list $name [expr {-$value}]]
+}
+
+# Non-overlap gaps and windows of the four clock phases, from the times
+# at which each phase crosses half the supply. Each gap runs from the fall
+# of one phase to the rise of a phase of the other pair.
+proc measure::phase_timing {edges} {
+    set names {p1_fall p1d_fall p2_rise p2d_rise p2_fall p2d_fall p1_rise p1d_rise}
+    foreach {name time} [pick $edges $names] {
+        if {![string is double -strict $time] || $time <= 0} {
+            error "the $name edge was not found"
+        }
+        set $name $time
+    }
+    set gaps {}
+    foreach rise {p2_rise p2d_rise} {
+        foreach fall {p1d_fall p1_fall} {
+            lappend gaps "$fall to $rise" [expr {[set $rise] - [set $fall]}]
+        }
+    }
+    foreach rise {p1_rise p1d_rise} {
+        foreach fall {p2d_fall p2_fall} {
+            lappend gaps "$fall to $rise" [expr {[set $rise] - [set $fall]}]
+        }
+    }
+    lassign [least $gaps] place gap
+    return [dict create \
+        gap_min_ns [expr {$gap * 1e9}] \
+        gap_place $place \
+        p2d_to_p2_fall_ns [expr {($p2_fall - $p2d_rise) * 1e9}] \
+        p1_to_p1d_ns [expr {($p1d_fall - $p1_fall) * 1e9}] \
+        p2_to_p2d_ns [expr {($p2d_fall - $p2_fall) * 1e9}]]
+}
+
+# Place of a boot switch oxide named as SWITCH_DEVICE_TERMINAL
+proc measure::oxide_place {name} {
+    if {![regexp {^(low|mid|high)_(x\w+)_(drain|source|body)$} $name -> switch device terminal]} {
+        error "'$name' names no boot switch oxide"
+    }
+    return "xstress_$switch.$device gate to $terminal"
+}
+
+# Worst oxide voltage of every boot switch device, as place and voltage
+proc measure::worst_oxide {values} {
+    if {[dict size $values] == 0} {
+        error "no oxide voltage"
+    }
+    dict for {name value} $values {
+        oxide_place $name
+        if {![string is double -strict $value] || $value < 0} {
+            error "$name holds '$value', not an oxide voltage"
+        }
+    }
+    lassign [most $values] name value
+    if {$value <= 0} {
+        error "no oxide sees a voltage"
+    }
+    return [list [oxide_place $name] $value]
+}
+
+# Worst gains of the two outputs at a differential swing
+# Each swing gives both output levels and both gains, and the gain of the
+# output above mid-scale counts for the rising side, the other one for the
+# falling side. Returns the least of each side.
+proc measure::swing_gains {swings middle} {
+    set rising {}
+    set falling {}
+    set index 0
+    foreach swing $swings {
+        lassign [pick $swing {level_p level_n gain_p gain_n}] - level_p - level_n - gain_p - gain_n
+        if {($level_p - $middle) * ($level_n - $middle) >= 0} {
+            error "swing $index does not put the outputs either side of $middle V"
+        }
+        if {$level_p > $middle} {
+            lappend rising $index $gain_p
+            lappend falling $index $gain_n
+        } else {
+            lappend rising $index $gain_n
+            lappend falling $index $gain_p
+        }
+        incr index
+    }
+    return [list [lindex [least $rising] 1] [lindex [least $falling] 1]]
+}
+
+# Time and supply at which a current settles into a band around its mean
+# over a final window, the last entry into the band. The current must start
+# outside the band, or it was not started from rest.
+proc measure::current_entry {times currents supply first last fraction} {
+    set final [time_average $times $currents $first $last]
+    if {$final <= 0} {
+        error "no final current"
+    }
+    set entry [band_entry $times $currents $final [expr {$fraction * $final}] 1]
+    if {$entry <= [lindex $times 0]} {
+        error "the current never leaves its band"
+    }
+    return [list $final $entry [value_at $times $supply $entry]]
+}

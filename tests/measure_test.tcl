@@ -262,4 +262,86 @@ check "settled level of a rising decay" {[near [measure::settled_level $rising 0
 check "a flat window reads its level" {[near [measure::settled_level {0.2 0.2 0.2 0.2} 0 4] 0.2 1e-12]}
 check "three samples are refused" {[fails {measure::settled_level $decay 0 3}]}
 
+# Value files
+set values [measure::read_values [file join $cases values_good.txt]]
+check "value file reads names and numbers" {[dict get $values unity] == 2.6554e7 && [dict get $values margin] == -0.015}
+check "missing value file fails" {[fails {measure::read_values [file join $cases no_such_values.txt]}]}
+check "garbled value fails" {[fails {measure::read_values [file join $cases values_garbled.txt]}]}
+check "a name given twice fails" {[fails {measure::read_values [file join $cases values_twice.txt]}]}
+check "a line without = fails" {[fails {measure::read_values [file join $cases values_no_equals.txt]}]}
+check "an empty value file fails" {[fails {measure::read_values [file join $cases values_empty.txt]}]}
+check "pick keeps the order asked" {[measure::pick $values {margin gain}] eq {margin -1.500000000000e-02 gain 8.591300000000e+01}}
+check "pick of a missing name fails" {[fails {measure::pick $values {gain slew}}]}
+
+# Least and most, in both orders
+check "least of a falling list" {[measure::least {a 3.0 b 2.0 c 1.5}] eq {c 1.5}}
+check "least of a rising list" {[measure::least {c 1.5 b 2.0 a 3.0}] eq {c 1.5}}
+check "least of negative values" {[measure::least {a -0.2 b -0.5}] eq {b -0.5}}
+check "most of a rising list" {[measure::most {a 1.0 b 2.0 c 2.5}] eq {c 2.5}}
+check "most of a falling list" {[measure::most {c 2.5 b 2.0 a 1.0}] eq {c 2.5}}
+check "least of nothing fails" {[fails {measure::least {}}]}
+check "least of a word fails" {[fails {measure::least {a 1.0 b nan-ish}}]}
+check "most of a word fails" {[fails {measure::most {a 1.0 b --}}]}
+
+# Phase gaps, 4 ns at every pair and one pair closer at each change
+proc phase_edges {changes} {
+    set edges [dict create p1_fall 100e-9 p1d_fall 101e-9 p2_rise 105e-9 p2d_rise 106e-9 \
+        p2_fall 260e-9 p2d_fall 261e-9 p1_rise 265e-9 p1d_rise 266e-9]
+    return [dict merge $edges $changes]
+}
+set timing [measure::phase_timing [phase_edges {p1d_fall 103.5e-9}]]
+check "gap of 1.5 ns at the sample phase's end" {[near [dict get $timing gap_min_ns] 1.5 1e-9] && [dict get $timing gap_place] eq "p1d_fall to p2_rise"}
+set timing [measure::phase_timing [phase_edges {p1d_fall 103.5e-9 p2d_fall 263e-9}]]
+check "gap of 2 ns at the transfer phase's end is larger" {[near [dict get $timing gap_min_ns] 1.5 1e-9]}
+set timing [measure::phase_timing [phase_edges {p1d_fall 103e-9 p2d_fall 263.5e-9}]]
+check "gap of 1.5 ns at the transfer phase's end" {[near [dict get $timing gap_min_ns] 1.5 1e-9] && [dict get $timing gap_place] eq "p2d_fall to p1_rise"}
+set timing [measure::phase_timing [phase_edges {p2_rise 104e-9 p2d_rise 107e-9}]]
+check "gap from the early phase's rise" {[near [dict get $timing gap_min_ns] 3 1e-9] && [dict get $timing gap_place] eq "p1d_fall to p2_rise"}
+check "window from p2d rise to p2 fall" {[near [dict get $timing p2d_to_p2_fall_ns] 153 1e-9]}
+check "delays of the late phases" {[near [dict get $timing p1_to_p1d_ns] 1 1e-9] && [near [dict get $timing p2_to_p2d_ns] 1 1e-9]}
+set timing [measure::phase_timing [phase_edges {p1_rise 260e-9}]]
+check "an overlap reads negative" {[near [dict get $timing gap_min_ns] -1 1e-9]}
+check "a failed edge fails" {[fails {measure::phase_timing [phase_edges {p2d_rise -1}]}]}
+check "a missing edge fails" {[fails {measure::phase_timing [dict remove [phase_edges {}] p1d_rise]}]}
+
+# Worst boot switch oxide, in both orders
+check "oxide place from its name" {[measure::oxide_place mid_xground_up_source] eq "xstress_mid.xground_up gate to source"}
+check "worst oxide, largest last" {[measure::worst_oxide {low_xmain_drain 1.80 mid_xhold_body 1.90 high_xground_source 2.01}] eq {{xstress_high.xground gate to source} 2.01}}
+check "worst oxide, largest first" {[measure::worst_oxide {high_xground_source 2.01 mid_xhold_body 1.90 low_xmain_drain 1.80}] eq {{xstress_high.xground gate to source} 2.01}}
+check "an unknown oxide name fails" {[fails {measure::worst_oxide {low_xmain_gate 1.8}}]}
+check "an oxide at 0 V is kept" {[measure::worst_oxide {low_xmain_body 0 low_xmain_source 1.8}] eq {{xstress_low.xmain gate to source} 1.8}}
+check "a negative oxide voltage fails" {[fails {measure::worst_oxide {low_xmain_drain 1.8 low_xmain_source -0.1}}]}
+check "every oxide at 0 V fails" {[fails {measure::worst_oxide {low_xmain_drain 0 low_xmain_source 0}}]}
+check "no oxide fails" {[fails {measure::worst_oxide {}}]}
+
+# Swing gains, each output above mid-scale once
+set swing_plus {level_p 1.25 level_n 0.55 gain_p 82.0 gain_n 87.0}
+set swing_minus {level_p 0.55 level_n 1.25 gain_p 88.0 gain_n 81.5}
+check "rising and falling gains" {[measure::swing_gains [list $swing_plus $swing_minus] 0.9] eq {81.5 87.0}}
+check "rising and falling gains in the other order" {[measure::swing_gains [list $swing_minus $swing_plus] 0.9] eq {81.5 87.0}}
+set swing_low {level_p 1.25 level_n 0.55 gain_p 80.0 gain_n 86.0}
+check "the rising gain of the positive swing" {[measure::swing_gains [list $swing_low $swing_minus] 0.9] eq {80.0 86.0}}
+check "outputs on one side fail" {[fails {measure::swing_gains [list {level_p 1.0 level_n 0.95 gain_p 80 gain_n 80}] 0.9}]}
+check "a missing gain fails" {[fails {measure::swing_gains [list {level_p 1.25 level_n 0.55 gain_p 80}] 0.9}]}
+
+# Current entry into a 2 % band, rising to 1 uA at 5 us on a supply of 0.2 V/us
+set entry_times {}
+set entry_currents {}
+set entry_supply {}
+for {set k 0} {$k <= 100} {incr k} {
+    set t [expr {$k * 0.1e-6}]
+    lappend entry_times $t
+    lappend entry_currents [expr {1e-6 * min(1.0, $t / 5e-6)}]
+    lappend entry_supply [expr {0.2e6 * $t}]
+}
+lassign [measure::current_entry $entry_times $entry_currents $entry_supply 8e-6 9.9e-6 0.02] final entry supply
+check "final current is 1 uA" {[near $final 1e-6 1e-15]}
+check "current enters its band at 4.9 us" {[near $entry 4.9e-6 1e-12]}
+check "supply at entry is 0.98 V" {[near $supply 0.98 1e-9]}
+set overshoot [lmap t $entry_times i $entry_currents {expr {$t > 6e-6 && $t < 7e-6 ? 1.1e-6 : $i}}]
+check "a later excursion sets the entry at 6.98 us" {[near [lindex [measure::current_entry $entry_times $overshoot $entry_supply 8e-6 9.9e-6 0.02] 1] 6.98e-6 1e-12]}
+check "a current in band from the start fails" {[fails {measure::current_entry $entry_times [lrepeat 101 1e-6] $entry_supply 8e-6 9.9e-6 0.02}]}
+check "a current with no final value fails" {[fails {measure::current_entry $entry_times [lrepeat 101 0.0] $entry_supply 8e-6 9.9e-6 0.02}]}
+check "a window past the trace fails" {[fails {measure::current_entry $entry_times $entry_currents $entry_supply 8e-6 12e-6 0.02}]}
+
 finish measure

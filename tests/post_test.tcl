@@ -65,6 +65,138 @@ write_held [file join $work stream.dat] $samples
 set figures [run_post post_stream.tcl]
 check "stream reads about 0.1 % FS" {[near [dict get $figures residual_pct_fs] 0.1 0.005]}
 check "stream fits the gain out" {[near [dict get $figures gain] 0.98 0.001]}
+write_held [file join $work stream.dat] $samples 1
+check "garbled stream data fails" {[catch {run_post post_stream.tcl}] == 1}
+file delete [file join $work stream.dat]
+check "missing stream data fails" {[catch {run_post post_stream.tcl}] == 1}
+
+# Write name = value lines as a deck prints them
+proc write_values {name pairs {garble {}}} {
+    global work
+    set channel [open [file join $work $name] w]
+    foreach {key value} $pairs {
+        puts $channel [format "%s = %.12e" $key $value]
+    }
+    if {$garble ne {}} {
+        puts $channel $garble
+    }
+    close $channel
+}
+
+# Phase edges with gaps of 1.5 and 2 ns, the smaller one at each change in turn
+proc write_edges {first second {garble {}}} {
+    write_values phase_gen_edges.txt [list p1_fall 100e-9 p1d_fall 101e-9 \
+        p2_rise [expr {101e-9 + $first}] p2d_rise [expr {102e-9 + $first}] p2_fall 260e-9 p2d_fall 261e-9 \
+        p1_rise [expr {261e-9 + $second}] p1d_rise [expr {262e-9 + $second}] supply_avg -7.5e-6] $garble
+}
+write_edges 1.5e-9 2e-9
+set figures [run_post post_phase_gen.tcl]
+check "phase gap of 1.5 ns at the sample phase's end" {[near [dict get $figures gap_min_ns] 1.5 1e-6]}
+check "phase window of 156.5 ns" {[near [dict get $figures p2d_to_p2_fall_ns] 156.5 1e-6]}
+check "phase current of 7.5 uA" {[near [dict get $figures current_ua] 7.5 1e-6]}
+write_edges 2e-9 1.5e-9
+set figures [run_post post_phase_gen.tcl]
+check "phase gap of 1.5 ns at the transfer phase's end" {[near [dict get $figures gap_min_ns] 1.5 1e-6]}
+write_edges 2e-9 1.5e-9 "p1d_rise = -1"
+check "a phase edge given twice fails" {[catch {run_post post_phase_gen.tcl}] == 1}
+write_edges 2e-9 1.5e-9 "p2_fall 8.4e-07"
+check "garbled phase edges fail" {[catch {run_post post_phase_gen.tcl}] == 1}
+write_values phase_gen_edges.txt {p1_fall 100e-9 p1d_fall -1 p2_rise 105e-9 p2d_rise 106e-9 p2_fall 260e-9 p2d_fall 261e-9 p1_rise 265e-9 p1d_rise 266e-9 supply_avg -7.5e-6}
+check "a failed phase edge fails" {[catch {run_post post_phase_gen.tcl}] == 1}
+write_edges 2e-9 1.5e-9
+file delete [file join $work phase_gen_edges.txt]
+check "missing phase edges fail" {[catch {run_post post_phase_gen.tcl}] == 1}
+
+# Boot switch, 250 Ohm at 0.5 V and unequal oxides in both orders
+set boot_levels {vin_low 0.5 vout_low 0.49875312 vin_mid 0.9 vout_mid 0.8977 vin_high 1.3 vout_high 1.2965 \
+    settle 46.5e-9 off_low 1e-6 off_mid -4e-7 off_high -4e-7 supply 1.98}
+write_values boot_switch.txt $boot_levels
+write_values boot_oxide.txt {low_xmain_drain 1.80 mid_xground_source 2.011 high_xhold_body 0}
+set figures [run_post post_boot_switch.tcl]
+check "boot switch reads 250 Ohm at 0.5 V" {[near [dict get $figures ron_0v5] 250.0 0.01]}
+check "boot switch settles 6.5 ns after its edge" {[near [dict get $figures settle_ns] 6.5 1e-6]}
+check "boot switch reads the worst oxide last" {[near [dict get $figures max_oxide_v] 2.011 1e-9]}
+check "boot switch headroom is negative" {[near [dict get $figures oxide_headroom_v] -0.031 1e-9]}
+write_values boot_oxide.txt {high_xhold_body 0 mid_xground_source 2.011 low_xmain_drain 1.80}
+set figures [run_post post_boot_switch.tcl]
+check "boot switch reads the worst oxide first" {[near [dict get $figures max_oxide_v] 2.011 1e-9]}
+write_values boot_switch.txt [dict replace $boot_levels off_mid 0.9]
+check "a gate left charged fails" {[catch {run_post post_boot_switch.tcl}] == 1}
+write_values boot_switch.txt [dict replace $boot_levels vout_high -1]
+check "a failed level fails" {[catch {run_post post_boot_switch.tcl}] == 1}
+write_values boot_switch.txt $boot_levels
+write_values boot_oxide.txt {low_xmain_drain 1.80} "mid_xmain_drain = 1.9V"
+check "garbled oxide data fails" {[catch {run_post post_boot_switch.tcl}] == 1}
+file delete [file join $work boot_oxide.txt]
+check "missing oxide data fails" {[catch {run_post post_boot_switch.tcl}] == 1}
+
+# OTA, least saturation and slew on either side in turn
+set ota_devices {xtail xinp xinn xshift1_3 xshift2_3 xshift3_3 xloadp xloadn xdrivep xdriven xcasp xcasn xsourcep xsourcen}
+proc write_ota {mid_least plus_least slow_side {passed 1} {minus_level 0.55}} {
+    global ota_devices
+    write_values ota_checks.txt [list measures_passed $passed]
+    write_values ota_open_loop.txt {current_ua 346 dc_gain 85.9 gbw 26.55 phase_margin 69.95 p2 64.2}
+    set mid {}
+    set plus {level_p 1.25 level_n 0.55}
+    set minus [list level_p $minus_level level_n 1.25]
+    foreach device $ota_devices {
+        lappend mid $device [expr {$device eq $mid_least ? 0.120 : 0.300}]
+        lappend plus $device [expr {$device eq $plus_least ? 0.110 : 0.300}]
+        lappend minus $device 0.250
+    }
+    write_values ota_saturation_mid.txt $mid
+    write_values ota_swing_plus.txt [concat $plus {gain_p 82.4 gain_n 87.5}]
+    write_values ota_swing_minus.txt [concat $minus {gain_p 88.0 gain_n 81.9}]
+    write_values ota_slew.txt [expr {$slow_side eq "p" ? {rate_slew_outp 11.7 rate_slew_outn 14.2} : {rate_slew_outp 14.2 rate_slew_outn 11.7}}]
+}
+write_ota xdriven xtail p
+set figures [run_post post_ota_open_loop.tcl]
+check "OTA least saturation at the swing" {[near [dict get $figures saturation_mv] 110 1e-6]}
+check "OTA slew of the slower outp" {[near [dict get $figures slew_v_per_us] 11.7 1e-9]}
+check "OTA rising gain from outn at the minus swing" {[near [dict get $figures gain_db_at_plus_0v35] 81.9 1e-9]}
+check "OTA falling gain from outn at the plus swing" {[near [dict get $figures gain_db_at_minus_0v35] 87.5 1e-9]}
+check "OTA figures pass through" {[near [dict get $figures gbw_mhz] 26.55 1e-9] && [near [dict get $figures current_ua] 346 1e-9]}
+write_ota xtail none n
+set figures [run_post post_ota_open_loop.tcl]
+check "OTA least saturation of 120 mV at mid-scale" {[near [dict get $figures saturation_mv] 120 1e-6]}
+check "OTA slew of the slower outn" {[near [dict get $figures slew_v_per_us] 11.7 1e-9]}
+write_ota xtail none n 0
+check "an OTA measure that failed fails" {[catch {run_post post_ota_open_loop.tcl}] == 1}
+write_ota xtail none n 1 0.6
+check "OTA outputs short of the swing fail" {[catch {run_post post_ota_open_loop.tcl}] == 1}
+write_ota xtail none n
+write_values ota_slew.txt {rate_slew_outp 14.2} "rate_slew_outn = n/a"
+check "garbled OTA slew fails" {[catch {run_post post_ota_open_loop.tcl}] == 1}
+write_ota xtail none n
+file delete [file join $work ota_swing_minus.txt]
+check "missing OTA swing data fails" {[catch {run_post post_ota_open_loop.tcl}] == 1}
+
+# Bias currents that reach 5 uA at 1 us and at 8 ms, 2 % band entered at 0.98 of the way
+proc write_bias {name end reach {garble 0}} {
+    global work
+    set channel [open [file join $work $name] w]
+    puts $channel " time bias supply"
+    for {set k 1} {$k <= 1000} {incr k} {
+        set time [expr {$k * $end / 1000.0}]
+        puts $channel [format " %.10e %.10e %.10e" $time [expr {5e-6 * min(1.0, $time / $reach)}] [expr {1.8 * min(1.0, $time / $end * 1.1)}]]
+        if {$garble && $k == 500} {
+            puts $channel " 1e-6 nan"
+        }
+    }
+    close $channel
+}
+write_bias bias_zero_state.dat 20e-6 1e-6
+write_bias bias_zero_ramp.dat 11e-3 8e-3
+set figures [run_post post_bias_zero.tcl]
+check "bias enters its band 0.98 us from the zero state" {[near [dict get $figures zero_state_us] 0.98 1e-6]}
+check "bias enters its band 7.84 ms into the ramp" {[near [dict get $figures ramp_ms] 7.84 1e-6]}
+check "supply at the ramp's entry is 1.411 V" {[near [dict get $figures ramp_vdd_v] [expr {1.8 * 7.84 / 11 * 1.1}] 1e-6]}
+write_bias bias_zero_ramp.dat 11e-3 8e-3 1
+check "garbled bias data fails" {[catch {run_post post_bias_zero.tcl}] == 1}
+write_bias bias_zero_ramp.dat 11e-3 14e-3
+check "a bias still rising at the end fails" {[catch {run_post post_bias_zero.tcl}] == 1}
+file delete [file join $work bias_zero_ramp.dat]
+check "missing bias data fails" {[catch {run_post post_bias_zero.tcl}] == 1}
 
 # Levels with a known gain error
 set codes [measure::read_codes [file join $here cases levels_codes.txt]]
