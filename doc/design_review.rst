@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, the first cut was reviewed once it worked at typical, and the changed plan was reviewed again. A second review of the plan added three cases (S1 to S3), each of which was run in the project. Each finding below names its failing case, its severity, the fix and the test or run that covers it. Where the covering test belongs to a later part of the project, or the fix has not yet met its figure, the row says so and the item stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work started, the first cut was reviewed once it worked at typical, and the changed plan was reviewed again. A second review of the plan added three cases (S1 to S3), each of which was run in the project. Once the corners were closed and the model, the logic and the datasheet were in, the netlists, the model, the layout script, the benches and the configurations were reviewed with short block simulations (R26 to R41). Each finding below names its failing case, its severity, the fix and the test or run that covers it. Where the fix has not yet met its figure, the row says so and the item stands on the pending list (``signoff/pending``). A fix that is still being built is marked in progress, and one left to later work is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - An OTA gain that falls from 80 to 70 dB over the swing gives HD3 near -85 dBc.
      - Serious
      - Gain of at least 80 dB at mid-scale and 74 dB at +/-0.35 V per side, and the model applies the measured gain curve.
-     - ``benches/ota_open_loop.sp`` prints both gains. The model's OTA transfer run and the sndr row come with the model, which is not built yet (pending).
+     - The ota_gain, ota_gain_plus_swing and ota_gain_minus_swing rows (``benches/ota_open_loop.sp``). The model bench runs the OTA's transfer at its corner and applies the gain curve, which ``tests/model_test.tcl`` checks (a 1/A rising as v^2 gives its cubic term, and the curve shows as distortion), and the sndr row holds the result on eight mismatch samples at every corner.
    * - R4
      - With a 30 uA tail the worst step slews for 67 ns at ss_cold and settling reaches 126 to 141 ns.
      - Serious
@@ -36,22 +36,22 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The noise budget had no 1/f term, and the loop passes OTA 1/f noise with a gain of 2.
      - Serious
      - Input pair area of at least 200 um2 per device, and the model adds the in-band .noise integral.
-     - The device size in ``cells/ota.spice``. The model bench that prints the noise terms, and the sndr row, come with the model (pending).
+     - The device size in ``cells/ota.spice``, the noise_inband row, the model bench's printed noise terms (their sum is tested in ``tests/model_test.tcl``) and the sndr row. The noise row and the model count the 1/f term differently (R27), which is in progress.
    * - R6
      - A shaping gain read from the noisy spectrum is swamped by the noise floor.
      - Serious
      - Noise-free runs on the same stream and seed, each against ideal weights, gain and offset fitted out.
-     - Comes with the model and its unit test (pending).
+     - The shaping_gain row on eight mismatch samples at every corner, and the shaping-gain cases of ``tests/model_test.tcl`` (errors ten times apart read 20 dB, swapped codings read -20 dB, ideal weights in both codings fail).
    * - R7
      - Element weights from a transistor tester run cannot be resolved within the CI budget.
      - Serious
      - Weights from each sample's drawn unit capacitances.
-     - Comes with the model, and one tight tester-procedure run at tt (pending).
+     - The model bench, which reads each sample's 32 unit capacitances from the extracted array at its seed, and ``make tester``, the tester procedure on transistors at tt on two mismatch samples at reltol 1e-5, whose recovered weights against the drawn ones are in ``doc/tester_run.rst``. That run predates the OTA's nine-unit shift source and is to be repeated (R36).
    * - R8
      - Tester-derived weights count the OTA's nonlinearity twice.
      - Serious
      - Weights from capacitances, OTA curve applied once.
-     - Comes with the model's test that ideal weights give zero mismatch error (pending).
+     - ``tests/model_test.tcl``: equal units give no mismatch error in either coding with the OTA curve on, and the OTA curve alone shows as distortion.
    * - R9
      - With switches frozen, gmin pulls the summing nodes and vcmfb to 0 V and the loop bench biases the OTA wrongly without an error.
      - Serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - A reset release inside the recovery window can leave the LFSR all-zero and the dither dead.
      - Minor
      - Asynchronous assertion with synchronous release, test_therm through two flip-flops, an all-zero escape in the LFSR.
-     - The encoder test (``make encoder-test``) checks the dither bit after reset and the LFSR period of 32767. The logic bench row comes later (pending).
+     - The encoder test (``make encoder-test``) checks that the dither toggles after reset and that the LFSR period is 32767. The logic_bench row checks the release on the second edge, the LFSR period of 32767, the escape from the all-zero state and a reset asserted mid-stream, and the logic_reset row fails on any unknown output after reset.
    * - R11
      - Start-up timed from the start of a 10 us ramp passes or fails by a hair.
      - Minor
@@ -96,7 +96,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The transfer phase pulls the output away for about 40 ns, and nothing stated what a continuous-time next stage sees.
      - Serious
      - The levels bench prints the held and the period-averaged level of each code and the HD3 of each transfer, from a cubic fitted to the nine levels. The port table of the README says that the rated figures hold for a next stage that samples in the second half of the sample phase, and gives the averaged error.
-     - ``benches/levels.sp`` at every corner, and the HD3 case of ``tests/measure_test.tcl``. The model's averaged output mode comes with the model (pending).
+     - ``benches/levels.sp`` at every corner, the HD3 case of ``tests/measure_test.tcl`` and the averaged-level case of ``tests/post_test.tcl``. The model_averaged bench carries the averaged error into the model (the averaged_sndr stretch row, 86.0 dB at tt and 85.7 dB at ff_hot in the CI run of commit ab932f3). At ss_cold its deck stops on its own start check, which stands in ``signoff/pending`` as model_averaged_ss_cold.
    * - R18
      - The encoder test passed with the top block's dither tied to 0 and with every block dithered.
      - Serious
@@ -106,17 +106,17 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The phase margin, the start-up band and the power window were computed in ngspice control code without tests.
      - Serious
      - Each is in ``scripts/measure.tcl``, read by a post script from the bench data.
-     - ``tests/measure_test.tcl`` (two- and three-pole loops of known margin, start-up traces, settle data with four transfer phases) and ``tests/post_test.tcl``.
+     - ``tests/measure_test.tcl`` (two- and three-pole loops of known margin, start-up traces, settle data with four transfer phases) and ``tests/post_test.tcl``. The worst-picks that stayed in the block benches' control code moved out later (R37).
    * - R20
      - The simulation cost left no room for the rest of the specification.
      - Serious
      - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors, and the power bench averages ten cycles after reset.
-     - The bench run times that CI prints, and the CI time in the README (26 minutes for the CI run of commit 7d840d5).
+     - The bench run times that CI prints and the CPU table in the README. CI took 26 minutes in the run of commit 7d840d5, but ``make test`` took 7698 s in the run of commit ab932f3 with the model, the drawn array and the crossings added, so the CI time stands in ``signoff/pending`` as ci_time until R26 is closed.
    * - R21
      - The pending list left out the tester procedure, the datasheet and the test mode on transistors, and the settling and phase margin rows were counted on the schematic array.
      - Minor
-     - All three are on the pending list. The array is drawn and both rows are judged on its extracted netlist.
-     - ``signoff/pending``, and ``signoff/dac_array.toml``.
+     - The array is drawn and both rows are judged on its extracted netlist. The test mode runs on transistors, and the tester procedure and the datasheet exist.
+     - ``signoff/dac_array.toml``, the test_mode rows, ``make tester`` with ``doc/tester_run.rst``, and ``doc/datasheet.rst``.
    * - R22
      - The OTA open-loop bench printed the same gain for both sides, because its CMFB stand-in forced symmetry.
      - Minor
@@ -146,7 +146,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The noise budget was an SNR and left 0.6 dB for distortion.
      - Serious
      - The budget now has lines for HD3 and shaped mismatch, and OTA noise of at most 11 uV.
-     - The noise_inband row, and the model's printed terms with the sndr row (pending).
+     - The noise_inband row, and the model's printed terms with the sndr row. The noise row and the model still count the OTA term differently (R27, in progress).
    * - P3
      - A start-up timed from the supply crossing 1.62 V never starts at ss_cold.
      - Serious
@@ -155,8 +155,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - P4
      - The model's block runs were uncounted.
      - Serious
-     - The model bench will run block-level transients and .noise only.
-     - Comes with the model (pending).
+     - The model bench runs block-level transients and .noise of a few cycles only (``scripts/model_decks.tcl``), and the averaged mode is a separate bench run once per corner.
+     - The model and model_averaged benches, about 3 minutes a run in the CI run of commit ab932f3. ``scripts/run_times.tcl`` does not yet list command benches, so that figure is an estimate until R26 is closed.
    * - P5
      - The drawn array had no locked limits.
      - Serious
@@ -175,5 +175,85 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - S3
      - A fast start-up ramp could start a bias that stays off on a slow supply.
      - Does not hold
-     - ``benches/bias_zero.sp`` runs the bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp. The bias started in 0.59 to 0.76 us from zero current at the three corners (``signoff sim signoff/ardivo.toml bias_zero --corner CORNER`` at commit 9853ac3).
-     - The bias_zero_state row at every corner and at the crossings, and the bias_ramp_supply row at ss_cold (open, 1.546 V against 1.5 V).
+     - ``benches/bias_zero.sp`` runs the bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp. The bias with its threshold-referenced branch starts in 1.15, 1.30 and 1.02 us from zero current at tt, ss_cold and ff_hot, and on the 10 ms ramp its current is within 2 % of final from a supply of 1.416 V at ss_cold (CI run of commit ab932f3, and ``signoff sim signoff/ardivo.toml bias_zero`` at tt, ss_cold and ff_hot after the band entries moved to ``scripts/post_bias_zero.tcl``).
+     - The bias_zero_state row at every corner and at the crossings, and the bias_ramp_supply row at ss_cold (met, 1.416 V against 1.5 V).
+   * - R26
+     - CI costs about 24,600 CPU-seconds, about 51 minutes on 8 cores even if packed perfectly. The crossings configuration sits in ``signoff/``, so CI runs it, the loop bench costs 538 s a run against 51 s for the noise bench on the same operating point because it keeps a second copy of the integrator, and the run-time table leaves out the command benches.
+     - Serious
+     - The crossings configuration moves out of ``signoff/`` and runs by ``make crossings``, the loop bench keeps one integrator copy, each fault is aimed at the shortest bench that shows it, and the run-time table lists the command benches.
+     - In progress: the CPU table of the README and a clean-clone CI run within 30 minutes (ci_time in ``signoff/pending``).
+   * - R27
+     - The noise row keeps the noisier frozen phase and reads 1/f through 1/beta, while the model adds both phases' sampled thermal noise and passes 1/f with (CS+CD)/CD = 2. The row reads 9.38, 7.86 and 10.88 uV (met), and the model's own OTA term is 13.6, 11.4 and 15.7 uV against the 11 uV line.
+     - Serious
+     - One noise formula in ``scripts/``, used by the noise bench and the model. The noise_inband row then shows what the budget counts and stands in ``signoff/pending`` until the design meets it.
+     - In progress: a known-answer test of the formula and the noise_inband row.
+   * - R28
+     - The sndr row hangs on one noise draw per sample on one 65536-point record, and the in-band sum leaves out bins 1 to 4 (about 8 % of the noise power and 40 % of the 1/f part). The worst of eight samples is the unluckiest draw, about 0.5 dB below expectation, which is the size of the 0.64 dB margin at ff_hot.
+     - Serious
+     - The SNDR rows take the in-band error of the noise-free run plus the expected noise power of the .noise terms over the whole 20 Hz to 20 kHz band. The noisy spectrum is printed beside them and plotted.
+     - In progress: model tests with a known noise power and a low-frequency tone of known level.
+   * - R29
+     - The model adds every noise term to the held output with a gain of one. The phi2 thermal term is then overstated 1.78 times (73 against 41 uV2 at tt), and the switch kT/C inside the .noise figure is counted again beside the kT/C term.
+     - Serious
+     - kT/C enters as charge noise in each transfer, phi2 OTA noise enters the state with its weight, phi1 noise is added at readout and 1/f noise passes through the loop.
+     - In progress: a model test with a known charge noise.
+   * - R30
+     - Nothing compares the model's linearity with the transistors. The model's distortion is about -127 dBc while the held transfer's HD3 is -97 to -98 dBc, and model_step, one 4-to-8 step with its offset fitted, passes for a model with ideal weights or no OTA.
+     - Serious
+     - A second comparison of the model with the transistors on the nine static levels at the same corner, from the block run that holds codes 0 to 8 for the averaged mode, with the per-code held error fed into the model.
+     - In progress: a project row on that comparison at every corner.
+   * - R31
+     - The OTA's second-stage current is not a multiple of the bias current. With the passives at the other extreme the OTA draws 237 to 539 uA, the output common mode sits 17 to 22 mV off VCM, and the loop, common-mode and noise benches print no figure there.
+     - Serious
+     - Left to later work: the second-stage current is to be set by the bias (PMOS sources from vbp, the CMFB acting in the first stage, or a replica of one output half servoed to VCM), with the common-mode loop's margin shown again.
+     - Open: the crossings' ota_current, ota_gbw, phase_margin and cm_phase_margin rows, which stand in ``signoff/pending``.
+   * - R32
+     - Nothing checks the common-centroid placement. N units mirrored within their rows pass ``make layout``, extraction and LVS with the same wiring, yet turn a linear gradient g per tile into +/-1.5 g of element mismatch, which the model, drawing random units only, does not see. The corner and centre elements also share the undithered bottom blocks.
+     - Serious
+     - Left to later work: a check that reads each unit's position back from the GDS, a model case with linear and quadratic gradients by drawn position, and a placement slip as a second layout fault.
+     - Open.
+   * - R33
+     - Every extracted unit has 4.233 fF (0.85 % of Cu) from its top plate to its own bottom plate, which CS carries and the schematic CD does not, so the gain error moved from -0.03 % to +0.8 % of its +/-2 % row.
+     - Serious
+     - Left to later work: CD drawn from the same tile in the same array, so that the term divides out of CS/CD.
+     - Open: the gain_error row on the extracted array with CD drawn.
+   * - R34
+     - The two summing tracks have different neighbours. sump couples 41.1 fF to vrefp and 13.2 fF to vrefn, and sumn the reverse, which puts about 29 fF of reference difference on the differential summing node.
+     - Minor
+     - Left to later work: both summing tracks with the same neighbours once CD is drawn in the array.
+     - Open.
+   * - R35
+     - The boot switch's oxide excess is spread over many devices. A thick-oxide ground device keeps Ron but the worst oxide then reads 2.027 V and the worst thin oxide 2.0004 V, and every node resting at a rail picks up 10 to 46 mV of edge coupling.
+     - Minor
+     - None in this cell. A boot rail below VDD, shared by the switches, is the change that remains, and is left to later work.
+     - The boot_oxide and boot_oxide_headroom rows, in ``signoff/pending`` after three attempts.
+   * - R36
+     - Published figures do not all come from a run of the landed commit. The model's scripts changed after the recorded run, the sndr_typical row and its fault have not been through sign-off, the results table shows averaged_sndr as not run while the README quotes it, this table still listed R3, R5 to R8, R10, R17 and P4 as pending, and the tester run predates the OTA change.
+     - Minor
+     - The figures of the README, the datasheet and the tester run are regenerated from one clean-clone CI run, and the rows of this table are brought up to date with the files.
+     - This table is up to date with the files. In progress: the README, the datasheet's results table and the tester run from one CI run.
+   * - R37
+     - The thermometer fault's comment says that every code gets one element too many, which is false for code 8, and the fault reruns a 382 s whole-circuit bench although the logic bench already checks every code in test mode. The phase gap, the worst oxide, the slew and saturation minima and the band entries are picked in ngspice control code without tests, ``scripts/post_stream.tcl`` has no missing-input case and model::check_walk has none.
+     - Minor
+     - The phase_gen, boot_switch, ota_open_loop and bias_zero decks write their per-edge, per-device or per-run values, and a post script for each bench picks the worst with procedures in ``scripts/measure.tcl``. The figures are unchanged at tt and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` before and after), apart from a sixth-digit rounding. The thermometer fault moves to the logic bench.
+     - ``tests/measure_test.tcl`` (unequal values in both orders for every worst-pick, missing and garbled value files) and ``tests/post_test.tcl`` (each new post script and ``scripts/post_stream.tcl`` with missing and garbled data). In progress: the thermometer fault on the logic bench. Open: a missing-input case for model::check_walk.
+   * - R38
+     - The pending list lacks the held-level window of ``scripts/post_levels.tcl``, which ends on the next code's sample (74 to 109 uV high), although the failure notes call it listed.
+     - Minor
+     - The window is listed in ``signoff/pending``.
+     - In progress: its row in ``signoff/pending``.
+   * - R39
+     - The quantisation line of the budget took the step as 0.1 V. A 0.2 V step gives 4.9 uV through (1-z^-1)^2 at an oversampling ratio of 76.8, which the model prints.
+     - Minor
+     - The budget's quantisation line is corrected to 4.9 uV.
+     - In progress: the budget of the architecture and the model's printed quantisation term.
+   * - R40
+     - The layout script's offsets are bare numbers, and the 20 x 34 um tile and the 0.6 um track pitch have no reason given. The bias core's 1:1 PMOS mirror has no cascode (3.795 against 3.629 uA at tt), and vbcm, the tail's gate line, is kicked by the CMFB's refresh in every transfer phase.
+     - Minor
+     - Left to later work: named offsets with their reasons, a cascode in the bias core's mirror, and a quiet tail gate line.
+     - Open.
+   * - R41
+     - The decks of one model run do not read the same mismatch draw, because ngspice draws in netlist order. CF reads 1.99977 pF in the feedback deck and 1.9995 pF in the step deck, and a CD unit 0.499977, 0.499941 and 0.499757 pF in three decks. The effect is 0.01 to 0.04 % today.
+     - Minor
+     - Every deck of one model run reads the same mismatch draw.
+     - In progress.
