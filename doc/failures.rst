@@ -58,7 +58,7 @@ The second attempt weights vbp toward the threshold-referenced current (about se
 The boot switch oxide is above VDD (open)
 ------------------------------------------
 
-At ff_hot the bottom plate of the boot capacitor undershot ground at the off edge, so the device that grounds it (``xground``) saw 2.079 V across its oxide against VDD = 1.98 V. The bench now prints the worst voltage across any device's oxide over a cycle. The first attempt holds the bottom plate through the on edge and grounds it with a device three times wider, driven from a local inverter that rises fast and falls slowly. The worst oxide fell to 1.717, 1.838 and 2.011 V at ss_cold, tt and ff_hot, still 31 to 97 mV above VDD, from coupling onto the bottom plate, gate and cascode nodes at the edges (``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit 9853ac3). The rows stay open.
+At ff_hot the bottom plate of the boot capacitor undershot ground at the off edge, so the device that grounds it (``xground``) saw 2.079 V across its oxide against VDD = 1.98 V. The bench now writes the highest voltage across each device's oxide over a cycle, and ``scripts/post_boot_switch.tcl`` prints the worst of them and its place. The first attempt holds the bottom plate through the on edge and grounds it with a device three times wider, driven from a local inverter that rises fast and falls slowly. The worst oxide fell to 1.717, 1.838 and 2.011 V at ss_cold, tt and ff_hot, still 31 to 97 mV above VDD, from coupling onto the bottom plate, gate and cascode nodes at the edges (``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit 9853ac3). The rows stay open.
 
 The second attempt at the boot switch oxide missed too
 ------------------------------------------------------
@@ -155,7 +155,7 @@ First-stage loads drawn at a quarter of their size moved the output common mode 
 The test-mode levels read the next code
 ---------------------------------------
 
-The first fit of the test-mode bench read element 7 at 201.40 mV against about 201.59 mV for the others. The last held sample of each code is taken while the elements sample the next code, which moves it by about 27 uV for each element that switches. Those samples are now left out of the fit. ``scripts/post_levels.tcl`` still ends its window on such a sample, which lifts the held levels of codes 0 to 7 by 74 to 109 uV and code 8 by -10 uV at tt. That is listed, not yet mended.
+The first fit of the test-mode bench read element 7 at 201.40 mV against about 201.59 mV for the others. The last held sample of each code is taken while the elements sample the next code, which moves it by about 27 uV for each element that switches. Those samples are now left out of the fit. ``scripts/post_levels.tcl`` still ends its window on such a sample, which lifts the held levels of codes 0 to 7 by 74 to 109 uV and code 8 by -10 uV at tt. That is not yet mended, and it is finding R38 of the design review.
 
 The tester deck lost the damping capacitors' names
 --------------------------------------------------
