@@ -873,3 +873,21 @@ proc measure::current_entry {times currents supply first last fraction} {
     }
     return [list $final $entry [value_at $times $supply $entry]]
 }
+
+# First time a sampled trace crosses a level, in either direction,
+# interpolated between the samples on each side
+proc measure::first_crossing {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a crossing needs equal lists of at least two points"
+    }
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_value ne {} && ($previous_value - $level) * ($value - $level) <= 0 && $previous_value != $value} {
+            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "the trace never crosses $level"
+}

@@ -344,4 +344,10 @@ check "a current in band from the start fails" {[fails {measure::current_entry $
 check "a current with no final value fails" {[fails {measure::current_entry $entry_times [lrepeat 101 0.0] $entry_supply 8e-6 9.9e-6 0.02}]}
 check "a window past the trace fails" {[fails {measure::current_entry $entry_times $entry_currents $entry_supply 8e-6 12e-6 0.02}]}
 
+# First crossing of a level
+check "first rising crossing" {[near [measure::first_crossing {0 1 2 3 4} {0 1 2 1 2} 1.5] 1.5 1e-12]}
+check "first falling crossing" {[near [measure::first_crossing {0 1 2 3 4} {2 1 0 1 0} 0.5] 1.5 1e-12]}
+check "a trace that never crosses fails" {[fails {measure::first_crossing {0 1 2} {0 0.1 0.2} 1.0}]}
+check "unequal lists fail to cross" {[fails {measure::first_crossing {0 1 2} {0 1} 0.5}]}
+
 finish measure

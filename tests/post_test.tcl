@@ -198,6 +198,38 @@ check "a bias still rising at the end fails" {[catch {run_post post_bias_zero.tc
 file delete [file join $work bias_zero_ramp.dat]
 check "missing bias data fails" {[catch {run_post post_bias_zero.tcl}] == 1}
 
+# Bias on a 1 ms ramp, in band first at 0.784 ms, and out again from 1.001 to 1.019 ms
+proc write_ramp {excursion {garble 0}} {
+    global work
+    set channel [open [file join $work bias_ramp.dat] w]
+    puts $channel " time bias supply"
+    for {set k 1} {$k <= 1100} {incr k} {
+        set time [expr {$k * 1e-6}]
+        set current [expr {4e-6 * min(1.0, $time / 0.8e-3)}]
+        if {$excursion && $k > 1000 && $k < 1020} {
+            set current 4.4e-6
+        }
+        puts $channel [format " %.10e %.10e %.10e" $time $current [expr {1.8 * min(1.0, $time / 1e-3)}]]
+        if {$garble && $k == 600} {
+            puts $channel " 6e-4 4e-6"
+        }
+    }
+    close $channel
+}
+write_ramp 0
+set figures [run_post post_bias_ramp.tcl]
+check "ramp bias ends at 4 uA" {[near [dict get $figures final_ua] 4.0 1e-6]}
+check "ramp bias in band first at 1.411 V" {[near [dict get $figures vdd_in_band] [expr {1.8 * 0.784}] 1e-6]}
+check "ramp bias in band before the ramp ends reads 0" {[dict get $figures time_us] == 0}
+write_ramp 1
+set figures [run_post post_bias_ramp.tcl]
+check "ramp bias back in band 19.8 us after the ramp" {[near [dict get $figures time_us] 19.8 1e-6]}
+check "its first entry stays at 1.411 V" {[near [dict get $figures vdd_in_band] [expr {1.8 * 0.784}] 1e-6]}
+write_ramp 0 1
+check "garbled ramp data fails" {[catch {run_post post_bias_ramp.tcl}] == 1}
+file delete [file join $work bias_ramp.dat]
+check "missing ramp data fails" {[catch {run_post post_bias_ramp.tcl}] == 1}
+
 # Levels with a known gain error
 set codes [measure::read_codes [file join $here cases levels_codes.txt]]
 set samples {}
