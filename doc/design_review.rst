@@ -235,7 +235,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R37
      - The thermometer fault's comment says that every code gets one element too many, which is false for code 8, and the fault reruns a 382 s whole-circuit bench although the logic bench already checks every code in test mode. The phase gap, the worst oxide, the slew and saturation minima and the band entries are picked in ngspice control code without tests, ``scripts/post_stream.tcl`` has no missing-input case and model::check_walk has none.
      - Minor
-     - The phase_gen, boot_switch, ota_open_loop and bias_zero decks write their per-edge, per-device or per-run values, and a post script for each bench picks the worst with procedures in ``scripts/measure.tcl``. The figures are unchanged at tt and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` before and after), apart from a sixth-digit rounding. The thermometer fault moves to the logic bench.
+     - The phase_gen, boot_switch, ota_open_loop, bias_zero and bias_ramp decks write their per-edge, per-device or per-run values, and a post script for each bench picks the worst with procedures in ``scripts/measure.tcl``. The figures are unchanged at tt and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` before and after), apart from three that moved by one in the sixth digit. The thermometer fault moves to the logic bench.
      - ``tests/measure_test.tcl`` (unequal values in both orders for every worst-pick, missing and garbled value files) and ``tests/post_test.tcl`` (each new post script and ``scripts/post_stream.tcl`` with missing and garbled data). In progress: the thermometer fault on the logic bench. Open: a missing-input case for model::check_walk.
    * - R38
      - The pending list lacks the held-level window of ``scripts/post_levels.tcl``, which ends on the next code's sample (74 to 109 uV high), although the failure notes call it listed.
