@@ -1,6 +1,6 @@
 # In-band noise of the frozen integrator
 
-namespace eval noise {}
+source [file join [file dirname [file normalize [info script]]] noise_formula.tcl]
 
 # Read the per-phase noise figures from a bench log
 proc noise::read_figures {path} {
@@ -22,35 +22,19 @@ proc noise::read_figures {path} {
     return $figures
 }
 
-# Add each phase's thermal and 1/f parts and keep the worse phase
-proc noise::worst_phase {figures} {
-    set worst {}
-    foreach phase {phi1 phi2} {
-        foreach kind {thermal flicker} {
-            if {![dict exists $figures ${kind}_uv_$phase]} {
-                error "no ${kind}_uv_$phase figure"
-            }
-        }
-        set thermal [dict get $figures thermal_uv_$phase]
-        set flicker [dict get $figures flicker_uv_$phase]
-        set total [expr {hypot($thermal, $flicker)}]
-        if {$worst eq {} || $total > [dict get $worst total]} {
-            set worst [dict create phase $phase total $total thermal $thermal flicker $flicker]
-        }
-    }
-    return $worst
-}
-
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
         set log [file join $::env(SIGNOFF_DIR) run.log]
-        set worst [noise::worst_phase [noise::read_figures $log]]
+        set figures [noise::read_figures $log]
+        set line [noise::ota_line $figures]
     } message]} {
         puts stderr "post_noise: $message"
         exit 1
     }
-    puts [format "post_noise: %s is the noisier phase" [dict get $worst phase]]
-    puts [format "inband_uv = %.4g" [dict get $worst total]]
-    puts [format "thermal_uv = %.4g" [dict get $worst thermal]]
-    puts [format "flicker_uv = %.4g" [dict get $worst flicker]]
+    puts [format "post_noise: phi1 %.3g uV read out, phi2 %.3g uV carried at %.3g, 1/f %.3g uV through the loop" \
+        [dict get $line phi1] [dict get $line phi2] [dict get $line carried] [dict get $line flicker]]
+    puts [format "inband_uv = %.4g" [dict get $line total]]
+    puts [format "phi1_thermal_uv = %.4g" [dict get $line phi1]]
+    puts [format "phi2_thermal_uv = %.4g" [dict get $line phi2]]
+    puts [format "flicker_uv = %.4g" [dict get $line flicker]]
 }
