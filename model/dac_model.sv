@@ -10,8 +10,9 @@
 // with beta = (CF + CD) / (CF + CD + CS) and g(v) the OTA's differential input
 // that holds the output at v. Without g this is v[n] = p v[n-1] + Q[n] / (CF + CD),
 // p = CF / (CF + CD). Q[n] sums +0.8 V CuP_k for each element at 1 and
-// -0.8 V CuN_k for each element at 0. Noise is added to the value read out,
-// not to the state, because each term is given as its in-band rms at the output.
+// -0.8 V CuN_k for each element at 0. Each noise enters where it acts: kT/C as
+// charge in Q, the phi2 OTA deviation as (1 - beta) of it left on CF, the phi1
+// OTA noise at readout and the slow 1/f at the OTA input through the loop.
 module dac_model #(
     parameter bit DRAWN = 1'b1,
     parameter bit AMPLIFIER = 1'b1,
@@ -25,7 +26,6 @@ module dac_model #(
 
     localparam real REFERENCE = 0.8;
     localparam real RATE = 3.072e6;
-    localparam real OVERSAMPLING = 76.8;
     localparam real BAND_LOW = 20.0;
     localparam real BAND_HIGH = 20.0e3;
     localparam real PI = 3.14159265358979323846;
@@ -38,7 +38,8 @@ module dac_model #(
     real cf, cd;
     real ota [OTA_TERMS];
     real settling;
-    real ktc_rms, thermal_rms, flicker_rms;
+    real charge_rms, state_rms, readout_rms, flicker_rms;
+    real held_error [9];
     real averaged_error [9];
     bit  averaged_mode;
 
@@ -51,7 +52,7 @@ module dac_model #(
     real weight_n [8];
     real beta;
     int  seed;
-    real white_sigma;
+    real loop;
     real flicker_pole [FLICKER_SECTIONS];
     real flicker_drive [FLICKER_SECTIONS];
     real flicker_state [FLICKER_SECTIONS];
@@ -109,16 +110,20 @@ module dac_model #(
                 ota[index] = value;
             else if (name.len() == 15 && name.substr(0, 13) == "averaged_error" && index < 9)
                 averaged_error[index] = value;
+            else if (name.len() == 11 && name.substr(0, 9) == "held_error" && index < 9)
+                held_error[index] = value;
             else if (name == "cf")
                 cf = value;
             else if (name == "cd")
                 cd = value;
             else if (name == "settling")
                 settling = value;
-            else if (name == "ktc_rms")
-                ktc_rms = value;
-            else if (name == "thermal_rms")
-                thermal_rms = value;
+            else if (name == "charge_rms")
+                charge_rms = value;
+            else if (name == "state_rms")
+                state_rms = value;
+            else if (name == "readout_rms")
+                readout_rms = value;
             else if (name == "flicker_rms")
                 flicker_rms = value;
             else if (name == "seed")
@@ -127,8 +132,8 @@ module dac_model #(
                 $fatal(1, "dac_model: %s names an unknown figure %s", path, name);
         end
         $fclose(file);
-        if (found != 16 + OTA_TERMS + 9 + 7)
-            $fatal(1, "dac_model: %s holds %0d figures, not %0d", path, found, 16 + OTA_TERMS + 9 + 7);
+        if (found != 16 + OTA_TERMS + 9 + 9 + 8)
+            $fatal(1, "dac_model: %s holds %0d figures, not %0d", path, found, 16 + OTA_TERMS + 9 + 9 + 8);
     endtask
 
     initial begin
@@ -151,14 +156,12 @@ module dac_model #(
             sampled += (weight_p[k] + weight_n[k]) / 2.0;
         end
         beta = (cf + cd) / (cf + cd + sampled);
+        loop = (sampled + cd) / cd;
 
         // Seed each stream apart
         seed = seed * 7919 + STREAM;
 
-        // White sampled noise, kT/C and OTA thermal, at its in-band rms
-        white_sigma = $sqrt((ktc_rms * ktc_rms + thermal_rms * thermal_rms) * OVERSAMPLING);
-
-        // 1/f noise from first-order sections two octaves apart
+        // 1/f noise at the OTA input from first-order sections two octaves apart
         share = 0.0;
         for (int k = 0; k < FLICKER_SECTIONS; k++) begin
             corner = 5.0 * 4.0 ** k;
@@ -190,7 +193,10 @@ module dac_model #(
             end
         end
 
-        charge += extra;
+        // Transistor error of the held level, and kT/C of CS and CD
+        charge += extra + cd * held_error[ones];
+        if (NOISE)
+            charge += charge_rms * normal();
 
         // Solve the charge balance with the OTA's static input
         previous = state;
@@ -202,9 +208,13 @@ module dac_model #(
         // Leave the unsettled part of the step
         if (AMPLIFIER)
             level -= settling * (level - previous);
+
+        // Leave (1 - beta) of the phi2 deviation on CF
+        if (NOISE)
+            level += (1.0 - beta) * state_rms * normal();
         state = level;
 
-        // Read out with noise
+        // Read out with phi1 noise and the 1/f through the loop
         noise = 0.0;
         if (NOISE) begin
             flicker = 0.0;
@@ -212,7 +222,7 @@ module dac_model #(
                 flicker_state[k] = flicker_pole[k] * flicker_state[k] + flicker_drive[k] * normal();
                 flicker += flicker_state[k];
             end
-            noise = white_sigma * normal() + flicker_gain * flicker;
+            noise = readout_rms * normal() + loop * flicker_gain * flicker;
         end
         out = state + noise + (averaged_mode ? averaged_error[ones] : 0.0);
     end

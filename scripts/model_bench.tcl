@@ -8,13 +8,13 @@ namespace eval model {
     variable period 325.52e-9
     variable half 162.76e-9
     variable reference 0.8
-    variable oversampling 76.8
-    variable boltzmann 1.380649e-23
     variable levels {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8}
     # The step: code 4 with alternate elements at 1, then code 8 from this cycle on
     variable step_cycle 8
     variable step_cycles 13
     variable tone_bin 21
+    # CPU of every tool that the bench ran
+    variable tool_cpu 0.0
 }
 
 # Element charges from the capacitance deck's log, cycle by cycle
@@ -29,7 +29,7 @@ proc model::read_charges {text} {
         }
     }
     foreach side {p n} {
-        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
+        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {
             if {![dict exists $charges $side $cycle]} {
                 error "no charge for side $side in cycle $cycle"
             }
@@ -38,14 +38,13 @@ proc model::read_charges {text} {
     return $charges
 }
 
-# Unit capacitances and CD from the charges
+# Unit capacitances from the charges
 # Cycle 2 has every bit at 0 and is the reference. Element k is set in cycle
 # 4 + 2k, which moves 0.8 V Cu more into its P side and 0.8 V Cu less into
 # its N side. Its bottom plates also couple into the summing buses as they
 # rise in the sample phase and fall in the transfer phase, so the windows of
 # the cycle before and its own are taken together, which cancels that
-# coupling. The outputs stay 0.4 V apart through cycle 21's transfer, which
-# moves CD.
+# coupling.
 proc model::capacitances {charges} {
     variable reference
     set result {}
@@ -63,35 +62,62 @@ proc model::capacitances {charges} {
             error "the elements of side $side move charge both ways"
         }
         dict set result cu_$side $units
-        dict set result cd_$side [expr {abs([dict get $charges $side 21] - $base) / 0.4}]
     }
     foreach unit [concat [dict get $result cu_p] [dict get $result cu_n]] {
         if {$unit < 0.4e-12 || $unit > 0.6e-12} {
             error [format "a unit delivers %.4g F, not about 0.5 pF" $unit]
         }
     }
-    foreach name {cd_p cd_n} {
-        if {[dict get $result $name] < 3e-12 || [dict get $result $name] > 5e-12} {
-            error [format "%s is %.4g F, not about 4 pF" $name [dict get $result $name]]
+    return $result
+}
+
+# CF and CD of each side from an integrator deck's log
+# Phi1 gives CF alone and phi2 gives CF + CD.
+proc model::read_feedback {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(feedback|transfer)_([pn])\s*=\s*(\S+)\s*$} $line -> kind side value]} {
+            if {![string is double -strict $value]} {
+                error "$kind $side is '$value', not a capacitance"
+            }
+            dict set found ${kind}_$side $value
         }
+    }
+    set result {}
+    foreach side {p n} {
+        foreach kind {feedback transfer} {
+            if {![dict exists $found ${kind}_$side]} {
+                error "no $kind capacitance for side $side"
+            }
+        }
+        set cf [dict get $found feedback_$side]
+        set cd [expr {[dict get $found transfer_$side] - $cf}]
+        if {!($cf >= 6e-12 && $cf <= 10e-12)} {
+            error [format "CF of side %s is %.4g F, not about 8 pF" $side $cf]
+        }
+        if {!($cd >= 3e-12 && $cd <= 5e-12)} {
+            error [format "CD of side %s is %.4g F, not about 4 pF" $side $cd]
+        }
+        dict set result cf_$side $cf
+        dict set result cd_$side $cd
     }
     return $result
 }
 
-# CF of each side from the feedback deck's log
-proc model::read_feedback {text} {
+# Drawn values that a deck printed, by name
+proc model::read_draws {text names} {
     set result {}
     foreach line [split $text \n] {
-        if {[regexp {^feedback_([pn])\s*=\s*(\S+)\s*$} $line -> side value]} {
-            if {![string is double -strict $value] || !($value >= 6e-12 && $value <= 10e-12)} {
-                error "CF of side $side is '$value', not about 8 pF"
+        if {[regexp {^draw (\S+) (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "drawn value $name is '$value', not a number"
             }
-            dict set result cf_$side $value
+            dict set result $name $value
         }
     }
-    foreach side {p n} {
-        if {![dict exists $result cf_$side]} {
-            error "no CF for side $side"
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "the deck printed no drawn $name"
         }
     }
     return $result
@@ -233,33 +259,24 @@ proc model::read_model_held {text count} {
     return $result
 }
 
-# White and 1/f noise at the output from the frozen-phase figures
-# Each phase's sampled thermal part adds. The 1/f part is slow, so the
-# switched loop passes it with (CS + CD)/CD. The frozen transfer phase passes
-# it with 1/beta and the frozen sample phase with about 1, so each phase gives
-# an input-referred estimate and the larger is taken.
-proc model::noise_terms {figures cs cf cd} {
-    foreach name {thermal_uv_phi1 thermal_uv_phi2 flicker_uv_phi1 flicker_uv_phi2} {
-        if {![dict exists $figures $name]} {
-            error "no $name figure"
-        }
-    }
-    set thermal [expr {hypot([dict get $figures thermal_uv_phi1], [dict get $figures thermal_uv_phi2]) * 1e-6}]
-    set beta [expr {($cf + $cd) / ($cf + $cd + $cs)}]
-    set input [expr {max([dict get $figures flicker_uv_phi2] * $beta, [dict get $figures flicker_uv_phi1]) * 1e-6}]
-    set flicker [expr {$input * ($cs + $cd) / $cd}]
-    return [list $thermal $flicker]
-}
-
-# Sampled kT/C of CS and CD at the output, in band
-proc model::ktc {cs temperature} {
-    variable boltzmann
-    variable oversampling
-    return [expr {sqrt(8 * $boltzmann * ($temperature + 273.15) / ($cs * $oversampling))}]
+# Noise sources of the SV model and their expected in-band power
+# The thermal figures are whole-band variance over OSR, so the model takes
+# them back to a whole-band rms at its own rate.
+proc model::noise_sources {figures cs cf cd temperature} {
+    set line [noise::ota_line $figures $cs $cf $cd]
+    set whole [expr {sqrt($noise::oversampling) * 1e-6}]
+    set ktc [noise::ktc $cs $cd $temperature]
+    return [dict create \
+        charge_rms [noise::ktc_charge $cs $cd $temperature] \
+        state_rms [expr {[dict get $figures thermal_uv_phi2] * $whole}] \
+        readout_rms [expr {[dict get $figures thermal_uv_phi1] * $whole}] \
+        flicker_rms [expr {[dict get $line flicker] / [dict get $line loop] * 1e-6}] \
+        ktc $ktc line $line \
+        power [expr {$ktc ** 2 + ([dict get $line total] * 1e-6) ** 2}]]
 }
 
 # Parameter file of the SV model
-proc model::write_parameters {path caps amplifier settling ktc thermal flicker averaged seed} {
+proc model::write_parameters {path caps amplifier settling sources held averaged seed} {
     set channel [open $path w]
     foreach side {p n} {
         set k 0
@@ -276,13 +293,18 @@ proc model::write_parameters {path caps amplifier settling ktc thermal flicker a
         incr k
     }
     puts $channel [format "settling %.9e" $settling]
-    puts $channel [format "ktc_rms %.9e" $ktc]
-    puts $channel [format "thermal_rms %.9e" $thermal]
-    puts $channel [format "flicker_rms %.9e" $flicker]
-    set k 0
-    foreach value $averaged {
-        puts $channel [format "averaged_error%d %.9e" $k $value]
-        incr k
+    foreach name {charge_rms state_rms readout_rms flicker_rms} {
+        puts $channel [format "%s %.9e" $name [dict get $sources $name]]
+    }
+    foreach name {held_error averaged_error} values [list $held $averaged] {
+        if {[llength $values] != 9} {
+            error "$name has [llength $values] codes, not 9"
+        }
+        set k 0
+        foreach value $values {
+            puts $channel [format "%s%d %.9e" $name $k $value]
+            incr k
+        }
     }
     puts $channel "seed $seed"
     close $channel
@@ -297,24 +319,32 @@ proc model::own_cpu {} {
 }
 
 # Run a program in the bench folder and return its output, with its CPU time
-# It runs from that folder too, so a file that a deck writes by a bare name stays there.
+# It runs from that folder too, so a file that a deck writes by a bare name
+# stays there. Its messages go to a file of their own, because ngspice writes
+# them unbuffered into the middle of its printed lines.
 proc model::run {name command} {
     set directory $::env(SIGNOFF_DIR)
     set timing [file join $directory $name.time]
     set log [file join $directory $name.log]
+    set messages [file join $directory $name.err]
     set here [pwd]
     cd $directory
-    set failed [catch {exec /usr/bin/time -f "%U %S" -o $timing {*}$command >$log 2>@1} message]
+    set failed [catch {exec /usr/bin/time -f "%U %S" -o $timing {*}$command >$log 2>$messages} message]
     cd $here
     if {$failed} {
-        error "$name failed: [lindex [split $message \n] 0] (see $log)"
+        error "$name failed: [lindex [split $message \n] 0] (see $log and $messages)"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text {}
+    foreach path [list $log $messages] {
+        set channel [open $path r]
+        append text [read $channel]
+        close $channel
+    }
     set channel [open $timing r]
     lassign [read $channel] user system
     close $channel
+    variable tool_cpu
+    set tool_cpu [expr {$tool_cpu + $user + $system}]
     return [list $text [expr {$user + $system}]]
 }
 
@@ -335,39 +365,21 @@ proc model::simulate {name text} {
     return $log
 }
 
-# Block figures shared by both benches
+# Unit capacitances and noise, shared by both benches
 proc model::block_figures {root} {
-    variable levels
-    variable step_cycle
-    variable step_cycles
 
     # Capacitances as delivered charge
     set log [simulate capacitance [decks::capacitance $root]]
     set caps [capacitances [read_charges $log]]
-    set log [simulate feedback [decks::feedback $root]]
-    set caps [dict merge $caps [read_feedback $log]]
-    set spread {}
-    foreach unit [concat [dict get $caps cu_p] [dict get $caps cu_n]] {
-        lappend spread $unit
-    }
+    show_draws capacitance $log unit
+    set spread [concat [dict get $caps cu_p] [dict get $caps cu_n]]
     set mean [expr {[tcl::mathop::+ {*}$spread] / 16.0}]
     set deviation 0.0
     foreach unit $spread {
         set deviation [expr {$deviation + ($unit - $mean) ** 2 / 15.0}]
     }
     set unit_sigma [expr {100.0 * sqrt($deviation) / $mean}]
-    puts [format "model: mean unit %.5f pF, spread %.4f %%, CF %.4f / %.4f pF, CD %.4f / %.4f pF" \
-        [expr {$mean * 1e12}] $unit_sigma \
-        [expr {[dict get $caps cf_p] * 1e12}] [expr {[dict get $caps cf_n] * 1e12}] \
-        [expr {[dict get $caps cd_p] * 1e12}] [expr {[dict get $caps cd_n] * 1e12}]]
-
-    # OTA static gain against output level
-    set log [simulate amplifier [decks::amplifier $root $levels]]
-    set gains [read_gains $log $levels]
-    foreach {level gain} $gains {
-        puts [format "model: OTA gain %.1f dB at %+.2f V" [expr {20 * log10($gain)}] $level]
-    }
-    set amplifier [amplifier_input $gains]
+    puts [format "model: mean unit %.5f pF, spread %.4f %%" [expr {$mean * 1e12}] $unit_sigma]
 
     # Noise of each frozen phase
     set log [simulate noise [decks::noise $root]]
@@ -375,9 +387,102 @@ proc model::block_figures {root} {
         error "the noise deck's operating point checks failed"
     }
     check_walk $log
+    show_draws noise $log
     set noise [noise::read_figures [file join $::env(SIGNOFF_DIR) noise.log]]
 
-    return [dict create caps $caps amplifier $amplifier noise $noise unit_sigma $unit_sigma]
+    return [dict create caps $caps noise $noise unit_sigma $unit_sigma]
+}
+
+# Print the drawn values that a deck read
+proc model::show_draws {name log {names {unit feedback damping input_pair}}} {
+    set draws [read_draws $log $names]
+    set text {}
+    dict for {key value} $draws {
+        lappend text [format "%s %.6g" $key $value]
+    }
+    puts "model: $name deck reads [join $text {, }]"
+    return $draws
+}
+
+# OTA curve, CF and CD from an integrator deck's own instances
+proc model::integrator_figures {log caps} {
+    variable levels
+    set gains [read_gains $log $levels]
+    foreach {level gain} $gains {
+        puts [format "model: OTA gain %.1f dB at %+.2f V" [expr {20 * log10($gain)}] $level]
+    }
+    set caps [dict merge $caps [read_feedback $log]]
+    puts [format "model: CF %.4f / %.4f pF, CD %.4f / %.4f pF" \
+        [expr {[dict get $caps cf_p] * 1e12}] [expr {[dict get $caps cf_n] * 1e12}] \
+        [expr {[dict get $caps cd_p] * 1e12}] [expr {[dict get $caps cd_n] * 1e12}]]
+    return [list [amplifier_input $gains] $caps]
+}
+
+# Sampled charge of each code, with the bits that the averaged deck holds
+proc model::code_charges {caps} {
+    variable reference
+    set charges {}
+    for {set code 0} {$code <= 8} {incr code} {
+        set charge 0.0
+        for {set k 0} {$k < 8} {incr k} {
+            set bit [expr {$code == 4 ? $k % 2 == 0 : $k < $code}]
+            if {$bit} {
+                set charge [expr {$charge + $reference * [lindex [dict get $caps cu_p] $k]}]
+            } else {
+                set charge [expr {$charge - $reference * [lindex [dict get $caps cu_n] $k]}]
+            }
+        }
+        lappend charges $charge
+    }
+    return $charges
+}
+
+# Static level of each charge from the model's own equation
+# A held level v satisfies CD v + g(v) ((CF + CD)/beta - CF) = Q, which a
+# few fixed-point steps solve, because g is thousands of times smaller than v.
+proc model::static_levels {charges cf cd cs amplifier} {
+    set beta [expr {($cf + $cd) / ($cf + $cd + $cs)}]
+    set scale [expr {($cf + $cd) / $beta - $cf}]
+    set result {}
+    foreach charge $charges {
+        set level [expr {$charge / $cd}]
+        for {set step 0} {$step < 6} {incr step} {
+            set input 0.0
+            set power $level
+            foreach coefficient $amplifier {
+                set input [expr {$input + $coefficient * $power}]
+                set power [expr {$power * $level}]
+            }
+            set level [expr {($charge - $input * $scale) / $cd}]
+        }
+        lappend result $level
+    }
+    return $result
+}
+
+# Transistor less model static levels, with gain and offset fitted out
+# Returns the nine differences and the largest of them.
+proc model::level_differences {transistor model} {
+    if {[llength $transistor] != 9 || [llength $model] != 9} {
+        error "static levels need nine codes, not [llength $transistor] and [llength $model]"
+    }
+    foreach value [concat $transistor $model] {
+        if {![string is double -strict $value]} {
+            error "static level '$value' is not a number"
+        }
+    }
+    set differences [lmap a $transistor b $model {expr {$a - $b}}]
+    lassign [measure::fit_line $model $differences] slope offset
+    set result {}
+    set worst 0.0
+    foreach level $model difference $differences {
+        set rest [expr {$difference - $slope * $level - $offset}]
+        lappend result $rest
+        if {abs($rest) > abs($worst)} {
+            set worst $rest
+        }
+    }
+    return [list $result $worst]
 }
 
 # Averaged less held output against code, settled
@@ -458,20 +563,113 @@ proc model::step_patterns {} {
     return $patterns
 }
 
-# Period-averaged output mode from held cycles at codes 0 to 8
+# Model step on the transistor run's bits and start
+# A sample's offsets add a constant charge to every transfer, which is fitted
+# to the cycles before the step and then given to the model. Returns the
+# worst step error in percent and the model's held levels.
+proc model::model_step {program parameters words held} {
+    variable step_cycle
+    set count [expr {[llength $held] - 1}]
+    set start [lindex $held $step_cycle]
+    lassign [run step_model [list vvp -n $program +params=$parameters +words=$words +start=[lindex $held 0]]] log
+    set pole [parameter $parameters cf]
+    set pole [expr {$pole / ($pole + [parameter $parameters cd])}]
+    set offset [step_offset [lrange $held 1 $step_cycle] [lrange [read_model_held $log $count] 0 $step_cycle-1] $pole]
+    lassign [run step_model [list vvp -n $program +params=$parameters +words=$words +start=[lindex $held 0] \
+        +offset=$offset]] log
+    set model_held [read_model_held $log $count]
+    set model_start [lindex $model_held $step_cycle-1]
+    set error [step_error $start [lrange $held [expr {$step_cycle + 1}] end] $model_start [lrange $model_held $step_cycle end]]
+    return [list $error $offset $model_held]
+}
+
+# One figure of a parameter file
+proc model::parameter {path name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "$path has no figure $name"
+    }
+    return $value
+}
+
+# Step words: alternate elements at 1, then every element from the step cycle
+proc model::write_words {path} {
+    variable step_cycle
+    variable step_cycles
+    set channel [open $path w]
+    puts -nonewline $channel [string repeat "55\n" $step_cycle][string repeat "ff\n" [expr {$step_cycles - 1 - $step_cycle}]]
+    close $channel
+}
+
+# Figures of a model run's spectra
+# The SNDR takes the noise-free run's own in-band error and adds the expected
+# power of the noise sources, so that no figure hangs on one noise draw. The
+# noisy run's SNDR is printed beside it.
+proc model::spectrum_figures {output noise_power} {
+    variable tone_bin
+    set columns [spectrum::read_columns $output {shaped_noisy thermometer_noisy shaped_drawn shaped_ideal \
+        thermometer_drawn thermometer_ideal shaped_linear}]
+    lassign [spectrum::sndr [dict get $columns shaped_drawn] $tone_bin $noise_power] sndr error amplitude
+    lassign [spectrum::sndr [dict get $columns shaped_drawn] $tone_bin] - deterministic
+    lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] noisy_sndr noisy_error
+    lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
+        [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] shaping shaped_mismatch thermometer_mismatch
+    # A tone's phase shift from settling is fitted out with the tone, because it is no distortion
+    set distortion [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_ideal] \
+        [dict get $columns shaped_linear]] $tone_bin]
+    lassign [spectrum::sndr [dict get $columns shaped_linear] $tone_bin] - quantisation
+    set noise [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_noisy] \
+        [dict get $columns shaped_drawn]]]
+    return [dict create columns $columns sndr $sndr error $error amplitude $amplitude deterministic $deterministic \
+        noisy_sndr $noisy_sndr noisy_error $noisy_error shaping $shaping shaped_mismatch $shaped_mismatch \
+        thermometer_mismatch $thermometer_mismatch distortion $distortion quantisation $quantisation noise $noise]
+}
+
+# Error terms in the budget's terms, in uV rms in band
+proc model::print_terms {figures sources {prefix {}}} {
+    set line [dict get $sources line]
+    puts [format "model: in-band error terms, uV rms: kT/C %.2f, OTA phi1 %.2f, phi2 %.2f, 1/f %.2f, distortion %.3f, shaped mismatch %.4f, quantisation %.2f, total %.2f" \
+        [expr {[dict get $sources ktc] * 1e6}] [dict get $line phi1] [dict get $line phi2] [dict get $line flicker] \
+        [expr {[dict get $figures distortion] * 1e6}] [expr {[dict get $figures shaped_mismatch] * 1e6}] \
+        [expr {[dict get $figures quantisation] * 1e6}] [expr {[dict get $figures error] * 1e6}]]
+    puts [format "%sktc_uv = %.3f" $prefix [expr {[dict get $sources ktc] * 1e6}]]
+    puts [format "%sota_noise_uv = %.3f" $prefix [dict get $line total]]
+    puts [format "%sota_phi1_uv = %.3f" $prefix [dict get $line phi1]]
+    puts [format "%sota_phi2_uv = %.3f" $prefix [dict get $line phi2]]
+    puts [format "%sota_flicker_uv = %.3f" $prefix [dict get $line flicker]]
+    puts [format "%sexpected_noise_uv = %.3f" $prefix [expr {sqrt([dict get $sources power]) * 1e6}]]
+    puts [format "%snoise_in_spectrum_uv = %.3f" $prefix [expr {[dict get $figures noise] * 1e6}]]
+    puts [format "%sdistortion_uv = %.3f" $prefix [expr {[dict get $figures distortion] * 1e6}]]
+    puts [format "%sshaped_mismatch_uv = %.4f" $prefix [expr {[dict get $figures shaped_mismatch] * 1e6}]]
+    puts [format "%sthermometer_mismatch_uv = %.4f" $prefix [expr {[dict get $figures thermometer_mismatch] * 1e6}]]
+    puts [format "%squantisation_uv = %.3f" $prefix [expr {[dict get $figures quantisation] * 1e6}]]
+    puts [format "%sdeterministic_uv = %.3f" $prefix [expr {[dict get $figures deterministic] * 1e6}]]
+    puts [format "%serror_uv = %.3f" $prefix [expr {[dict get $figures error] * 1e6}]]
+}
+
+# Period-averaged output mode and the static levels, from held cycles at codes 0 to 8
 # The averaged deck has no separate step, so its model leaves the settling
 # error out, which the held bench shows to be under a part per million.
-proc model::averaged {root figures settling ktc thermal flicker seed parameters} {
+proc model::averaged {root figures seed parameters} {
     variable period
     variable half
     variable tone_bin
+    variable levels
     set directory $::env(SIGNOFF_DIR)
     set cycles 6
     set patterns [lrepeat 8 {1 1}]
-    set log [simulate averaged [decks::integrator $root $patterns {} [decks::averaged $root $directory $cycles]]]
-    # The full-scale codes walk only to within a few millivolts, which the settling fit takes up
-    check_walk $log 10e-3
+    set log [simulate averaged [decks::integrator $root $patterns {} $levels [decks::averaged $root $directory $cycles $levels]]]
+    check_walk $log
+    show_draws averaged $log
+    lassign [integrator_figures $log [dict get $figures caps]] amplifier caps
+    lassign [sampled $caps] cs cf cd
+    set sources [noise_sources [dict get $figures noise] $cs $cf $cd $::env(SIGNOFF_TEMP)]
+
+    # Held and averaged levels of each code
     set runs {}
+    set settled {}
     for {set code 0} {$code <= 8} {incr code} {
         set table [measure::read_table [file join $directory averaged_$code.dat] {time v(check_outp) v(check_outn)}]
         set times [dict get $table time]
@@ -480,6 +678,15 @@ proc model::averaged {root figures settling ktc thermal flicker seed parameters}
         set averaged [linsert [measure::cycle_averages $times $difference [expr {$half - 2e-9 + $period}] \
             $period [expr {$cycles - 1}]] 0 [lindex $held 0]]
         dict set runs $code [list $held $averaged]
+        lappend settled [measure::settled_level $held 1 [expr {$cycles - 1}] {0.55 0.8}]
+    }
+
+    # Static levels against the model's own
+    set model_levels [static_levels [code_charges $caps] $cf $cd $cs $amplifier]
+    lassign [level_differences $settled $model_levels] held_errors worst
+    for {set code 0} {$code <= 8} {incr code} {
+        puts [format "model: code %d transistor %+.6f V, model %+.6f V, held error %+.1f uV" $code \
+            [lindex $settled $code] [lindex $model_levels $code] [expr {[lindex $held_errors $code] * 1e6}]]
     }
     set errors [averaged_errors $runs]
     set code 0
@@ -487,26 +694,41 @@ proc model::averaged {root figures settling ktc thermal flicker seed parameters}
         puts [format "model: code %d averaged less held %+.1f uV" $code [expr {$error * 1e6}]]
         incr code
     }
-    write_parameters $parameters [dict get $figures caps] [dict get $figures amplifier] $settling \
-        $ktc $thermal $flicker $errors $seed
+
+    # Both output modes with the transistors' held error
     set output [file join $directory model_output.dat]
-    lassign [run model_run [list vvp -n [file join $root build model model_tb.vvp] +params=$parameters \
-        +out=$output +bin=$tone_bin +mode=averaged]] log cpu
-    puts [format "model: SV model run in the averaged mode done, %.1f s CPU" $cpu]
-    set columns [spectrum::read_columns $output {shaped_noisy}]
-    lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] sndr error_rms
-    puts [format "model: averaged output, in-band error %.2f uV rms, OTA noise from .noise (an estimate)" \
-        [expr {$error_rms * 1e6}]]
-    puts [format "averaged_sndr_db = %.3f" $sndr]
+    foreach mode {held averaged} {
+        write_parameters $parameters $caps $amplifier 0.0 $sources $held_errors \
+            [expr {$mode eq "averaged" ? $errors : [lrepeat 9 0.0]}] $seed
+        lassign [run model_$mode [list vvp -n [file join $root build model model_tb.vvp] +params=$parameters \
+            +out=$output +bin=$tone_bin +mode=$mode]] log cpu
+        puts [format "model: SV model run in the %s mode done, %.1f s CPU" $mode $cpu]
+        set result($mode) [spectrum_figures $output [dict get $sources power]]
+    }
+    print_terms $result(averaged) $sources averaged_
+    puts [format "averaged_sndr_db = %.3f" [dict get $result(averaged) sndr]]
+    puts [format "averaged_noisy_sndr_db = %.3f" [dict get $result(averaged) noisy_sndr]]
+    puts [format "held_sndr_db = %.3f" [dict get $result(held) sndr]]
+    puts [format "held_noisy_sndr_db = %.3f" [dict get $result(held) noisy_sndr]]
+    puts [format "held_distortion_uv = %.3f" [expr {[dict get $result(held) distortion] * 1e6}]]
+    puts [format "level_error_uv = %.2f" [expr {abs($worst) * 1e6}]]
     puts [format "averaged_error_code8_uv = %.2f" [expr {[lindex $errors 8] * 1e6}]]
     puts [format "averaged_error_code0_uv = %.2f" [expr {[lindex $errors 0] * 1e6}]]
+}
+
+# Mean sampled capacitance, CF and CD
+proc model::sampled {caps} {
+    set cs [expr {([tcl::mathop::+ {*}[dict get $caps cu_p]] + [tcl::mathop::+ {*}[dict get $caps cu_n]]) / 2}]
+    set cf [expr {([dict get $caps cf_p] + [dict get $caps cf_n]) / 2}]
+    set cd [expr {([dict get $caps cd_p] + [dict get $caps cd_n]) / 2}]
+    return [list $cs $cf $cd]
 }
 
 proc model::main {mode} {
     variable step_cycle
     variable step_cycles
     variable tone_bin
-    variable reference
+    variable levels
     set root [pwd]
     set directory $::env(SIGNOFF_DIR)
     set seed [expr {[string is integer -strict $::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 0}]
@@ -521,26 +743,20 @@ proc model::main {mode} {
     puts "model: corner $::env(SIGNOFF_CORNER), seed $seed"
 
     set figures [block_figures $root]
-    set caps [dict get $figures caps]
-    set cs [expr {([tcl::mathop::+ {*}[dict get $caps cu_p]] + [tcl::mathop::+ {*}[dict get $caps cu_n]]) / 2}]
-    set cf [expr {([dict get $caps cf_p] + [dict get $caps cf_n]) / 2}]
-    set cd [expr {([dict get $caps cd_p] + [dict get $caps cd_n]) / 2}]
-    set settling_default 0.0
-
-    # Noise terms at the output
-    lassign [noise_terms [dict get $figures noise] $cs $cf $cd] thermal flicker
-    set ktc [ktc $cs $::env(SIGNOFF_TEMP)]
     set parameters [file join $directory model_params.txt]
-
     if {$mode eq "averaged"} {
-        averaged $root $figures $settling_default $ktc $thermal $flicker $seed $parameters
+        averaged $root $figures $seed $parameters
+        puts [format "model: total %.1f s CPU" [expr {$model::tool_cpu + [own_cpu]}]]
         return
     }
 
-    # Transistor step of the integrator and array
+    # Transistor step of the integrator and array, with its own OTA curve, CF and CD
     set data [file join $directory step.dat]
-    set log [simulate step [decks::integrator $root [step_patterns] $data]]
+    set log [simulate step [decks::integrator $root [step_patterns] $data $levels]]
     check_walk $log
+    show_draws step $log
+    lassign [integrator_figures $log [dict get $figures caps]] amplifier caps
+    lassign [sampled $caps] cs cf cd
     set table [measure::read_table $data {time v(check_outp) v(check_outn)}]
     set held [held $table $step_cycles]
     set start [lindex $held $step_cycle]
@@ -548,29 +764,16 @@ proc model::main {mode} {
     puts [format "model: transistor held levels %s V" [join [lmap value $held {format %+.5f $value}] " "]]
     puts [format "model: settling leaves %.3g of the step" $settling]
 
-    set averaged [lrepeat 9 0.0]
-
     # Model parameters
-    write_parameters $parameters $caps [dict get $figures amplifier] $settling $ktc $thermal $flicker $averaged $seed
+    set sources [noise_sources [dict get $figures noise] $cs $cf $cd $::env(SIGNOFF_TEMP)]
+    write_parameters $parameters $caps $amplifier $settling $sources [lrepeat 9 0.0] [lrepeat 9 0.0] $seed
 
-    # Model step from the block figures, on the transistor run's bits and start
-    # A sample's offsets add a constant charge to every transfer, which is fitted
-    # to the cycles before the step and then given to the model.
+    # Model step from the block figures
     set words [file join $directory step_words.txt]
-    set channel [open $words w]
-    puts -nonewline $channel [string repeat "55\n" $step_cycle][string repeat "ff\n" [expr {$step_cycles - 1 - $step_cycle}]]
-    close $channel
-    set count [expr {$step_cycles - 1}]
-    set program [file join $root build model step_tb.vvp]
-    lassign [run step_model [list vvp -n $program +params=$parameters +words=$words +start=[lindex $held 0]]] log cpu
-    set offset [step_offset [lrange $held 1 $step_cycle] [lrange [read_model_held $log $count] 0 $step_cycle-1] [expr {$cf / ($cf + $cd)}]]
-    lassign [run step_model [list vvp -n $program +params=$parameters +words=$words +start=[lindex $held 0] \
-        +offset=$offset]] log more
-    set model_held [read_model_held $log $count]
-    set model_start [lindex $model_held $step_cycle-1]
-    set step_error [step_error $start [lrange $held [expr {$step_cycle + 1}] end] $model_start [lrange $model_held $step_cycle end]]
-    puts [format "model: offset %.1f uV a transfer, model held levels %s V, %.1f s CPU" [expr {$offset * 1e6}] \
-        [join [lmap value $model_held {format %+.5f $value}] " "] [expr {$cpu + $more}]]
+    write_words $words
+    lassign [model_step [file join $root build model step_tb.vvp] $parameters $words $held] step_error offset model_held
+    puts [format "model: offset %.1f uV a transfer, model held levels %s V" [expr {$offset * 1e6}] \
+        [join [lmap value $model_held {format %+.5f $value}] " "]]
 
     # Spectrum run
     set output [file join $directory model_output.dat]
@@ -578,17 +781,8 @@ proc model::main {mode} {
         +out=$output +bin=$tone_bin]] log cpu
     puts [format "model: SV model run done, %.1f s CPU" $cpu]
     set start_cpu [own_cpu]
-    set columns [spectrum::read_columns $output {shaped_noisy thermometer_noisy shaped_drawn shaped_ideal \
-        thermometer_drawn thermometer_ideal shaped_linear}]
-    lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] sndr error_rms amplitude
-    lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
-        [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] shaping shaped_mismatch thermometer_mismatch
-    # The tone's own bins are left out, because settling shifts its phase, which is no distortion
-    set distortion [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_ideal] \
-        [dict get $columns shaped_linear]] $tone_bin]
-    lassign [spectrum::sndr [dict get $columns shaped_linear] $tone_bin] quantisation_sndr quantisation
-    set noise [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_noisy] \
-        [dict get $columns shaped_drawn]]]
+    set result [spectrum_figures $output [dict get $sources power]]
+    set columns [dict get $result columns]
 
     # Spectrum for the datasheet
     set shaped_dbfs [spectrum::dbfs [dict get $columns shaped_noisy]]
@@ -605,23 +799,16 @@ proc model::main {mode} {
     puts [format "model: spectra done, %.1f s CPU in Tcl" [expr {[own_cpu] - $start_cpu}]]
 
     # Figures
-    puts [format "model: tone %.4f V peak, in-band error %.2f uV rms, OTA noise from .noise (an estimate)" \
-        $amplitude [expr {$error_rms * 1e6}]]
-    puts [format "sndr_db = %.3f" $sndr]
-    puts [format "shaping_gain_db = %.3f" $shaping]
+    puts [format "model: tone %.4f V peak, expected in-band error %.2f uV rms, noisy spectrum %.2f uV rms, OTA noise from .noise (an estimate)" \
+        [dict get $result amplitude] [expr {[dict get $result error] * 1e6}] [expr {[dict get $result noisy_error] * 1e6}]]
+    print_terms $result $sources
+    puts [format "sndr_db = %.3f" [dict get $result sndr]]
+    puts [format "noisy_sndr_db = %.3f" [dict get $result noisy_sndr]]
+    puts [format "shaping_gain_db = %.3f" [dict get $result shaping]]
     puts [format "step_error_pct = %.4f" $step_error]
-    puts [format "ktc_uv = %.3f" [expr {$ktc * 1e6}]]
-    puts [format "ota_noise_estimate_uv = %.3f" [expr {hypot($thermal, $flicker) * 1e6}]]
-    puts [format "ota_thermal_estimate_uv = %.3f" [expr {$thermal * 1e6}]]
-    puts [format "ota_flicker_estimate_uv = %.3f" [expr {$flicker * 1e6}]]
-    puts [format "noise_in_spectrum_uv = %.3f" [expr {$noise * 1e6}]]
-    puts [format "distortion_uv = %.3f" [expr {$distortion * 1e6}]]
-    puts [format "shaped_mismatch_uv = %.4f" [expr {$shaped_mismatch * 1e6}]]
-    puts [format "thermometer_mismatch_uv = %.4f" [expr {$thermometer_mismatch * 1e6}]]
-    puts [format "quantisation_uv = %.3f" [expr {$quantisation * 1e6}]]
-    puts [format "error_uv = %.3f" [expr {$error_rms * 1e6}]]
     puts [format "unit_sigma_pct = %.5f" [dict get $figures unit_sigma]]
     puts [format "settling_ppm = %.4g" [expr {$settling * 1e6}]]
+    puts [format "model: total %.1f s CPU" [expr {$model::tool_cpu + [own_cpu]}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -107,14 +107,14 @@ proc decks::array {name sump sumn} {
     return "$name [join $ports { }] p1 p2 vrefp vrefn $sump $sumn vdd 0 dac_array\n"
 }
 
-# Element charges and CD with the summing nodes and outputs held
+# Element charges with the summing nodes and outputs held
 # Cycles 0 and 1 settle the boot switches and cycle 2, with every bit at 0,
 # is the reference. Element k is set alone in cycle 4 + 2k, between cycles
-# with every bit at 0. The outputs step 0.4 V apart in the sample phase of
-# cycle 21 and stay apart through its transfer phase, which moves CD.
+# with every bit at 0. The array is the first instance, as in the integrator
+# decks, so it reads the same mismatch draw.
 proc decks::capacitance {root} {
     variable period
-    set cycles 23
+    set cycles 21
     set patterns {}
     for {set k 0} {$k < 8} {incr k} {
         set bits {}
@@ -123,16 +123,13 @@ proc decks::capacitance {root} {
         }
         lappend patterns $bits
     }
-    set step [expr {21 * $period + 0.1 * $period}]
-    set text [head "Element charges and damping capacitors" $root]
+    set text [head "Element charges" $root]
     append text [sources]
     append text [element_gates $patterns]
     append text "\n* summing nodes and outputs held by the bench\n"
     append text "vsump sump 0 0.3\nvsumn sumn 0 0.3\n"
-    append text [format "voutp outp 0 pwl(0 0.9 %.5e 0.9 %.5e 1.3)\n" $step [expr {$step + 5e-9}]]
-    append text [format "voutn outn 0 pwl(0 0.9 %.5e 0.9 %.5e 0.5)\n" $step [expr {$step + 5e-9}]]
+    append text "voutp outp 0 0.9\nvoutn outn 0 0.9\n"
     append text [array xarray sump sumn]
-    append text "xdamping sump sumn outp outn vrefn vcm p1 p1d p1db p2 p2d p2db vdd 0 damping\n"
     append text "\n* A charge integrated at the bench's reltol scatters by 0.05 to 0.1 % from unit to unit,\n"
     append text "* more than the mismatch, so this deck alone runs at 1e-7, where the scatter is 0.006 %.\n"
     append text ".options reltol=1e-7\n"
@@ -140,7 +137,7 @@ proc decks::capacitance {root} {
     append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period}]]
     append text "* each window runs from a quarter period into one cycle to a quarter into the next\n"
     append text "* Each charge is printed, because a value copied into a variable keeps only six digits.\n"
-    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
+    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {
         set from [expr {$cycle * $period + $period / 4}]
         set to [expr {$from + $period}]
         foreach side {p n} {
@@ -149,76 +146,7 @@ proc decks::capacitance {root} {
             append text "if charge < 1e29\n  let charge_${side}_$cycle = charge\n  print charge_${side}_$cycle\nend\n"
         }
     }
-    append text ".endc\n.end\n"
-    return $text
-}
-
-# CF of each side as the AC charge that an output moves into its held summing node
-proc decks::feedback {root} {
-    set text [head "Integrator feedback capacitors" $root]
-    append text [sources]
-    append text {
-* summing nodes and outputs held by the bench, in the sample phase, where CD is apart
-vsump sump 0 0.3
-vsumn sumn 0 0.3
-voutp outp 0 dc 0.9 ac 0
-voutn outn 0 dc 0.9 ac 0
-xintegrator sump sumn outp outn vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator
-
-.control
-set num_threads=1
-set numdgt=12
-op
-alter voutp ac = 1
-ac lin 1 100k 100k
-let feedback_p = mag(i(vsump)) / (2 * pi * 100k)
-print feedback_p
-alter voutp ac = 0
-alter voutn ac = 1
-ac lin 1 100k 100k
-let feedback_n = mag(i(vsumn)) / (2 * pi * 100k)
-print feedback_n
-.endc
-.end
-}
-    return $text
-}
-
-# OTA gain against differential output level, loop closed at DC only
-proc decks::amplifier {root levels} {
-    set text [head "OTA static gain against output level" $root]
-    append text {
-.param vod=0
-vsupply vdd 0 {vdd}
-xbias vbp vbnc vdd 0 bias
-xdut inp inn outp outn vcmfb vbp vbnc vdd 0 ota
-rfeedp outn shiftp 1G
-rfeedn outp shiftn 1G
-vshiftp shiftp inp {0.6 - vod/2}
-vshiftn shiftn inn {0.6 + vod/2}
-cdrivep drivep inp 1
-cdriven driven inn 1
-vdrivep drivep 0 dc 0 ac 0.5
-vdriven driven 0 dc 0 ac -0.5
-
-* common-mode stand-in of the bench, outputs at 0.9 V at DC
-ecmfb cmfb_drive vbp vol='100 * ((v(outp) + v(outn))/2 - 0.9)'
-lcmfb cmfb_drive vcmfb 100G
-ccmfb vcmfb 0 1n
-.nodeset v(inp)=0.3 v(inn)=0.3 v(outp)=0.9 v(outn)=0.9
-cloadp outp 0 3.1p
-cloadn outn 0 3.1p
-
-.control
-set num_threads=1
-}
-    foreach level $levels {
-        append text "alterparam vod = $level\nreset\nop\n"
-        append text "let level = v(outp) - v(outn)\nset level = \"\$&level\"\n"
-        append text "ac lin 1 10 10\n"
-        append text "let gain = mag(v(outp, outn) / v(inp, inn))\n"
-        append text "echo \"gain $level \$level \$&gain\"\n"
-    }
+    append text [draws xarray]
     append text ".endc\n.end\n"
     return $text
 }
@@ -244,7 +172,7 @@ proc decks::noise {root} {
             continue
         }
         if {[string match "* clocked transient*" $line]} {
-            append text [walk]
+            append text [walk] [draws xcheck_array]
             incr walked
         }
         append text $line\n
@@ -259,7 +187,7 @@ proc decks::noise {root} {
 # The noise deck's fixture is reused up to its clocked transient, with its
 # fixed code 4 gates replaced by bit sources. The held output goes to a data
 # file in the bench's folder.
-proc decks::integrator {root patterns data {tail {}}} {
+proc decks::integrator {root patterns data levels {tail {}}} {
     variable period
     set path [file join $root benches noise.sp]
     if {![file readable $path]} {
@@ -297,11 +225,15 @@ proc decks::integrator {root patterns data {tail {}}} {
             incr marks
             break
         }
+        if {$line eq ".control"} {
+            append text [holds]
+            incr marks
+        }
         if {$state eq "copy"} {
             append text $line\n
         }
     }
-    if {$marks != 3} {
+    if {$marks != 4} {
         error "$path no longer has the sections that the integrator deck replaces"
     }
     if {$tail ne {}} {
@@ -310,23 +242,28 @@ proc decks::integrator {root patterns data {tail {}}} {
     }
     set cycles [llength [lindex $patterns 0]]
     append text [walk]
+    append text [gains $levels]
     append text "* clocked transient on the bit sequence\n"
     append text "alter vpath_on dc = 0\n"
     append text "save v(check_outp) v(check_outn)\n"
     append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata $data v(check_outp) v(check_outn)\n"
+    append text [feedback_figures] [draws xcheck_array]
     append text ".endc\n.end\n"
     return $text
 }
 
-# Walk the summing difference and vcmfb until the outputs start at zero
-# differential and at vcm. A mismatch sample's OTA offset would otherwise
-# start the outputs clipped, far from any code's level. Both are bisected with
-# their bounds as vectors, as in the noise bench.
+# Walk the summing difference and vcmfb until the outputs start at a
+# differential level and at vcm. A mismatch sample's OTA offset would
+# otherwise start the outputs clipped, far from any code's level. One pass
+# bisects each with its bounds as vectors, as in the noise bench, and Newton
+# steps on both together finish the walk, because near full scale a vcmfb
+# step moves the differential output by a fifth of its own size and
+# alternate bisections then close in too slowly.
 proc decks::walk {{target 0}} {
     return [string map [list @TARGET@ $target] {
-* start the outputs at zero differential
+* start the outputs at the differential level
 setplot $walk_plot
 let sump_low = 0.28
 let sump_high = 0.32
@@ -341,35 +278,31 @@ let sign_high = v(check_outp) - v(check_outn) - @TARGET@
 if sign_high * $sign_side > 0
   echo "walk failed: the summing difference does not bracket the output level"
 end
-repeat 2
-  repeat 34
-    let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
-    alter vlevel_sump dc = {$walk_plot}.sump_middle
-    op
-    let error_dm = v(check_outp) - v(check_outn) - @TARGET@
-    if error_dm * $sign_side > 0
-      let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
-    else
-      let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
-    end
+repeat 34
+  let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
+  op
+  let error_dm = v(check_outp) - v(check_outn) - @TARGET@
+  if error_dm * $sign_side > 0
+    let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
+  else
+    let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
   end
-  let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle - 0.05
-  let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle + 0.05
-  repeat 26
-    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
-    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-    op
-    let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
-    if error_cm > 0
-      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
-    else
-      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
-    end
-  end
-  let {$walk_plot}.sump_low = {$walk_plot}.sump_middle - 1m
-  let {$walk_plot}.sump_high = {$walk_plot}.sump_middle + 1m
 end
-alter vlevel_sump dc = {$walk_plot}.sump_middle
+let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle - 0.05
+let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle + 0.05
+repeat 26
+  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+  op
+  let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+  if error_cm > 0
+    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  else
+    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+  end
+end
+}][newton $target 3][string map [list @TARGET@ $target] {alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 op
 let start_dm = v(check_outp) - v(check_outn) - @TARGET@
@@ -378,10 +311,158 @@ echo "walk start $&start_dm $&start_cm"
 }]
 }
 
+# Newton steps on the summing level and vcmfb toward a differential level at vcm
+# Each step takes the Jacobian from two nudges, 1 uV on the summing node and
+# 0.1 mV on vcmfb, and leaves its entries in the walk plot. The OTA's gain at
+# the step's own level is minus the first entry. Errors pass through
+# variables, which keep six digits, because a vector of one plot cannot be
+# set from another plot's node voltages.
+proc decks::newton {target count} {
+    return [string map [list @TARGET@ $target @COUNT@ $count] {setplot $walk_plot
+let sump_nudge = sump_middle + 1u
+let vcmfb_nudge = vcmfb_middle + 0.1m
+repeat @COUNT@
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
+  op
+  let newton_dm = v(check_outp) - v(check_outn) - @TARGET@
+  let newton_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+  set newton_dm = "$&newton_dm"
+  set newton_cm = "$&newton_cm"
+  alter vlevel_sump dc = {$walk_plot}.sump_nudge
+  op
+  let sum_dm = v(check_outp) - v(check_outn) - @TARGET@
+  let sum_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+  set sum_dm = "$&sum_dm"
+  set sum_cm = "$&sum_cm"
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
+  alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+  op
+  let cm_dm = v(check_outp) - v(check_outn) - @TARGET@
+  let cm_cm = (v(check_outp) + v(check_outn))/2 - 0.9
+  set cm_dm = "$&cm_dm"
+  set cm_cm = "$&cm_cm"
+  setplot $walk_plot
+  let newton_dm = $newton_dm
+  let slope_dm_sum = ($sum_dm - $newton_dm) / 1u
+  let slope_cm_sum = ($sum_cm - $newton_cm) / 1u
+  let slope_dm_cm = ($cm_dm - $newton_dm) / 0.1m
+  let slope_cm_cm = ($cm_cm - $newton_cm) / 0.1m
+  let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+  let sump_middle = sump_middle - (slope_cm_cm * $newton_dm - slope_dm_cm * $newton_cm) / determinant
+  let vcmfb_middle = vcmfb_middle - (slope_dm_sum * $newton_cm - slope_cm_sum * $newton_dm) / determinant
+  let sump_nudge = sump_middle + 1u
+  let vcmfb_nudge = vcmfb_middle + 0.1m
+end
+}]
+}
+
+# OTA gain at each output level, from the OTA of this deck's own integrator
+# The walked start is kept and restored afterwards.
+proc decks::gains {levels} {
+    set text "\n* OTA gain against output level\nsetplot \$walk_plot\n"
+    append text "let keep_sump = sump_middle\nlet keep_vcmfb = vcmfb_middle\n"
+    foreach level $levels {
+        append text [newton $level 3]
+        append text [string map [list @LEVEL@ $level] {setplot $walk_plot
+let gain_level = newton_dm + @LEVEL@
+let gain_value = -slope_dm_sum
+echo "gain @LEVEL@ $&gain_level $&gain_value"
+}]
+    }
+    append text "setplot \$walk_plot\nlet sump_middle = keep_sump\nlet vcmfb_middle = keep_vcmfb\n"
+    append text "alter vlevel_sump dc = {\$walk_plot}.sump_middle\nalter vlevel_vcmfb dc = {\$walk_plot}.vcmfb_middle\n"
+    return $text
+}
+
+# CF and CF + CD of this deck's own integrator, with the summing nodes and outputs held
+# The bench holds close onto the summing nodes and outputs, and an AC output
+# moves charge through CF alone in phi1 and through CF and CD in phi2.
+proc decks::feedback_figures {} {
+    return {
+* feedback and damping capacitors
+delete all
+save all
+set numdgt=12
+alter vpath_on dc = 1
+alter rhold_sump = 1
+alter rhold_sumn = 1
+alter rhold_outp = 1
+alter rhold_outn = 1
+alter @vstart_strength[pwl] = [ 0 0 1n 0 ]
+op
+alter vhold_outp ac = 1
+ac lin 1 100k 100k
+let feedback_p = mag(i(vhold_sump)) / (2 * pi * 100k)
+print feedback_p
+alter vhold_outp ac = 0
+alter vhold_outn ac = 1
+ac lin 1 100k 100k
+let feedback_n = mag(i(vhold_sumn)) / (2 * pi * 100k)
+print feedback_n
+alter vhold_outn ac = 0
+alter @vphase_p1[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter @vphase_p1b[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
+alter @vphase_p1d[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter @vphase_p1db[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
+alter @vphase_p2[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
+alter @vphase_p2b[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter @vphase_p2d[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
+alter @vphase_p2db[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter vlevel_xdamping_xcommon_p dc = 0
+alter vlevel_xdamping_xcommon_n dc = 0
+alter vlevel_xcmfb_xoutp dc = 0
+alter vlevel_xcmfb_xoutn dc = 0
+let boot_level = 0.9 + $vdd_level
+alter vlevel_xdamping_xoutput_p dc = boot_level
+alter vlevel_xdamping_xoutput_n dc = boot_level
+alter vlevel_xcmfb_xvcmp dc = boot_level
+alter vlevel_xcmfb_xvcmn dc = boot_level
+op
+alter vhold_outp ac = 1
+ac lin 1 100k 100k
+let transfer_p = mag(i(vhold_sump)) / (2 * pi * 100k)
+print transfer_p
+alter vhold_outp ac = 0
+alter vhold_outn ac = 1
+ac lin 1 100k 100k
+let transfer_n = mag(i(vhold_sumn)) / (2 * pi * 100k)
+print transfer_n
+}
+}
+
+# Drawn values of a few instances, to show which mismatch draw a deck reads
+proc decks::draws {array} {
+    set text "\n* drawn values of this deck's instances\n"
+    set names [list unit "@c.$array.x6.c1\[capacitance\]"]
+    if {$array eq "xcheck_array"} {
+        lappend names feedback {@c.xcheck.xfeedp0.c1[capacitance]} \
+            damping {@c.xcheck.xdamping.xcap_p0.c1[capacitance]} \
+            input_pair {@m.xcheck.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[delvto]}
+    }
+    foreach {name vector} $names {
+        append text "let draw_$name = $vector\necho \"draw $name \$&draw_$name\"\n"
+    }
+    return $text
+}
+
+# Bench holds for the capacitance figures, open in every transient
+# Each is a resistor that the control sets from 1e16 Ohm to 1 Ohm, because a
+# bench switch closed after a transient keeps its open state in the next
+# operating point.
+proc decks::holds {} {
+    set text "\n* bench holds for the capacitance figures, open unless the control closes them\n"
+    foreach {node level} {sump 0.3 sumn 0.3 outp 0.9 outn 0.9} {
+        append text "vhold_$node hold_$node 0 dc $level ac 0\n"
+        append text "rhold_$node check_$node hold_$node 1e16\n"
+    }
+    return "$text\n"
+}
+
 # Each code held from its own settled level, for the averaged output
 # The bits are held for the whole run of a code, and the operating point is
 # walked to the code's nominal level, so a few cycles settle it.
-proc decks::averaged {root directory cycles} {
+proc decks::averaged {root directory cycles levels} {
     variable period
     set tail ""
     set first 1
@@ -396,6 +477,9 @@ proc decks::averaged {root directory cycles} {
             append tail "let vcmfb_low = 0\nlet vcmfb_high = 0\nlet vcmfb_middle = \$vcmfb_level\n"
         }
         append tail [walk [expr {($code - 4) * 0.2}]]
+        if {$first} {
+            append tail [gains $levels]
+        }
         append tail "let vcmfb_keep = {\$walk_plot}.vcmfb_middle\nset vcmfb_level = \"\$&vcmfb_keep\"\n"
         append tail "alter vpath_on dc = 0\n"
         append tail "save v(check_outp) v(check_outn)\n"
@@ -404,5 +488,6 @@ proc decks::averaged {root directory cycles} {
         append tail "wrdata [file join $directory averaged_$code.dat] v(check_outp) v(check_outn)\n"
         set first 0
     }
+    append tail [feedback_figures] [draws xcheck_array]
     return $tail
 }

@@ -6,8 +6,6 @@ namespace eval spectrum {
     variable rate 3.072e6
     variable band 20e3
     variable full_scale 0.8
-    # Half-width of the Blackman-Harris main lobe, and the bins near DC that it fills
-    variable lobe 4
 }
 
 # Read named columns from a table with a header line
@@ -92,46 +90,78 @@ proc spectrum::band_bins {count} {
     return [expr {int(floor($band * $count / $rate))}]
 }
 
-# Sum of in-band bins, less the bins near DC and near the tone
-proc spectrum::band_power {powers count {tone -1}} {
-    variable lobe
+# Power from DC to the band's edge of a record with no mean
+# Bin 0 holds only the window's leakage of the lowest bins, so it is summed
+# once, as a one-sided spectrum has it. Nothing is dropped near DC, because
+# the whole 20 Hz to 20 kHz band counts, and a bin is 47 Hz wide.
+proc spectrum::band_power {powers count} {
     set last [band_bins $count]
-    set sum 0.0
-    for {set k [expr {$lobe + 1}]} {$k <= $last} {incr k} {
-        if {$tone >= 0 && abs($k - $tone) <= $lobe} {
-            continue
-        }
+    set sum [expr {[lindex $powers 0] / 2.0}]
+    for {set k 1} {$k <= $last} {incr k} {
         set sum [expr {$sum + [lindex $powers $k]}]
     }
     return $sum
 }
 
-# Power in the tone's main lobe
-proc spectrum::tone_power {powers tone} {
-    variable lobe
-    if {$tone <= 2 * $lobe} {
-        error "tone bin $tone lies in the lobe of DC"
+# Record less its mean and its best sine on a coherent bin
+# Returns the rest and the sine's peak. Sine and cosine on a whole bin are
+# orthogonal to each other and to a constant over the record.
+proc spectrum::remove_tone {samples tone} {
+    set count [llength $samples]
+    if {$count < 64} {
+        error "a record of $count samples is too short"
     }
-    set sum 0.0
-    for {set k [expr {$tone - $lobe}]} {$k <= $tone + $lobe} {incr k} {
-        set sum [expr {$sum + [lindex $powers $k]}]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    if {$tone < 0} {
+        return [list [lmap x $samples {expr {$x - $mean}}] 0.0]
     }
-    return $sum
+    set step [expr {2.0 * acos(-1) * $tone / $count}]
+    set a 0.0
+    set b 0.0
+    set n 0
+    foreach x $samples {
+        set a [expr {$a + $x * cos($step * $n)}]
+        set b [expr {$b + $x * sin($step * $n)}]
+        incr n
+    }
+    set a [expr {2.0 * $a / $count}]
+    set b [expr {2.0 * $b / $count}]
+    set rest {}
+    set n 0
+    foreach x $samples {
+        lappend rest [expr {$x - $mean - $a * cos($step * $n) - $b * sin($step * $n)}]
+        incr n
+    }
+    return [list $rest [expr {hypot($a, $b)}]]
 }
 
-# In-band SNDR of a tone on a coherent bin, and the error's rms
-proc spectrum::sndr {samples tone} {
+# In-band error power of a record and the peak of its tone
+proc spectrum::error_power {samples tone} {
     set count [llength $samples]
     if {$tone > [band_bins $count]} {
         error "tone bin $tone lies outside the band"
     }
-    set powers [power $samples]
-    set signal [tone_power $powers $tone]
-    set error [band_power $powers $count $tone]
-    if {$error <= 0 || $signal <= 0} {
+    if {$tone == 0} {
+        error "a tone on bin 0 is no tone"
+    }
+    lassign [remove_tone $samples $tone] rest amplitude
+    return [list [band_power [power $rest] $count] $amplitude]
+}
+
+# In-band SNDR of a tone on a coherent bin, the error's rms and the tone's peak
+# Noise power, when given, is added to the record's own error, as the
+# expected power of noise that the record does not carry.
+proc spectrum::sndr {samples tone {noise 0.0}} {
+    lassign [error_power $samples $tone] error amplitude
+    if {$noise < 0} {
+        error "a noise power of $noise is negative"
+    }
+    set error [expr {$error + $noise}]
+    if {$error <= 0 || $amplitude <= 0} {
         error "the spectrum has no tone or no error"
     }
-    return [list [expr {10 * log10($signal / $error)}] [expr {sqrt($error)}] [expr {sqrt(2 * $signal)}]]
+    set signal [expr {$amplitude * $amplitude / 2.0}]
+    return [list [expr {10 * log10($signal / $error)}] [expr {sqrt($error)}] $amplitude]
 }
 
 # Output less the best gain and offset fit of a reference
@@ -156,10 +186,10 @@ proc spectrum::residual {output reference} {
     return [lmap x $reference y $output {expr {$y - $gain * $x - $offset}}]
 }
 
-# In-band rms of an error record
+# In-band rms of an error record, less its mean and a tone's bin when given
 proc spectrum::inband_rms {samples {tone -1}} {
-    set powers [power $samples]
-    return [expr {sqrt([band_power $powers [llength $samples] $tone])}]
+    lassign [remove_tone $samples $tone] rest
+    return [expr {sqrt([band_power [power $rest] [llength $samples]])}]
 }
 
 # Shaping gain from two noise-free runs on drawn and ideal weights

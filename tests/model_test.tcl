@@ -34,7 +34,32 @@ check "SNDR of a tone 80 dB over its error is 80 dB" {[near $sndr 80.0 0.05]}
 check "the error's rms is 4.0 uV" {[near $error [expr {$amplitude * 1e-4 / sqrt(2)}] 0.02e-6]}
 check "the tone's peak is 0.566 V" {[near $signal $amplitude 1e-4]}
 check "a tone outside the band fails" {[fails {spectrum::sndr $record 60}]}
-check "a tone in the lobe of DC fails" {[fails {spectrum::sndr $record 3}]}
+check "a tone on bin 0 fails" {[fails {spectrum::sndr $record 0}]}
+
+# Noise power that the record does not carry adds to its error
+puts "model_test: expected noise power"
+set error_power [expr {($amplitude * 1e-4) ** 2 / 2}]
+lassign [spectrum::sndr $record $tone $error_power] sndr error
+check "noise equal to the error takes 80 dB to 76.99 dB" {[near $sndr [expr {80 - 10 * log10(2)}] 0.05]}
+check "the error then is 5.66 uV rms" {[near $error [expr {sqrt(2 * $error_power)}] 0.03e-6]}
+lassign [spectrum::sndr $record $tone [expr {9 * $error_power}]] sndr
+check "nine times the error's power takes it to 70 dB" {[near $sndr 70.0 0.05]}
+check "a negative noise power fails" {[fails {spectrum::sndr $record $tone -1e-12}]}
+
+# A low error tone at 140.6 Hz, inside the band, that bins 1 to 4 held
+puts "model_test: low-frequency error tone"
+set long 65536
+set low_record [tones $long [list 21 $amplitude 3 1e-4]]
+lassign [spectrum::sndr $low_record 21] sndr error
+check "an error tone 75.05 dB under a -3 dBFS tone on bin 3 reads 75.05 dB" {[near $sndr [expr {20 * log10($amplitude / 1e-4)}] 0.01]}
+check "its rms is 70.7 uV" {[near $error [expr {1e-4 / sqrt(2)}] 0.05e-6]}
+lassign [spectrum::remove_tone $low_record 21] rest
+set powers [spectrum::power $rest]
+set above 0.0
+for {set k 5} {$k <= [spectrum::band_bins $long]} {incr k} {
+    set above [expr {$above + [lindex $powers $k]}]
+}
+check "bins 5 and up hold under a tenth of it" {$above < 0.1 * (1e-4) ** 2 / 2}
 
 # Mismatch errors 20 dB apart, each beside a gain and offset that the fit removes
 puts "model_test: shaping gain of known errors"
@@ -54,11 +79,11 @@ check "records of unequal length fail" {[fails {spectrum::residual [lrange $shap
 
 # Unit capacitances from synthetic charges
 puts "model_test: capacitances from charges"
-proc synthetic_charges {units_p units_n cf cd} {
+proc synthetic_charges {units_p units_n} {
     set charges {}
     foreach side {p n} sign {1 -1} units [list $units_p $units_n] {
         set base [expr {$sign * 1.6e-12}]
-        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
+        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {
             dict set charges $side $cycle $base
         }
         # Split each element's charge unevenly between its two windows, as the coupling does
@@ -68,31 +93,39 @@ proc synthetic_charges {units_p units_n cf cd} {
             dict set charges $side [expr {$cycle - 1}] [expr {$base + 0.1e-15}]
             dict set charges $side $cycle [expr {$base + $moved - 0.1e-15}]
         }
-        dict set charges $side 21 [expr {$base - $sign * 0.4 * $cd}]
     }
     return $charges
 }
 set units_p {0.50e-12 0.51e-12 0.49e-12 0.50e-12 0.505e-12 0.495e-12 0.50e-12 0.50e-12}
 set units_n {0.52e-12 0.50e-12 0.50e-12 0.48e-12 0.50e-12 0.50e-12 0.50e-12 0.50e-12}
-set caps [model::capacitances [synthetic_charges $units_p $units_n 8e-12 4e-12]]
+set caps [model::capacitances [synthetic_charges $units_p $units_n]]
 check "element 1 P delivers 0.51 pF" {[near [lindex [dict get $caps cu_p] 1] 0.51e-12 1e-18]}
 check "element 3 N delivers 0.48 pF" {[near [lindex [dict get $caps cu_n] 3] 0.48e-12 1e-18]}
-check "CF read from a log" {[near [dict get [model::read_feedback "feedback_p = 8.01e-12\nfeedback_n = 7.99e-12\n"] cf_n] 7.99e-12 1e-18]}
-check "a missing CF fails" {[fails {model::read_feedback "feedback_p = 8.01e-12\n"}]}
-check "a CF of 80 pF fails" {[fails {model::read_feedback "feedback_p = 8.01e-11\nfeedback_n = 7.99e-12\n"}]}
-check "CD is 4 pF" {[near [dict get $caps cd_n] 4e-12 1e-18]}
-set broken [synthetic_charges $units_p $units_n 8e-12 4e-12]
+set text "feedback_p = 8.01e-12\nfeedback_n = 7.99e-12\ntransfer_p = 12.02e-12\ntransfer_n = 11.98e-12\n"
+set feedback [model::read_feedback $text]
+check "CF N read from a log is 7.99 pF" {[near [dict get $feedback cf_n] 7.99e-12 1e-18]}
+check "CD P is phi2 less phi1, 4.01 pF" {[near [dict get $feedback cd_p] 4.01e-12 1e-18]}
+check "a missing phi2 figure fails" {[fails {model::read_feedback [regsub {transfer_n = \S+\n} $text {}]}]}
+check "a CF of 80 pF fails" {[fails {model::read_feedback [regsub {feedback_p = \S+} $text {feedback_p = 8.01e-11}]}]}
+check "phi1 and phi2 swapped fail" {[fails {model::read_feedback [string map {feedback transfer transfer feedback} $text]}]}
+check "a garbled CF fails" {[fails {model::read_feedback [regsub {feedback_n = \S+} $text {feedback_n = 8p}]}]}
+set draws [model::read_draws "draw unit 4.99912e-13\ndraw feedback 2.00011e-12\n" {unit feedback}]
+check "drawn values read from a log" {[near [dict get $draws feedback] 2.00011e-12 1e-20]}
+check "a log with no drawn unit fails" {[fails {model::read_draws "draw feedback 2e-12\n" {unit feedback}}]}
+check "a drawn line broken by a message fails" {[fails {model::read_draws "draw unit 5e-13\ndraw fNote: gmin stepping\n" {unit feedback}}]}
+check "a garbled drawn value fails" {[fails {model::read_draws "draw unit 0.5p\n" unit}]}
+set broken [synthetic_charges $units_p $units_n]
 dict set broken p 10 [expr {[dict get $broken p 10] + 1.6e-12}]
 check "an element moving charge the wrong way fails" {[fails {model::capacitances $broken}]}
-check "a unit of twice the size fails" {[fails {model::capacitances [synthetic_charges [lreplace $units_p 0 0 1e-12] $units_n 8e-12 4e-12]}]}
+check "a unit of twice the size fails" {[fails {model::capacitances [synthetic_charges [lreplace $units_p 0 0 1e-12] $units_n]}]}
 set text {}
 foreach side {p n} {
-    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
-        append text "charge_${side}_$cycle = [dict get [synthetic_charges $units_p $units_n 8e-12 4e-12] $side $cycle]\n"
+    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {
+        append text "charge_${side}_$cycle = [dict get [synthetic_charges $units_p $units_n] $side $cycle]\n"
     }
 }
 check "charges read back from a log" {[near [lindex [dict get [model::capacitances [model::read_charges $text]] cu_p] 2] 0.49e-12 1e-18]}
-check "a log without cycle 21 fails" {[fails {model::read_charges [regsub {charge_n_21 = \S+} $text {}]}]}
+check "a log without cycle 19 fails" {[fails {model::read_charges [regsub {charge_n_19 = \S+} $text {}]}]}
 check "a garbled charge fails" {[fails {model::read_charges [regsub {charge_p_5 = \S+} $text {charge_p_5 = 1.2.3}]}]}
 
 # OTA input against output level
@@ -179,14 +212,15 @@ check "code 4 has no error" {[near [lindex $errors 4] 0.0 1e-12]}
 check "runs without code 0 fail" {[fails {model::averaged_errors [dict remove $runs 0]}]}
 check "a run of three cycles fails" {[fails {model::averaged_errors [dict replace $runs 3 [list {0 0 0} {0 0 0}]]}]}
 
-# Noise terms and kT/C
-puts "model_test: noise terms"
+# Noise sources of the SV model
+puts "model_test: noise sources"
 set figures [dict create thermal_uv_phi1 3.0 thermal_uv_phi2 4.0 flicker_uv_phi1 2.0 flicker_uv_phi2 4.0]
-lassign [model::noise_terms $figures 4e-12 8e-12 4e-12] thermal flicker
-check "3 and 4 uV of sampled noise add to 5 uV" {[near $thermal 5e-6 1e-12]}
-check "4 uV of phi2 1/f at beta 0.75 gives 6 uV through the loop" {[near $flicker 6e-6 1e-12]}
-check "a missing noise figure fails" {[fails {model::noise_terms [dict remove $figures flicker_uv_phi1] 4e-12 8e-12 4e-12}]}
-check "kT/C of 4 pF at 85 C is 11.3 uV" {[near [model::ktc 4e-12 85] 11.3e-6 0.05e-6]}
+set sources [model::noise_sources $figures 4e-12 8e-12 4e-12 85]
+check "3 uV of phi1 noise in band is 26.3 uV over the whole band" {[near [dict get $sources readout_rms] [expr {3e-6 * sqrt(76.8)}] 1e-12]}
+check "4 uV of phi2 noise in band is 35.1 uV over the whole band" {[near [dict get $sources state_rms] [expr {4e-6 * sqrt(76.8)}] 1e-12]}
+check "4 uV of phi2 1/f at beta 0.75 is 3 uV at the input" {[near [dict get $sources flicker_rms] 3e-6 1e-12]}
+check "kT/C and the OTA line of 3, 3 and 6 uV add in power" {[near [dict get $sources power] [expr {[noise::ktc 4e-12 4e-12 85] ** 2 + 54e-12}] 1e-16]}
+check "a missing noise figure fails" {[fails {model::noise_sources [dict remove $figures flicker_uv_phi1] 4e-12 8e-12 4e-12 85]}]}
 
 # SV model runs, short records
 puts "model_test: SV model runs"
@@ -210,7 +244,77 @@ lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $colu
 check "drawn units are shaped by more than 20 dB" {$gain > 20}
 check "a garbled parameter file fails" {[fails {run_model [file join $cases model_params_garbled.txt]}]}
 check "a missing parameter file fails" {[fails {run_model [file join $cases no_such_params.txt]}]}
+
+# Known noise sources alone, 32768 samples with 213 in-band bins
+# The in-band power of one draw scatters by about 10 %, so each is held to 30 %.
+puts "model_test: SV model noise where it acts"
+proc noise_power {parameters} {
+    global model_tb output
+    exec vvp -n $model_tb +params=$parameters +out=$output +samples=32768 +warmup=1024 +bin=21
+    set columns [spectrum::read_columns $output {shaped_noisy shaped_drawn}]
+    set noise [lmap a [dict get $columns shaped_noisy] b [dict get $columns shaped_drawn] {expr {$a - $b}}]
+    return [expr {[spectrum::inband_rms $noise] ** 2}]
+}
+set predicted [expr {(1e-15 / 4e-12) ** 2 / 76.8}]
+set ratio [expr {[noise_power [file join $cases model_params_charge.txt]] / $predicted}]
+puts [format "model_test: 1 fC of charge a transfer gives %.3f of the predicted 28.5 uV squared" $ratio]
+check "1 fC of charge noise a transfer reads 1/(CD^2 OSR) in band" {$ratio > 0.7 && $ratio < 1.3}
+set predicted [expr {(0.25 * 1e-4 / (1.0 / 3)) ** 2 / 76.8}]
+set ratio [expr {[noise_power [file join $cases model_params_state.txt]] / $predicted}]
+puts [format "model_test: 100 uV of phi2 deviation gives %.3f of the predicted 8.6 uV squared" $ratio]
+check "100 uV of phi2 deviation reads 0.75 of it over the whole band, over OSR" {$ratio > 0.7 && $ratio < 1.3}
 file delete $output
+
+# Model step against transistor levels made by the model itself
+puts "model_test: model step"
+set env(SIGNOFF_DIR) [file join $root build model test_step]
+file mkdir $env(SIGNOFF_DIR)
+set step_tb [file join $root build model step_tb.vvp]
+set words [file join $env(SIGNOFF_DIR) step_words.txt]
+model::write_words $words
+set log [exec vvp -n $step_tb +params=[file join $cases model_params_equal.txt] +words=$words +start=0]
+set transistor [linsert [model::read_model_held $log [expr {$model::step_cycles - 1}]] 0 0.0]
+set result [model::model_step $step_tb [file join $cases model_params_equal.txt] $words $transistor]
+check "the same model reads no step error" {abs([lindex $result 0]) < 1e-4}
+set result [model::model_step $step_tb [file join $cases model_params_cs_high.txt] $words $transistor]
+puts [format "model_test: CS 1 %% high reads %+.3f %%" [lindex $result 0]]
+check "a sampled charge 1 % high fails model_step" {[lindex $result 0] > 0.5}
+set result [model::model_step $step_tb [file join $cases model_params_feedback_high.txt] $words $transistor]
+puts [format "model_test: CF + CD 1 %% high reads %+.3f %%" [lindex $result 0]]
+check "CF + CD 1 % high fails model_step" {[lindex $result 0] < -0.5}
+file delete -force $env(SIGNOFF_DIR)
+
+# Walk start lines of an integrator deck
+puts "model_test: walk start"
+check "a start 2 uV off at 0.9 V passes" {![fails {model::check_walk "walk start 2e-06 0.9001\n"}]}
+check "a start 1.2 mV off fails" {[fails {model::check_walk "walk start 0.0012 0.9\n"}]}
+check "a start 1.2 mV under fails" {[fails {model::check_walk "walk start -0.0012 0.9\n"}]}
+check "a start 12 mV off the common mode fails" {[fails {model::check_walk "walk start 1e-06 0.912\n"}]}
+check "a second start off level fails" {[fails {model::check_walk "walk start 1e-06 0.9\nwalk start 0.0117 0.9\n"}]}
+check "a log with no start fails" {[fails {model::check_walk "op done\n"}]}
+check "a garbled start fails" {[fails {model::check_walk "walk start  0.9\n"}]}
+check "a start with no number fails" {[fails {model::check_walk "walk start nan 0.9\n"}]}
+check "a failed walk fails" {[fails {model::check_walk "walk failed: no bracket\nwalk start 0 0.9\n"}]}
+
+# Static levels from the model's equation
+puts "model_test: static levels"
+set charges [model::code_charges [dict create cu_p [lrepeat 8 0.5e-12] cu_n [lrepeat 8 0.5e-12]]]
+check "code 8 moves 3.2 pC" {[near [lindex $charges 8] 3.2e-12 1e-24]}
+check "code 4 moves nothing" {[near [lindex $charges 4] 0.0 1e-24]}
+set levels [model::static_levels $charges 8e-12 4e-12 4e-12 {0 0 0 0 0}]
+check "an ideal OTA holds code 8 at 0.8 V" {[near [lindex $levels 8] 0.8 1e-12]}
+set levels [model::static_levels $charges 8e-12 4e-12 4e-12 {1e-4 0 0 0 0}]
+check "1/A of 1e-4 lowers code 8 by its loop share" {[near [lindex $levels 8] [expr {3.2e-12 / (4e-12 + 1e-4 * (12e-12 / 0.75 - 8e-12))}] 1e-12]}
+set model_levels {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8}
+set transistor [lmap x $model_levels {expr {0.002 + 1.01 * $x + 2.22e-4 * $x ** 3 + 1e-5 * $x ** 2}}]
+lassign [model::level_differences $transistor $model_levels] differences worst
+check "a cubic of -95 dBc at -3 dBFS and a small square leave 33.6 uV at code 8" {[near $worst 33.57e-6 0.01e-6]}
+check "code 4 keeps the square's share, -2.7 uV" {[near [lindex $differences 4] -2.667e-6 0.001e-6]}
+set transistor [lmap x $model_levels {expr {0.002 + 1.01 * $x - 2.22e-4 * $x ** 3 + 1e-5 * $x ** 2}}]
+lassign [model::level_differences $transistor $model_levels] differences worst
+check "the cubic reversed puts the worst, 33.6 uV, at code 0" {[near $worst 33.57e-6 0.01e-6] && [near [lindex $differences 0] $worst 1e-12]}
+check "eight codes fail" {[fails {model::level_differences [lrange $transistor 1 end] [lrange $model_levels 1 end]}]}
+check "a garbled level fails" {[fails {model::level_differences [lreplace $transistor 3 3 0.1.2] $model_levels}]}
 
 # Broken model output
 puts "model_test: broken model output"

@@ -162,7 +162,7 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | settle | code 0 then 8, the transfer phase of that cycle stretched to 1 us, settling to 0.1 % of the step, crossing interpolated | settling |
 | loop | loop gain in each phase with the switches frozen, differential and common mode, with operating-point and boot-gate self-checks | phase_margin, cm_phase_margin, array_phase_margin |
 | startup | whole core from 0 V on a 10 us ramp with the references, reset released halfway, then code 6; time from the ramp's end until bias current, output common mode and differential output are all in band | startup |
-| noise | .noise of the integrator frozen in each phase, in-band output noise with its thermal and 1/f parts (an estimate, since ngspice has no periodic noise analysis) | noise_inband |
+| noise | .noise of the integrator frozen in each phase, the OTA noise line of the budget from `scripts/noise_formula.tcl` (an estimate, since ngspice has no periodic noise analysis) | noise_inband |
 | bias_zero | bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp | bias_zero_state, bias_ramp_supply |
 | boot_switch | Ron at 0.5, 0.9 and 1.3 V and the worst oxide voltage of every device over a cycle | boot_ron_*, boot_oxide, boot_oxide_headroom |
 | ota_open_loop | OTA alone under its φ2 load: gain, GBW, phase margin, second pole, slew, current, saturation | ota_* |
@@ -170,12 +170,20 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
 | test_mode | whole circuit entering thermometer mode mid-stream with test_therm, codes 0 to 8 at four cycles each, then back to shaping | test_mode_step_min, test_mode_step_max, test_mode_patterns, test_mode_return, test_mode_residual (tt) |
 | tester | the datasheet's tester procedure at tt on two mismatch samples at reltol 1e-5, each element's weight against the drawn capacitances, run by `make tester` | none, outside CI |
-| model | block runs at the corner and seed (unit capacitances of the extracted array, OTA gain against level, integrator step and settling, frozen-phase .noise), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, shaping_gain (8 mismatch samples), model_step |
-| model_averaged | the period-averaged output mode, from a few held cycles of the integrator and array at codes 0 to 8 | averaged_sndr (stretch) |
+| model | block runs at the corner and seed (unit capacitances of the extracted array, frozen-phase .noise, and the integrator step, whose deck also gives the OTA gain against level, CF and CD from its own instances), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, sndr_typical, shaping_gain (8 mismatch samples), model_step |
+| model_averaged | the period-averaged output mode and the nine static levels, from a few held cycles of the integrator and array at codes 0 to 8 | static_levels, averaged_sndr (stretch) |
 | logic | self-checking SystemVerilog bench of the encoder against its reference model in Icarus | logic_bench |
 | reset | Icarus reset test of the RTL and of the kit-cell netlist | logic_reset |
 | flow | the encoder through the kit's stock OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack |
 
 A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time. The supply bench searches that pole from 0.55 to 0.8.
+
+### Model figures
+
+The model adds each noise where it acts. The kT/C of CS and CD enters as charge in every transfer (4kT(CS+CD) per transfer, differential). The φ2 OTA deviation from .noise of the frozen transfer phase leaves (1−β) of itself on CF, which the lossy integrator carries as about 0.75 of it in band. The φ1 noise is added at readout, and the 1/f noise is referred to the OTA input and passed by the loop with (CS+CD)/CD. `scripts/noise_formula.tcl` holds that formula, and both the noise row and the model use it.
+
+The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: step deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
+
+The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
 The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `signoff/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges, and `doc/crossings.rst` records them.
