@@ -13,6 +13,9 @@
 // -0.8 V CuN_k for each element at 0. Each noise enters where it acts: kT/C as
 // charge in Q, the phi2 OTA deviation as (1 - beta) of it left on CF, the phi1
 // OTA noise at readout and the slow 1/f at the OTA input through the loop.
+// The transistors' held and averaged errors of each code come with the OTA
+// curve, so the instance without the amplifier stays a pure quantisation
+// reference.
 module dac_model #(
     parameter bit DRAWN = 1'b1,
     parameter bit AMPLIFIER = 1'b1,
@@ -194,7 +197,9 @@ module dac_model #(
         end
 
         // Transistor error of the held level, and kT/C of CS and CD
-        charge += extra + cd * held_error[ones];
+        charge += extra;
+        if (AMPLIFIER)
+            charge += cd * held_error[ones];
         if (NOISE)
             charge += charge_rms * normal();
 
@@ -224,7 +229,7 @@ module dac_model #(
             end
             noise = readout_rms * normal() + loop * flicker_gain * flicker;
         end
-        out = state + noise + (averaged_mode ? averaged_error[ones] : 0.0);
+        out = state + noise + (averaged_mode && AMPLIFIER ? averaged_error[ones] : 0.0);
     end
 
 endmodule

@@ -282,6 +282,12 @@ check "a sampled charge 1 % high fails model_step" {[lindex $result 0] > 0.5}
 set result [model::model_step $step_tb [file join $cases model_params_feedback_high.txt] $words $transistor]
 puts [format "model_test: CF + CD 1 %% high reads %+.3f %%" [lindex $result 0]]
 check "CF + CD 1 % high fails model_step" {[lindex $result 0] < -0.5}
+set log [exec vvp -n $step_tb +params=[file join $cases model_params_held_error.txt] +words=$words +start=0]
+set shifted [model::read_model_held $log [expr {$model::step_cycles - 1}]]
+set shift [expr {[lindex $shifted 7] - [lindex $transistor 8]}]
+check "a held error of 10 uV at code 4 moves its eighth transfer by 10 uV (1 - (2/3)^8)" \
+    {[near $shift [expr {10e-6 * (1 - pow(2.0 / 3, 8))}] 0.02e-6]}
+check "it leaves code 8 alone" {[near [expr {[lindex $shifted end] - [lindex $transistor end]}] [expr {10e-6 * (1 - pow(2.0 / 3, 8)) * pow(2.0 / 3, 4)}] 0.02e-6]}
 file delete -force $env(SIGNOFF_DIR)
 
 # Walk start lines of an integrator deck
