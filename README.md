@@ -46,7 +46,7 @@ The project's own rows, from the same run, hold the budgets of the plan:
 
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.38 | 7.86 | 10.88 | met |
+| noise_inband, OTA noise line of the budget (.noise estimate) | at most 11 uV | 12.32 | 10.34 | 14.23 | missed at tt and ff_hot, pending |
 | ota_gbw, φ2 load | at least 25 MHz | 26.6 | 30.5 | 26.9 | met |
 | ota_gain, mid-scale | at least 80 dB | 85.9 | 86.6 | 84.2 | met |
 | ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.3 / 88.9 | 81.5 / 85.0 | met |
@@ -61,6 +61,8 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.416 | | met |
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
+
+The noise_inband figures come from `signoff sim signoff/ardivo.toml noise --corner CORNER` runs after the row took the budget's formula (φ1 thermal noise read out, φ2 thermal noise carried by the lossy integrator at 0.75, 1/f through the loop at 2). The parts are 8.97, 6.43 and 5.48 uV at tt, 7.49, 5.31 and 4.76 uV at ss_cold, and 10.45, 7.55 and 6.03 uV at ff_hot. The earlier figures of 9.38, 7.86 and 10.88 uV kept only the noisier phase. The design does not meet this line yet at tt and ff_hot.
 
 The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.0 dB SNDR at tt and 85.7 dB at ff_hot, while at ss_cold its deck stops on its own start check and prints no figure (listed in `signoff/pending`). The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
