@@ -64,7 +64,7 @@ The project's own rows, from the same run, hold the budgets of the plan:
 
 The noise_inband figures come from `signoff sim signoff/ardivo.toml noise --corner CORNER` runs after the row took the budget's formula (φ1 thermal noise read out, φ2 thermal noise carried by the lossy integrator at 0.75, 1/f through the loop at 2). The parts are 8.97, 6.43 and 5.48 uV at tt, 7.49, 5.31 and 4.76 uV at ss_cold, and 10.45, 7.55 and 6.03 uV at ff_hot. The earlier figures of 9.38, 7.86 and 10.88 uV kept only the noisier phase. The design does not meet this line yet at tt and ff_hot.
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.0 dB SNDR at tt and 85.7 dB at ff_hot, while at ss_cold its deck stops on its own start check and prints no figure (listed in `signoff/pending`). The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.00 dB SNDR at tt, 85.20 dB at ss_cold and 85.84 dB at ff_hot (`signoff sim signoff/ardivo.toml model_averaged --corner CORNER`), now that its walk ends in Newton steps and starts every code within 0.4 uV of its level. The same runs put the transistors' settled held levels within 2.70, 2.28 and 3.77 uV of the model's own after gain and offset are fitted out (static_levels row, at most 30 uV), so the held HD3 of about -97 dBc that the levels bench reads is not seen in these held cycles. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
 The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys.
 
@@ -87,7 +87,7 @@ Seconds of wall time for each bench run in the CI run of commit ab932f3, printed
 | boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
 | loop, dac_array configuration | 583 | 411 | 632 |
 
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Their runs took about 3 minutes each here, and the logic, reset and flow benches about 2 minutes together. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. In `signoff sim` runs of the model at each corner with two mismatch samples, a run took 166 to 222 s of CPU: 29 to 36 s for the capacitance deck, 50 to 74 s for the noise deck, 41 to 77 s for the step deck, 26 to 35 s for the SV model and 13 to 16 s for the spectra in Tcl. Before the feedback and amplifier decks moved into the step deck and the damping capacitors left the capacitance deck, the same run at tt took 236 s in its tools alone (89 s in the capacitance deck). A model_averaged run took 368 s at ss_cold and 411 s at tt, most of it in the averaged deck (199 and 228 s). The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
