@@ -40,7 +40,7 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
 | test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
+Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). With the row's figure taken as the noise-free error plus the expected noise, the patched copy reads 83.51 dB (83.97 dB on its noisy spectrum), still a miss. That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
