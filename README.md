@@ -40,13 +40,13 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
 | test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
+Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). With the row's figure taken as the noise-free error plus the expected noise, the patched copy reads 83.51 dB (83.97 dB on its noisy spectrum), still a miss. That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| noise_inband, in-band output noise (.noise estimate) | at most 11 uV | 9.38 | 7.86 | 10.88 | met |
+| noise_inband, OTA noise line of the budget (.noise estimate) | at most 11 uV | 12.32 | 10.34 | 14.23 | missed at tt and ff_hot, pending |
 | ota_gbw, φ2 load | at least 25 MHz | 26.6 | 30.5 | 26.9 | met |
 | ota_gain, mid-scale | at least 80 dB | 85.9 | 86.6 | 84.2 | met |
 | ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.3 / 88.9 | 81.5 / 85.0 | met |
@@ -62,7 +62,9 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.0 dB SNDR at tt and 85.7 dB at ff_hot, while at ss_cold its deck stops on its own start check and prints no figure (listed in `signoff/pending`). The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The noise_inband figures come from `signoff sim signoff/ardivo.toml noise --corner CORNER` runs after the row took the budget's formula (φ1 thermal noise read out, φ2 thermal noise carried by the lossy integrator at 0.75, 1/f through the loop at 2). The parts are 8.97, 6.43 and 5.48 uV at tt, 7.49, 5.31 and 4.76 uV at ss_cold, and 10.45, 7.55 and 6.03 uV at ff_hot. The earlier figures of 9.38, 7.86 and 10.88 uV kept only the noisier phase. The design does not meet this line yet at tt and ff_hot.
+
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.00 dB SNDR at tt, 85.20 dB at ss_cold and 85.84 dB at ff_hot (`signoff sim signoff/ardivo.toml model_averaged --corner CORNER`), now that its walk ends in Newton steps and starts every code within 0.4 uV of its level. The same runs put the transistors' settled held levels within 2.70, 2.28 and 3.77 uV of the model's own after gain and offset are fitted out (static_levels row, at most 30 uV), so the held HD3 of about -97 dBc that the levels bench reads is not seen in these held cycles. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
 The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys.
 
@@ -85,7 +87,7 @@ Seconds of wall time for each bench run in the CI run of commit ab932f3, printed
 | boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
 | loop, dac_array configuration | 583 | 411 | 632 |
 
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Their runs took about 3 minutes each here, and the logic, reset and flow benches about 2 minutes together. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. In `signoff sim` runs of the model at each corner with two mismatch samples, a run took 166 to 222 s of CPU: 29 to 36 s for the capacitance deck, 50 to 74 s for the noise deck, 41 to 77 s for the step deck, 26 to 35 s for the SV model and 13 to 16 s for the spectra in Tcl. Before the feedback and amplifier decks moved into the step deck and the damping capacitors left the capacitance deck, the same run at tt took 236 s in its tools alone (89 s in the capacitance deck). A model_averaged run took 368 s at ss_cold and 411 s at tt, most of it in the averaged deck (199 and 228 s). The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
@@ -162,7 +164,7 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | settle | code 0 then 8, the transfer phase of that cycle stretched to 1 us, settling to 0.1 % of the step, crossing interpolated | settling |
 | loop | loop gain in each phase with the switches frozen, differential and common mode, with operating-point and boot-gate self-checks | phase_margin, cm_phase_margin, array_phase_margin |
 | startup | whole core from 0 V on a 10 us ramp with the references, reset released halfway, then code 6; time from the ramp's end until bias current, output common mode and differential output are all in band | startup |
-| noise | .noise of the integrator frozen in each phase, in-band output noise with its thermal and 1/f parts (an estimate, since ngspice has no periodic noise analysis) | noise_inband |
+| noise | .noise of the integrator frozen in each phase, the OTA noise line of the budget from `scripts/noise_formula.tcl` (an estimate, since ngspice has no periodic noise analysis) | noise_inband |
 | bias_zero | bias alone from a forced zero-current state with the supply up, and on a 10 ms ramp | bias_zero_state, bias_ramp_supply |
 | boot_switch | Ron at 0.5, 0.9 and 1.3 V and the worst oxide voltage of every device over a cycle | boot_ron_*, boot_oxide, boot_oxide_headroom |
 | ota_open_loop | OTA alone under its φ2 load: gain, GBW, phase margin, second pole, slew, current, saturation | ota_* |
@@ -170,12 +172,20 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
 | test_mode | whole circuit entering thermometer mode mid-stream with test_therm, codes 0 to 8 at four cycles each, then back to shaping | test_mode_step_min, test_mode_step_max, test_mode_patterns, test_mode_return, test_mode_residual (tt) |
 | tester | the datasheet's tester procedure at tt on two mismatch samples at reltol 1e-5, each element's weight against the drawn capacitances, run by `make tester` | none, outside CI |
-| model | block runs at the corner and seed (unit capacitances of the extracted array, OTA gain against level, integrator step and settling, frozen-phase .noise), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, shaping_gain (8 mismatch samples), model_step |
-| model_averaged | the period-averaged output mode, from a few held cycles of the integrator and array at codes 0 to 8 | averaged_sndr (stretch) |
+| model | block runs at the corner and seed (unit capacitances of the extracted array, frozen-phase .noise, and the integrator step, whose deck also gives the OTA gain against level, CF and CD from its own instances), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, sndr_typical, shaping_gain (8 mismatch samples), model_step |
+| model_averaged | the period-averaged output mode and the nine static levels, from a few held cycles of the integrator and array at codes 0 to 8 | static_levels, averaged_sndr (stretch) |
 | logic | self-checking SystemVerilog bench of the encoder against its reference model in Icarus | logic_bench |
 | reset | Icarus reset test of the RTL and of the kit-cell netlist | logic_reset |
 | flow | the encoder through the kit's stock OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack |
 
 A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time. The supply bench searches that pole from 0.55 to 0.8.
+
+### Model figures
+
+The model adds each noise where it acts. The kT/C of CS and CD enters as charge in every transfer (4kT(CS+CD) per transfer, differential). The φ2 OTA deviation from .noise of the frozen transfer phase leaves (1−β) of itself on CF, which the lossy integrator carries as about 0.75 of it in band. The φ1 noise is added at readout, and the 1/f noise is referred to the OTA input and passed by the loop with (CS+CD)/CD. `scripts/noise_formula.tcl` holds that formula, and both the noise row and the model use it.
+
+The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: step deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
+
+The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
 The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `signoff/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges, and `doc/crossings.rst` records them.
