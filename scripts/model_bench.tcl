@@ -17,53 +17,68 @@ namespace eval model {
     variable tone_bin 21
 }
 
-# Element charges from the capacitance deck's log, cycle by cycle
+# Transfer charges and frozen-array charges from the capacitance deck's log
 proc model::read_charges {text} {
     set charges {}
     foreach line [split $text \n] {
-        if {[regexp {^charge_([pn])_(\d+)\s*=\s*(\S+)\s*$} $line -> side cycle value]} {
+        if {[regexp {^((?:charge|element)_[pn]_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value] || $value != $value} {
-                error "charge $side $cycle is '$value', not a number"
+                error "$name is '$value', not a number"
             }
-            dict set charges $side $cycle $value
+            dict set charges $name $value
         }
     }
+    set names {}
     foreach side {p n} {
-        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
-            if {![dict exists $charges $side $cycle]} {
-                error "no charge for side $side in cycle $cycle"
+        foreach run {0 1 apart} {
+            lappend names charge_${side}_$run
+        }
+        foreach element {none 0 1 2 3 4 5 6 7} {
+            foreach top {transfer sample} {
+                lappend names element_${side}_${element}_$top
             }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $charges $name]} {
+            error "no $name in the capacitance log"
         }
     }
     return $charges
 }
 
 # Unit capacitances and CD from the charges
-# Cycle 2 has every bit at 0 and is the reference. Element k is set in cycle
-# 4 + 2k, which moves 0.8 V Cu more into its P side and 0.8 V Cu less into
-# its N side. Its bottom plates also couple into the summing buses as they
-# rise in the sample phase and fall in the transfer phase, so the windows of
-# the cycle before and its own are taken together, which cancels that
-# coupling. The outputs stay 0.4 V apart through cycle 21's transfer, which
-# moves CD.
+# Each element's linear charge is its AC change from the run with every bit
+# at 0, in the transfer configuration less the sample configuration. Setting
+# a bit raises the P bottom plate and lowers the N one by 0.8 V before the
+# transfer gives it back, so the transfer charge has the opposite sign. The
+# transients' eight-element charge less the AC sum is shared equally, and CD
+# is the transfer charge of a 0.4 V output difference.
 proc model::capacitances {charges} {
     variable reference
     set result {}
     foreach side {p n} {
-        set base [dict get $charges $side 2]
-        set units {}
-        set signs {}
-        for {set k 0} {$k < 8} {incr k} {
-            set cycle [expr {4 + 2 * $k}]
-            set moved [expr {[dict get $charges $side [expr {$cycle - 1}]] + [dict get $charges $side $cycle] - 2 * $base}]
-            lappend signs [expr {$moved > 0}]
-            lappend units [expr {abs($moved) / $reference}]
+        set linear {}
+        foreach element {0 1 2 3 4 5 6 7} {
+            set transfer [expr {[dict get $charges element_${side}_${element}_transfer] \
+                - [dict get $charges element_${side}_none_transfer]}]
+            set sample [expr {[dict get $charges element_${side}_${element}_sample] \
+                - [dict get $charges element_${side}_none_sample]}]
+            lappend linear [expr {$sample - $transfer}]
         }
-        if {[llength [lsort -unique $signs]] != 1} {
+        set total [expr {[dict get $charges charge_${side}_1] - [dict get $charges charge_${side}_0]}]
+        set signs [lsort -unique [lmap moved [linsert $linear 0 $total] {expr {$moved > 0}}]]
+        if {[llength $signs] != 1} {
             error "the elements of side $side move charge both ways"
         }
-        dict set result cu_$side $units
-        dict set result cd_$side [expr {abs([dict get $charges $side 21] - $base) / 0.4}]
+        set common [expr {($total - [tcl::mathop::+ {*}$linear]) / 8.0}]
+        if {abs($common) > 2e-3 * abs($total) / 8.0} {
+            error [format "the transfer charge of side %s is %.3g C a unit off its AC charge" $side $common]
+        }
+        dict set result common_$side [expr {($total > 0 ? $common : -$common) / $reference}]
+        dict set result cu_$side [lmap moved $linear {expr {abs($moved + $common) / $reference}}]
+        dict set result cd_$side [expr {abs([dict get $charges charge_${side}_apart] \
+            - [dict get $charges charge_${side}_0]) / 0.4}]
     }
     foreach unit [concat [dict get $result cu_p] [dict get $result cu_n]] {
         if {$unit < 0.4e-12 || $unit > 0.6e-12} {
@@ -341,7 +356,7 @@ proc model::block_figures {root} {
     variable step_cycle
     variable step_cycles
 
-    # Capacitances as delivered charge
+    # Capacitances as delivered charge, linear part from AC
     set log [simulate capacitance [decks::capacitance $root]]
     set caps [capacitances [read_charges $log]]
     set log [simulate feedback [decks::feedback $root]]
@@ -360,6 +375,9 @@ proc model::block_figures {root} {
         [expr {$mean * 1e12}] $unit_sigma \
         [expr {[dict get $caps cf_p] * 1e12}] [expr {[dict get $caps cf_n] * 1e12}] \
         [expr {[dict get $caps cd_p] * 1e12}] [expr {[dict get $caps cd_n] * 1e12}]]
+    puts [format "model: units %s pF" [join [lmap unit $spread {format %.6f [expr {$unit * 1e12}]}] " "]]
+    puts [format "model: transfer charge less AC charge %+.4f / %+.4f fF a unit" \
+        [expr {[dict get $caps common_p] * 1e15}] [expr {[dict get $caps common_n] * 1e15}]]
 
     # OTA static gain against output level
     set log [simulate amplifier [decks::amplifier $root $levels]]

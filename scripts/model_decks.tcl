@@ -107,48 +107,129 @@ proc decks::array {name sump sumn} {
     return "$name [join $ports { }] p1 p2 vrefp vrefn $sump $sumn vdd 0 dac_array\n"
 }
 
-# Element charges and CD with the summing nodes and outputs held
-# Cycles 0 and 1 settle the boot switches and cycle 2, with every bit at 0,
-# is the reference. Element k is set alone in cycle 4 + 2k, between cycles
-# with every bit at 0. The outputs step 0.4 V apart in the sample phase of
-# cycle 21 and stay apart through its transfer phase, which moves CD.
+# Element gates from bit sources, each with a source in series for AC stimulus
+proc decks::stimulus_gates {} {
+    set text "\n* element gates\n"
+    append text "bgate_or gate_or_source 0 v=max(v(p1d_source), v(p2d_source))\n"
+    for {set k 0} {$k < 8} {incr k} {
+        set bit "bit$k"
+        append text "vbit$k $bit 0 pwl(0 0 1 0)\n"
+        append text "brefp_p_b$k refp_p_b${k}_logic 0 v=v($bit)*v(p1db_source) + (1-v($bit))*v(vdd)\n"
+        append text "brefn_p$k refn_p${k}_logic 0 v=v($bit)*v(p2d_source) + (1-v($bit))*v(gate_or_source)\n"
+        append text "brefp_n_b$k refp_n_b${k}_logic 0 v=v($bit)*v(vdd) + (1-v($bit))*v(p1db_source)\n"
+        append text "brefn_n$k refn_n${k}_logic 0 v=v($bit)*v(gate_or_source) + (1-v($bit))*v(p2d_source)\n"
+        foreach gate [list refp_p_b$k refn_p$k refp_n_b$k refn_n$k] {
+            append text "vstimulus_$gate ${gate}_source ${gate}_logic dc 0 ac 0\n"
+            append text "r$gate ${gate}_source $gate 50\n"
+            append text "c$gate $gate 0 60f\n"
+        }
+    }
+    return $text
+}
+
+# Frozen phase levels for the AC runs
+# The transfer configuration closes the summing switches, and the sample
+# configuration is the same with the top-plate phases swapped, so the
+# difference of the two is what reaches the summing node through the top
+# plates. A set element's bottom plate stays on VREFP because the delayed
+# sample phase is held high.
+proc decks::frozen_phases {top} {
+    set levels [expr {$top eq "transfer" ? {p1 0 p2 1} : {p1 1 p2 0}}]
+    lappend levels p1d 1 p2d 0
+    set text ""
+    foreach {phase high} $levels {
+        set level [expr {$high ? "\$supply" : 0}]
+        set inverse [expr {$high ? 0 : "\$supply"}]
+        append text "alter vphase_$phase dc = $level\nalter vphase_${phase}b dc = $inverse\n"
+    }
+    return $text
+}
+
+# Element weights and CD with the summing nodes and outputs held
+# An element's weight is the charge that its top plates deliver when its bit
+# is set. The linear part comes from AC runs of the frozen array: the summing
+# current with element k set less that with every bit at 0, VREFP and the
+# element's own gate lines stepped as the bit steps them, in the transfer
+# configuration less the sample configuration. That keeps each top plate's
+# coupling to its own gate lines (0.045 to 0.087 fF a unit) and drops what
+# the bottom plates and gate lines couple straight into the summing tracks,
+# which the next cycle takes back.
+# The rest is the reset switch's charge, which splits differently when the
+# PMOS holds the bottom plate on VREFP and leaves every unit about 0.17 fF
+# smaller. Single-transfer transients from their own operating points, every
+# bit at 0 and then at 1, give the charge of all eight elements, and each
+# unit takes an eighth of its difference from the AC sum. A third transient
+# with the outputs 0.4 V apart gives CD. Each window ends with the gates and
+# bottom plates back at their start, and the damping block's first cycle is
+# the same in every run, so it cancels.
 proc decks::capacitance {root} {
     variable period
-    set cycles 23
-    set patterns {}
-    for {set k 0} {$k < 8} {incr k} {
-        set bits {}
-        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-            lappend bits [expr {$cycle == 4 + 2 * $k ? 1 : 0}]
-        }
-        lappend patterns $bits
-    }
-    set step [expr {21 * $period + 0.1 * $period}]
-    set text [head "Element charges and damping capacitors" $root]
+    set stop [expr {1.25 * $period}]
+    set frequency 10e3
+    set text [head "Element weights and damping capacitors" $root]
     append text [sources]
-    append text [element_gates $patterns]
+    append text [stimulus_gates]
     append text "\n* summing nodes and outputs held by the bench\n"
     append text "vsump sump 0 0.3\nvsumn sumn 0 0.3\n"
-    append text [format "voutp outp 0 pwl(0 0.9 %.5e 0.9 %.5e 1.3)\n" $step [expr {$step + 5e-9}]]
-    append text [format "voutn outn 0 pwl(0 0.9 %.5e 0.9 %.5e 0.5)\n" $step [expr {$step + 5e-9}]]
+    append text "voutp outp 0 dc 0.9 ac 0\nvoutn outn 0 dc 0.9 ac 0\n"
     append text [array xarray sump sumn]
     append text "xdamping sump sumn outp outn vrefn vcm p1 p1d p1db p2 p2d p2db vdd 0 damping\n"
-    append text "\n* A charge integrated at the bench's reltol scatters by 0.05 to 0.1 % from unit to unit,\n"
-    append text "* more than the mismatch, so this deck alone runs at 1e-7, where the scatter is 0.006 %.\n"
-    append text ".options reltol=1e-7\n"
-    append text "\n.control\nset num_threads=1\nset numdgt=12\nsave i(vsump) i(vsumn)\n"
-    append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period}]]
-    append text "* each window runs from a quarter period into one cycle to a quarter into the next\n"
-    append text "* Each charge is printed, because a value copied into a variable keeps only six digits.\n"
-    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
-        set from [expr {$cycle * $period + $period / 4}]
-        set to [expr {$from + $period}]
+    append text "\n* The bench's reltol scatters the transfer charges by 0.05 to 0.1 %, and 1e-6 leaves\n"
+    append text "* the eight-element charge within 0.01 fC of 1e-7.\n"
+    append text ".options reltol=1e-6\n"
+    append text "\n.control\nset num_threads=1\nset numdgt=12\nsave i(vsump) i(vsumn) vdd\n"
+
+    # Transfer charges of every element at once and of CD
+    foreach {run bit outp outn} {apart 0 1.3 0.5 0 0 0.9 0.9 1 1 0.9 0.9} {
+        append text "\n* every bit at $bit, outputs at $outp and $outn\n"
+        for {set k 0} {$k < 8} {incr k} {
+            append text "alter @vbit$k\[pwl\] = \[ 0 $bit 1 $bit \]\n"
+        }
+        append text "alter voutp dc = $outp\nalter voutn dc = $outn\n"
+        append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {$stop + 1e-9}]]
         foreach side {p n} {
             append text "let charge = 1e30\n"
-            append text [format "meas tran charge integ i(vsum%s) from=%.5e to=%.5e\n" $side $from $to]
-            append text "if charge < 1e29\n  let charge_${side}_$cycle = charge\n  print charge_${side}_$cycle\nend\n"
+            append text [format "meas tran charge integ i(vsum%s) from=0 to=%.5e\n" $side $stop]
+            append text "if charge < 1e29\n  let charge_${side}_$run = charge\n  print charge_${side}_$run\nend\n"
         }
     }
+
+    # AC runs of the frozen array
+    append text "\n* frozen runs, stimulus as the bit steps\n"
+    append text "op\nlet supply_level = v(vdd)\nset supply = \"\$&supply_level\"\nalter vrefp_source ac = 0.8\n"
+    set runs {}
+    lappend runs none {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend runs $k $k
+    }
+    foreach {name element} $runs {
+        append text "\n* element $name\n"
+        for {set k 0} {$k < 8} {incr k} {
+            set bit [expr {$k eq $element ? 1 : 0}]
+            append text "alter @vbit$k\[pwl\] = \[ 0 $bit 1 $bit \]\n"
+        }
+        if {$element ne {}} {
+            append text "alter vstimulus_refp_p_b$element ac = -\$supply\n"
+            append text "alter vstimulus_refn_p$element ac = -\$supply\n"
+            append text "alter vstimulus_refp_n_b$element ac = \$supply\n"
+            append text "alter vstimulus_refn_n$element ac = \$supply\n"
+        }
+        foreach top {transfer sample} {
+            append text [frozen_phases $top]
+            append text [format "ac lin 1 %g %g\n" $frequency $frequency]
+            foreach side {p n} {
+                append text [format "let element_%s_%s_%s = imag(i(vsum%s)) / (2 * pi * %g)\n" \
+                    $side $name $top $side $frequency]
+                append text "print element_${side}_${name}_$top\n"
+            }
+        }
+        if {$element ne {}} {
+            foreach gate [list refp_p_b$element refn_p$element refp_n_b$element refn_n$element] {
+                append text "alter vstimulus_$gate ac = 0\n"
+            }
+        }
+    }
+
     append text ".endc\n.end\n"
     return $text
 }

@@ -52,48 +52,60 @@ check "ideal weights in both codings fail" {[fails {spectrum::shaping_gain $idea
 check "a residual of a record on itself is zero" {[spectrum::inband_rms [spectrum::residual $shaped $shaped]] < 1e-12}
 check "records of unequal length fail" {[fails {spectrum::residual [lrange $shaped 1 end] $ideal}]}
 
-# Unit capacitances from synthetic charges
-puts "model_test: capacitances from charges"
-proc synthetic_charges {units_p units_n cf cd} {
-    set charges {}
-    foreach side {p n} sign {1 -1} units [list $units_p $units_n] {
-        set base [expr {$sign * 1.6e-12}]
-        foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
-            dict set charges $side $cycle $base
-        }
-        # Split each element's charge unevenly between its two windows, as the coupling does
-        for {set k 0} {$k < 8} {incr k} {
-            set moved [expr {-$sign * 0.8 * [lindex $units $k]}]
-            set cycle [expr {4 + 2 * $k}]
-            dict set charges $side [expr {$cycle - 1}] [expr {$base + 0.1e-15}]
-            dict set charges $side $cycle [expr {$base + $moved - 0.1e-15}]
-        }
-        dict set charges $side 21 [expr {$base - $sign * 0.4 * $cd}]
-    }
-    return $charges
-}
-set units_p {0.50e-12 0.51e-12 0.49e-12 0.50e-12 0.505e-12 0.495e-12 0.50e-12 0.50e-12}
-set units_n {0.52e-12 0.50e-12 0.50e-12 0.48e-12 0.50e-12 0.50e-12 0.50e-12 0.50e-12}
-set caps [model::capacitances [synthetic_charges $units_p $units_n 8e-12 4e-12]]
-check "element 1 P delivers 0.51 pF" {[near [lindex [dict get $caps cu_p] 1] 0.51e-12 1e-18]}
-check "element 3 N delivers 0.48 pF" {[near [lindex [dict get $caps cu_n] 3] 0.48e-12 1e-18]}
+# CF from the feedback deck's log
+puts "model_test: CF from the feedback deck"
 check "CF read from a log" {[near [dict get [model::read_feedback "feedback_p = 8.01e-12\nfeedback_n = 7.99e-12\n"] cf_n] 7.99e-12 1e-18]}
 check "a missing CF fails" {[fails {model::read_feedback "feedback_p = 8.01e-12\n"}]}
 check "a CF of 80 pF fails" {[fails {model::read_feedback "feedback_p = 8.01e-11\nfeedback_n = 7.99e-12\n"}]}
-check "CD is 4 pF" {[near [dict get $caps cd_n] 4e-12 1e-18]}
-set broken [synthetic_charges $units_p $units_n 8e-12 4e-12]
-dict set broken p 10 [expr {[dict get $broken p 10] + 1.6e-12}]
-check "an element moving charge the wrong way fails" {[fails {model::capacitances $broken}]}
-check "a unit of twice the size fails" {[fails {model::capacitances [synthetic_charges [lreplace $units_p 0 0 1e-12] $units_n 8e-12 4e-12]}]}
-set text {}
-foreach side {p n} {
-    foreach cycle {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 21} {
-        append text "charge_${side}_$cycle = [dict get [synthetic_charges $units_p $units_n 8e-12 4e-12] $side $cycle]\n"
+
+# Unit capacitances from a synthetic capacitance log
+# Each element's AC lines carry a coupling that both configurations see, the
+# transients' eight-element charge carries a common term the AC misses, and
+# the sample configuration has its own offset.
+puts "model_test: capacitances from the transfer and AC charges"
+proc synthetic_log {units_p units_n common cd} {
+    set text {}
+    foreach side {p n} sign {1 -1} units [list $units_p $units_n] {
+        set base [expr {$sign * 1.6e-12}]
+        set total [expr {0.8 * [tcl::mathop::+ {*}$units]}]
+        append text "charge_${side}_apart = [expr {$base + $sign * 0.4 * $cd}]\n"
+        append text "charge_${side}_0 = $base\n"
+        append text "charge_${side}_1 = [expr {$base - $sign * $total}]\n"
+        set transfer [expr {$sign * 3.3e-14}]
+        set sample [expr {$sign * 1.2e-14}]
+        append text "element_${side}_none_transfer = $transfer\n"
+        append text "element_${side}_none_sample = $sample\n"
+        set element 0
+        foreach unit $units {
+            set linear [expr {$sign * 0.8 * ($unit - $common)}]
+            set coupling [expr {($element + 1) * 0.03e-15}]
+            append text "element_${side}_${element}_transfer = [expr {$transfer + $linear + $coupling}]\n"
+            append text "element_${side}_${element}_sample = [expr {$sample + $coupling}]\n"
+            incr element
+        }
     }
+    return $text
 }
-check "charges read back from a log" {[near [lindex [dict get [model::capacitances [model::read_charges $text]] cu_p] 2] 0.49e-12 1e-18]}
-check "a log without cycle 21 fails" {[fails {model::read_charges [regsub {charge_n_21 = \S+} $text {}]}]}
-check "a garbled charge fails" {[fails {model::read_charges [regsub {charge_p_5 = \S+} $text {charge_p_5 = 1.2.3}]}]}
+set units_p {0.50e-12 0.51e-12 0.49e-12 0.50e-12 0.505e-12 0.495e-12 0.50e-12 0.50e-12}
+set units_n {0.52e-12 0.50e-12 0.50e-12 0.48e-12 0.50e-12 0.50e-12 0.50e-12 0.50e-12}
+set text [synthetic_log $units_p $units_n -0.17e-15 4e-12]
+set caps [model::capacitances [model::read_charges $text]]
+check "element 1 P delivers 0.51 pF" {[near [lindex [dict get $caps cu_p] 1] 0.51e-12 1e-19]}
+check "element 3 N delivers 0.48 pF" {[near [lindex [dict get $caps cu_n] 3] 0.48e-12 1e-19]}
+check "element 7 N delivers 0.50 pF" {[near [lindex [dict get $caps cu_n] 7] 0.50e-12 1e-19]}
+check "the common term reads -0.17 fF on both sides" {[near [dict get $caps common_p] -0.17e-15 1e-20] && [near [dict get $caps common_n] -0.17e-15 1e-20]}
+check "CD is 4 pF on both sides" {[near [dict get $caps cd_p] 4e-12 1e-19] && [near [dict get $caps cd_n] 4e-12 1e-19]}
+set swapped [string map {_transfer _sample _sample _transfer} $text]
+check "swapped configurations fail" {[fails {model::capacitances [model::read_charges $swapped]}]}
+set flipped [regsub {element_p_4_transfer = (\S+)} $text {element_p_4_transfer = -\1}]
+check "an element moving charge the wrong way fails" {[fails {model::capacitances [model::read_charges $flipped]}]}
+check "a transfer charge 1 % of a unit off the AC fails" {[fails {model::capacitances [model::read_charges [synthetic_log $units_p $units_n 5e-15 4e-12]]}]}
+check "a unit of twice the size fails" {[fails {model::capacitances [model::read_charges [synthetic_log [lreplace $units_p 0 0 1e-12] $units_n -0.17e-15 4e-12]]}]}
+check "a CD of 8 pF fails" {[fails {model::capacitances [model::read_charges [synthetic_log $units_p $units_n -0.17e-15 8e-12]]}]}
+check "a log without the outputs apart fails" {[fails {model::read_charges [regsub {charge_n_apart = \S+} $text {}]}]}
+check "a log without element 5 fails" {[fails {model::read_charges [regsub {element_n_5_sample = \S+} $text {}]}]}
+check "a garbled charge fails" {[fails {model::read_charges [regsub {charge_p_1 = \S+} $text {charge_p_1 = 1.2.3}]}]}
+check "an empty log fails" {[fails {model::read_charges {}}]}
 
 # OTA input against output level
 puts "model_test: OTA static input"
