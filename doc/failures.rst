@@ -137,9 +137,9 @@ The model's unit charges scattered more than the mismatch
 
 The model bench first read each element's charge from a 23-cycle transient of the extracted array. Read in one window a cycle, the units spread by 0.1 to 0.2 % at nominal, because bottom-plate coupling into the summing buses carried over between cycles. Two windows an element removed that, but at the configuration's reltol of 1e-4 the integration still scattered by 0.05 to 0.1 %, above the mismatch itself (0.03 %). At reltol 1e-7 the scatter fell to about 0.005 %, but the deck then cost 85 to 95 s of CPU, a third of the model bench, and reltol 1e-8, or abstol 1e-15 with chgtol 1e-18, stopped with "timestep too small".
 
-An AC run of the frozen array took half a second but read every unit about 0.27 fF (0.054 %) larger than the transient. That difference is real charge, not integration error. The transient did not move with trtol 1, it moved by 0.01 fC on eight elements between reltol 1e-6 and 1e-7, and the three parts below add up to the difference. About 0.18 fF is the reset switch's channel charge, which splits differently when the PMOS holds the bottom plate on VREFP, so the isolated top plate sits 0.29 mV higher after a VREFP sample. Another 0.045 to 0.087 fF is the top plate's coupling to its own element's gate lines, which stand at other levels in the two bit states when the reset switch opens. The last 0.01 to 0.04 fF is the bottom plate's direct coupling into the summing track, which an AC run counts and the next sample phase takes back.
+An AC run of the frozen array took half a second but read every unit about 0.27 fF (0.054 %) larger than the transient. That difference is real charge, not integration error. The transient did not move with trtol 1 and moved by only 0.01 fC on eight elements between reltol 1e-6 and 1e-7, and the three parts below add up to the difference. About 0.18 fF is the reset switch's channel charge, which splits differently when the PMOS holds the bottom plate on VREFP, so the isolated top plate sits 0.29 mV higher after a VREFP sample. Another 0.045 to 0.087 fF is the top plate's coupling to its own element's gate lines, which stand at other levels in the two bit states when the reset switch opens. The last 0.01 to 0.04 fF is the bottom plate's direct coupling into the summing track, which an AC run counts and the next sample phase takes back.
 
-The capacitance deck now takes each unit's linear part from AC runs in which VREFP and the element's gate lines step as its bit does, with the sample configuration subtracted from the transfer configuration. The reset switch's part, 0.17 fF at every unit, comes from single-transfer transients of all eight elements at once, and a third transient with the outputs apart gives CD. The deck costs about 7 s of CPU. Its units agree with the old deck's within 0.008 % at nominal and on mismatch samples, which is the old deck's own scatter, because the new deck reads each point-symmetric pair of units equal at nominal and the old one did not. Note that a deck run by hand must read the sign-off run's ``.spiceinit`` (through ``SPICE_USERINIT_DIR``), because without it the same seed draws other mismatch values.
+The capacitance deck now takes each unit's linear part from AC runs in which VREFP and the element's gate lines step as its bit does, with the sample configuration subtracted from the transfer configuration. The reset switch's part, 0.17 fF at every unit at tt and 0.34 fF at ff_hot, comes from single-transfer transients of all eight elements at once, and a third transient with the outputs apart gives CD. The deck costs 8 to 11 s of CPU against 92 to 95 s before. Its units agree with the old deck's within 0.008 % at tt and 0.017 % at ff_hot, at nominal and on mismatch samples alike. That is the old deck's own error, because it fell on the same four units at every draw (P3, P7, N0 and N4 read low) and the new deck reads each point-symmetric pair of units equal at nominal. The SNDR did not move on any of those runs. Note that a deck run by hand must read the sign-off run's ``.spiceinit`` (through ``SPICE_USERINIT_DIR``), because without it the same seed draws other mismatch values.
 
 The model's step started from a clipped output
 ----------------------------------------------

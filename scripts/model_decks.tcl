@@ -155,13 +155,13 @@ proc decks::frozen_phases {top} {
 # the bottom plates and gate lines couple straight into the summing tracks,
 # which the next cycle takes back.
 # The rest is the reset switch's charge, which splits differently when the
-# PMOS holds the bottom plate on VREFP and leaves every unit about 0.17 fF
-# smaller. Single-transfer transients from their own operating points, every
-# bit at 0 and then at 1, give the charge of all eight elements, and each
-# unit takes an eighth of its difference from the AC sum. A third transient
-# with the outputs 0.4 V apart gives CD. Each window ends with the gates and
-# bottom plates back at their start, and the damping block's first cycle is
-# the same in every run, so it cancels.
+# PMOS holds the bottom plate on VREFP and leaves every unit 0.17 fF (tt) to
+# 0.34 fF (ff_hot) smaller. Single-transfer transients from their own
+# operating points, every bit at 0 and then at 1, give the charge of all
+# eight elements, and each unit takes an eighth of its difference from the AC
+# sum. A third transient with the outputs 0.4 V apart gives CD. Each window
+# ends with the gates and bottom plates back at their start, and the damping
+# block's first cycle is the same in every run, so it cancels.
 proc decks::capacitance {root} {
     variable period
     set stop [expr {1.25 * $period}]
