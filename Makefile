@@ -91,9 +91,11 @@ signoff: encoder sources model
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Each block's shortest bench at the crossings of the ranges
+# Each block's shortest bench at the crossings of the ranges, kept out of CI
+# The configuration lives in sweeps/, so the sign-off loop over signoff/ never runs it.
 crossings: encoder sources layout
-	$(SIGNOFF) run signoff/crossings.toml
+	@echo "crossings: sweeps/crossings.toml at five corners, figures and verdict when it ends"
+	$(SIGNOFF) run sweeps/crossings.toml
 
 # Bias alone on a 1 ms supply ramp at both extremes, run outside CI
 bias-ramp:

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's ranges allow corners that the three sign-off corners do not reach: a slow process at the lowest supply and temperature with passives at either extreme, and a fast process at the highest temperature at the lowest supply or with passives at the other extreme. ``signoff/crossings.toml`` runs each block's shortest bench there, with the block budgets of ``signoff/blocks.rows.toml`` and the integrator's settling and loop rows on the extracted array. You run it with ``make crossings``, and CI runs it with every other configuration.
+The specification's ranges allow corners that the three sign-off corners do not reach: a slow process at the lowest supply and temperature with passives at either extreme, and a fast process at the highest temperature at the lowest supply or with passives at the other extreme. ``sweeps/crossings.toml`` runs each block's shortest bench there, with the block budgets of ``signoff/blocks.rows.toml`` and the integrator's settling and loop rows on the extracted array. You run it with ``make crossings``. It lies outside ``signoff/``, so CI never runs it, and its open rows still stand in ``signoff/pending`` under the ``crossings`` keys, which ``signoff run sweeps/crossings.toml`` reads.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,57 @@ The specification's ranges allow corners that the three sign-off corners do not 
 Results
 -------
 
-The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit fa2aed8, schematic blocks with the extracted array, and the CI run of commit fab50e4 gave the same figures. A dash is a run that printed no figure because its own checks failed.
+The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit ab932f3, schematic blocks with the extracted array. No circuit has changed since that commit, so they describe the circuit as it is. The configuration then lived in ``signoff/``, and the loop bench still kept a second, closed copy of the integrator beside the opened one. That run ended SIGNOFF OPEN with 12 of 20 items met and the other eight on the pending list, so these rows were met at every crossing: settling, ota_gain_minus_swing, ota_phase_margin, ota_slew, ota_saturation, bias_zero_state, boot_ron_low, boot_ron_mid, boot_ron_high, phase_gap and phase_window. The table gives the rest, and ota_gain, which now meets its floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figures of the CI run of commit ab932f3
+   * - ota_current (uA)
+     - 298 to 397
+     - 406 at ss with typical passives, 539 at ss with low passives, 237 at ff with high passives
+   * - ota_gbw (MHz)
+     - at least 25
+     - 15.8 at ff with high passives
+   * - ota_gain (dB)
+     - at least 80
+     - 80.1 at ff with a 1.62 V supply, met
+   * - ota_gain_plus_swing (dB)
+     - at least 74
+     - 73.76 at ff with a 1.62 V supply
+   * - phase_margin (deg)
+     - at least 60
+     - 63.8 to 77.5 at tt, ss with typical passives and ff at 1.62 V, no figure with the passives at the other extreme
+   * - cm_phase_margin (deg)
+     - at least 45
+     - 108.8 to 111.8 at the same three corners, no figure with the passives at the other extreme
+   * - noise_inband (uV)
+     - at most 11
+     - at most 10.84 at the same three corners, no figure with the passives at the other extreme
+   * - boot_oxide (V)
+     - at most 1.98
+     - 2.022 at ff with high passives
+   * - boot_oxide_headroom (V)
+     - at least 0
+     - 33 to 108 mV below zero at every crossing
+
+The noise_inband figures use the older formula of the noise bench, which keeps the noisier frozen phase alone and passes 1/f noise through 1/β. They are not comparable with figures of the formula that the model shares, which adds both phases with their weights (see the noise paragraph of the architecture's Budgets).
+
+With the passives at the other extreme the output common mode of the frozen loop bench sits 22 mV low at ss and 17 to 18 mV high at ff, outside its 10 mV check, so the loop and noise benches print no figure there. The OTA bench at ss with low passives took 1065 s of CPU in that run against 1 s before the OTA's shift source became nine units, which is not yet understood.
+
+What the crossings show
+-----------------------
+
+The phase generator, the boot switch's on-resistance, the bias start-up and the integrator's settling hold everywhere. Every other miss comes from the bias, whose current follows 1/R of its res_high_po resistors, and from the OTA's second stage, which spreads the bias current further. With the passives low at ss the OTA draws 539 uA, and with them high at ff it draws 237 uA and its GBW falls to 15.8 MHz, since the Miller capacitors are high there too. With typical passives at ss the current is 406 uA, just over the band, because vbp leans on the threshold-referenced branch, which falls with temperature once the resistors no longer rise to cancel it. At both passive crossings the second stage's current then differs so far from what the common-mode feedback can supply that the output common mode leaves the 10 mV check of the frozen loop and noise benches. At ff with a 1.62 V supply the OTA's rising-side gain falls just under its floor. The boot switch oxide misses as it does at the sign-off corners.
+
+None of these is mended yet, and each stands in ``signoff/pending`` under its ``crossings`` key. A second stage whose current tracks the tail linearly (the shift device at the tail's length and density, or source resistors on the drivers matched to the loads'), or a switched-capacitor resistor in the bias core so that gm follows the clock and the capacitors, is the next step.
+
+Earlier runs
+------------
+
+The table below comes from the CI run of commit fa2aed8, before the OTA's shift source of nine units, and the CI run of commit fab50e4 gave the same figures. A dash is a run that printed no figure because its own checks failed.
 
 .. list-table::
    :header-rows: 1
@@ -179,18 +229,8 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the CI run
      - 160.2
      - 161.2
 
-What the crossings show
------------------------
-
-The phase generator, the boot switch's on-resistance, the bias start-up and the integrator's settling hold everywhere. Every other miss comes from the bias, whose current follows 1/R of its res_high_po resistors, and from the OTA's second stage, which spreads the bias current further. With the passives low at ss the OTA draws 530 uA, and with them high at ff it draws 248 uA and its GBW falls to 16.3 MHz, since the Miller capacitors are high there too. With typical passives at ss the current is 399 uA, just over the band, because vbp now leans on the threshold-referenced branch, which falls with temperature once the resistors no longer rise to cancel it. At both passive crossings the second stage's current then differs so far from what the common-mode feedback can supply that the output common mode sits 20 mV low or 11 to 12 mV high, outside the 10 mV check of the frozen loop and noise benches, so those benches print no figure there. At ff with a 1.62 V supply the OTA's gain falls just under its floor (79.9 dB at mid-scale, 73.5 dB on the rising side at 0.35 V). The boot switch oxide misses as it does at the sign-off corners.
-
-None of these is mended yet, and each stands in ``signoff/pending`` under its ``crossings`` key. A second stage whose current tracks the tail linearly (the shift device at the tail's length and density, or source resistors on the drivers matched to the loads'), or a switched-capacitor resistor in the bias core so that gm follows the clock and the capacitors, is the next step.
+In that run the OTA drew 530 uA at ss with low passives, 399 uA at ss with typical passives and 248 uA at ff with high passives, where its GBW was 16.3 MHz, the output common mode sat 20 mV low or 11 to 12 mV high at the passive crossings, and at ff with a 1.62 V supply the OTA's gain was 79.9 dB at mid-scale and 73.5 dB on the rising side.
 
 The second crossing run, at commit 0a89363 before the bias was weighted toward its threshold-referenced branch, drew 374, 379, 497 and 253 uA at the four crossings and gave 16.6 MHz of GBW with high passives at ff.
 
 The first crossing run, at commit ffff947 with the first cut's first stage, passed settling, both loop margins and the OTA gains at every crossing and missed ota_gbw (22.96 MHz) and ota_current (375 and 251 uA against the first stage's own band) at the passive crossings, and noise_inband (21.0 to 27.5 uV) everywhere. The quieter first stage met the noise row at the sign-off corners and widened the current spread.
-
-After the shift source
-----------------------
-
-The table above predates the OTA's shift source of nine units. In the CI run of commit ab932f3, with that source, the OTA's mid-scale gain at ff with a 1.62 V supply rose to 80.1 dB and now meets its floor, and its rising-side gain there is 73.76 dB. The OTA current is 406 uA at ss with typical passives, 539 uA at ss with low passives and 237 uA at ff with high passives, and the GBW at ff with high passives is 15.8 MHz. With the passives at the other extreme the output common mode of the frozen loop bench sits 22 mV low at ss and 17 to 18 mV high at ff, so the loop and noise benches still print no figure there. The other crossings give phase margins of 63.8 to 77.5 deg and in-band noise of at most 10.84 uV. The OTA bench at ss with low passives took 1065 s of CPU in that run against 1 s before, which is not yet understood.

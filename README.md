@@ -96,7 +96,7 @@ make
 make test
 ```
 
-`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the wall time of every bench run.
+`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo and dac_array). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the wall time of every bench run.
 
 Other targets:
 
@@ -105,7 +105,7 @@ Other targets:
 | `make logic-bench`, `make reset-test`, `make flow` | the encoder's bench, its reset test on the RTL and the kit-cell netlist, and the stock OpenROAD flow, as the logic, reset and flow benches run them |
 | `make tester` | the tester procedure on transistors at tt, two mismatch samples at reltol 1e-5, about 21 CPU-minutes, outside CI |
 | `make datasheet RUN=build/signoff/ardivo SPECTRUM=...` | the datasheet's results table and plots from a sign-off run folder |
-| `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration, block benches at every corner, and the layout picture |
+| `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration `sweeps/crossings.toml` (outside CI), block benches at every corner, and the layout picture |
 
 ## Blocks
 
@@ -178,4 +178,4 @@ The whole-circuit benches feed the clock, codes and references through a source 
 
 A level is extrapolated from a first-order decay fitted to its held samples, because the lossy integrator settles by its pole of 2/3 a cycle and waiting it out would triple the bench time. The supply bench searches that pole from 0.55 to 0.8.
 
-The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `signoff/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges, and `doc/crossings.rst` records them.
+The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `sweeps/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges. It lies outside `signoff/`, so CI does not run it, and `make crossings` does. `doc/crossings.rst` records its figures.
