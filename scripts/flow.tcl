@@ -1,5 +1,7 @@
 # Encoder through the stock flow
 
+source [file join [file dirname [info script]] cpu_time.tcl]
+
 namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {
@@ -173,8 +175,10 @@ proc flow::run {} {
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {flow::run} figures]} {
         puts stderr "flow: $figures"
+        cpu_time::report flow
         exit 1
     }
+    cpu_time::report flow
     puts "violations = [dict get $figures violations]"
     puts [format "setup_slack_ns = %.4f" [dict get $figures setup_slack_ns]]
     puts [format "hold_slack_ns = %.4f" [dict get $figures hold_slack_ns]]

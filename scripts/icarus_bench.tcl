@@ -1,5 +1,7 @@
 # Icarus benches of the encoder
 
+source [file join [file dirname [info script]] cpu_time.tcl]
+
 namespace eval icarus {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable rtl {rtl/synchroniser.sv rtl/dither_lfsr.sv rtl/switching_block.sv rtl/encoder.sv}
@@ -109,8 +111,10 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     if {[catch {icarus::bench $name $directory} result]} {
         puts stderr "icarus_bench: $result"
+        cpu_time::report $name
         exit 1
     }
+    cpu_time::report $name
     lassign $result figure value
     puts "$figure = $value"
 }
