@@ -68,6 +68,7 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp model
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
+	tclsh tests/deck_copy_test.tcl
 	tclsh tests/icarus_bench_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/test_mode_test.tcl

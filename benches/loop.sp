@@ -7,7 +7,6 @@
 .include cells/dac_array.spice
 .include cells/damping.spice
 .include cells/cmfb.spice
-.include cells/integrator.spice
 
 .param period=325.52n half=162.76n
 
@@ -58,15 +57,9 @@ cgate_p1db gate_p1db 0 60f $ estimated wire load
 cgate_p2d gate_p2d 0 60f $ estimated wire load
 cgate_high gate_high 0 60f $ estimated wire load
 
-* integrator cell with its own array, the reference for the opened copy
-xcheck_array gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d
-+ gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d
-+ p1 p2 vrefp vrefn check_sump check_sumn vdd 0 dac_array
-xcheck check_sump check_sumn check_outp check_outn vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator
-ccheck_loadp check_outp 0 2p
-ccheck_loadn check_outn 0 2p
-
-* opened copy of the integrator, cut at the OTA outputs
+* integrator and its array, opened at the OTA outputs
+* The integrator cell is repeated here with its OTA outputs brought out, and tests/deck_copy_test.tcl
+* holds the two equal.
 xarray gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d
 + gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d gate_p1db gate_p2d gate_high gate_or gate_high gate_or gate_p1db gate_p2d
 + p1 p2 vrefp vrefn sump sumn vdd 0 dac_array
@@ -102,7 +95,7 @@ iinjectn 0 amp_outn dc 0 ac 0
 * these nodes, because their switches leak picoamperes and the solver resolves currents only to 1 pA.
 * An ideal bench switch takes the inductors out during the transient, where they would stall the
 * time step, and a 1 mS path that fades within 1 ns holds the same levels at its start.
-* Both copies share each level source, which is set from the transient before each frozen operating point.
+* Each level source is set from the transient before each frozen operating point.
 .model path_switch sw vt=0.5 vh=0.1 ron=1 roff=1e16
 vpath_on path_on 0 1
 vstart_strength start_strength 0 pwl(0 1m 1n 0)
@@ -110,79 +103,46 @@ vlevel_sump level_sump 0 0
 spath_sump sump path_sump path_on 0 path_switch
 lpath_sump path_sump level_sump 100G
 bstart_sump sump level_sump i=(v(sump) - v(level_sump)) * v(start_strength)
-spath_check_sump check_sump path_check_sump path_on 0 path_switch
-lpath_check_sump path_check_sump level_sump 100G
-bstart_check_sump check_sump level_sump i=(v(check_sump) - v(level_sump)) * v(start_strength)
 vlevel_sumn level_sumn 0 0
 spath_sumn sumn path_sumn path_on 0 path_switch
 lpath_sumn path_sumn level_sumn 100G
 bstart_sumn sumn level_sumn i=(v(sumn) - v(level_sumn)) * v(start_strength)
-spath_check_sumn check_sumn path_check_sumn path_on 0 path_switch
-lpath_check_sumn path_check_sumn level_sumn 100G
-bstart_check_sumn check_sumn level_sumn i=(v(check_sumn) - v(level_sumn)) * v(start_strength)
 vlevel_vcmfb level_vcmfb 0 0
 spath_vcmfb vcmfb path_vcmfb path_on 0 path_switch
 lpath_vcmfb path_vcmfb level_vcmfb 100G
 bstart_vcmfb vcmfb level_vcmfb i=(v(vcmfb) - v(level_vcmfb)) * v(start_strength)
-spath_check_vcmfb xcheck.vcmfb path_check_vcmfb path_on 0 path_switch
-lpath_check_vcmfb path_check_vcmfb level_vcmfb 100G
-bstart_check_vcmfb xcheck.vcmfb level_vcmfb i=(v(xcheck.vcmfb) - v(level_vcmfb)) * v(start_strength)
 vlevel_xdamping_xcommon_p level_xdamping_xcommon_p 0 0
 spath_xdamping_xcommon_p xdamping.xcommon_p.gate path_xdamping_xcommon_p path_on 0 path_switch
 lpath_xdamping_xcommon_p path_xdamping_xcommon_p level_xdamping_xcommon_p 100G
 bstart_xdamping_xcommon_p xdamping.xcommon_p.gate level_xdamping_xcommon_p i=(v(xdamping.xcommon_p.gate) - v(level_xdamping_xcommon_p)) * v(start_strength)
-spath_check_xdamping_xcommon_p xcheck.xdamping.xcommon_p.gate path_check_xdamping_xcommon_p path_on 0 path_switch
-lpath_check_xdamping_xcommon_p path_check_xdamping_xcommon_p level_xdamping_xcommon_p 100G
-bstart_check_xdamping_xcommon_p xcheck.xdamping.xcommon_p.gate level_xdamping_xcommon_p i=(v(xcheck.xdamping.xcommon_p.gate) - v(level_xdamping_xcommon_p)) * v(start_strength)
 vlevel_xdamping_xoutput_p level_xdamping_xoutput_p 0 0
 spath_xdamping_xoutput_p xdamping.xoutput_p.gate path_xdamping_xoutput_p path_on 0 path_switch
 lpath_xdamping_xoutput_p path_xdamping_xoutput_p level_xdamping_xoutput_p 100G
 bstart_xdamping_xoutput_p xdamping.xoutput_p.gate level_xdamping_xoutput_p i=(v(xdamping.xoutput_p.gate) - v(level_xdamping_xoutput_p)) * v(start_strength)
-spath_check_xdamping_xoutput_p xcheck.xdamping.xoutput_p.gate path_check_xdamping_xoutput_p path_on 0 path_switch
-lpath_check_xdamping_xoutput_p path_check_xdamping_xoutput_p level_xdamping_xoutput_p 100G
-bstart_check_xdamping_xoutput_p xcheck.xdamping.xoutput_p.gate level_xdamping_xoutput_p i=(v(xcheck.xdamping.xoutput_p.gate) - v(level_xdamping_xoutput_p)) * v(start_strength)
 vlevel_xdamping_xcommon_n level_xdamping_xcommon_n 0 0
 spath_xdamping_xcommon_n xdamping.xcommon_n.gate path_xdamping_xcommon_n path_on 0 path_switch
 lpath_xdamping_xcommon_n path_xdamping_xcommon_n level_xdamping_xcommon_n 100G
 bstart_xdamping_xcommon_n xdamping.xcommon_n.gate level_xdamping_xcommon_n i=(v(xdamping.xcommon_n.gate) - v(level_xdamping_xcommon_n)) * v(start_strength)
-spath_check_xdamping_xcommon_n xcheck.xdamping.xcommon_n.gate path_check_xdamping_xcommon_n path_on 0 path_switch
-lpath_check_xdamping_xcommon_n path_check_xdamping_xcommon_n level_xdamping_xcommon_n 100G
-bstart_check_xdamping_xcommon_n xcheck.xdamping.xcommon_n.gate level_xdamping_xcommon_n i=(v(xcheck.xdamping.xcommon_n.gate) - v(level_xdamping_xcommon_n)) * v(start_strength)
 vlevel_xdamping_xoutput_n level_xdamping_xoutput_n 0 0
 spath_xdamping_xoutput_n xdamping.xoutput_n.gate path_xdamping_xoutput_n path_on 0 path_switch
 lpath_xdamping_xoutput_n path_xdamping_xoutput_n level_xdamping_xoutput_n 100G
 bstart_xdamping_xoutput_n xdamping.xoutput_n.gate level_xdamping_xoutput_n i=(v(xdamping.xoutput_n.gate) - v(level_xdamping_xoutput_n)) * v(start_strength)
-spath_check_xdamping_xoutput_n xcheck.xdamping.xoutput_n.gate path_check_xdamping_xoutput_n path_on 0 path_switch
-lpath_check_xdamping_xoutput_n path_check_xdamping_xoutput_n level_xdamping_xoutput_n 100G
-bstart_check_xdamping_xoutput_n xcheck.xdamping.xoutput_n.gate level_xdamping_xoutput_n i=(v(xcheck.xdamping.xoutput_n.gate) - v(level_xdamping_xoutput_n)) * v(start_strength)
 vlevel_xcmfb_xvcmp level_xcmfb_xvcmp 0 0
 spath_xcmfb_xvcmp xcmfb.xvcmp.gate path_xcmfb_xvcmp path_on 0 path_switch
 lpath_xcmfb_xvcmp path_xcmfb_xvcmp level_xcmfb_xvcmp 100G
 bstart_xcmfb_xvcmp xcmfb.xvcmp.gate level_xcmfb_xvcmp i=(v(xcmfb.xvcmp.gate) - v(level_xcmfb_xvcmp)) * v(start_strength)
-spath_check_xcmfb_xvcmp xcheck.xcmfb.xvcmp.gate path_check_xcmfb_xvcmp path_on 0 path_switch
-lpath_check_xcmfb_xvcmp path_check_xcmfb_xvcmp level_xcmfb_xvcmp 100G
-bstart_check_xcmfb_xvcmp xcheck.xcmfb.xvcmp.gate level_xcmfb_xvcmp i=(v(xcheck.xcmfb.xvcmp.gate) - v(level_xcmfb_xvcmp)) * v(start_strength)
 vlevel_xcmfb_xvcmn level_xcmfb_xvcmn 0 0
 spath_xcmfb_xvcmn xcmfb.xvcmn.gate path_xcmfb_xvcmn path_on 0 path_switch
 lpath_xcmfb_xvcmn path_xcmfb_xvcmn level_xcmfb_xvcmn 100G
 bstart_xcmfb_xvcmn xcmfb.xvcmn.gate level_xcmfb_xvcmn i=(v(xcmfb.xvcmn.gate) - v(level_xcmfb_xvcmn)) * v(start_strength)
-spath_check_xcmfb_xvcmn xcheck.xcmfb.xvcmn.gate path_check_xcmfb_xvcmn path_on 0 path_switch
-lpath_check_xcmfb_xvcmn path_check_xcmfb_xvcmn level_xcmfb_xvcmn 100G
-bstart_check_xcmfb_xvcmn xcheck.xcmfb.xvcmn.gate level_xcmfb_xvcmn i=(v(xcheck.xcmfb.xvcmn.gate) - v(level_xcmfb_xvcmn)) * v(start_strength)
 vlevel_xcmfb_xoutp level_xcmfb_xoutp 0 0
 spath_xcmfb_xoutp xcmfb.xoutp.gate path_xcmfb_xoutp path_on 0 path_switch
 lpath_xcmfb_xoutp path_xcmfb_xoutp level_xcmfb_xoutp 100G
 bstart_xcmfb_xoutp xcmfb.xoutp.gate level_xcmfb_xoutp i=(v(xcmfb.xoutp.gate) - v(level_xcmfb_xoutp)) * v(start_strength)
-spath_check_xcmfb_xoutp xcheck.xcmfb.xoutp.gate path_check_xcmfb_xoutp path_on 0 path_switch
-lpath_check_xcmfb_xoutp path_check_xcmfb_xoutp level_xcmfb_xoutp 100G
-bstart_check_xcmfb_xoutp xcheck.xcmfb.xoutp.gate level_xcmfb_xoutp i=(v(xcheck.xcmfb.xoutp.gate) - v(level_xcmfb_xoutp)) * v(start_strength)
 vlevel_xcmfb_xoutn level_xcmfb_xoutn 0 0
 spath_xcmfb_xoutn xcmfb.xoutn.gate path_xcmfb_xoutn path_on 0 path_switch
 lpath_xcmfb_xoutn path_xcmfb_xoutn level_xcmfb_xoutn 100G
 bstart_xcmfb_xoutn xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcmfb.xoutn.gate) - v(level_xcmfb_xoutn)) * v(start_strength)
-spath_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate path_check_xcmfb_xoutn path_on 0 path_switch
-lpath_check_xcmfb_xoutn path_check_xcmfb_xoutn level_xcmfb_xoutn 100G
-bstart_check_xcmfb_xoutn xcheck.xcmfb.xoutn.gate level_xcmfb_xoutn i=(v(xcheck.xcmfb.xoutn.gate) - v(level_xcmfb_xoutn)) * v(start_strength)
 
 .options klu
 
@@ -228,7 +188,7 @@ alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 
 * clocked transient, code 4
 alter vpath_on dc = 0
-save v(sump) v(sumn) v(outp) v(outn) v(vcm) v(vcmfb) v(check_sump) v(check_outp) v(check_outn) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
+save v(sump) v(sumn) v(outp) v(outn) v(vcm) v(vcmfb) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
 tran 0.1n 4069.00n 0 0.5n
 
 * levels at the end of each phase, preset because a failed measure keeps its old value
@@ -262,24 +222,6 @@ if vcmfb_2 < -999
   set failed = 1
 end
 set vcmfb_2 = "$&vcmfb_2"
-let check_sump_2 = -1000
-meas tran check_sump_2 find v(check_sump) at=3905.24n
-if check_sump_2 < -999
-  set failed = 1
-end
-set check_sump_2 = "$&check_sump_2"
-let check_outp_2 = -1000
-meas tran check_outp_2 find v(check_outp) at=3905.24n
-if check_outp_2 < -999
-  set failed = 1
-end
-set check_outp_2 = "$&check_outp_2"
-let check_outn_2 = -1000
-meas tran check_outn_2 find v(check_outn) at=3905.24n
-if check_outn_2 < -999
-  set failed = 1
-end
-set check_outn_2 = "$&check_outn_2"
 let xdamping_xcommon_p_2 = -1000
 meas tran xdamping_xcommon_p_2 find v(xdamping.xcommon_p.gate) at=3905.24n
 if xdamping_xcommon_p_2 < -999
@@ -358,24 +300,6 @@ if vcmfb_1 < -999
   set failed = 1
 end
 set vcmfb_1 = "$&vcmfb_1"
-let check_sump_1 = -1000
-meas tran check_sump_1 find v(check_sump) at=4067.00n
-if check_sump_1 < -999
-  set failed = 1
-end
-set check_sump_1 = "$&check_sump_1"
-let check_outp_1 = -1000
-meas tran check_outp_1 find v(check_outp) at=4067.00n
-if check_outp_1 < -999
-  set failed = 1
-end
-set check_outp_1 = "$&check_outp_1"
-let check_outn_1 = -1000
-meas tran check_outn_1 find v(check_outn) at=4067.00n
-if check_outn_1 < -999
-  set failed = 1
-end
-set check_outn_1 = "$&check_outn_1"
 let xdamping_xcommon_p_1 = -1000
 meas tran xdamping_xcommon_p_1 find v(xdamping.xcommon_p.gate) at=4067.00n
 if xdamping_xcommon_p_1 < -999
@@ -468,32 +392,6 @@ if $xcmfb_xoutp_1 < $vdd_level + 0.3
 end
 if $xcmfb_xoutn_1 < $vdd_level + 0.3
   echo "loop: xcmfb.xoutn is not bootstrapped at the end of phi1"
-  set failed = 1
-end
-
-* the opened copy must follow the integrator cell
-if abs($sump_2 - $check_sump_2) > 1m
-  echo "loop: sump of the opened copy departs from the integrator cell in phi2"
-  set failed = 1
-end
-if abs($outp_2 - $check_outp_2) > 1m
-  echo "loop: outp of the opened copy departs from the integrator cell in phi2"
-  set failed = 1
-end
-if abs($outn_2 - $check_outn_2) > 1m
-  echo "loop: outn of the opened copy departs from the integrator cell in phi2"
-  set failed = 1
-end
-if abs($sump_1 - $check_sump_1) > 1m
-  echo "loop: sump of the opened copy departs from the integrator cell in phi1"
-  set failed = 1
-end
-if abs($outp_1 - $check_outp_1) > 1m
-  echo "loop: outp of the opened copy departs from the integrator cell in phi1"
-  set failed = 1
-end
-if abs($outn_1 - $check_outn_1) > 1m
-  echo "loop: outn of the opened copy departs from the integrator cell in phi1"
   set failed = 1
 end
 
