@@ -138,7 +138,8 @@ proc write_supply {path targets {garble 0} {pole 0.6666666666666666} {noise 0.0}
         if {[lindex $codes [expr {max(0, $index - 2)}]] == 4} {
             set level [expr {$level + ($index % 2 ? $noise : -$noise)}]
         }
-        foreach time [list [expr {$read - 20e-9}] $read] {
+        # Hold each level 20 ns past its read, as the bench's transient runs past the last one
+        foreach time [list [expr {$read - 20e-9}] $read [expr {$read + 20e-9}]] {
             set supply [expr {$interval % 2 ? 1.9 : 1.8}]
             puts $channel [format " %.12e %.9f %.9f %.4f" $time [expr {0.9 + $level / 2}] [expr {0.9 - $level / 2}] $supply]
         }
@@ -186,6 +187,13 @@ write_supply $supply {0 0 0 0 0 0 0} 1
 check "garbled supply data fails" {[catch {run_post post_supply.tcl}] == 1}
 file delete $supply
 check "missing supply data fails" {[catch {run_post post_supply.tcl}] == 1}
+
+# A return one cycle early leaves four samples after its step, one short of a window
+set bench_edges $supply_edges
+lset supply_edges 3 [expr {[lindex $supply_edges 3] - $period}]
+write_supply $supply {0 0 0 0 0 0 0}
+check "a window one sample short fails" {[catch {run_post post_supply.tcl}] == 1}
+set supply_edges $bench_edges
 
 # Write a supply trace, 2 mW in reset and 0.5 mW after, with a 3 pJ spike
 # at each rising clock edge
