@@ -3,6 +3,9 @@
 # Each run folder of a deck holds the deck that signoff wrote first and the log
 # that ngspice wrote last, so their times bound the run. With one thread a run
 # and no more runs than cores, this is close to the run's CPU time.
+# signoff writes every deck of a bench before the first run starts, so a run
+# that waited for a core is timed from its log's creation where the file
+# system keeps one.
 # A command bench leaves command.log instead, whose last line of the form
 # "NAME: total N s CPU" gives the command's own CPU and that of its tools.
 proc run_times {root} {
@@ -23,9 +26,27 @@ proc run_times {root} {
         if {![file exists $deck]} {
             error "run folder $folder has no run.sp"
         }
-        lappend runs [list $config $bench $corner [expr {[file mtime $log] - [file mtime $deck]}] wall]
+        set start [run_start [file mtime $deck] [file mtime $log] [created $log]]
+        lappend runs [list $config $bench $corner [expr {[file mtime $log] - $start}] wall]
     }
     return $runs
+}
+
+# Creation time of a file in seconds, or {} where the file system keeps none
+proc created {path} {
+    if {[catch {exec stat -c %W $path} birth] || ![string is digit -strict $birth] || $birth == 0} {
+        return {}
+    }
+    return $birth
+}
+
+# Start of a run: its log's creation when that lies between the deck and the
+# log's last write, otherwise the deck's time
+proc run_start {deck_time log_time log_created} {
+    if {$log_created ne {} && $log_created >= $deck_time && $log_created <= $log_time} {
+        return $log_created
+    }
+    return $deck_time
 }
 
 # CPU seconds from a command's last timing line, or {} when it printed none

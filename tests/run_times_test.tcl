@@ -39,6 +39,28 @@ check "levels at tt took 150 s" {[dict get $summary {ardivo levels tt}] eq {1 15
 check "levels at ff_hot took 120 s" {[dict get $summary {ardivo levels ff_hot}] eq {1 120 120 0 wall}}
 check "two supply samples add to 240 s, the longer 130 s" {[dict get $summary {ardivo supply tt}] eq {2 240 130 0 wall}}
 
+puts "run_times_test: queued runs"
+check "a run is timed from its log's creation after the deck" {[run_start 1000 1400 1250] == 1250}
+check "a log created before its deck falls back to the deck" {[run_start 1000 1400 900] == 1000}
+check "a log created after its last write falls back to the deck" {[run_start 1000 1400 1500] == 1000}
+check "no creation time falls back to the deck" {[run_start 1000 1400 {}] == 1000}
+set queued [file join $work ardivo spec supply ff_hot_sample_2]
+file mkdir $queued
+set now [clock seconds]
+foreach {name time} [list run.sp [expr {$now - 600}] run.log [expr {$now + 200}]] {
+    set channel [open [file join $queued $name] w]
+    close $channel
+    file mtime [file join $queued $name] $time
+}
+set queued_run [lsearch -inline -index 2 [run_times [file normalize $work]] ff_hot_sample_2]
+if {[created [file join $queued run.log]] eq {}} {
+    puts "run_times_test: this file system keeps no creation time, so a queued run is timed from its deck"
+    check "a queued run is timed from its deck here" {[lindex $queued_run 3] == 800}
+} else {
+    check "a run queued 600 s is timed from its log's creation" {[lindex $queued_run 3] >= 199 && [lindex $queued_run 3] <= 201}
+}
+file delete -force $queued
+
 puts "run_times_test: command runs"
 make_command_run [file join $work ardivo spec model tt_sample_1] command_timed.log
 make_command_run [file join $work ardivo spec model tt_sample_2] command_timed.log
