@@ -196,3 +196,72 @@ The model's fault took most of an hour
 --------------------------------------
 
 Planted against the sndr row, the long nulling resistors were caught on all 24 mismatch samples (81.7 to 84.9 dB) in the CI run of commit ab932f3, but the fault check gives each fault a share of the cores, and the 24 model runs went two at a time for 51 minutes. The fault now fails the project's sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB.
+
+The loop bench simulated the integrator twice
+---------------------------------------------
+
+The loop bench kept the integrator cell with its own array beside an opened copy, so that the opened copy's transient levels could be checked against the cell's, and every operating point of its walks solved both. On the machine of the CI run of commit ab932f3 it took 487 s at tt and 545 s at ff_hot, and 469 and 518 s in the dac_array configuration, against about 50 s for the noise bench, which walks the same operating points with one copy. The bench now holds one copy of the integrator and its array, opened at the OTA outputs by the injection sources, which carry 0 V in the transient and the operating points. ``tests/deck_copy_test.tcl`` holds that copy equal to the integrator cell element by element in place of the transient comparison, and every other check of the bench stays. The bench now takes 43, 51 and 38 s at tt, ss_cold and ff_hot (44 and 37 s in the dac_array configuration at tt and ff_hot), and each of the eight margins at tt and ff_hot, in both configurations, moved by at most 0.001 deg.
+
+The run-time table counted queued runs
+--------------------------------------
+
+``scripts/run_times.tcl`` timed a deck's run from the deck's file to the log's last write. signoff writes every deck of a bench before the first run starts, so a mismatch sample that waited for a core counted its wait: the second of two supply samples run one after the other read 479 s against 209 s of its own. A run is now timed from its log's creation, which the file system keeps, and from the deck only where it keeps none.
+
+Shorter supply blocks moved the edge readings
+---------------------------------------------
+
+The supply row's 24 mismatch runs are the largest part of CI, about 200 s a run at tt and 210 to 270 s at ff_hot. Two shorter schedules were run on mismatch samples 1 and 2 at tt (``signoff sim signoff/ardivo.toml supply --corner tt --samples 2``) against the bench as it stands, and both stay out. With 15-cycle code blocks and windows of four samples (53 cycles in all), the code 0 return read -899.5 and -909.6 uV against -408.5 and -425.9 uV, and the row's figure moved from -0.0255 and -0.0266 to -0.0562 and -0.0569 % FS, because every window after a code change still sits on millivolts of the integrator's tail, which four samples extrapolate less well than five. With the first step three cycles earlier and the blocks unchanged (61 cycles), the figure moved by under 0.0001 % FS, but the code 4 step read -112.5 against +17.1 uV on sample 1, more than a tenth of the row's margin (0.0052 % FS, 83 uV), because the output still drifts by about 10 uV a cycle after reset when the first step comes. Each would have saved 5 to 17 % of the run.
+
+Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt and ff_hot cut the run by 38 to 44 % and stay. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - tt, sample 1
+     - tt, sample 2
+     - ff_hot, sample 1
+     - ff_hot, sample 2
+   * - code 4 step
+     - +17.1 / +10.8
+     - +10.6 / +13.5
+     - -0.6 / +8.6
+     - +13.6 / +15.1
+   * - code 4 return
+     - +173.8 / +172.0
+     - +168.2 / +166.5
+     - +178.4 / +179.5
+     - +193.9 / +194.9
+   * - code 0 step
+     - +136.3 / +111.0
+     - +118.2 / +102.3
+     - -136.5 / -150.9
+     - -134.7 / -158.1
+   * - code 0 return
+     - -408.5 / -430.3
+     - -425.9 / -431.4
+     - -734.0 / -748.1
+     - -736.2 / -741.9
+   * - code 8 step
+     - -127.4 / -99.4
+     - -124.2 / -143.8
+     - +126.5 / +119.9
+     - +168.4 / +153.5
+   * - code 8 return
+     - -112.3 / -92.3
+     - -116.7 / -144.8
+     - +140.1 / +135.7
+     - +173.3 / +170.7
+   * - supply_step (% FS)
+     - -0.02553 / -0.02690
+     - -0.02662 / -0.02696
+     - -0.04588 / -0.04675
+     - -0.04601 / -0.04637
+   * - CPU (s)
+     - 198 / 121
+     - 199 / 127
+     - 270 / 125
+     - 209 / 144
+
+No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
+
