@@ -210,9 +210,9 @@ The run-time table counted queued runs
 Shorter supply blocks moved the edge readings
 ---------------------------------------------
 
-The supply row's 24 mismatch runs are the largest part of CI, about 200 s a run at tt and 210 to 270 s at ff_hot. Two shorter schedules were run on mismatch samples 1 and 2 at tt (``signoff sim signoff/ardivo.toml supply --corner tt --samples 2``) against the bench as it stands, and both stay out. With 15-cycle code blocks and windows of four samples (53 cycles in all), the code 0 return read -899.5 and -909.6 uV against -408.5 and -425.9 uV, and the row's figure moved from -0.0255 and -0.0266 to -0.0562 and -0.0569 % FS, because every window after a code change still sits on millivolts of the integrator's tail, which four samples extrapolate less well than five. With the first step three cycles earlier and the blocks unchanged (61 cycles), the figure moved by under 0.0001 % FS, but the code 4 step read -112.5 against +17.1 uV on sample 1, more than a tenth of the row's margin (0.0052 % FS, 83 uV), because the output still drifts by about 10 uV a cycle after reset when the first step comes. Each would have saved 5 to 17 % of the run.
+The supply row's 24 mismatch runs are the largest part of CI, about 200 s a run at tt and 210 to 270 s at ff_hot. Two shorter schedules were run on mismatch samples 1 and 2 at tt (``signoff sim signoff/ardivo.toml supply --corner tt --samples 2``) against the bench as it stands, and both stay out. With 15-cycle code blocks and windows of four samples (53 cycles in all), the code 0 return read -899.5 and -909.6 uV against -408.5 and -425.9 uV, and the row's figure moved from -0.0255 and -0.0266 to -0.0562 and -0.0569 % FS, because every window after a code change still sits on millivolts of the integrator's tail, which four samples extrapolate less well than five. With the first step three cycles earlier and the blocks unchanged (61 cycles), the figure moved by under 0.0001 % FS, but the code 4 step read -112.5 against +17.1 uV on sample 1, more than a tenth of the row's margin (0.0052 % FS, 83 uV), because the output still drifts by about 10 uV a cycle after reset when the first step comes. They would have saved 5 and 17 % of the cycles.
 
-Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt and ff_hot cut the run by 38 to 44 % and stay. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
+Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt and ff_hot cut the run by 36 to 47 % and stay, in runs of one thread with other work on the machine. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
 
 .. list-table::
    :header-rows: 1
@@ -257,11 +257,11 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
      - -0.02662 / -0.02696
      - -0.04588 / -0.04675
      - -0.04601 / -0.04637
-   * - CPU (s)
-     - 198 / 121
-     - 199 / 127
-     - 270 / 125
-     - 209 / 144
+   * - run time (s)
+     - 199 / 121
+     - 198 / 127
+     - 270 / 144
+     - 209 / 125
 
 No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
