@@ -265,3 +265,8 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
 
 No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
+The same tolerances on the stream bench
+---------------------------------------
+
+At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. The bench keeps the looser tolerances.
+
