@@ -49,7 +49,7 @@ The OTA current followed temperature
 The weak-inversion constant-gm bias gives a current proportional to T/R, so the OTA drew 0.68 times its typical current at ss_cold and 1.38 times at ff_hot, and GBW cleared 25 MHz by only 3 % at ss_cold. A threshold-referenced branch (a wide nfet_01v8 in weak inversion, a follower and a res_high_po) now adds a current that falls with temperature. A current held flat made GBW fall at ff_hot, because the input pair's gm per microampere drops as it warms, so the sum is left rising by about 12 % a corner step: 273, 304 and 342 uA at ss_cold, tt and ff_hot, with GBW of 37.6, 32.2 and 31.5 MHz (``signoff sim signoff/ardivo.toml ota_open_loop --corner CORNER`` at commit 9853ac3).
 
 The OTA current left its band at ff_hot
------------------------------------------------------
+---------------------------------------
 
 After the quieter first stage the OTA drew 295, 344 and 402 uA at ss_cold, tt and ff_hot (CI run of commit 7d840d5), 1 % over the 15 % band at ff_hot. Most of that spread is the resistor corner and the second stage, not temperature alone. The sign-off corners take res_high_po 14 % high at ss_cold and 15 % low at ff_hot, both bias branches go as 1/R, and the second stage's current is set by a few millivolts of difference between the load resistors' drop, the shift drop and the loads' body effect, so it rises as about the 1.6 to 1.9 power of the bias current. With typical resistors the old cell drew more at ss_cold (374 uA, crossing run at commit 0a89363) than at tt.
 
@@ -153,7 +153,7 @@ Two planted circuit faults for the model did not move it
 First-stage loads drawn at a quarter of their size moved the output common mode to 0.778 V, so the noise deck failed, and a crash is no catch. An input pair drawn small (w=140 l=0.35) left the SNDR at 86.05 dB. Nulling resistors drawn ten times long gave 83.27 dB at tt and are kept as the planted fault.
 
 The test-mode levels read the next code
------------------------------------------------------
+---------------------------------------
 
 The first fit of the test-mode bench read element 7 at 201.40 mV against about 201.59 mV for the others. The last held sample of each code is taken while the elements sample the next code, which moves it by about 27 uV for each element that switches. Those samples are now left out of the fit. ``scripts/post_levels.tcl`` still ends its window on such a sample, which lifts the held levels of codes 0 to 7 by 74 to 109 uV and code 8 by -10 uV at tt. That is listed, not yet mended.
 
@@ -266,7 +266,7 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
 No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
 The same tolerances on the stream and power benches
------------------------------------------------------
+---------------------------------------------------
 
 At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. The bench keeps the looser tolerances.
 
