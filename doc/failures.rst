@@ -265,10 +265,12 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
 
 No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
-The same tolerances on the stream and power benches
----------------------------------------------------
+The same tolerances on the other whole-circuit benches
+-----------------------------------------------------
 
 At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. The bench keeps the looser tolerances.
 
 The power bench at tt read 0.829161 mW in 664 s with the default tolerances and 0.829369 mW in 424 s with the looser ones, against a tenth of the row's margin of 0.037 mW, and keeps them too.
+
+The test_mode bench at tt took 372 s with the default tolerances and 211 s with the looser ones. The smallest element step read 201.5775 and 201.5750 mV, the largest 201.5952 and 201.5996 mV, and the residual 0.011562 and 0.011629 % FS, against tenths of the rows' margins of 0.58 mV, 0.27 mV and 0.0088 % FS, and the pattern errors (0) and the shaped cycles after the return (14) were the same. The bench keeps the looser tolerances.
 
