@@ -55,7 +55,7 @@ $(STREAMS)/startup_bits.spice: tests/cases/startup_codes.txt $(ENCODER_BUILD)/en
 
 # Whole circuit at the typical corner on a modulator stream
 main: encoder sources layout
-	@echo "main: stream bench at tt, about 4 CPU-minutes, figures when it ends"
+	@echo "main: stream bench at tt, about 5 CPU-minutes, figures when it ends"
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
 
 # Tests, then sign-off of every configuration
@@ -82,7 +82,7 @@ logic-bench:
 reset-test: $(ENCODER_BUILD)/encoder_cells.spice
 	tclsh scripts/icarus_bench.tcl reset
 
-# Encoder through the stock flow, about a CPU-minute
+# Encoder through the stock flow, about 2 CPU-minutes
 flow:
 	tclsh scripts/flow.tcl
 

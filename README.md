@@ -85,7 +85,23 @@ Seconds of wall time for each bench run in the CI run of commit ab932f3, printed
 | boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
 | loop, dac_array configuration | 583 | 411 | 632 |
 
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Their runs took about 3 minutes each here, and the logic, reset and flow benches about 2 minutes together. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+The model, model_averaged, logic, reset and flow benches are commands. Each prints its own CPU and that of its tools as its last progress line (`flow: total 99.2 s CPU`), and `scripts/run_times.tcl` lists them from that line beside the decks' wall times, or as unmeasured where a log has none. A deck's run is timed from its log's creation, because signoff writes every deck of a bench before the first run and a mismatch sample that waited for a core would otherwise count its wait.
+
+These benches changed after that run. The figures are seconds of one-thread runs on the same machine, before and after (`signoff sim`, see `doc/failures.rst`).
+
+| bench | before | after | change |
+|---|---|---|---|
+| loop | 487 at tt, 545 at ff_hot | 43 at tt, 51 at ss_cold, 38 at ff_hot | one integrator copy, opened at the OTA outputs |
+| loop, dac_array configuration | 469 at tt, 518 at ff_hot | 44 at tt, 37 at ff_hot | the same deck |
+| supply, a mismatch sample | 198 to 270 | 121 to 144 | `abstol=1e-10 chgtol=1e-13` |
+| stream | 452 at ff_hot | 285 at ff_hot | the same tolerances |
+| power | 664 at tt | 424 at tt | the same tolerances |
+| test_mode | 372 at tt | 211 at tt | the same tolerances |
+| logic, reset, flow | not listed | 15, 0.1 and 99 s of CPU | timing lines |
+
+The crossings configuration now lives in `sweeps/` and no longer runs in CI. Shorter supply code blocks or an earlier first step moved the supply edges by more than a tenth of the row's margin, and the looser tolerances moved the levels bench's held HD3 at tt from about -98 to -104 dBc, so both keep their length and the levels bench its tolerances.
+
+With these figures, the table above for settle, startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,400 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s. The dac_array configuration's DRC, LVS, extraction and layout fault were not timed here.
 
 ## Build and test
 
