@@ -27,6 +27,8 @@ vinject outp cut dc 0
 }
 set renames [dict create xamp [dict create outp cut]]
 
+puts "deck_copy_test: a small subcircuit and its copy"
+
 # Check a matching copy
 check "a matching copy has no difference" {[deck_copy::compare $cell pair vss $deck $renames] eq {}}
 
@@ -44,6 +46,8 @@ check "a missing element is a difference" {[string match "rload is missing*" [li
 check "an unknown subcircuit fails" {[fails {deck_copy::compare $cell nopair vss $deck $renames}]}
 check "an unterminated subcircuit fails" {[fails {deck_copy::compare [string map {.ends ""} $cell] pair vss $deck $renames}]}
 check "an empty subcircuit fails" {[fails {deck_copy::compare ".subckt pair a b\n.ends\n" pair vss $deck $renames}]}
+
+puts "deck_copy_test: the loop bench"
 
 # Check the loop bench holds the integrator cell opened at the OTA outputs
 set loop_renames [dict create xota [dict create outp amp_outp outn amp_outn]]
