@@ -14,6 +14,9 @@ rsupply vdd_src vdd 0.2
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .options klu
+* The current and charge tolerances are loosened, which cuts the run by about 24 %. At ff_hot
+* the settling time moved by 0.3 ns with them.
+.options abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -274,5 +274,7 @@ The power bench at tt read 0.829161 mW in 664 s with the default tolerances and 
 
 The test_mode bench at tt took 372 s with the default tolerances and 211 s with the looser ones. The smallest element step read 201.5775 and 201.5750 mV, the largest 201.5952 and 201.5996 mV, and the residual 0.011562 and 0.011629 % FS, against tenths of the rows' margins of 0.58 mV, 0.27 mV and 0.0088 % FS, and the pattern errors (0) and the shaped cycles after the return (14) were the same. The bench keeps the looser tolerances.
 
+The settle bench at ff_hot, where the settling row has the least margin, read 68.35 ns in 113 s with the default tolerances and 68.65 ns in 86 s with the looser ones, against a tenth of the row's margin of 7.2 ns, and keeps them.
+
 The levels bench at tt took 324 s with the default tolerances and 232 s with the looser ones, and its rows moved little (smallest step 1.00747 and 1.00751 LSB, gain error 0.7873 and 0.7885 %), but the held transfer's HD3 moved from -98.06 to -104.4 dBc and the averaged transfer's from -89.81 to -88.92 dBc. Those figures rest on level errors of a few microvolts, so the levels bench keeps the default tolerances.
 

@@ -97,11 +97,12 @@ These benches changed after that run. The figures are seconds of one-thread runs
 | stream | 452 at ff_hot | 285 at ff_hot | the same tolerances |
 | power | 664 at tt | 424 at tt | the same tolerances |
 | test_mode | 372 at tt | 211 at tt | the same tolerances |
+| settle | 113 at ff_hot | 86 at ff_hot | the same tolerances |
 | logic, reset, flow | not listed | 15, 0.1 and 99 s of CPU | timing lines |
 
 The crossings configuration now lives in `sweeps/` and no longer runs in CI. Shorter supply code blocks or an earlier first step moved the supply edges by more than a tenth of the row's margin, and the looser tolerances moved the levels bench's held HD3 at tt from about -98 to -104 dBc, so both keep their length and the levels bench its tolerances.
 
-With these figures, the table above for settle, startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,400 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s. The dac_array configuration's DRC, LVS, extraction and layout fault were not timed here.
+With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s. The dac_array configuration's DRC, LVS, extraction and layout fault were not timed here.
 
 ## Build and test
 
