@@ -102,7 +102,7 @@ These benches changed after that run. The figures are seconds of one-thread runs
 
 The crossings configuration now lives in `sweeps/` and no longer runs in CI. Shorter supply code blocks or an earlier first step moved the supply edges by more than a tenth of the row's margin, and the looser tolerances moved the levels bench's held HD3 at tt from about -98 to -104 dBc, so both keep their length and the levels bench its tolerances.
 
-With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s. The dac_array configuration's DRC, LVS, extraction and layout fault were not timed here.
+With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s, and the dac_array configuration's DRC, LVS and extraction 7 s, beside its three loop runs of about 45 s. Its layout fault and signoff's own work between runs were not timed here, so CI should take about 28 minutes and more where the runs pack unevenly.
 
 ## Build and test
 
