@@ -26,7 +26,7 @@ xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .options klu
 * The current and charge tolerances are loosened, which cuts the run by about 40 %. On two
-* mismatch samples at tt and ff_hot every edge's shift moved by at most 28 uV with them.
+* mismatch samples at each corner every edge's shift moved by at most 46 uV with them.
 .options abstol=1e-10 chgtol=1e-13
 
 .control

@@ -212,7 +212,7 @@ Shorter supply blocks moved the edge readings
 
 The supply row's 24 mismatch runs are the largest part of CI, about 200 s a run at tt and 210 to 270 s at ff_hot. Two shorter schedules were run on mismatch samples 1 and 2 at tt (``signoff sim signoff/ardivo.toml supply --corner tt --samples 2``) against the bench as it stands, and both stay out. With 15-cycle code blocks and windows of four samples (53 cycles in all), the code 0 return read -899.5 and -909.6 uV against -408.5 and -425.9 uV, and the row's figure moved from -0.0255 and -0.0266 to -0.0562 and -0.0569 % FS, because every window after a code change still sits on millivolts of the integrator's tail, which four samples extrapolate less well than five. With the first step three cycles earlier and the blocks unchanged (61 cycles), the figure moved by under 0.0001 % FS, but the code 4 step read -112.5 against +17.1 uV on sample 1, more than a tenth of the row's margin (0.0052 % FS, 83 uV), because the output still drifts by about 10 uV a cycle after reset when the first step comes. They would have saved 5 and 17 % of the cycles.
 
-Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt and ff_hot cut the run by 36 to 47 % and stay, in runs of one thread with other work on the machine. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
+Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt, ss_cold and ff_hot cut the run by 36 to 47 % and stay, in runs of one thread with other work on the machine. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
 
 .. list-table::
    :header-rows: 1
@@ -222,48 +222,66 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
      - tt, sample 2
      - ff_hot, sample 1
      - ff_hot, sample 2
+     - ss_cold, sample 1
+     - ss_cold, sample 2
    * - code 4 step
      - +17.1 / +10.8
      - +10.6 / +13.5
      - -0.6 / +8.6
      - +13.6 / +15.1
+     - +8.7 / +35.4
+     - +14.3 / +38.0
    * - code 4 return
      - +173.8 / +172.0
      - +168.2 / +166.5
      - +178.4 / +179.5
      - +193.9 / +194.9
+     - +146.8 / +167.8
+     - +140.6 / +154.5
    * - code 0 step
      - +136.3 / +111.0
      - +118.2 / +102.3
      - -136.5 / -150.9
      - -134.7 / -158.1
+     - +76.9 / +122.5
+     - +70.1 / +65.4
    * - code 0 return
      - -408.5 / -430.3
      - -425.9 / -431.4
      - -734.0 / -748.1
      - -736.2 / -741.9
+     - -374.3 / -343.1
+     - -382.8 / -394.5
    * - code 8 step
      - -127.4 / -99.4
      - -124.2 / -143.8
      - +126.5 / +119.9
      - +168.4 / +153.5
+     - -71.4 / -82.5
+     - -85.6 / -80.0
    * - code 8 return
      - -112.3 / -92.3
      - -116.7 / -144.8
      - +140.1 / +135.7
      - +173.3 / +170.7
+     - -61.9 / -46.1
+     - -57.3 / -50.2
    * - supply_step (% FS)
      - -0.02553 / -0.02690
      - -0.02662 / -0.02696
      - -0.04588 / -0.04675
      - -0.04601 / -0.04637
+     - -0.02340 / -0.02145
+     - -0.02392 / -0.02466
    * - run time (s)
      - 199 / 121
      - 198 / 127
      - 270 / 144
      - 209 / 125
+     - 234 / 136
+     - 233 / 144
 
-No edge moved by more than 28 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
+No edge moved by more than 46 uV and no figure by more than 0.0020 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
 The same tolerances on the other whole-circuit benches
 -----------------------------------------------------
