@@ -18,8 +18,8 @@ xencoder clk rst_n test_therm code0 code1 code2 code3 d0 d1 d2 d3 d4 d5 d6 d7 ov
 xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 
 .options klu
-* The current and charge tolerances are loosened, which cuts the run by about 37 %. At ff_hot
-* the residual moved by 0.00001 % FS with them.
+* The current and charge tolerances are loosened, which cuts the run by about 40 %. At tt and
+* ff_hot the residual moved by under 0.0001 % FS with them.
 .options abstol=1e-10 chgtol=1e-13
 
 .control

@@ -286,7 +286,7 @@ No edge moved by more than 46 uV and no figure by more than 0.0020 % FS, against
 The same tolerances on the other whole-circuit benches
 -----------------------------------------------------
 
-At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. The bench keeps the looser tolerances.
+At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. At tt the residual read 0.021570 % FS in 493 s and 0.021485 % FS in 285 s, and at ss_cold the looser tolerances read 0.041613 % FS in 310 s against 0.0416 % FS in the CI run of commit ab932f3. The bench keeps the looser tolerances.
 
 The power bench at tt read 0.829161 mW in 664 s with the default tolerances and 0.829369 mW in 424 s with the looser ones, against a tenth of the row's margin of 0.037 mW, and keeps them too.
 

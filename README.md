@@ -94,7 +94,7 @@ These benches changed after that run. The figures are seconds of one-thread runs
 | loop | 487 at tt, 545 at ff_hot | 43 at tt, 51 at ss_cold, 38 at ff_hot | one integrator copy, opened at the OTA outputs |
 | loop, dac_array configuration | 469 at tt, 518 at ff_hot | 44 at tt, 37 at ff_hot | the same deck |
 | supply, a mismatch sample | 198 to 270 | 121 to 144 | `abstol=1e-10 chgtol=1e-13` |
-| stream | 452 at ff_hot | 285 at ff_hot | the same tolerances |
+| stream | 493 at tt, 452 at ff_hot | 285 at tt, 310 at ss_cold, 285 at ff_hot | the same tolerances |
 | power | 664 at tt | 424 at tt | the same tolerances |
 | test_mode | 372 at tt | 211 at tt | the same tolerances |
 | settle | 113 at ff_hot | 86 at ff_hot | the same tolerances |
