@@ -1,4 +1,4 @@
-# Wall time of every bench run of a sign-off
+# Run time of every bench run of a sign-off
 
 # Each run folder of a deck holds the deck that signoff wrote first and the log
 # that ngspice wrote last, so their times bound the run. With one thread a run
