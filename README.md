@@ -113,7 +113,7 @@ make
 make test
 ```
 
-`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo and dac_array). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the wall time of every bench run.
+`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo and dac_array). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the run time of every bench run, wall time for a deck and CPU for a command.
 
 Other targets:
 
