@@ -40,7 +40,7 @@ The specification's ranges allow corners that the three sign-off corners do not 
 Results
 -------
 
-The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit ab932f3, schematic blocks with the extracted array. No circuit has changed since that commit, so they describe the circuit as it is. The configuration then lived in ``signoff/``, and the loop bench still kept a second, closed copy of the integrator beside the opened one. That run ended SIGNOFF OPEN with 12 of 20 items met and the other eight on the pending list, so these rows were met at every crossing: settling, ota_gain_minus_swing, ota_phase_margin, ota_slew, ota_saturation, bias_zero_state, boot_ron_low, boot_ron_mid, boot_ron_high, phase_gap and phase_window. The table gives the rest, and ota_gain, which now meets its floor.
+The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit ab932f3, schematic blocks with the extracted array. No circuit has changed since that commit, so they describe the circuit as it is. The configuration then lived in ``signoff/``, the loop bench still kept a second, closed copy of the integrator beside the opened one, and the settle bench ran at the default current and charge tolerances. That run ended SIGNOFF OPEN with 12 of 20 items met and the other eight on the pending list, so these rows were met at every crossing: settling, ota_gain_minus_swing, ota_phase_margin, ota_slew, ota_saturation, bias_zero_state, boot_ron_low, boot_ron_mid, boot_ron_high, phase_gap and phase_window. The table gives the rest, and ota_gain, which now meets its floor.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the CI run
      - at least 0
      - 33 to 108 mV below zero at every crossing
 
-The noise_inband figures use the older formula of the noise bench, which keeps the noisier frozen phase alone and passes 1/f noise through 1/β. They are not comparable with figures of the formula that the model shares, which adds both phases with their weights (see the noise paragraph of the architecture's Budgets).
+The noise_inband figures use the older formula of the noise bench, which keeps the noisier frozen phase alone and passes 1/f noise through 1/β. They are not comparable with figures of the formula that the model shares, which adds both phases with their weights (see the noise paragraph under Budgets in the Ardivo architecture).
 
 With the passives at the other extreme the output common mode of the frozen loop bench sits 22 mV low at ss and 17 to 18 mV high at ff, outside its 10 mV check, so the loop and noise benches print no figure there. The OTA bench at ss with low passives took 1065 s of CPU in that run against 1 s before the OTA's shift source became nine units, which is not yet understood.
 
