@@ -55,7 +55,7 @@ $(STREAMS)/startup_bits.spice: tests/cases/startup_codes.txt $(ENCODER_BUILD)/en
 
 # Whole circuit at the typical corner on a modulator stream
 main: encoder sources layout
-	@echo "main: stream bench at tt, about 4 CPU-minutes, figures when it ends"
+	@echo "main: stream bench at tt, about 5 CPU-minutes, figures when it ends"
 	$(SIGNOFF) sim $(CONFIG) stream --corner tt
 
 # Tests, then sign-off of every configuration
@@ -68,6 +68,7 @@ unit-tests: streams $(ENCODER_BUILD)/encoder_pwl.vvp model
 	tclsh tests/post_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/run_times_test.tcl
+	tclsh tests/deck_copy_test.tcl
 	tclsh tests/icarus_bench_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/test_mode_test.tcl
@@ -81,7 +82,7 @@ logic-bench:
 reset-test: $(ENCODER_BUILD)/encoder_cells.spice
 	tclsh scripts/icarus_bench.tcl reset
 
-# Encoder through the stock flow, about a CPU-minute
+# Encoder through the stock flow, about 2 CPU-minutes
 flow:
 	tclsh scripts/flow.tcl
 
@@ -91,9 +92,11 @@ signoff: encoder sources model
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Each block's shortest bench at the crossings of the ranges
+# Each block's shortest bench at the crossings of the ranges, kept out of CI
+# The configuration lives in sweeps/, so the sign-off loop over signoff/ never runs it.
 crossings: encoder sources layout
-	$(SIGNOFF) run signoff/crossings.toml
+	@echo "crossings: sweeps/crossings.toml at five corners, figures and verdict when it ends"
+	$(SIGNOFF) run sweeps/crossings.toml
 
 # Bias alone on a 1 ms supply ramp at both extremes, run outside CI
 bias-ramp:

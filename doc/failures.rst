@@ -200,3 +200,103 @@ The model's fault took most of an hour
 --------------------------------------
 
 Planted against the sndr row, the long nulling resistors were caught on all 24 mismatch samples (81.7 to 84.9 dB) in the CI run of commit ab932f3, but the fault check gives each fault a share of the cores, and the 24 model runs went two at a time for 51 minutes. The fault now fails the project's sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB.
+
+The loop bench simulated the integrator twice
+---------------------------------------------
+
+The loop bench kept the integrator cell with its own array beside an opened copy, so that the opened copy's transient levels could be checked against the cell's, and every operating point of its walks solved both. On the machine of the CI run of commit ab932f3 it took 487 s at tt and 545 s at ff_hot, and 469 and 518 s in the dac_array configuration, against about 50 s for the noise bench, which walks the same operating points with one copy. The bench now holds one copy of the integrator and its array, opened at the OTA outputs by the injection sources, which carry 0 V in the transient and the operating points. ``tests/deck_copy_test.tcl`` holds that copy equal to the integrator cell element by element in place of the transient comparison, and every other check of the bench stays. The bench now takes 43, 51 and 38 s at tt, ss_cold and ff_hot (44 and 37 s in the dac_array configuration at tt and ff_hot), and each of the eight margins at tt and ff_hot, in both configurations, moved by at most 0.001 deg.
+
+The run-time table counted queued runs
+--------------------------------------
+
+``scripts/run_times.tcl`` timed a deck's run from the deck's file to the log's last write. signoff writes every deck of a bench before the first run starts, so a mismatch sample that waited for a core counted its wait: the second of two supply samples run one after the other read 479 s against 209 s of its own. A run is now timed from its log's creation, which the file system keeps, and from the deck only where it keeps none.
+
+Shorter supply blocks moved the edge readings
+---------------------------------------------
+
+The supply row's 24 mismatch runs are the largest part of CI, about 200 s a run at tt and 210 to 270 s at ff_hot. Two shorter schedules were run on mismatch samples 1 and 2 at tt (``signoff sim signoff/ardivo.toml supply --corner tt --samples 2``) against the bench as it stands, and both stay out. With 15-cycle code blocks and windows of four samples (53 cycles in all), the code 0 return read -899.5 and -909.6 uV against -408.5 and -425.9 uV, and the row's figure moved from -0.0255 and -0.0266 to -0.0562 and -0.0569 % FS, because every window after a code change still sits on millivolts of the integrator's tail, which four samples extrapolate less well than five. With the first step three cycles earlier and the blocks unchanged (61 cycles), the figure moved by under 0.0001 % FS, but the code 4 step read -112.5 against +17.1 uV on sample 1, more than a tenth of the row's margin (0.0052 % FS, 83 uV), because the output still drifts by about 10 uV a cycle after reset when the first step comes. They would have saved 5 and 17 % of the cycles.
+
+Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same samples at tt, ss_cold and ff_hot cut the run by 36 to 47 % and stay, in runs of one thread with other work on the machine. The table gives every edge's shift in microvolts with the default tolerances and with the looser ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - tt, sample 1
+     - tt, sample 2
+     - ff_hot, sample 1
+     - ff_hot, sample 2
+     - ss_cold, sample 1
+     - ss_cold, sample 2
+   * - code 4 step
+     - +17.1 / +10.8
+     - +10.6 / +13.5
+     - -0.6 / +8.6
+     - +13.6 / +15.1
+     - +8.7 / +35.4
+     - +14.3 / +38.0
+   * - code 4 return
+     - +173.8 / +172.0
+     - +168.2 / +166.5
+     - +178.4 / +179.5
+     - +193.9 / +194.9
+     - +146.8 / +167.8
+     - +140.6 / +154.5
+   * - code 0 step
+     - +136.3 / +111.0
+     - +118.2 / +102.3
+     - -136.5 / -150.9
+     - -134.7 / -158.1
+     - +76.9 / +122.5
+     - +70.1 / +65.4
+   * - code 0 return
+     - -408.5 / -430.3
+     - -425.9 / -431.4
+     - -734.0 / -748.1
+     - -736.2 / -741.9
+     - -374.3 / -343.1
+     - -382.8 / -394.5
+   * - code 8 step
+     - -127.4 / -99.4
+     - -124.2 / -143.8
+     - +126.5 / +119.9
+     - +168.4 / +153.5
+     - -71.4 / -82.5
+     - -85.6 / -80.0
+   * - code 8 return
+     - -112.3 / -92.3
+     - -116.7 / -144.8
+     - +140.1 / +135.7
+     - +173.3 / +170.7
+     - -61.9 / -46.1
+     - -57.3 / -50.2
+   * - supply_step (% FS)
+     - -0.02553 / -0.02690
+     - -0.02662 / -0.02696
+     - -0.04588 / -0.04675
+     - -0.04601 / -0.04637
+     - -0.02340 / -0.02145
+     - -0.02392 / -0.02466
+   * - run time (s)
+     - 199 / 121
+     - 198 / 127
+     - 270 / 144
+     - 209 / 125
+     - 234 / 136
+     - 233 / 144
+
+No edge moved by more than 46 uV and no figure by more than 0.0020 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
+
+The same tolerances on the other whole-circuit benches
+-----------------------------------------------------
+
+At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. At tt the residual read 0.021570 % FS in 493 s and 0.021485 % FS in 285 s, and at ss_cold the looser tolerances read 0.041613 % FS in 310 s against 0.0416 % FS in the CI run of commit ab932f3. The bench keeps the looser tolerances.
+
+The power bench at tt read 0.829161 mW in 664 s with the default tolerances and 0.829369 mW in 424 s with the looser ones, against a tenth of the row's margin of 0.037 mW, and keeps them too.
+
+The test_mode bench at tt took 372 s with the default tolerances and 211 s with the looser ones. The smallest element step read 201.5775 and 201.5750 mV, the largest 201.5952 and 201.5996 mV, and the residual 0.011562 and 0.011629 % FS, against tenths of the rows' margins of 0.58 mV, 0.27 mV and 0.0088 % FS, and the pattern errors (0) and the shaped cycles after the return (14) were the same. The bench keeps the looser tolerances.
+
+The settle bench at ff_hot, where the settling row has the least margin, read 68.35 ns in 113 s with the default tolerances and 68.65 ns in 86 s with the looser ones, against a tenth of the row's margin of 7.2 ns, and keeps them.
+
+The levels bench at tt took 324 s with the default tolerances and 232 s with the looser ones, and its rows moved little (smallest step 1.00747 and 1.00751 LSB, gain error 0.7873 and 0.7885 %), but the held transfer's HD3 moved from -98.06 to -104.4 dBc and the averaged transfer's from -89.81 to -88.92 dBc. Those figures rest on level errors of a few microvolts, so the levels bench keeps the default tolerances.
+

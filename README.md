@@ -87,7 +87,24 @@ Seconds of wall time for each bench run in the CI run of commit ab932f3, printed
 | boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
 | loop, dac_array configuration | 583 | 411 | 632 |
 
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. In `signoff sim` runs of the model at each corner with two mismatch samples, a run took 166 to 222 s of CPU: 29 to 36 s for the capacitance deck, 50 to 74 s for the noise deck, 41 to 77 s for the step deck, 26 to 35 s for the SV model and 13 to 16 s for the spectra in Tcl. Before the feedback and amplifier decks moved into the step deck and the damping capacitors left the capacitance deck, the same run at tt took 236 s in its tools alone (89 s in the capacitance deck). A model_averaged run took 368 s at ss_cold and 411 s at tt, most of it in the averaged deck (199 and 228 s). The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+The model, model_averaged, logic, reset and flow benches are commands. Each prints its own CPU and that of its tools as its last progress line (`flow: total 99.2 s CPU`), and `scripts/run_times.tcl` lists them from that line beside the decks' wall times, or as unmeasured where a log has none. A deck's run is timed from its log's creation, because signoff writes every deck of a bench before the first run and a mismatch sample that waited for a core would otherwise count its wait.
+
+These benches changed after that run. The figures are seconds of one-thread runs on the same machine, before and after (`signoff sim`, see `doc/failures.rst`).
+
+| bench | before | after | change |
+|---|---|---|---|
+| loop | 487 at tt, 545 at ff_hot | 43 at tt, 51 at ss_cold, 38 at ff_hot | one integrator copy, opened at the OTA outputs |
+| loop, dac_array configuration | 469 at tt, 518 at ff_hot | 44 at tt, 37 at ff_hot | the same deck |
+| supply, a mismatch sample | 198 to 270 | 121 to 144 | `abstol=1e-10 chgtol=1e-13` |
+| stream | 493 at tt, 452 at ff_hot | 285 at tt, 310 at ss_cold, 285 at ff_hot | the same tolerances |
+| power | 664 at tt | 424 at tt | the same tolerances |
+| test_mode | 372 at tt | 211 at tt | the same tolerances |
+| settle | 113 at ff_hot | 86 at ff_hot | the same tolerances |
+| logic, reset, flow | not listed | 15, 0.1 and 99 s of CPU | timing lines |
+
+The crossings configuration now lives in `sweeps/` and no longer runs in CI. Shorter supply code blocks or an earlier first step moved the supply edges by more than a tenth of the row's margin, and the looser tolerances moved the levels bench's held HD3 at tt from about -98 to -104 dBc, so both keep their length and the levels bench its tolerances.
+
+With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s, and the dac_array configuration's DRC, LVS and extraction 7 s, beside its three loop runs of about 45 s. Its layout fault and signoff's own work between runs were not timed here, so CI should take about 28 minutes and more where the runs pack unevenly.
 
 ## Build and test
 
@@ -98,7 +115,7 @@ make
 make test
 ```
 
-`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo, dac_array and crossings). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the wall time of every bench run.
+`make` builds the encoder's views and bit files, the modulator's code streams, the real-number model and the drawn array from source, then runs the whole circuit at the typical corner on a modulator stream and prints its figures. `make test` runs the measurement tests, the encoder test and its planted RTL bugs and `signoff run` on every configuration in `signoff/` (ardivo and dac_array). The main configuration includes the bench lists `signoff/logic.benches.toml`, `signoff/test_mode.benches.toml` and `signoff/model.benches.toml`. CI then prints the run time of every bench run, wall time for a deck and CPU for a command.
 
 Other targets:
 
@@ -107,7 +124,7 @@ Other targets:
 | `make logic-bench`, `make reset-test`, `make flow` | the encoder's bench, its reset test on the RTL and the kit-cell netlist, and the stock OpenROAD flow, as the logic, reset and flow benches run them |
 | `make tester` | the tester procedure on transistors at tt, two mismatch samples at reltol 1e-5, about 21 CPU-minutes, outside CI |
 | `make datasheet RUN=build/signoff/ardivo SPECTRUM=...` | the datasheet's results table and plots from a sign-off run folder |
-| `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration, block benches at every corner, and the layout picture |
+| `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration `sweeps/crossings.toml` (outside CI), block benches at every corner, and the layout picture |
 
 ## Blocks
 
@@ -188,4 +205,4 @@ The sndr and sndr_typical rows take the in-band error of the noise-free run on d
 
 The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
-The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `signoff/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges, and `doc/crossings.rst` records them.
+The rows whose names are not in the specification are the project's own, in `signoff/blocks.rows.toml` (block budgets of the plan). `sweeps/crossings.toml` runs the block benches, loop and settle at the crossings of the specification's ranges. It lies outside `signoff/`, so CI does not run it, and `make crossings` does. `doc/crossings.rst` records its figures.
