@@ -379,7 +379,7 @@ proc model::simulate {name text} {
     return $log
 }
 
-# Unit capacitances and noise, shared by both benches
+# Unit capacitances, shared by both benches
 proc model::block_figures {root} {
 
     # Capacitances as delivered charge, linear part from AC
@@ -398,16 +398,15 @@ proc model::block_figures {root} {
     puts [format "model: transfer charge less AC charge %+.4f / %+.4f fF a unit" \
         [expr {[dict get $caps common_p] * 1e15}] [expr {[dict get $caps common_n] * 1e15}]]
 
-    # Noise of each frozen phase
-    set log [simulate noise [decks::noise $root]]
-    if {[string match "*a check failed*" $log]} {
-        error "the noise deck's operating point checks failed"
-    }
-    check_walk $log
-    show_draws noise $log
-    set noise [noise::read_figures [file join $::env(SIGNOFF_DIR) noise.log]]
+    return [dict create caps $caps unit_sigma $unit_sigma]
+}
 
-    return [dict create caps $caps noise $noise unit_sigma $unit_sigma]
+# Noise of each frozen phase from an integrator deck's log
+proc model::noise_figures {name log} {
+    if {[string match "*a check failed*" $log]} {
+        error "the $name deck's operating point checks for the noise runs failed"
+    }
+    return [noise::read_figures [file join $::env(SIGNOFF_DIR) $name.log]]
 }
 
 # Print the drawn values that a deck read
@@ -680,9 +679,10 @@ proc model::averaged {root figures seed parameters} {
     set log [simulate averaged [decks::integrator $root $patterns {} $levels [decks::averaged $root $directory $cycles $levels]]]
     check_walk $log
     show_draws averaged $log
+    set noise [noise_figures averaged $log]
     lassign [integrator_figures $log [dict get $figures caps]] amplifier caps
     lassign [sampled $caps] cs cf cd
-    set sources [noise_sources [dict get $figures noise] $cs $cf $cd $::env(SIGNOFF_TEMP)]
+    set sources [noise_sources $noise $cs $cf $cd $::env(SIGNOFF_TEMP)]
 
     # Held and averaged levels of each code
     set runs {}
@@ -767,11 +767,12 @@ proc model::main {mode} {
         return
     }
 
-    # Transistor step of the integrator and array, with its own OTA curve, CF and CD
+    # Transistor step of the integrator and array, with its own noise, OTA curve, CF and CD
     set data [file join $directory step.dat]
-    set log [simulate step [decks::integrator $root [step_patterns] $data $levels]]
+    set log [simulate integrator [decks::integrator $root [step_patterns] $data $levels]]
     check_walk $log
-    show_draws step $log
+    show_draws integrator $log
+    set noise [noise_figures integrator $log]
     lassign [integrator_figures $log [dict get $figures caps]] amplifier caps
     lassign [sampled $caps] cs cf cd
     set table [measure::read_table $data {time v(check_outp) v(check_outn)}]
@@ -782,7 +783,7 @@ proc model::main {mode} {
     puts [format "model: settling leaves %.3g of the step" $settling]
 
     # Model parameters
-    set sources [noise_sources [dict get $figures noise] $cs $cf $cd $::env(SIGNOFF_TEMP)]
+    set sources [noise_sources $noise $cs $cf $cd $::env(SIGNOFF_TEMP)]
     write_parameters $parameters $caps $amplifier $settling $sources [lrepeat 9 0.0] [lrepeat 9 0.0] $seed
 
     # Model step from the block figures

@@ -231,34 +231,86 @@ proc decks::capacitance {root} {
     return $text
 }
 
-# Frozen-phase noise, the noise bench's own deck on this bench's netlist
-# Its transient starts from the walked operating point, because a mismatch
-# sample's offset otherwise leaves the outputs clipped and the frozen phases
-# off their common mode.
-proc decks::noise {root} {
-    set path [file join $root benches noise.sp]
+# Frozen-phase noise, the noise bench's own sections inside an integrator deck
+# The noise bench reads its levels at the end of a code 4 transient and then
+# freezes each phase. Here its level reads are moved onto the integrator
+# deck's own transient, so that they end at the time given, which must close
+# a phase 1 in which the bits still hold code 4. Returns the transient's save
+# line, the level reads with their checks, and the frozen runs.
+proc decks::noise_sections {path end} {
+    variable period
     if {![file readable $path]} {
         error "no noise deck $path"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set text [head "Integrator output noise in each phase" $root]
-    set dropped 0
-    set walked 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.(lib|include)\s} $line]} {
-            incr dropped
-            continue
+    set state before
+    set save {}
+    set stop {}
+    set measure {}
+    set frozen {}
+    foreach line $lines {
+        switch $state {
+            before {
+                if {[string match "* clocked transient*" $line]} {
+                    set state transient
+                }
+            }
+            transient {
+                if {[regexp {^save\s} $line]} {
+                    set save $line
+                } elseif {[regexp {^tran\s+\S+\s+(\S+)n\s} $line -> stop]} {
+                    set state measure
+                }
+            }
+            measure {
+                if {$line eq "alter vpath_on dc = 1"} {
+                    set state frozen
+                    append frozen $line\n
+                } else {
+                    append measure $line\n
+                }
+            }
+            frozen {
+                if {$line eq ".endc"} {
+                    set state after
+                } else {
+                    append frozen $line\n
+                }
+            }
         }
-        if {[string match "* clocked transient*" $line]} {
-            append text [walk] [draws xcheck_array]
-            incr walked
+    }
+    if {$state ne "after" || $save eq {} || ![string is double -strict $stop]} {
+        error "$path no longer has the sections that the integrator deck reuses"
+    }
+
+    # Move every level read by the same interval
+    set shift [expr {$stop * 1e-9 - $end}]
+    set moved 0
+    set text {}
+    foreach line [split $measure \n] {
+        if {[regexp {^(meas tran \S+ find \S+ at=)(\S+)n$} $line -> head time]} {
+            set time [expr {$time * 1e-9 - $shift}]
+            if {$time <= 0 || $time <= $end - $period || $time >= $end} {
+                error "a level read of the noise deck falls outside the last code 4 cycle of the transient"
+            }
+            set line [format "%s%.5e" $head $time]
+            incr moved
         }
         append text $line\n
     }
-    if {$dropped == 0 || $walked != 1} {
-        error "$path no longer has the lines that the model's noise deck replaces"
+    if {$moved == 0} {
+        error "$path reads no levels from its transient"
+    }
+    return [list $save $text $frozen]
+}
+
+# Bench holds opened again after the capacitance figures
+proc decks::reopen_holds {} {
+    set text "\n* open the bench holds for the frozen noise runs\n"
+    foreach node {sump sumn outp outn} {
+        append text "alter rhold_$node = 1e16\nalter vhold_$node ac = 0\n"
     }
     return $text
 }
@@ -266,7 +318,9 @@ proc decks::noise {root} {
 # Integrator and array on a code sequence, from the noise bench's operating point
 # The noise deck's fixture is reused up to its clocked transient, with its
 # fixed code 4 gates replaced by bit sources. The held output goes to a data
-# file in the bench's folder.
+# file in the bench's folder. The same deck then runs the noise bench's frozen
+# phases from the code 4 part of its transient, so that the walk is made once
+# and the noise comes from the same mismatch draw.
 proc decks::integrator {root patterns data levels {tail {}}} {
     variable period
     set path [file join $root benches noise.sp]
@@ -321,17 +375,35 @@ proc decks::integrator {root patterns data levels {tail {}}} {
         return $text
     }
     set cycles [llength [lindex $patterns 0]]
+    lassign [noise_sections [file join $root benches noise.sp] [code4_end $patterns]] save measure frozen
     append text [walk]
     append text [gains $levels]
     append text "* clocked transient on the bit sequence\n"
     append text "alter vpath_on dc = 0\n"
-    append text "save v(check_outp) v(check_outn)\n"
+    append text $save\n
     append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata $data v(check_outp) v(check_outn)\n"
-    append text [feedback_figures] [draws xcheck_array]
+    append text $measure [feedback_figures] [reopen_holds] $frozen [draws xcheck_array]
     append text ".endc\n.end\n"
     return $text
+}
+
+# End of the last phase 1 before the bits leave code 4
+proc decks::code4_end {patterns} {
+    variable period
+    variable half
+    set first [lmap bits $patterns {lindex $bits 0}]
+    if {$first ne {1 0 1 0 1 0 1 0}} {
+        error "the bit sequence does not start at code 4 with alternate elements set"
+    }
+    set cycles [llength [lindex $patterns 0]]
+    for {set cycle 1} {$cycle < $cycles} {incr cycle} {
+        if {[lmap bits $patterns {lindex $bits $cycle}] ne $first} {
+            break
+        }
+    }
+    return [expr {($cycle - 1) * $period + $half}]
 }
 
 # Walk the summing difference and vcmfb until the outputs start at a
@@ -541,9 +613,13 @@ proc decks::holds {} {
 
 # Each code held from its own settled level, for the averaged output
 # The bits are held for the whole run of a code, and the operating point is
-# walked to the code's nominal level, so a few cycles settle it.
+# walked to the code's nominal level, so a few cycles settle it. The noise
+# bench's level reads follow the code 4 run, and its frozen phases come last.
 proc decks::averaged {root directory cycles levels} {
     variable period
+    variable half
+    lassign [noise_sections [file join $root benches noise.sp] [expr {($cycles - 1) * $period + $half}]] \
+        save measure frozen
     set tail ""
     set first 1
     for {set code 0} {$code <= 8} {incr code} {
@@ -562,12 +638,15 @@ proc decks::averaged {root directory cycles levels} {
         }
         append tail "let vcmfb_keep = {\$walk_plot}.vcmfb_middle\nset vcmfb_level = \"\$&vcmfb_keep\"\n"
         append tail "alter vpath_on dc = 0\n"
-        append tail "save v(check_outp) v(check_outn)\n"
+        append tail [expr {$code == 4 ? $save : "save v(check_outp) v(check_outn)"}]\n
         append tail [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
         append tail "set wr_singlescale\nset wr_vecnames\n"
         append tail "wrdata [file join $directory averaged_$code.dat] v(check_outp) v(check_outn)\n"
+        if {$code == 4} {
+            append tail $measure
+        }
         set first 0
     }
-    append tail [feedback_figures] [draws xcheck_array]
+    append tail [feedback_figures] [reopen_holds] $frozen [draws xcheck_array]
     return $tail
 }

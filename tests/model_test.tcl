@@ -312,6 +312,41 @@ check "a garbled start fails" {[fails {model::check_walk "walk start  0.9\n"}]}
 check "a start with no number fails" {[fails {model::check_walk "walk start nan 0.9\n"}]}
 check "a failed walk fails" {[fails {model::check_walk "walk failed: no bracket\nwalk start 0 0.9\n"}]}
 
+# Noise runs inside an integrator deck
+puts "model_test: noise sections of an integrator deck"
+set period $decks::period
+set half $decks::half
+set patterns [model::step_patterns]
+check "the step leaves code 4 after the phase 1 of cycle 7" {[near [decks::code4_end $patterns] [expr {7 * $period + $half}] 1e-15]}
+check "a sequence held at code 4 ends with its run" {[near [decks::code4_end [lrepeat 4 {1 1 1} {0 0 0}]] [expr {2 * $period + $half}] 1e-15]}
+check "a sequence that starts at code 8 fails" {[fails {decks::code4_end [lrepeat 8 {1 1}]}]}
+check "a sequence with the odd elements set fails" {[fails {decks::code4_end [lrepeat 4 {0 0} {1 1}]}]}
+set noise_deck [file join $root benches noise.sp]
+lassign [decks::noise_sections $noise_deck [expr {7 * $period + $half}]] save measure frozen
+set reads [regexp -all -inline {at=(\S+)} $measure]
+set phi2 [lsort -unique [lmap {- time} [regexp -all -inline {_2 find \S+ at=(\S+)} $measure] {set time}]]
+set phi1 [lsort -unique [lmap {- time} [regexp -all -inline {_1 find \S+ at=(\S+)} $measure] {set time}]]
+check "phase 2 is read 1 ns before cycle 7 starts" {[llength $phi2] == 1 && [near $phi2 [expr {7 * $period - 1e-9}] 1e-14]}
+check "phase 1 is read 2 ns before the end of its half" {[llength $phi1] == 1 && [near $phi1 [expr {7 * $period + $half - 2e-9}] 1e-14]}
+check "the transient saves the summing nodes" {[string match "save *v(check_sump)*" $save]}
+check "the frozen runs start by closing the level paths" {[string match "alter vpath_on dc = 1\n*" $frozen]}
+check "the frozen runs print the noise figures" {[string match "*thermal_uv_phi2 = *" $frozen] && ![string match "*.endc*" $frozen]}
+check "reads that fall before the transient fail" {[fails {decks::noise_sections $noise_deck 100e-9}]}
+check "a missing noise deck fails" {[fails {decks::noise_sections [file join $cases no_such.sp] 2e-6}]}
+check "a noise deck without its frozen runs fails" {[fails {decks::noise_sections [file join $cases noise_deck_cut.sp] 2e-6}]}
+check "a noise deck with a garbled transient fails" {[fails {decks::noise_sections [file join $cases noise_deck_garbled.sp] 2e-6}]}
+set env(SIGNOFF_DIR) [file join $root build model test_noise]
+file mkdir $env(SIGNOFF_DIR)
+file copy -force [file join $cases noise_parts.log] [file join $env(SIGNOFF_DIR) integrator.log]
+check "noise figures read from an integrator deck's log" {[dict get [model::noise_figures integrator {}] flicker_uv_phi2] == 4}
+check "a failed operating point check fails" {[fails {model::noise_figures integrator "noise: a check failed, no figure printed\n"}]}
+file copy -force [file join $cases noise_garbled.log] [file join $env(SIGNOFF_DIR) integrator.log]
+check "a garbled noise figure fails" {[fails {model::noise_figures integrator {}}]}
+file copy -force [file join $cases noise_missing.log] [file join $env(SIGNOFF_DIR) integrator.log]
+check "a log without the phase 1 flicker figure gives no noise sources" {[fails {model::noise_sources [model::noise_figures integrator {}] 4e-12 8e-12 4e-12 85}]}
+check "a missing log fails" {[fails {model::noise_figures averaged {}}]}
+file delete -force $env(SIGNOFF_DIR)
+
 # Static levels from the model's equation
 puts "model_test: static levels"
 set charges [model::code_charges [dict create cu_p [lrepeat 8 0.5e-12] cu_n [lrepeat 8 0.5e-12]]]
