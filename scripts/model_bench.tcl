@@ -627,8 +627,9 @@ proc model::spectrum_figures {output noise_power} {
     variable tone_bin
     set columns [spectrum::read_columns $output {shaped_noisy thermometer_noisy shaped_drawn shaped_ideal \
         thermometer_drawn thermometer_ideal shaped_linear}]
-    lassign [spectrum::sndr [dict get $columns shaped_drawn] $tone_bin $noise_power] sndr error amplitude
-    lassign [spectrum::sndr [dict get $columns shaped_drawn] $tone_bin] - deterministic
+    set drawn [spectrum::error_power [dict get $columns shaped_drawn] $tone_bin]
+    lassign [spectrum::sndr_of $drawn $noise_power] sndr error amplitude
+    lassign [spectrum::sndr_of $drawn] - deterministic
     lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] noisy_sndr noisy_error
     lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
         [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] shaping shaped_mismatch thermometer_mismatch

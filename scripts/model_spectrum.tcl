@@ -51,13 +51,19 @@ proc spectrum::read_columns {path names} {
 }
 
 # Four-term Blackman-Harris window
+# It is kept for each length, because every spectrum of a run takes the same one.
 proc spectrum::window {count} {
+    variable windows
+    if {[info exists windows($count)]} {
+        return $windows($count)
+    }
     set result {}
     set step [expr {2.0 * acos(-1) / $count}]
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$step * $k}]
         lappend result [expr {0.35875 - 0.48829 * cos($x) + 0.14128 * cos(2 * $x) - 0.01168 * cos(3 * $x)}]
     }
+    set windows($count) $result
     return $result
 }
 
@@ -152,7 +158,12 @@ proc spectrum::error_power {samples tone} {
 # Noise power, when given, is added to the record's own error, as the
 # expected power of noise that the record does not carry.
 proc spectrum::sndr {samples tone {noise 0.0}} {
-    lassign [error_power $samples $tone] error amplitude
+    return [sndr_of [error_power $samples $tone] $noise]
+}
+
+# SNDR from an error power and tone peak that error_power gave
+proc spectrum::sndr_of {measured {noise 0.0}} {
+    lassign $measured error amplitude
     if {$noise < 0} {
         error "a noise power of $noise is negative"
     }
