@@ -454,7 +454,12 @@ repeat 26
     let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
   end
 end
-}][newton $target 3][string map [list @TARGET@ $target] {alter vlevel_sump dc = {$walk_plot}.sump_middle
+}][newton $target 3][walk_end $target]
+}
+
+# Operating point at the walked levels, and the start that the bench checks
+proc decks::walk_end {target} {
+    return [string map [list @TARGET@ $target] {alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 op
 let start_dm = v(check_outp) - v(check_outn) - @TARGET@
@@ -613,7 +618,10 @@ proc decks::holds {} {
 
 # Each code held from its own settled level, for the averaged output
 # The bits are held for the whole run of a code, and the operating point is
-# walked to the code's nominal level, so a few cycles settle it. The noise
+# walked to the code's nominal level, so a few cycles settle it. Each code
+# after the first walks by Newton steps alone from the last code's levels,
+# whose Jacobian holds within a decibel of gain over the whole range, which
+# saves the bisections that a walk from nothing needs. The noise
 # bench's level reads follow the code 4 run, and its frozen phases come last.
 proc decks::averaged {root directory cycles levels} {
     variable period
@@ -628,15 +636,12 @@ proc decks::averaged {root directory cycles levels} {
             set bit [expr {$code == 4 ? $k % 2 == 0 : $k < $code}]
             append tail "alter @vbit$k\[pwl\] = \[ 0 $bit 1 $bit \]\n"
         }
-        if {!$first} {
-            append tail "destroy all\nalter vpath_on dc = 1\nop\nset walk_plot = \"\$curplot\"\n"
-            append tail "let vcmfb_low = 0\nlet vcmfb_high = 0\nlet vcmfb_middle = \$vcmfb_level\n"
-        }
-        append tail [walk [expr {($code - 4) * 0.2}]]
+        set target [expr {($code - 4) * 0.2}]
         if {$first} {
-            append tail [gains $levels]
+            append tail [walk $target] [gains $levels]
+        } else {
+            append tail "alter vpath_on dc = 1\n" [newton $target 4] [walk_end $target]
         }
-        append tail "let vcmfb_keep = {\$walk_plot}.vcmfb_middle\nset vcmfb_level = \"\$&vcmfb_keep\"\n"
         append tail "alter vpath_on dc = 0\n"
         append tail [expr {$code == 4 ? $save : "save v(check_outp) v(check_outn)"}]\n
         append tail [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
