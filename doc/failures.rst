@@ -200,3 +200,12 @@ The model's fault took most of an hour
 --------------------------------------
 
 Planted against the sndr row, the long nulling resistors were caught on all 24 mismatch samples (81.7 to 84.9 dB) in the CI run of commit ab932f3, but the fault check gives each fault a share of the cores, and the 24 model runs went two at a time for 51 minutes. The fault now fails the project's sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB.
+
+The model's noise and step decks walked the same start twice
+------------------------------------------------------------
+
+The model bench ran the noise bench's deck and its own step deck on the same fixture, and each spent a third of its CPU on the walk to its starting point and its clocked transient (62 and 64 s at tt). The model_averaged bench did the same with its own copy of the noise deck. The noise bench's level reads now come from the last code 4 cycle of the integrator deck's own transient (cycle 7 of the step, against cycle 12 of the noise bench's transient), and its frozen phases run after the feedback figures with the bench holds opened again. The noise figures agreed to six digits at tt and on ff_hot mismatch sample 2, and the model's figures were unchanged.
+
+The averaged deck also walked every code from nothing. Each code after the first now starts from the last code's levels with four Newton steps, which leave it within 16 nV of its level. The settled held levels then moved by up to 2.5 uV at tt (level_error_uv 6.91 against 8.74 uV), which is the scatter of the transient at the bench's reltol of 1e-4, not a change in the start.
+
+The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU with an error, and ``option sparse`` before each ``.noise`` brings the right figures back, but KLU made the deck no faster. In hand runs of the step deck at tt (wall time, with other runs on the machine) the walk took 16.4 s with KLU against 16.1 s without, the OTA gain steps 24 s against 19 s, and the 13-cycle transient 28.8 s with KLU, about what the sparse solver takes for it (2 s a cycle).

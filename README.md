@@ -87,7 +87,7 @@ Seconds of wall time for each bench run in the CI run of commit ab932f3, printed
 | boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
 | loop, dac_array configuration | 583 | 411 | 632 |
 
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. In `signoff sim` runs of the model at each corner with two mismatch samples, a run took 166 to 222 s of CPU: 29 to 36 s for the capacitance deck, 50 to 74 s for the noise deck, 41 to 77 s for the step deck, 26 to 35 s for the SV model and 13 to 16 s for the spectra in Tcl. Before the feedback and amplifier decks moved into the step deck and the damping capacitors left the capacitance deck, the same run at tt took 236 s in its tools alone (89 s in the capacitance deck). A model_averaged run took 368 s at ss_cold and 411 s at tt, most of it in the averaged deck (199 and 228 s). The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. The noise bench's frozen phases run inside the integrator deck of each bench, after the transient that also gives the step or the nine codes, so one walk and one netlist serve both. A model run at tt with nominal units took 136 s of CPU: 2.4 s for the capacitance deck, 93 s for the integrator deck, 27 s for the SV model and 13 s for the spectra in Tcl. The same run took 173 s when the noise and step decks ran apart (62 and 64 s). At ff_hot the runs with nominal units and two mismatch samples took 151 to 156 s against about 190 s. A model_averaged run took 300 s at tt (204 s in the averaged deck) against 369 s before (57 s in the noise deck and 230 s in the averaged deck), because each code after the first now walks by Newton steps alone from the last code's levels. The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
@@ -184,7 +184,7 @@ A level is extrapolated from a first-order decay fitted to its held samples, bec
 
 The model adds each noise where it acts. The kT/C of CS and CD enters as charge in every transfer (4kT(CS+CD) per transfer, differential). The φ2 OTA deviation from .noise of the frozen transfer phase leaves (1−β) of itself on CF, which the lossy integrator carries as about 0.75 of it in band. The φ1 noise is added at readout, and the 1/f noise is referred to the OTA input and passed by the loop with (CS+CD)/CD. `scripts/noise_formula.tcl` holds that formula, and both the noise row and the model use it.
 
-The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: step deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
+The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: integrator deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
 
 The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
