@@ -515,12 +515,17 @@ end
 }
 
 # OTA gain at each output level, from the OTA of this deck's own integrator
-# The walked start is kept and restored afterwards.
+# The walked start is kept and restored afterwards. Each level after the
+# first takes two Newton steps from the last, because each gain is printed
+# with the level that it was taken at and the fit uses that level. The first
+# may lie 0.8 V from the start and takes three.
 proc decks::gains {levels} {
     set text "\n* OTA gain against output level\nsetplot \$walk_plot\n"
     append text "let keep_sump = sump_middle\nlet keep_vcmfb = vcmfb_middle\n"
+    set steps 3
     foreach level $levels {
-        append text [newton $level 3]
+        append text [newton $level $steps]
+        set steps 2
         append text [string map [list @LEVEL@ $level] {setplot $walk_plot
 let gain_level = newton_dm + @LEVEL@
 let gain_value = -slope_dm_sum
