@@ -300,3 +300,11 @@ The settle bench at ff_hot, where the settling row has the least margin, read 68
 
 The levels bench at tt took 324 s with the default tolerances and 232 s with the looser ones, and its rows moved little (smallest step 1.00747 and 1.00751 LSB, gain error 0.7873 and 0.7885 %), but the held transfer's HD3 moved from -98.06 to -104.4 dBc and the averaged transfer's from -89.81 to -88.92 dBc. Those figures rest on level errors of a few microvolts, so the levels bench keeps the default tolerances.
 
+The model's noise and step decks walked the same start twice
+------------------------------------------------------------
+
+The model bench ran the noise bench's deck and its own step deck on the same fixture, and each spent a third of its CPU on the walk to its starting point and its clocked transient (62 and 64 s at tt). The model_averaged bench did the same with its own copy of the noise deck. The noise bench's level reads now come from the last code 4 cycle of the integrator deck's own transient (cycle 7 of the step, against cycle 12 of the noise bench's transient), and its frozen phases run after the feedback figures with the bench holds opened again. The noise figures agreed to six digits at tt and on ff_hot mismatch sample 2, and the model's figures were unchanged.
+
+The averaged deck also walked every code from nothing. Each code after the first now starts from the last code's levels with four Newton steps, which leave it within 16 nV of its level. The settled held levels then moved by up to 2.5 uV at tt (level_error_uv 6.91 against 8.74 uV), which is the scatter of the transient at the bench's reltol of 1e-4, not a change in the start.
+
+The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU with an error, and ``option sparse`` before each ``.noise`` brings the right figures back, but KLU made the deck no faster. In hand runs of the step deck at tt (wall time, with other runs on the machine) the walk took 16.4 s with KLU against 16.1 s without, the OTA gain steps 24 s against 19 s, and the 13-cycle transient 28.8 s with KLU, about what the sparse solver takes for it (2 s a cycle).

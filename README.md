@@ -106,6 +106,8 @@ The crossings configuration now lives in `sweeps/` and no longer runs in CI. Sho
 
 With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s, and the dac_array configuration's DRC, LVS and extraction 7 s, beside its three loop runs of about 45 s. Its layout fault and signoff's own work between runs were not timed here, so CI should take about 28 minutes and more where the runs pack unevenly.
 
+The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. The noise bench's frozen phases run inside the integrator deck of each bench, after the transient that also gives the step or the nine codes, so one walk and one netlist serve both. A model run at tt with nominal units took 136 s of CPU: 2.4 s for the capacitance deck, 93 s for the integrator deck, 27 s for the SV model and 13 s for the spectra in Tcl. The same run took 173 s when the noise and step decks ran apart (62 and 64 s). At ff_hot the runs with nominal units and two mismatch samples took 151 to 156 s against about 190 s. A model_averaged run took 300 s at tt (204 s in the averaged deck) against 369 s before (57 s in the noise deck and 230 s in the averaged deck), because each code after the first now walks by Newton steps alone from the last code's levels. The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
+
 ## Build and test
 
 You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl with tcllib, gnuplot (Debian's gnuplot-nox) and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
@@ -201,7 +203,7 @@ A level is extrapolated from a first-order decay fitted to its held samples, bec
 
 The model adds each noise where it acts. The kT/C of CS and CD enters as charge in every transfer (4kT(CS+CD) per transfer, differential). The φ2 OTA deviation from .noise of the frozen transfer phase leaves (1−β) of itself on CF, which the lossy integrator carries as about 0.75 of it in band. The φ1 noise is added at readout, and the 1/f noise is referred to the OTA input and passed by the loop with (CS+CD)/CD. `scripts/noise_formula.tcl` holds that formula, and both the noise row and the model use it.
 
-The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: step deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
+The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: integrator deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
 
 The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
