@@ -61,9 +61,6 @@ xprobe probe_drain xcore.xintegrator.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=
 vprobe probe_drain 0 0
 
 .options klu
-* The current and charge tolerances are loosened, which cuts the run by about a third. The
-* start-up time moved by 0.005 us at tt and 0.002 us at ff_hot with them.
-.options abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1
