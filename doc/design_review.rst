@@ -36,7 +36,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The noise budget had no 1/f term, and the loop passes OTA 1/f noise with a gain of 2.
      - Serious
      - Input pair area of at least 200 um2 per device, and the model adds the in-band .noise integral.
-     - The device size in ``cells/ota.spice``, the noise_inband row, the model bench's printed noise terms (their sum is tested in ``tests/model_test.tcl``) and the sndr row. The noise row and the model count the 1/f term differently (R27), which is in progress.
+     - The device size in ``cells/ota.spice``, the noise_inband row and the model bench's printed noise terms, which now share one formula (R27), and the sndr row.
    * - R6
      - A shaping gain read from the noisy spectrum is swamped by the noise floor.
      - Serious
@@ -146,7 +146,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The noise budget was an SNR and left 0.6 dB for distortion.
      - Serious
      - The budget now has lines for HD3 and shaped mismatch, and OTA noise of at most 11 uV.
-     - The noise_inband row, and the model's printed terms with the sndr row. The noise row and the model still count the OTA term differently (R27, in progress).
+     - The noise_inband row, and the model's printed terms with the sndr row, which share one formula (R27). The noise row misses its 11 uV at tt and ff_hot and stands in ``signoff/pending``.
    * - P3
      - A start-up timed from the supply crossing 1.62 V never starts at ss_cold.
      - Serious
@@ -181,27 +181,27 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - CI costs about 24,600 CPU-seconds, about 51 minutes on 8 cores even if packed perfectly. The crossings configuration sits in ``signoff/``, so CI runs it, the loop bench costs 538 s a run against 51 s for the noise bench on the same operating point because it keeps a second copy of the integrator, and the run-time table leaves out the command benches.
      - Serious
      - The crossings configuration moves out of ``signoff/`` and runs by ``make crossings``, the loop bench keeps one integrator copy, each fault is aimed at the shortest bench that shows it, and the run-time table lists the command benches.
-     - In progress: the CPU table of the README and a clean-clone CI run within 30 minutes (ci_time in ``signoff/pending``).
+     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI run named in the README, which took 29 minutes on 8 cores. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
    * - R27
      - The noise row keeps the noisier frozen phase and reads 1/f through 1/beta, while the model adds both phases' sampled thermal noise and passes 1/f with (CS+CD)/CD = 2. The row reads 9.38, 7.86 and 10.88 uV (met), and the model's own OTA term is 13.6, 11.4 and 15.7 uV against the 11 uV line.
      - Serious
      - One noise formula in ``scripts/``, used by the noise bench and the model. The noise_inband row then shows what the budget counts and stands in ``signoff/pending`` until the design meets it.
-     - In progress: a known-answer test of the formula and the noise_inband row.
+     - ``scripts/noise_formula.tcl`` with its known-answer tests in ``tests/noise_test.tcl`` (each part alone, a swapped phase, missing, garbled and negative figures), read by ``scripts/post_noise.tcl`` and the model bench. The noise_inband row then read 12.32, 10.34 and 14.23 uV at tt, ss_cold and ff_hot, missing at tt and ff_hot, and stands in ``signoff/pending``.
    * - R28
      - The sndr row hangs on one noise draw per sample on one 65536-point record, and the in-band sum leaves out bins 1 to 4 (about 8 % of the noise power and 40 % of the 1/f part). The worst of eight samples is the unluckiest draw, about 0.5 dB below expectation, which is the size of the 0.64 dB margin at ff_hot.
      - Serious
      - The SNDR rows take the in-band error of the noise-free run plus the expected noise power of the .noise terms over the whole 20 Hz to 20 kHz band. The noisy spectrum is printed beside them and plotted.
-     - In progress: model tests with a known noise power and a low-frequency tone of known level.
+     - The sndr and sndr_typical rows now read model.sndr_db, the expected figure, with noisy_sndr_db printed beside it. ``tests/model_test.tcl`` holds a known noise power and an error tone on bin 3 (140.6 Hz), which the old sum dropped and which now reads exactly.
    * - R29
      - The model adds every noise term to the held output with a gain of one. The phi2 thermal term is then overstated 1.78 times (73 against 41 uV2 at tt), and the switch kT/C inside the .noise figure is counted again beside the kT/C term.
      - Serious
      - kT/C enters as charge noise in each transfer, phi2 OTA noise enters the state with its weight, phi1 noise is added at readout and 1/f noise passes through the loop.
-     - In progress: a model test with a known charge noise.
+     - ``tests/model_test.tcl`` runs the SV model with only a known source: 1 fC of charge a transfer and 100 uV of phi2 deviation each give back their predicted in-band power within the test's 30 % (one draw scatters about 10 %). The phi2 .noise figure still holds the switches' own kT/C beside the kT/C term, so that term stays on the high side.
    * - R30
      - Nothing compares the model's linearity with the transistors. The model's distortion is about -127 dBc while the held transfer's HD3 is -97 to -98 dBc, and model_step, one 4-to-8 step with its offset fitted, passes for a model with ideal weights or no OTA.
      - Serious
      - A second comparison of the model with the transistors on the nine static levels at the same corner, from the block run that holds codes 0 to 8 for the averaged mode, with the per-code held error fed into the model.
-     - In progress: a project row on that comparison at every corner.
+     - The static_levels row of the model_averaged bench (at most 30 uV, the size of a cubic error that gives the budget's -95 dBc HD3) at every corner, and the cases of ``tests/model_test.tcl`` in which model_step reads +1.000 % for CS 1 % high and -0.990 % for CF + CD 1 % high. The transistors' per-code error enters the model in the model_averaged bench, which prints held_sndr_db. The model bench runs no nine codes, so the sndr row's held mode carries none of it.
    * - R31
      - The OTA's second-stage current is not a multiple of the bias current. With the passives at the other extreme the OTA draws 237 to 539 uA, the output common mode sits 17 to 22 mV off VCM, and the loop, common-mode and noise benches print no figure there.
      - Serious
@@ -236,17 +236,17 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The thermometer fault's comment says that every code gets one element too many, which is false for code 8, and the fault reruns a 382 s whole-circuit bench although the logic bench already checks every code in test mode. The phase gap, the worst oxide, the slew and saturation minima and the band entries are picked in ngspice control code without tests, ``scripts/post_stream.tcl`` has no missing-input case and model::check_walk has none.
      - Minor
      - The phase_gen, boot_switch, ota_open_loop, bias_zero and bias_ramp decks write their per-edge, per-device or per-run values, and a post script for each bench picks the worst with procedures in ``scripts/measure.tcl``. The figures are unchanged at tt and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` before and after), apart from three that moved by one in the sixth digit. The thermometer fault moves to the logic bench.
-     - ``tests/measure_test.tcl`` (unequal values in both orders for every worst-pick, missing and garbled value files) and ``tests/post_test.tcl`` (each new post script and ``scripts/post_stream.tcl`` with missing and garbled data). In progress: the thermometer fault on the logic bench. Open: a missing-input case for model::check_walk.
+     - ``tests/measure_test.tcl`` (unequal values in both orders for every worst-pick, missing and garbled value files) and ``tests/post_test.tcl`` (each new post script and ``scripts/post_stream.tcl`` with missing and garbled data). The thermometer fault fails the logic_bench row on the logic bench, and ``tests/model_test.tcl`` holds model::check_walk cases (a good start, starts off level on either side, an off common mode, a missing, a garbled and a failed walk line).
    * - R38
      - The pending list lacks the held-level window of ``scripts/post_levels.tcl``, which ends on the next code's sample (74 to 109 uV high), although the failure notes call it listed.
      - Minor
      - The window is listed in ``signoff/pending``.
-     - In progress: its row in ``signoff/pending``.
+     - The held_level_window row of ``signoff/pending``.
    * - R39
      - The quantisation line of the budget took the step as 0.1 V. A 0.2 V step gives 4.9 uV through (1-z^-1)^2 at an oversampling ratio of 76.8, which the model prints.
      - Minor
      - The budget's quantisation line is corrected to 4.9 uV.
-     - In progress: the budget of the architecture and the model's printed quantisation term.
+     - The model's printed quantisation term, 4.89 uV at every corner, against the corrected budget line in the README and the datasheet.
    * - R40
      - The layout script's offsets are bare numbers, and the 20 x 34 um tile and the 0.6 um track pitch have no reason given. The bias core's 1:1 PMOS mirror has no cascode (3.795 against 3.629 uA at tt), and vbcm, the tail's gate line, is kicked by the CMFB's refresh in every transfer phase.
      - Minor
@@ -256,4 +256,4 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The decks of one model run do not read the same mismatch draw, because ngspice draws in netlist order. CF reads 1.99977 pF in the feedback deck and 1.9995 pF in the step deck, and a CD unit 0.499977, 0.499941 and 0.499757 pF in three decks. The effect is 0.01 to 0.04 % today.
      - Minor
      - Every deck of one model run reads the same mismatch draw.
-     - In progress.
+     - Each deck of a model run has the array as its first instance, and the noise, step, OTA gain, CF and CD figures come from one integrator deck, so they read one draw. Each deck prints some of the values it drew (``model: integrator deck reads ...``), which agreed between the capacitance and integrator decks on the samples run at tt and ss_cold.

@@ -300,7 +300,7 @@ The settle bench at ff_hot, where the settling row has the least margin, read 68
 
 The levels bench at tt took 324 s with the default tolerances and 232 s with the looser ones, and its rows moved little (smallest step 1.00747 and 1.00751 LSB, gain error 0.7873 and 0.7885 %), but the held transfer's HD3 moved from -98.06 to -104.4 dBc and the averaged transfer's from -89.81 to -88.92 dBc. Those figures rest on level errors of a few microvolts, so the levels bench keeps the default tolerances.
 
-The startup bench was tried with the same tolerances and keeps the defaults. At tt and ff_hot the start-up time moved by 0.005 and 0.002 us and the run fell from 145 to 93 s, but the clean-clone CI run of commit 6c5f599 read 6.235 us at ss_cold, where the bias current entered its 2 % band at 16.2 us against 3.41 us with the defaults (``signoff sim signoff/ardivo.toml startup --corner ss_cold`` on both decks). The bias branches carry a few microamperes, and an absolute current tolerance of 0.1 nA lets the slow start of the cold bias drift through its band. Each tolerance change is therefore shown at every corner before it stays.
+The startup bench was tried with the same tolerances and keeps the defaults. At tt and ff_hot the start-up time moved by 0.005 and 0.002 us and the run fell from 145 to 93 s, but the clean-clone CI run of commit 6c5f599 read 6.235 us at ss_cold, where the bias current entered its 2 % band at 16.2 us against 3.41 us with the defaults (``signoff sim signoff/ardivo.toml startup --corner ss_cold`` on both decks). The cause was not traced. The bias branches carry a few microamperes, where an absolute current tolerance of 0.1 nA is no longer small. Each tolerance change is therefore shown at every corner before it stays.
 
 The model's noise and step decks walked the same start twice
 ------------------------------------------------------------
