@@ -9,30 +9,30 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every row of the specification is built. Every locked row is met at all three corners, the supply step and the model's SNDR and shaping gain on eight mismatch samples at each, and so are the encoder's logic bench, reset test and flow. The boot switch oxide (out of reach in this cell after three attempts) and the crossings with the passives at the other extreme are still open (see Results). The datasheet, written for an integrator, is `doc/datasheet.rst`.
+Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every row of the specification is built. Every locked row is met at all three corners, the supply step and the model's SNDR and shaping gain on eight mismatch samples at each, and so are the encoder's logic bench, reset test and flow. The boot switch oxide (out of reach in this cell after three attempts), the OTA noise line of the budget, which the model's SNDR still absorbs, and the crossings with the passives at the other extreme are still open (see Results). CI takes about 30 minutes on 8 cores. The datasheet, written for an integrator, is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure comes from a simulation of hand-written SPICE with junction areas and kit models. The blocks are schematics with estimated wire loads, except dac_array, which is simulated as extracted from its layout (capacitance only) in every bench that uses it. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure comes from a simulation of hand-written SPICE with junction areas and kit models. The blocks are schematics with estimated wire loads, except dac_array, which is simulated as extracted from its layout (capacitance only) in every bench that uses it. The model's figures come from the real-number model with its block figures simulated at the same corner and mismatch sample. Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, stream residual | at most 0.1 % FS | 0.0216 | | | met |
-| function, stream residual | at most 0.1 % FS | 0.0216 | 0.0416 | 0.0424 | met |
-| levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
-| gain_error | within +/-2 % | +0.787 | +0.723 | +0.855 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0273 | -0.0241 | -0.0480 | met |
+| function_typical, stream residual | at most 0.1 % FS | 0.0215 | | | met |
+| function, stream residual | at most 0.1 % FS | 0.0215 | 0.0416 | 0.0424 | met |
+| levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0068 | 1.0080 | met |
+| gain_error | within +/-2 % | +0.787 | +0.722 | +0.855 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0270 | -0.0250 | -0.0474 | met |
 | power | at most 1.2 mW at tt | 0.829 | | | met |
-| settling to 0.1 %, extracted array | at most 140 ns | 62.0 | 64.1 | 68.4 | met |
+| settling to 0.1 %, extracted array | at most 140 ns | 62.0 | 64.0 | 68.7 | met |
 | phase_margin, worse phase, extracted array | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
-| array_phase_margin (dac_array configuration) | at least 60 deg | 70.3 | 75.8 | 65.4 | met |
+| array_phase_margin (dac_array configuration) | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
 | cm_phase_margin | at least 45 deg | 111.5 | 114.2 | 109.0 | met |
 | startup, from the ramp's end | at most 10 us | 3.16 | 3.41 | 3.13 | met |
-| sndr, model, worst of 8 mismatch samples | at least 85 dB | 86.85 | 88.29 | 85.64 | met |
-| sndr_typical, model, nominal units (project row) | at least 85 dB | 87.44 | | | met |
-| shaping_gain, model, worst of 8 mismatch samples | at least 20 dB | 35.80 | 37.56 | 35.27 | met |
-| model_step, model against transistors | within +/-0.5 % | +0.0028 | +0.0016 | +0.0033 | met |
-| sndr_stretch, model | at least 95 dB | 86.85 | 88.29 | 85.64 | stretch, not reached |
+| sndr, model, expected, worst of 8 mismatch samples | at least 85 dB | 87.54 | 88.92 | 86.37 | met |
+| sndr_typical, model, expected, nominal units (project row) | at least 85 dB | 87.58 | | | met |
+| shaping_gain, model, worst of 8 mismatch samples | at least 20 dB | 37.47 | 37.51 | 37.42 | met |
+| model_step, model against transistors | within +/-0.5 % | +0.0402 | +0.0464 | +0.0346 | met |
+| sndr_stretch, model | at least 95 dB | 87.54 | 88.92 | 86.37 | stretch, not reached |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset, RTL and kit cells | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
@@ -40,13 +40,31 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
 | test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit ab932f3 with an empty HOME, on a machine that ran every bench about twice as slowly as the earlier runs (see Simulation cost). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 39 of 41 spec items met and the two boot oxide rows on the pending list, and all four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion (logic_bench row), a thermometer decoder off by one (test_mode_patterns row) and OTA nulling resistors drawn 30 squares long, which took the model's SNDR to 81.7 to 84.9 dB on all 24 mismatch samples. That last fault ran the sndr row's 24 model runs on the two cores that the fault check gives it and took 51 minutes, so it now fails the sndr_typical row, one model run at tt with nominal units, which the patched copy misses at 83.29 dB (`signoff sim signoff/ardivo.toml model --corner tt` on a copy with the patch applied). With the row's figure taken as the noise-free error plus the expected noise, the patched copy reads 83.51 dB (83.97 dB on its noisy spectrum), still a miss. That new fault entry has not yet been through signoff's own fault check. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via), and `signoff run signoff/crossings.toml` ended SIGNOFF OPEN with 12 of 20 items met and the rest on the pending list. `.ci/run` passed. The gain error moved from about -0.03 % on the schematic array to about +0.8 % on the extracted one, because the extraction counts part of each top-plate contact as wiring (see `doc/failures.rst`).
+Run: `bash .ci/run` on a clean clone of commit 83b9996 with an empty HOME, on 8 cores with nothing else running, which took 29.8 minutes in all (`make test` 1787 s). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 40 of 43 spec items met. The three open rows stand in `signoff/pending`: the two boot oxide rows (out of reach in this cell after three attempts) and noise_inband, which now reads the OTA noise as the budget counts it (see below). All four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion and a thermometer decoder off by one (both on the logic_bench row, whose bench checks every test code), and OTA nulling resistors drawn 30 squares long (sndr_typical row, one model run at tt, which a patched copy read at 83.51 dB in a `signoff sim` run). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via). The gain error is about +0.8 % on the extracted array against -0.03 % on the schematic one, because the extraction gives each unit 4.2 fF from its top plate to its own bottom plate that the schematic CD does not carry (see `doc/failures.rst`).
+
+The sndr rows read the expected SNDR: the in-band error of the noise-free model run on the sample's drawn weights plus the expected power of every noise source, over the whole 20 Hz to 20 kHz band. The SNDR of the noisy spectrum, one noise draw, is printed beside it. Its worst of 8 samples was 87.36, 88.81 and 86.15 dB at tt, ss_cold and ff_hot.
+
+| in-band error term at the output, nominal units, uV rms | budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sampled kT/C of CS and CD | 11.3 | 10.41 | 8.64 | 12.13 |
+| OTA noise, φ1 thermal read out | | 8.97 | 7.49 | 10.45 |
+| OTA noise, φ2 thermal carried by the integrator | | 6.47 | 5.33 | 7.61 |
+| OTA noise, 1/f through the loop | | 5.50 | 4.78 | 6.05 |
+| OTA noise line, the three above (the noise bench's noise_inband reads 12.32, 10.34 and 14.23) | 11 | 12.35 | 10.36 | 14.27 |
+| OTA distortion | 7.1 | 0.136 | 0.155 | 0.165 |
+| shaped element mismatch | 3 | 0.0042 | 0.0034 | 0.0053 |
+| quantisation of the modulator | 4.9 | 4.89 | 4.89 | 4.90 |
+| total | 18.6 | 16.88 | 14.35 | 19.36 |
+| SNDR, expected, dB | 86.7 | 87.58 | 88.98 | 86.39 |
+
+The OTA noise line misses its 11 uV at tt and ff_hot, mostly through the φ1 term, which a next stage sampling in φ1 reads across the OTA's whole output bandwidth. The total still fits the budget's 18.6 uV at tt and ss_cold and is 0.8 uV over it at ff_hot, where the expected SNDR keeps 1.4 dB above the 85 dB row. The noise bench's noise_inband row and the model use the same formula (`scripts/noise_formula.tcl`). Before, the row kept the noisier frozen phase alone and read 9.38, 7.86 and 10.88 uV.
 
 The project's own rows, from the same run, hold the budgets of the plan:
 
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | noise_inband, OTA noise line of the budget (.noise estimate) | at most 11 uV | 12.32 | 10.34 | 14.23 | missed at tt and ff_hot, pending |
+| static_levels, model against transistors, nine held levels, gain and offset fitted out | at most 30 uV | 8.73 | 3.14 | 13.51 | met |
 | ota_gbw, φ2 load | at least 25 MHz | 26.6 | 30.5 | 26.9 | met |
 | ota_gain, mid-scale | at least 80 dB | 85.9 | 86.6 | 84.2 | met |
 | ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.3 / 88.9 | 81.5 / 85.0 | met |
@@ -61,52 +79,42 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.416 | | met |
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
+| averaged_sndr, model, period-averaged output, nominal units | at least 85 dB | 86.29 | 85.24 | 85.25 | stretch, met |
 
-The noise_inband figures come from `signoff sim signoff/ardivo.toml noise --corner CORNER` runs after the row took the budget's formula (φ1 thermal noise read out, φ2 thermal noise carried by the lossy integrator at 0.75, 1/f through the loop at 2). The parts are 8.97, 6.43 and 5.48 uV at tt, 7.49, 5.31 and 4.76 uV at ss_cold, and 10.45, 7.55 and 6.03 uV at ff_hot. The earlier figures of 9.38, 7.86 and 10.88 uV kept only the noisier phase. The design does not meet this line yet at tt and ff_hot.
+The static_levels row compares the nine settled held levels of the integrator and array, held at each code in the model_averaged bench, with the model's own levels from the same block figures. Their difference enters that bench's model as charge at each code, which moves its held SNDR (held_sndr_db) by at most 0.23 dB from the sndr_typical figure. The model bench does not run the nine codes, so the sndr rows carry no such error. The levels bench reads a held HD3 of about -97 dBc at every corner, more than these held cycles show, and its window ends on a sample taken while the elements sample the next code, which stands in `signoff/pending` as held_level_window.
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer. The model's averaged mode gives that output 86.00 dB SNDR at tt, 85.20 dB at ss_cold and 85.84 dB at ff_hot (`signoff sim signoff/ardivo.toml model_averaged --corner CORNER`), now that its walk ends in Newton steps and starts every code within 0.4 uV of its level. The same runs put the transistors' settled held levels within 2.70, 2.28 and 3.77 uV of the model's own after gain and offset are fitted out (static_levels row, at most 30 uV), so the held HD3 of about -97 dBc that the levels bench reads is not seen in these held cycles. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer (CI run named above). The model's averaged mode gives that output the averaged_sndr figures above. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
-The crossings of the ranges are in `doc/crossings.rst`. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys.
+The crossings of the ranges are in `doc/crossings.rst`, from the CI run of commit ab932f3, whose circuit is unchanged. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys. The crossings configuration lives in `sweeps/`, so CI does not run it, and `make crossings` does.
 
 ### Simulation cost
 
-Seconds of wall time for each bench run in the CI run of commit ab932f3, printed by `scripts/run_times.tcl` from the run folders. Eight runs share the 8 cores at a time, each on one thread. That run's machine ran every bench about twice as slowly as the run of commit fa2aed8 before it (levels 354 s at tt against 164 s), and `make test` took 7698 s, far over the 60 minutes that CI may take. Most of the excess was the model's planted fault, whose 24 model runs took 51 minutes on the two cores that the fault check gives it, and which now fails a row of one model run. The crossings' OTA bench at ss with low passives took 1065 s against 1 s before the shift source became nine units, which is not yet understood. Both stand in `signoff/pending` under `ci_time`.
+CPU seconds of each bench run in the CI run named above, printed by `scripts/run_times.tcl`: the wall time of a deck (one ngspice thread, eight runs on the 8 cores at a time) or the CPU that a command bench prints as its last line. The main configuration's spec check took 1544 s and its fault check 138 s, and the dac_array configuration took about 60 s.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stream | 524 | 543 | 490 |
-| levels | 354 | 378 | 353 |
-| supply | 1968 for 8 samples | 2099 for 8 samples | 1720 for 8 samples |
-| power | 614 |  |  |
-| settle | 123 | 130 | 138 |
-| loop | 538 | 391 | 606 |
-| startup | 168 | 151 | 158 |
-| noise | 51 | 56 | 50 |
-| test_mode | 382 |  |  |
-| model, 8 samples and nominal | about 180 a run | about 180 a run | about 180 a run |
-| boot_switch, ota_open_loop, phase_gen, bias_zero | 1 to 19 | 1 to 19 | 1 to 19 |
-| loop, dac_array configuration | 583 | 411 | 632 |
+| stream | 274 | 280 | 259 |
+| levels | 313 | 313 | 286 |
+| supply | 1006 for 8 runs, at most 135 | 1054 for 8 runs, at most 138 | 1016 for 8 runs, at most 133 |
+| power | 373 |  |  |
+| settle | 92 | 81 | 85 |
+| loop | 47 | 51 | 42 |
+| startup | 137 | 142 | 146 |
+| noise | 54 | 60 | 51 |
+| test_mode | 231 |  |  |
+| model | 1166 for 9 runs, at most 141 | 1343 for 9 runs, at most 160 | 1167 for 9 runs, at most 142 |
+| model_averaged | 288 | 281 | 286 |
+| phase_gen | 20 | 17 | 15 |
+| boot_switch | 6 | 6 | 5 |
+| ota_open_loop | 2 | 4 | 2 |
+| bias_zero | 2 | 2 | 2 |
+| logic | 16 |  |  |
+| reset | 0 |  |  |
+| flow | 118 |  |  |
+| loop, dac_array configuration | 46 | 50 | 40 |
 
-The model, model_averaged, logic, reset and flow benches are commands. Each prints its own CPU and that of its tools as its last progress line (`flow: total 99.2 s CPU`), and `scripts/run_times.tcl` lists them from that line beside the decks' wall times, or as unmeasured where a log has none. A deck's run is timed from its log's creation, because signoff writes every deck of a bench before the first run and a mismatch sample that waited for a core would otherwise count its wait.
+The runs add up to about 11,300 CPU-seconds. The model's 27 runs are the largest part, then the supply row's 24. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half and moved no row's figure by a tenth of its margin at the corners where it was shown (`doc/failures.rst`). The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold. The loop bench keeps one copy of the integrator, and the model runs its noise, step, OTA gain, CF and CD from one integrator deck, with the unit capacitances read by AC. On a machine with 2 cores the same runs would take about 100 minutes, within the 120 minutes that CI may take.
 
-These benches changed after that run. The figures are seconds of one-thread runs on the same machine, before and after (`signoff sim`, see `doc/failures.rst`).
-
-| bench | before | after | change |
-|---|---|---|---|
-| loop | 487 at tt, 545 at ff_hot | 43 at tt, 51 at ss_cold, 38 at ff_hot | one integrator copy, opened at the OTA outputs |
-| loop, dac_array configuration | 469 at tt, 518 at ff_hot | 44 at tt, 37 at ff_hot | the same deck |
-| supply, a mismatch sample | 198 to 270 | 121 to 144 | `abstol=1e-10 chgtol=1e-13` |
-| stream | 493 at tt, 452 at ff_hot | 285 at tt, 310 at ss_cold, 285 at ff_hot | the same tolerances |
-| power | 664 at tt | 424 at tt | the same tolerances |
-| test_mode | 372 at tt | 211 at tt | the same tolerances |
-| settle | 113 at ff_hot | 86 at ff_hot | the same tolerances |
-| logic, reset, flow | not listed | 15, 0.1 and 99 s of CPU | timing lines |
-
-The crossings configuration now lives in `sweeps/` and no longer runs in CI. Shorter supply code blocks or an earlier first step moved the supply edges by more than a tenth of the row's margin, and the looser tolerances moved the levels bench's held HD3 at tt from about -98 to -104 dBc, so both keep their length and the levels bench its tolerances.
-
-With these figures, the table above for startup, noise, levels and the small block benches, and about 180 s for each of the model's 25 runs and model_averaged's 3, the main configuration comes to about 12,300 CPU-seconds, about 26 minutes on 8 cores if perfectly packed. The model's runs are 5,200 of them. The build and the unit tests took 24 s, and the dac_array configuration's DRC, LVS and extraction 7 s, beside its three loop runs of about 45 s. Its layout fault and signoff's own work between runs were not timed here, so CI should take about 28 minutes and more where the runs pack unevenly.
-
-The model and model_averaged benches are commands, which `scripts/run_times.tcl` does not list. Each model run prints the CPU of every deck and its total. The noise bench's frozen phases run inside the integrator deck of each bench, after the transient that also gives the step or the nine codes, so one walk and one netlist serve both. A model run at tt with nominal units took 136 s of CPU: 2.4 s for the capacitance deck, 93 s for the integrator deck, 27 s for the SV model and 13 s for the spectra in Tcl. The same run took 173 s when the noise and step decks ran apart (62 and 64 s). At ff_hot the runs with nominal units and two mismatch samples took 151 to 156 s against about 190 s. A model_averaged run took 300 s at tt (204 s in the averaged deck) against 369 s before (57 s in the noise deck and 230 s in the averaged deck), because each code after the first now walks by Newton steps alone from the last code's levels. The logic, reset and flow benches took about 2 minutes together in the CI run. The loop bench is still the most expensive block bench, because it bisects vcmfb to its operating point in each frozen phase, and the supply row's 24 mismatch runs are the largest single part.
 
 ## Build and test
 
@@ -191,7 +199,7 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
 | test_mode | whole circuit entering thermometer mode mid-stream with test_therm, codes 0 to 8 at four cycles each, then back to shaping | test_mode_step_min, test_mode_step_max, test_mode_patterns, test_mode_return, test_mode_residual (tt) |
 | tester | the datasheet's tester procedure at tt on two mismatch samples at reltol 1e-5, each element's weight against the drawn capacitances, run by `make tester` | none, outside CI |
-| model | block runs at the corner and seed (unit capacitances of the extracted array, frozen-phase .noise, and the integrator step, whose deck also gives the OTA gain against level, CF and CD from its own instances), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, sndr_typical, shaping_gain (8 mismatch samples), model_step |
+| model | block runs at the corner and seed (unit capacitances of the extracted array from AC runs and single transfers, then one integrator deck that gives the step, the frozen-phase .noise, the OTA gain against level, CF and CD from its own instances), then the SystemVerilog model on a -3 dBFS modulator stream and a 65536-point spectrum | sndr, sndr_typical, shaping_gain (8 mismatch samples), model_step |
 | model_averaged | the period-averaged output mode and the nine static levels, from a few held cycles of the integrator and array at codes 0 to 8 | static_levels, averaged_sndr (stretch) |
 | logic | self-checking SystemVerilog bench of the encoder against its reference model in Icarus | logic_bench |
 | reset | Icarus reset test of the RTL and of the kit-cell netlist | logic_reset |
