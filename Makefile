@@ -117,7 +117,7 @@ noise:
 # Tester procedure on two mismatch samples at tight tolerances, run outside CI
 # signoff takes at least two samples for a bench that no row asks for.
 tester: encoder sources layout
-	@echo "tester: two mismatch samples at tt, about 12 CPU-minutes each, figures when they end"
+	@echo "tester: two mismatch samples at tt, about 20 CPU-minutes each, figures when they end"
 	$(SIGNOFF) sim $(CONFIG) tester --corner tt --samples 2 -j 2 --out build/signoff/tester
 	tclsh scripts/tester_summary.tcl build/signoff/tester/spec/tester build/tester/tester.rst
 

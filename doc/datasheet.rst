@@ -236,7 +236,7 @@ The tester procedure measures each element's weight on a finished part. Each ste
 6. Divide each step by the mean of the eight steps. The result is the element's weight. Its nominal step is 200 mV, 201.6 mV on the drawn array, and one sigma of a weight is 0.020 %.
 7. Deassert test_therm. Shaped coding returns on the third rising edge, and no cycle is lost.
 
-``make tester`` runs this procedure on transistors at tt, on two mismatch samples with ngspice at reltol 1e-5 and each code held 12 cycles (``benches/tester.sp``). In the same ngspice session it prints the capacitance of every unit of the array and of CD, as drawn in that sample, so the recovered weights can be held against the drawn ones, Cp/ΣCDp + Cn/ΣCDn relative to the mean. The run below was made at commit 813dc5f and took 1263 s of CPU for both samples. Every element's weight is recovered within 0.24 sigma of the drawn one, and the difference between the two samples within 0.11 sigma. Part of the remaining error repeats in both samples (element 3 reads +0.24 sigma in each), which fits a bow of about 8 uV in a step from the OTA's gain against output level.
+``make tester`` runs this procedure on transistors at tt, on two mismatch samples with ngspice at reltol 1e-5 and each code held 12 cycles (``benches/tester.sp``). In the same ngspice session it prints the capacitance of every unit of the array and of CD, as drawn in that sample, so the recovered weights can be held against the drawn ones, Cp/ΣCDp + Cn/ΣCDn relative to the mean. The run below was made at commit b35f2ad, whose circuit is that of the CI run named under Results, and took 2369 s of CPU for both samples. Every element's weight is recovered within 0.25 sigma of the drawn one, and the difference between the two samples within 0.10 sigma. Part of the remaining error repeats in both samples (element 3 reads +0.24 sigma in each), which fits a bow of about 8 uV in a step from the OTA's gain against output level.
 
 .. include:: tester_run.rst
 

@@ -46,7 +46,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Element weights from a transistor tester run cannot be resolved within the CI budget.
      - Serious
      - Weights from each sample's drawn unit capacitances.
-     - The model bench, which reads each sample's 32 unit capacitances from the extracted array at its seed, and ``make tester``, the tester procedure on transistors at tt on two mismatch samples at reltol 1e-5, whose recovered weights against the drawn ones are in ``doc/tester_run.rst``. That run predates the OTA's nine-unit shift source and is to be repeated (R36).
+     - The model bench, which reads each sample's 32 unit capacitances from the extracted array at its seed, and ``make tester``, the tester procedure on transistors at tt on two mismatch samples at reltol 1e-5, whose recovered weights against the drawn ones are in ``doc/tester_run.rst`` (run at commit b35f2ad, every weight within 0.25 sigma of the drawn one).
    * - R8
      - Tester-derived weights count the OTA's nonlinearity twice.
      - Serious

@@ -131,7 +131,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make logic-bench`, `make reset-test`, `make flow` | the encoder's bench, its reset test on the RTL and the kit-cell netlist, and the stock OpenROAD flow, as the logic, reset and flow benches run them |
-| `make tester` | the tester procedure on transistors at tt, two mismatch samples at reltol 1e-5, about 21 CPU-minutes, outside CI |
+| `make tester` | the tester procedure on transistors at tt, two mismatch samples at reltol 1e-5, about 40 CPU-minutes on this machine, outside CI |
 | `make datasheet RUN=build/signoff/ardivo SPECTRUM=...` | the datasheet's results table and plots from a sign-off run folder |
 | `make crossings`, `make noise`, `make bias-zero`, `make bias-ramp`, `make layout-picture` | the crossings configuration `sweeps/crossings.toml` (outside CI), block benches at every corner, and the layout picture |
 
