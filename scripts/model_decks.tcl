@@ -537,11 +537,22 @@ echo "gain @LEVEL@ $&gain_level $&gain_value"
     return $text
 }
 
+# AC charge that each output moves into its held summing node, per volt
+proc decks::ac_charges {name} {
+    set text ""
+    foreach side {p n} {
+        append text "alter vhold_out$side ac = 1\nac lin 1 100k 100k\n"
+        append text "let ${name}_$side = mag(i(vhold_sum$side)) / (2 * pi * 100k)\nprint ${name}_$side\n"
+        append text "alter vhold_out$side ac = 0\n"
+    }
+    return $text
+}
+
 # CF and CF + CD of this deck's own integrator, with the summing nodes and outputs held
 # The bench holds close onto the summing nodes and outputs, and an AC output
 # moves charge through CF alone in phi1 and through CF and CD in phi2.
 proc decks::feedback_figures {} {
-    return {
+    set text {
 * feedback and damping capacitors
 delete all
 save all
@@ -553,16 +564,8 @@ alter rhold_outp = 1
 alter rhold_outn = 1
 alter @vstart_strength[pwl] = [ 0 0 1n 0 ]
 op
-alter vhold_outp ac = 1
-ac lin 1 100k 100k
-let feedback_p = mag(i(vhold_sump)) / (2 * pi * 100k)
-print feedback_p
-alter vhold_outp ac = 0
-alter vhold_outn ac = 1
-ac lin 1 100k 100k
-let feedback_n = mag(i(vhold_sumn)) / (2 * pi * 100k)
-print feedback_n
-alter vhold_outn ac = 0
+}
+    append text [ac_charges feedback] {
 alter @vphase_p1[pulse] = [ 0 0 0 1n 1n 1n 2n ]
 alter @vphase_p1b[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1n 2n ]
 alter @vphase_p1d[pulse] = [ 0 0 0 1n 1n 1n 2n ]
@@ -581,16 +584,9 @@ alter vlevel_xdamping_xoutput_n dc = boot_level
 alter vlevel_xcmfb_xvcmp dc = boot_level
 alter vlevel_xcmfb_xvcmn dc = boot_level
 op
-alter vhold_outp ac = 1
-ac lin 1 100k 100k
-let transfer_p = mag(i(vhold_sump)) / (2 * pi * 100k)
-print transfer_p
-alter vhold_outp ac = 0
-alter vhold_outn ac = 1
-ac lin 1 100k 100k
-let transfer_n = mag(i(vhold_sumn)) / (2 * pi * 100k)
-print transfer_n
 }
+    append text [ac_charges transfer]
+    return $text
 }
 
 # Drawn values of a few instances, to show which mismatch draw a deck reads
