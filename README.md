@@ -113,7 +113,7 @@ CPU seconds of each bench run in the CI run named above, printed by `scripts/run
 | flow | 118 |  |  |
 | loop, dac_array configuration | 46 | 50 | 40 |
 
-The runs add up to about 11,300 CPU-seconds. The model's 27 runs are the largest part, then the supply row's 24. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half and moved no row's figure by a tenth of its margin at the corners where it was shown (`doc/failures.rst`). The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold. The loop bench keeps one copy of the integrator, and the model runs its noise, step, OTA gain, CF and CD from one integrator deck, with the unit capacitances read by AC. On a machine with 2 cores the same runs would take about 100 minutes, within the 120 minutes after which CI is stopped. This run took 29.8 minutes and an earlier clean-clone run of commit 6c5f599 took 28.8 minutes, against the 30 minutes that CI aims at, so a new bench must be paid for by a cut before it is added.
+The runs add up to about 11,300 CPU-seconds. The model's 27 runs are the largest part, then the supply row's 24. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half and moved no row's figure by a tenth of its margin at the corners where it was shown (`doc/failures.rst`). The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold. The loop bench keeps one copy of the integrator, and the model runs its noise, step, OTA gain, CF and CD from one integrator deck, with the unit capacitances read by AC. On a machine with 2 cores the same runs would take about 100 minutes, within the 120 minutes after which CI is stopped. This run took 29.8 minutes and an earlier clean-clone run of commit 6c5f599 took 28.8 minutes, but a third run, of commit 02b7cf7, whose decks and figures are the same, took 33.9 minutes (`make test` 2030 s), because the same runs took 13,020 CPU-seconds on the machine that day against 11,300. The 30 minutes that CI aims at are therefore met only when the machine runs at its faster speed, and the next cut is needed before any bench is added.
 
 ## Build and test
 
