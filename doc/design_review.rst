@@ -181,7 +181,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - CI costs about 24,600 CPU-seconds, about 51 minutes on 8 cores even if packed perfectly. The crossings configuration sits in ``signoff/``, so CI runs it, the loop bench costs 538 s a run against 51 s for the noise bench on the same operating point because it keeps a second copy of the integrator, and the run-time table leaves out the command benches.
      - Serious
      - The crossings configuration moves out of ``signoff/`` and runs by ``make crossings``, the loop bench keeps one integrator copy, each fault is aimed at the shortest bench that shows it, and the run-time table lists the command benches.
-     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI run named in the README, which took 29.8 minutes on 8 cores with a margin of seconds, so the next bench added must first be paid for. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
+     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI run named in the README, which took 29.8 minutes on 8 cores, while a later run of the same decks took 33.9 minutes on a slower day, so the CI time stays on the pending list as ci_time. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
    * - R27
      - The noise row keeps the noisier frozen phase and reads 1/f through 1/beta, while the model adds both phases' sampled thermal noise and passes 1/f with (CS+CD)/CD = 2. The row reads 9.38, 7.86 and 10.88 uV (met), and the model's own OTA term is 13.6, 11.4 and 15.7 uV against the 11 uV line.
      - Serious
