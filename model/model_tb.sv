@@ -60,7 +60,7 @@ module model_tb;
 
     initial begin
         real    amplitude_dbfs, peak, value;
-        int     bin, samples, warmup, clips;
+        int     bin, samples, warmup, clips, scaled;
         string  path;
         integer file;
 
@@ -94,7 +94,8 @@ module model_tb;
         clips = 0;
         for (int n = -warmup; n < samples; n++) begin
             value = peak * $sin(2.0 * PI * bin * n / samples);
-            sample = $rtoi($floor(value * (1 << FRACTION) + 0.5));
+            scaled = $rtoi($floor(value * (1 << FRACTION) + 0.5));
+            sample = scaled[FRACTION+3:0];
             @(posedge clk);
             clips += clipped;
             @(negedge clk);

@@ -718,7 +718,7 @@ proc model::averaged {root figures seed parameters} {
     foreach mode {held averaged} {
         write_parameters $parameters $caps $amplifier 0.0 $sources $held_errors \
             [expr {$mode eq "averaged" ? $errors : [lrepeat 9 0.0]}] $seed
-        lassign [run model_$mode [list vvp -n [file join $root build model model_tb.vvp] +params=$parameters \
+        lassign [run model_$mode [list [file join $root build model model_tb] +params=$parameters \
             +out=$output +bin=$tone_bin +mode=$mode]] log cpu
         puts [format "model: SV model run in the %s mode done, %.1f s CPU" $mode $cpu]
         set result($mode) [spectrum_figures $output [dict get $sources power]]
@@ -753,9 +753,9 @@ proc model::main {mode} {
     if {$mode ni {held averaged}} {
         error "the mode is '$mode', not held or averaged"
     }
-    foreach program {model_tb step_tb} {
-        if {![file exists [file join $root build model $program.vvp]]} {
-            error "no build/model/$program.vvp, run make model first"
+    foreach program {model_tb step_tb.vvp} {
+        if {![file exists [file join $root build model $program]]} {
+            error "no build/model/$program, run make model first"
         }
     }
     puts "model: corner $::env(SIGNOFF_CORNER), seed $seed"
@@ -796,7 +796,7 @@ proc model::main {mode} {
 
     # Spectrum run
     set output [file join $directory model_output.dat]
-    lassign [run model_run [list vvp -n [file join $root build model model_tb.vvp] +params=$parameters \
+    lassign [run model_run [list [file join $root build model model_tb] +params=$parameters \
         +out=$output +bin=$tone_bin]] log cpu
     puts [format "model: SV model run done, %.1f s CPU" $cpu]
     set start_cpu [own_cpu]

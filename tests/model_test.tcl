@@ -234,11 +234,11 @@ check "a missing noise figure fails" {[fails {model::noise_sources [dict remove 
 
 # SV model runs, short records
 puts "model_test: SV model runs"
-set model_tb [file join $root build model model_tb.vvp]
+set model_tb [file join $root build model model_tb]
 set output [file join $root build model test_output.dat]
 proc run_model {parameters} {
     global model_tb output
-    exec vvp -n $model_tb +params=$parameters +out=$output +samples=4096 +warmup=256 +bin=3
+    exec $model_tb +params=$parameters +out=$output +samples=4096 +warmup=256 +bin=3
     return [spectrum::read_columns $output {shaped_drawn shaped_ideal thermometer_drawn thermometer_ideal shaped_linear}]
 }
 set columns [run_model [file join $cases model_params_equal.txt]]
@@ -255,12 +255,27 @@ check "drawn units are shaped by more than 20 dB" {$gain > 20}
 check "a garbled parameter file fails" {[fails {run_model [file join $cases model_params_garbled.txt]}]}
 check "a missing parameter file fails" {[fails {run_model [file join $cases no_such_params.txt]}]}
 
+# Both builds of the spectrum run on the same noisy record
+puts "model_test: Verilator and Icarus builds"
+set icarus_output [file join $root build model test_output_icarus.dat]
+exec $model_tb +params=[file join $cases model_params_charge.txt] +out=$output +samples=4096 +warmup=256 +bin=3
+exec vvp -n [file join $root build model model_tb.vvp] +params=[file join $cases model_params_charge.txt] \
+    +out=$icarus_output +samples=4096 +warmup=256 +bin=3
+proc file_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+check "the Verilator and Icarus builds write the same record" {[file_text $output] eq [file_text $icarus_output]}
+file delete $icarus_output
+
 # Known noise sources alone, 32768 samples with 213 in-band bins
 # The in-band power of one draw scatters by about 10 %, so each is held to 30 %.
 puts "model_test: SV model noise where it acts"
 proc noise_power {parameters} {
     global model_tb output
-    exec vvp -n $model_tb +params=$parameters +out=$output +samples=32768 +warmup=1024 +bin=21
+    exec $model_tb +params=$parameters +out=$output +samples=32768 +warmup=1024 +bin=21
     set columns [spectrum::read_columns $output {shaped_noisy shaped_drawn}]
     set noise [lmap a [dict get $columns shaped_noisy] b [dict get $columns shaped_drawn] {expr {$a - $b}}]
     return [expr {[spectrum::inband_rms $noise] ** 2}]

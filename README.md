@@ -117,7 +117,7 @@ The runs add up to about 11,300 CPU-seconds. The model's 27 runs are the largest
 
 ## Build and test
 
-You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl with tcllib, gnuplot (Debian's gnuplot-nox) and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
+You need the machine's EDA tools on the PATH: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Verilator 5, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl with tcllib, gnuplot (Debian's gnuplot-nox) and `signoff`, the project's sign-off command, which runs Netgen and KLayout for the drawn array. The sky130A kit must lie under `$PDK_ROOT`. The sign-off command judges every locked row, and only a run that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN.
 
 ```
 make
@@ -210,7 +210,7 @@ A level is extrapolated from a first-order decay fitted to its held samples, bec
 
 The model adds each noise where it acts. The kT/C of CS and CD enters as charge in every transfer (4kT(CS+CD) per transfer, differential). The φ2 OTA deviation from .noise of the frozen transfer phase leaves (1−β) of itself on CF, which the lossy integrator carries as about 0.75 of it in band. The φ1 noise is added at readout, and the 1/f noise is referred to the OTA input and passed by the loop with (CS+CD)/CD. `scripts/noise_formula.tcl` holds that formula, and both the noise row and the model use it.
 
-The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: integrator deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`).
+The sndr and sndr_typical rows take the in-band error of the noise-free run on drawn weights plus the expected power of the noise sources, so that no row hangs on one noise draw. The band runs from 20 Hz to 20 kHz, with the record's mean and its fitted tone removed before the window, so that no bin near DC is dropped. The noisy run's SNDR is printed beside it as noisy_sndr_db, and its spectrum is the datasheet's plot. Every deck of one model run reads the same mismatch draw, because each has the array as its first instance and the integrator decks share one netlist. Each deck prints a few of the values that it drew (`model: integrator deck reads ...`), so you can compare them. The model bench prints its error terms in the budget's terms and ends with the CPU of every tool that it ran (`model: total 123.4 s CPU`). The model's spectrum run is compiled with Verilator, which takes about 0.4 s of CPU for a 65536-sample record where Icarus takes about 30 s. The model tests run the Icarus build of the same testbench on a noisy record and require the same output file, byte for byte.
 
 The model_averaged bench also compares the nine settled held levels of the transistors with the model's own static levels from the same block figures, with gain and offset fitted out. The difference of each code enters the model as charge in every transfer, in both output modes of that bench, which prints held_sndr_db beside averaged_sndr_db. The model bench does not run the nine codes, so its held mode carries no transistor level error.
 
