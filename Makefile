@@ -86,11 +86,26 @@ reset-test: $(ENCODER_BUILD)/encoder_cells.spice
 flow:
 	tclsh scripts/flow.tcl
 
+# Every configuration in signoff/, the small ones beside the whole circuit
+# The others take about a minute of a few cores, so they run in the background
+# while ardivo.toml, which keeps every core busy for most of CI, prints as it runs.
 signoff: encoder sources model
+	@mkdir -p build/logs
+	@status=0; others=""; \
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|*.rows.toml|*.benches.toml) continue ;; esac; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		case $$config in *.limits.toml|*.rows.toml|*.benches.toml|signoff/ardivo.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		echo "signoff: $$config in the background, log build/logs/signoff-$$name.log"; \
+		$(SIGNOFF) run $$config >build/logs/signoff-$$name.log 2>&1 & \
+		others="$$others $$name:$$!"; \
+	done; \
+	$(SIGNOFF) run signoff/ardivo.toml || status=1; \
+	for entry in $$others; do \
+		name=$${entry%%:*}; \
+		wait $${entry##*:} || status=1; \
+		cat build/logs/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, kept out of CI
 # The configuration lives in sweeps/, so the sign-off loop over signoff/ never runs it.
