@@ -627,21 +627,30 @@ proc model::spectrum_figures {output noise_power} {
     variable tone_bin
     set columns [spectrum::read_columns $output {shaped_noisy thermometer_noisy shaped_drawn shaped_ideal \
         thermometer_drawn thermometer_ideal shaped_linear}]
-    set drawn [spectrum::error_power [dict get $columns shaped_drawn] $tone_bin]
-    lassign [spectrum::sndr_of $drawn $noise_power] sndr error amplitude
-    lassign [spectrum::sndr_of $drawn] - deterministic
-    lassign [spectrum::sndr [dict get $columns shaped_noisy] $tone_bin] noisy_sndr noisy_error
-    lassign [spectrum::shaping_gain [dict get $columns shaped_drawn] [dict get $columns shaped_ideal] \
-        [dict get $columns thermometer_drawn] [dict get $columns thermometer_ideal]] shaping shaped_mismatch thermometer_mismatch
+    foreach name [dict keys $columns] {
+        set $name [dict get $columns $name]
+    }
+
+    # Records whose in-band power gives a figure
+    lassign [spectrum::tone_rest $shaped_drawn $tone_bin] drawn_rest amplitude
+    lassign [spectrum::tone_rest $shaped_noisy $tone_bin] noisy_rest noisy_amplitude
+    set shaped_rest [lindex [spectrum::remove_tone [spectrum::residual $shaped_drawn $shaped_ideal] -1] 0]
+    set thermometer_rest [lindex [spectrum::remove_tone [spectrum::residual $thermometer_drawn $thermometer_ideal] -1] 0]
     # A tone's phase shift from settling is fitted out with the tone, because it is no distortion
-    set distortion [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_ideal] \
-        [dict get $columns shaped_linear]] $tone_bin]
-    lassign [spectrum::sndr [dict get $columns shaped_linear] $tone_bin] - quantisation
-    set noise [spectrum::inband_rms [spectrum::residual [dict get $columns shaped_noisy] \
-        [dict get $columns shaped_drawn]]]
-    return [dict create columns $columns sndr $sndr error $error amplitude $amplitude deterministic $deterministic \
+    set distortion_rest [lindex [spectrum::remove_tone [spectrum::residual $shaped_ideal $shaped_linear] $tone_bin] 0]
+    set linear_rest [lindex [spectrum::tone_rest $shaped_linear $tone_bin] 0]
+    set noise_rest [lindex [spectrum::remove_tone [spectrum::residual $shaped_noisy $shaped_drawn] -1] 0]
+    lassign [spectrum::band_powers [list $drawn_rest $noisy_rest $shaped_rest $thermometer_rest \
+        $distortion_rest $linear_rest $noise_rest]] drawn noisy shaped thermometer distortion linear noise
+
+    # Figures
+    lassign [spectrum::sndr_of [list $drawn $amplitude] $noise_power] sndr error
+    lassign [spectrum::sndr_of [list $noisy $noisy_amplitude]] noisy_sndr noisy_error
+    lassign [spectrum::shaping_of [expr {sqrt($shaped)}] [expr {sqrt($thermometer)}]] shaping shaped_mismatch thermometer_mismatch
+    return [dict create columns $columns sndr $sndr error $error amplitude $amplitude deterministic [expr {sqrt($drawn)}] \
         noisy_sndr $noisy_sndr noisy_error $noisy_error shaping $shaping shaped_mismatch $shaped_mismatch \
-        thermometer_mismatch $thermometer_mismatch distortion $distortion quantisation $quantisation noise $noise]
+        thermometer_mismatch $thermometer_mismatch distortion [expr {sqrt($distortion)}] \
+        quantisation [expr {sqrt($linear)}] noise [expr {sqrt($noise)}]]
 }
 
 # Error terms in the budget's terms, in uV rms in band
@@ -804,8 +813,8 @@ proc model::main {mode} {
     set columns [dict get $result columns]
 
     # Spectrum for the datasheet
-    set shaped_dbfs [spectrum::dbfs [dict get $columns shaped_noisy]]
-    set thermometer_dbfs [spectrum::dbfs [dict get $columns thermometer_noisy]]
+    lassign [spectrum::dbfs [list [dict get $columns shaped_noisy] [dict get $columns thermometer_noisy]]] \
+        shaped_dbfs thermometer_dbfs
     set count [llength [dict get $columns shaped_noisy]]
     set channel [open [file join $directory spectrum.dat] w]
     puts $channel "# frequency_hz shaped_dbfs thermometer_dbfs, model, held output, .noise estimate of the OTA noise"

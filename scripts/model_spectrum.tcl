@@ -67,29 +67,78 @@ proc spectrum::window {count} {
     return $result
 }
 
-# One-sided mean-square power per bin, so that a bin range sums to the power in it
-proc spectrum::power {samples} {
-    set count [llength $samples]
-    if {$count < 64 || ($count & ($count - 1)) != 0} {
-        error "a spectrum needs a power of two of at least 64 samples, not $count"
+# Windowed DFT bins from 0 to the band's edge, for each record
+# Two real records share one complex transform (the first as the real part,
+# the second as the imaginary part), which halves the transforms of a model
+# run. Each record's bins are split out again from X[k] and X[N-k].
+proc spectrum::bins {records} {
+    set results {}
+    for {set index 0} {$index < [llength $records]} {incr index 2} {
+        set first [lindex $records $index]
+        set paired [expr {$index + 1 < [llength $records]}]
+        set second [expr {$paired ? [lindex $records $index+1] : {}}]
+        set count [llength $first]
+        if {$count < 64 || ($count & ($count - 1)) != 0} {
+            error "a spectrum needs a power of two of at least 64 samples, not $count"
+        }
+        if {$paired && [llength $second] != $count} {
+            error "records of [llength $second] and $count samples can't share a transform"
+        }
+        set weights [window $count]
+
+        # Window and transform
+        if {$paired} {
+            set input [lmap a $first b $second weight $weights {list [expr {$a * $weight}] [expr {$b * $weight}]}]
+        } else {
+            set input [lmap a $first weight $weights {expr {$a * $weight}}]
+        }
+        set transform [math::fourier::dft $input]
+
+        # Split the two records' bins
+        set last [band_bins $count]
+        set one {}
+        set two {}
+        for {set k 0} {$k <= $last} {incr k} {
+            lassign [lindex $transform $k] re im
+            if {!$paired} {
+                lappend one [list $re $im]
+                continue
+            }
+            lassign [lindex $transform [expr {($count - $k) % $count}]] mirror_re mirror_im
+            lappend one [list [expr {($re + $mirror_re) / 2.0}] [expr {($im - $mirror_im) / 2.0}]]
+            lappend two [list [expr {($im + $mirror_im) / 2.0}] [expr {($mirror_re - $re) / 2.0}]]
+        }
+        lappend results $one
+        if {$paired} {
+            lappend results $two
+        }
     }
-    set weights [window $count]
-    set energy 0.0
-    set windowed {}
-    foreach value $samples weight $weights {
-        lappend windowed [expr {$value * $weight}]
-        set energy [expr {$energy + $weight * $weight}]
-    }
-    set scale [expr {2.0 / ($count * $energy)}]
-    set result {}
-    foreach bin [lrange [math::fourier::dft $windowed] 0 [expr {$count / 2}]] {
-        lassign $bin re im
-        lappend result [expr {$scale * ($re * $re + $im * $im)}]
-    }
-    return $result
+    return $results
 }
 
-# Highest in-band bin for a record length
+# One-sided mean-square power per bin up to the band's edge, for each record
+# A bin range sums to the power in it.
+proc spectrum::powers {records} {
+    set results {}
+    foreach record $records bins [bins $records] {
+        set count [llength $record]
+        set energy 0.0
+        foreach weight [window $count] {
+            set energy [expr {$energy + $weight * $weight}]
+        }
+        set scale [expr {2.0 / ($count * $energy)}]
+        lappend results [lmap bin $bins {
+            lassign $bin re im
+            expr {$scale * ($re * $re + $im * $im)}
+        }]
+    }
+    return $results
+}
+
+proc spectrum::power {samples} {
+    return [lindex [powers [list $samples]] 0]
+}
+
 proc spectrum::band_bins {count} {
     variable rate
     variable band
@@ -107,6 +156,11 @@ proc spectrum::band_power {powers count} {
         set sum [expr {$sum + [lindex $powers $k]}]
     }
     return $sum
+}
+
+# In-band power of each record, two records a transform
+proc spectrum::band_powers {records} {
+    return [lmap record $records powers [powers $records] {band_power $powers [llength $record]}]
 }
 
 # Record less its mean and its best sine on a coherent bin
@@ -143,15 +197,19 @@ proc spectrum::remove_tone {samples tone} {
 
 # In-band error power of a record and the peak of its tone
 proc spectrum::error_power {samples tone} {
-    set count [llength $samples]
-    if {$tone > [band_bins $count]} {
+    lassign [tone_rest $samples $tone] rest amplitude
+    return [list [band_power [power $rest] [llength $samples]] $amplitude]
+}
+
+# Record less its mean and its tone, which must lie on an in-band bin
+proc spectrum::tone_rest {samples tone} {
+    if {$tone > [band_bins [llength $samples]]} {
         error "tone bin $tone lies outside the band"
     }
     if {$tone == 0} {
         error "a tone on bin 0 is no tone"
     }
-    lassign [remove_tone $samples $tone] rest amplitude
-    return [list [band_power [power $rest] $count] $amplitude]
+    return [remove_tone $samples $tone]
 }
 
 # In-band SNDR of a tone on a coherent bin, the error's rms and the tone's peak
@@ -209,6 +267,11 @@ proc spectrum::inband_rms {samples {tone -1}} {
 proc spectrum::shaping_gain {shaped_drawn shaped_ideal thermometer_drawn thermometer_ideal} {
     set shaped [inband_rms [residual $shaped_drawn $shaped_ideal]]
     set thermometer [inband_rms [residual $thermometer_drawn $thermometer_ideal]]
+    return [shaping_of $shaped $thermometer]
+}
+
+# Shaping gain in dB from the two codings' in-band rms errors, with both errors
+proc spectrum::shaping_of {shaped thermometer} {
     if {$shaped <= 0} {
         error "the shaped run shows no mismatch error"
     }
@@ -218,24 +281,17 @@ proc spectrum::shaping_gain {shaped_drawn shaped_ideal thermometer_drawn thermom
     return [list [expr {20 * log10($thermometer / $shaped)}] $shaped $thermometer]
 }
 
-# Amplitude spectrum in dBFS, one line a bin up to the band's edge
-proc spectrum::dbfs {samples} {
+# Amplitude spectrum in dBFS of each record, one line a bin from bin 1 to the band's edge
+proc spectrum::dbfs {records} {
     variable full_scale
-    variable rate
-    set count [llength $samples]
-    set weights [window $count]
-    set gain 0.0
-    set windowed {}
-    foreach value $samples weight $weights {
-        lappend windowed [expr {$value * $weight}]
-        set gain [expr {$gain + $weight}]
+    set results {}
+    foreach record $records bins [bins $records] {
+        set gain [tcl::mathop::+ {*}[window [llength $record]]]
+        lappend results [lmap bin [lrange $bins 1 end] {
+            lassign $bin re im
+            set amplitude [expr {2.0 * hypot($re, $im) / $gain}]
+            expr {20 * log10(max($amplitude, 1e-15) / $full_scale)}
+        }]
     }
-    set last [band_bins $count]
-    set result {}
-    foreach bin [lrange [math::fourier::dft $windowed] 1 $last] {
-        lassign $bin re im
-        set amplitude [expr {2.0 * hypot($re, $im) / $gain}]
-        lappend result [expr {20 * log10(max($amplitude, 1e-15) / $full_scale)}]
-    }
-    return $result
+    return $results
 }

@@ -61,6 +61,26 @@ for {set k 5} {$k <= [spectrum::band_bins $long]} {incr k} {
 }
 check "bins 5 and up hold under a tenth of it" {$above < 0.1 * (1e-4) ** 2 / 2}
 
+# Two records in one transform, against each alone
+puts "model_test: records sharing a transform"
+set small [tones $count [list 7 1e-5]]
+set large [tones $count [list 40 3e-3 2 1e-4]]
+set alone [list [spectrum::power $small] [spectrum::power $large]]
+check "a 10 uV tone on bin 7 holds 5e-11 V squared in band" {[near [spectrum::band_power [lindex $alone 0] $count] 5e-11 1e-14]}
+set shared [spectrum::powers [list $small $large]]
+set worst 0.0
+foreach one [concat {*}$alone] two [concat {*}$shared] {
+    set worst [expr {max($worst, abs($one - $two))}]
+}
+check "a shared transform gives each record's own bins" {$worst < 1e-18}
+lassign [spectrum::band_powers [list $large $small $large]] first second third
+check "the records in the other order keep their own powers" {[near $second 5e-11 1e-14] && [near $first $third 1e-18]}
+check "the odd record out of three has its own transform" {[near $first [spectrum::band_power [lindex $alone 1] $count] 1e-18]}
+check "records of unequal length can't share a transform" {[fails {spectrum::powers [list $small [lrange $large 1 end]]}]}
+lassign [spectrum::dbfs [list $large $small]] large_dbfs small_dbfs
+check "a 3 mV tone on bin 40 reads -48.5 dBFS" {[near [lindex $large_dbfs 39] [expr {20 * log10(3e-3 / 0.8)}] 0.01]}
+check "a 10 uV tone on bin 7 reads -98.1 dBFS beside it" {[near [lindex $small_dbfs 6] [expr {20 * log10(1e-5 / 0.8)}] 0.01]}
+
 # Mismatch errors 20 dB apart, each beside a gain and offset that the fit removes
 puts "model_test: shaping gain of known errors"
 set ideal [tones $count [list $tone $amplitude]]
