@@ -189,7 +189,7 @@ alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 * clocked transient, code 4
 alter vpath_on dc = 0
 save v(sump) v(sumn) v(outp) v(outn) v(vcm) v(vcmfb) v(xdamping.xcommon_p.gate) v(xdamping.xoutput_p.gate) v(xdamping.xcommon_n.gate) v(xdamping.xoutput_n.gate) v(xcmfb.xvcmp.gate) v(xcmfb.xvcmn.gate) v(xcmfb.xoutp.gate) v(xcmfb.xoutn.gate)
-tran 0.1n 4069.00n 0 0.5n
+tran 0.1n 4069.00n 0 2n
 
 * levels at the end of each phase, preset because a failed measure keeps its old value
 let sump_2 = -1000

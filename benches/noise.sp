@@ -166,7 +166,7 @@ alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 * clocked transient, code 4
 alter vpath_on dc = 0
 save v(check_sump) v(check_sumn) v(check_outp) v(check_outn) v(xcheck.vcmfb) v(xcheck.xdamping.xcommon_p.gate) v(xcheck.xdamping.xoutput_p.gate) v(xcheck.xdamping.xcommon_n.gate) v(xcheck.xdamping.xoutput_n.gate) v(xcheck.xcmfb.xvcmp.gate) v(xcheck.xcmfb.xvcmn.gate) v(xcheck.xcmfb.xoutp.gate) v(xcheck.xcmfb.xoutn.gate)
-tran 0.1n 4069.00n 0 0.5n
+tran 0.1n 4069.00n 0 2n
 
 * levels at the end of each phase, preset because a failed measure keeps its old value
 let sump_2 = -1000

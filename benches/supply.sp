@@ -32,7 +32,7 @@ xcore clk d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vcm outp outn vdd 0 ardivo_core
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd)
-tran 0.5n 20.84u 0 2n uic
+tran 0.5n 20.84u 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(outp) v(outn) v(vdd)

@@ -310,3 +310,163 @@ The model bench ran the noise bench's deck and its own step deck on the same fix
 The averaged deck also walked every code from nothing. Each code after the first now starts from the last code's levels with four Newton steps, which leave it within 16 nV of its level. The settled held levels then moved by up to 2.5 uV at tt (level_error_uv 6.91 against 8.74 uV), which is the scatter of the transient at the bench's reltol of 1e-4, not a change in the start.
 
 The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU with an error, and ``option sparse`` before each ``.noise`` brings the right figures back, but KLU made the deck no faster. In hand runs of the step deck at tt (wall time, with other runs on the machine) the walk took 16.4 s with KLU against 16.1 s without, the OTA gain steps 24 s against 19 s, and the 13-cycle transient 28.8 s with KLU, about what the sparse solver takes for it (2 s a cycle).
+
+The model's step transient was held to a 0.5 ns step
+----------------------------------------------------
+
+The integrator deck's 12.5-cycle step transient took 12,377 accepted points at tt, 7,743 of them at the 0.5 ns maximum step rather than where the circuit moves, and 25.0 s of CPU in a hand run of the deck cut after its transient. The step deck now takes a 2 ns maximum step, which leaves 6,605 points and 14.7 s. Two other settings were tried in the same hand runs and dropped. An 80 ns limit, in effect none, took 12.1 s but moved the held levels after the step by up to 15.8 uV. KLU made the transient slower, 28.1 s at 2 ns and 35.3 s at 80 ns, so the deck keeps the sparse solver and its ``.noise`` runs are untouched.
+
+The held levels of the 2 ns deck lie within 1.2 uV of the 0.5 ns deck at every cycle, and a 0.25 ns deck lies 2.9 uV from the 0.5 ns one, so the change is within the transient's own scatter at the bench's reltol of 1e-4. The table gives the figures with the 0.5 ns and the 2 ns step (``signoff sim signoff/ardivo.toml model --corner CORNER --samples 0`` on commit 548403d with the step changed in a copy, against the clean-clone CI run of commit 02b7cf7). The deck CPU at tt is a same-machine run of the unchanged bench, and at ss_cold and ff_hot it is the CI run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - step_error_pct
+     - 0.0402 / 0.0399
+     - 0.0464 / 0.0464
+     - 0.0346 / 0.0343
+   * - sndr_db
+     - 87.576 / 87.576
+     - 88.981 / 88.981
+     - 86.388 / 86.388
+   * - noisy_sndr_db
+     - 87.921 / 87.921
+     - 89.295 / 89.295
+     - 86.754 / 86.754
+   * - settling_ppm
+     - 0.161 / 0.199
+     - 0.0044 / 0.0105
+     - 0.445 / 0.500
+   * - largest held level shift (uV)
+     - 1.2
+     - 0.3
+     - 0.6
+   * - expected_noise_uv
+     - 16.151 / 16.151
+     - 13.488 / 13.488
+     - 18.732 / 18.732
+   * - integrator deck CPU (s)
+     - 91.5 / 82.1
+     - 99.7 / 81.3
+     - 94.7 / 74.3
+
+The step error moved by at most 0.0003 %, against a tenth of the row's margin of 0.045 %, and the SNDR and every noise part read the same to the last printed digit. The settling figure has no row of its own. It enters the model as the share of a transfer left unsettled, and the SNDR that carries it did not move.
+
+A looser step moved the averaged-mode figures
+---------------------------------------------
+
+The averaged deck's nine code transients have the same 0.5 ns limit, and it stays. The averaged_sndr row has a margin of 0.24 dB at ss_cold and 0.25 dB at ff_hot, and its figure and level_error_uv rest on averaged less held differences of a few microvolts that scatter with any change of the time points. The table gives both figures against the 0.5 ns deck (``signoff sim signoff/ardivo.toml model_averaged --corner CORNER --samples 0`` on commit 548403d with the step changed in a copy, against the clean-clone CI run of commit 02b7cf7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - averaged_sndr_db, tt
+     - level_error_uv, tt
+     - averaged_sndr_db, ss_cold
+     - level_error_uv, ss_cold
+   * - 0.5 ns
+     - 86.292
+     - 8.73
+     - 85.241
+     - 3.14
+   * - 0.25 ns
+     - 86.213
+     - 7.00
+     - 85.270
+     - 3.18
+   * - 1 ns
+     - 86.234
+     - 8.10
+     - 85.194
+     - 3.03
+   * - 2 ns
+     - 86.099
+     - 5.93
+     - not run
+     - not run
+
+The 2 ns deck moved averaged_sndr by 0.19 dB at tt, against a tenth of the margin of 0.13 dB, and level_error_uv by 2.8 uV against 2.1 uV. The 1 ns deck cut the deck's CPU from 195 to 171 s at tt, both run on one machine, but moved averaged_sndr at ss_cold by 0.047 dB against 0.024 dB. A finer 0.25 ns step moved it by 0.029 dB, so the figure's own scatter at the bench's reltol already exceeds a tenth of its margin at ss_cold. A cut to this deck's step can only be judged once the margin grows or the scatter falls.
+
+The supply bench takes a 5 ns step limit
+----------------------------------------
+
+With a 2 ns maximum step the supply bench took about 26,200 accepted points a run, and at the limit most of them fell in the quiet part of each phase. A 5 ns limit leaves about 20,900. Run side by side by hand, the deck of ss_cold sample 1 took 170.2 s of CPU with the 2 ns limit and 152.2 s with 5 ns. The cut was judged as the looser tolerances were, on mismatch samples 1 and 2 at tt, ss_cold and ff_hot (``signoff sim signoff/ardivo.toml supply --corner CORNER --samples 2``, the 5 ns runs on commit 548403d with the step changed in a copy). The table gives every edge's shift in microvolts with the 2 ns and the 5 ns limit, and each run's wall time in the same-machine runs with other work on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - tt, sample 1
+     - tt, sample 2
+     - ff_hot, sample 1
+     - ff_hot, sample 2
+     - ss_cold, sample 1
+     - ss_cold, sample 2
+   * - code 4 step
+     - +10.8 / +27.4
+     - +13.5 / +15.2
+     - +8.6 / +1.9
+     - +15.1 / +13.6
+     - +35.4 / +11.1
+     - +38.0 / +20.7
+   * - code 4 return
+     - +172.0 / +178.1
+     - +166.5 / +169.3
+     - +179.5 / +177.7
+     - +194.9 / +195.1
+     - +167.8 / +149.5
+     - +154.5 / +143.9
+   * - code 0 step
+     - +111.0 / +115.1
+     - +102.3 / +100.9
+     - -150.9 / -146.4
+     - -158.1 / -156.7
+     - +122.5 / +82.5
+     - +65.4 / +75.1
+   * - code 0 return
+     - -430.3 / -423.1
+     - -431.4 / -436.0
+     - -748.1 / -753.2
+     - -741.9 / -748.0
+     - -343.1 / -365.2
+     - -394.5 / -371.6
+   * - code 8 step
+     - -99.4 / -61.4
+     - -143.8 / -98.0
+     - +119.9 / +135.6
+     - +153.5 / +149.4
+     - -82.5 / -62.1
+     - -80.0 / -63.7
+   * - code 8 return
+     - -92.3 / -74.0
+     - -144.8 / -105.2
+     - +135.7 / +148.0
+     - +170.7 / +164.8
+     - -46.1 / -61.1
+     - -50.2 / -70.3
+   * - supply_step (% FS)
+     - -0.02690 / -0.02644
+     - -0.02696 / -0.02725
+     - -0.04675 / -0.04707
+     - -0.04637 / -0.04675
+     - -0.02145 / -0.02282
+     - -0.02466 / -0.02322
+   * - run time (s)
+     - 136 / 121
+     - 130 / 125
+     - 149 / 118
+     - 143 / 121
+     - 148 / 152
+     - 145 / 150
+
+No edge moved by more than 46 uV and no figure by more than 0.0014 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS). The ss_cold pair ran while the machine was busier, and the hand runs give the cut's CPU there. A 4 ns limit was not run.
+
+The noise and loop benches take a 2 ns step limit
+-------------------------------------------------
+
+The noise and loop benches run the same 12.5-cycle transient at code 4 to set the levels of the frozen phases, and it now takes a 2 ns maximum step in both. The levels read at the end of each phase moved by at most 4.7 uV at tt, and noise_inband with its three parts, phase_margin and cm_phase_margin read the same to the last printed digit at tt, ss_cold and ff_hot (``signoff sim signoff/ardivo.toml noise loop --corner CORNER`` on commit 548403d with the step changed in a copy, against the unchanged benches). The loop bench already sets ``klu`` and has no ``.noise``, and the noise bench keeps the sparse solver for its ``.noise``. With other work on the machine, the wall time went from 52, 63 and 53 s to 44, 52 and 41 s for the noise bench at tt, ss_cold and ff_hot, and from 62, 71 and 52 s to 43, 47 and 40 s for the loop bench.

@@ -381,7 +381,7 @@ proc decks::integrator {root patterns data levels {tail {}}} {
     append text "* clocked transient on the bit sequence\n"
     append text "alter vpath_on dc = 0\n"
     append text $save\n
-    append text [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
+    append text [format "tran 0.1n %.5e 0 2n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata $data v(check_outp) v(check_outn)\n"
     append text $measure [feedback_figures] [reopen_holds] $frozen [draws xcheck_array]
@@ -645,6 +645,9 @@ proc decks::averaged {root directory cycles levels} {
         }
         append tail "alter vpath_on dc = 0\n"
         append tail [expr {$code == 4 ? $save : "save v(check_outp) v(check_outn)"}]\n
+
+        # Keep the 0.5 ns step limit, unlike the step deck. Limits of 0.25 and 1 ns moved the
+        # averaged SNDR by 0.03 and 0.05 dB at ss_cold, more than a tenth of its margin.
         append tail [format "tran 0.1n %.5e 0 0.5n\n" [expr {($cycles - 0.5) * $period + 1e-9}]]
         append tail "set wr_singlescale\nset wr_vecnames\n"
         append tail "wrdata [file join $directory averaged_$code.dat] v(check_outp) v(check_outn)\n"
