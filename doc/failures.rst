@@ -56,7 +56,7 @@ After the quieter first stage the OTA drew 295, 344 and 402 uA at ss_cold, tt an
 The second attempt weights vbp toward the threshold-referenced current (about seven tenths of it, with a fifth less of the core's copy), which gives 315, 350 and 393 uA with GBW of 30.2, 26.8 and 27.1 MHz and in-band noise of 7.83, 9.40 and 10.90 uV (CI run of commit fa2aed8). Lowering the current at ff_hot this way lowered the noise too, because the drivers and the nulling resistors set most of it. Three trials on the way were dropped, the first two run with ``signoff sim`` on trial cells and the third in a hand deck. A four-fifths share (349, 365 and 390 uA) met every sign-off row but drew 443 uA at ss_cold with typical passives, 1.22 times typical, because the threshold-referenced current only looks flat when the resistors are high at ss_cold. A share that kept typical at 346 uA left GBW at 25.96 MHz at ff_hot. Wider bias resistors widened the spread. The band now runs from 15 % under the new typical to the old ceiling of 397 uA. With typical passives at ss_cold the current is 399 uA, a crossing miss that stays listed.
 
 The boot switch oxide is above VDD (open)
-------------------------------------------
+-----------------------------------------
 
 At ff_hot the bottom plate of the boot capacitor undershot ground at the off edge, so the device that grounds it (``xground``) saw 2.079 V across its oxide against VDD = 1.98 V. The bench now writes the highest voltage across each device's oxide over a cycle, and ``scripts/post_boot_switch.tcl`` prints the worst of them and its place. The first attempt holds the bottom plate through the on edge and grounds it with a device three times wider, driven from a local inverter that rises fast and falls slowly. The worst oxide fell to 1.717, 1.838 and 2.011 V at ss_cold, tt and ff_hot, still 31 to 97 mV above VDD, from coupling onto the bottom plate, gate and cascode nodes at the edges (``signoff sim signoff/ardivo.toml boot_switch --corner CORNER`` at commit 9853ac3). The rows stay open.
 
@@ -88,7 +88,7 @@ The quieter OTA broke the integrator's operating point
 The first attempt at the noise budget gave the first-stage loads 600 um2 each, with gm about 0.7 of the input pair's, on a gate line of their own fed from vbp and vcmfb. Open loop it met every OTA budget, with 3.5 to 4.4 uV of input-referred noise in band. In the integrator the gain from vcmfb to the output common mode became very large, the loop bench's walk of vcmfb to its operating point diverged to 23 V, and the transient latched with both outputs at 0 V. The change was taken back, and the integrator's in-band output noise stayed at 20.2, 23.6 and 27.4 uV at ss_cold, tt and ff_hot against 11 uV (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit 9853ac3). The whole-band thermal part sets most of it, from the loads, the input pair and the drivers.
 
 The second noise attempt needed a new operating-point search
--------------------------------------------------------------
+------------------------------------------------------------
 
 The second attempt keeps the drivers mirroring the loads. Each load has a res_high_po source resistor with about 0.18 V across it, which cuts its thermal and 1/f noise, and a small PMOS current (``xshift``) lifts the loads' gate line by the same drop. The input pair grew to 400 um2 each, the Miller capacitors to 48 x 48 um, and a differential MIM capacitor across the outputs holds down the second stage's noise. With 0.25 V across the resistors the output common mode of the frozen benches moved 15 mV at ss_cold, because the shift device and the resistors track differently, so the drop was cut to 0.18 V. A short nulling resistor with the differential capacitor took the OTA's phase margin to 50 to 53 degrees, so a 3-square resistor was kept, and 52 um Miller capacitors cut the slew at ss_cold to 8.8 V/us, so 48 um was kept. A loop that trimmed the shift current from a replica of the drivers latched the integrator at every corner and was dropped. The outputs now move by thousands of times any vcmfb error, so the Newton walk of vcmfb in the loop and noise benches diverged, and both benches now bisect vcmfb instead. The in-band noise is 7.75, 9.39 and 10.91 uV at ss_cold, tt and ff_hot (``signoff sim signoff/ardivo.toml noise --corner CORNER`` at commit b401192). The OTA current rose to 294, 346 and 401 uA, 1 % over the 15 % band at ff_hot, and the loop bench now takes 4 to 7 CPU-minutes for its bisection.
 
@@ -118,7 +118,7 @@ Magic's full rules caught two met1 spacing errors in the first drawn tile
 A source jog began 0.135 um from the opposite source-drain strip, and the via1 pad on each gate pad rose 0.025 um above the generator's pad to the same spacing (met1.2). Each jog now starts at its own strip's edge and each gate via is centred 0.19 um below the pad's top. ``signoff run signoff/dac_array.toml`` then passed Magic's and KLayout's DRC.
 
 The extraction counted each MIM top-plate contact as wiring
-------------------------------------------------------------
+-----------------------------------------------------------
 
 Magic counts met4 over met3 as wiring capacitance even where capm lies between them, so a top-plate contact over the whole plate put 22.5 fF (4.5 % of Cu) from each top plate to its own bottom plate in the extracted netlist, and the gain error at tt moved from -0.03 % to +1.24 %. The contact now covers a tenth of the plate (the generator's ``ccov`` of 10), which leaves 4.2 fF (0.85 %) and a gain error of +0.80 % at tt (``signoff sim signoff/ardivo.toml levels --corner tt`` on the extracted array at commit 761828a). The remainder is left in the netlist as extracted.
 
@@ -288,7 +288,7 @@ Looser current and charge tolerances (``abstol=1e-10 chgtol=1e-13``) on the same
 No edge moved by more than 46 uV and no figure by more than 0.0020 % FS, against a tenth of the row's margin of 83 uV (0.0052 % FS).
 
 The same tolerances on the other whole-circuit benches
------------------------------------------------------
+------------------------------------------------------
 
 At ff_hot, where the function row has the least margin, the stream bench read a residual of 0.042380 % FS with the default tolerances in 452 s and 0.042386 % FS with the looser ones in 285 s (``signoff sim signoff/ardivo.toml stream --corner ff_hot``), against a tenth of the row's margin of 0.0058 % FS. The residual's rms moved from 0.020540 to 0.020539 % FS and the fitted offset from 0.0893 to 0.0885 mV, and the fitted gain stayed at 1.00854. At tt the residual read 0.021570 % FS in 493 s and 0.021485 % FS in 285 s, and at ss_cold the looser tolerances read 0.041613 % FS in 310 s against 0.0416 % FS in the CI run of commit ab932f3. The bench keeps the looser tolerances.
 
