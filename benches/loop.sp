@@ -164,26 +164,94 @@ alter vlevel_xdamping_xcommon_n dc = boot_start
 alter vlevel_xcmfb_xoutp dc = boot_start
 alter vlevel_xcmfb_xoutn dc = boot_start
 
-* find the vcmfb level that puts the outputs at vcm
-* It is bisected, because the outputs clip within millivolts of the level and a Newton step from
-* outside that range can throw vcmfb far off. The bounds are kept as vectors in a plot of their own,
-* because a value copied into a variable keeps only six digits.
-op
+* walk vcmfb and the summing difference until the outputs sit at zero and at vcm
+* Each step is a Newton step on both levels, with the Jacobian from 1 uV nudges. The outputs clip
+* within millivolts of the level, where a Newton step can throw vcmfb far off, so a level whose output
+* is clipped, or whose Newton step would leave its bracket, is bisected instead. The levels are vectors
+* of a plot of their own, because a variable keeps only six digits. tests/model_test.tcl holds this
+* walk equal to decks::walk_steps in scripts/model_decks.tcl.
+setplot new
 set walk_plot = "$curplot"
+let sump_middle = 0.3
+let sump_low = 0.28
+let sump_high = 0.32
+let vcmfb_middle = $vbcm
 let vcmfb_low = $vbcm - 0.3
 let vcmfb_high = $vbcm + 0.3
-let vcmfb_middle = $vbcm
-repeat 24
-  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
+setplot $walk_plot
+let walk_steps = 0
+let walk_done = 0
+let walk_dm = 0
+let walk_cm = 0
+let sump_dm = 0
+let sump_cm = 0
+let vcmfb_dm = 0
+let vcmfb_cm = 0
+repeat 32
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
-  let error_cm = (v(outp) + v(outn))/2 - 0.9
-  if error_cm > 0
-    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  let {$walk_plot}.walk_dm = v(outp) - v(outn) - 0
+  let {$walk_plot}.walk_cm = (v(outp) + v(outn))/2 - 0.9
+  destroy $curplot
+  setplot $walk_plot
+  let walk_steps = walk_steps + 1
+  echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
+  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+    let walk_done = 1
+    break
+  end
+  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
   else
-    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    let vcmfb_high = vcmfb_middle
+  end
+  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = vcmfb_next
+  else
+    if walk_dm > 0
+      let sump_low = sump_middle
+    else
+      let sump_high = sump_middle
+    end
+    if abs(walk_dm + (0)) > 1.2
+      let sump_middle = (sump_low + sump_high)/2
+    else
+      let sump_nudge = sump_middle + 1u
+      let vcmfb_nudge = vcmfb_middle + 1u
+      alter vlevel_sump dc = {$walk_plot}.sump_nudge
+      op
+      let {$walk_plot}.sump_dm = v(outp) - v(outn) - 0
+      let {$walk_plot}.sump_cm = (v(outp) + v(outn))/2 - 0.9
+      destroy $curplot
+      alter vlevel_sump dc = {$walk_plot}.sump_middle
+      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+      op
+      let {$walk_plot}.vcmfb_dm = v(outp) - v(outn) - 0
+      let {$walk_plot}.vcmfb_cm = (v(outp) + v(outn))/2 - 0.9
+      destroy $curplot
+      setplot $walk_plot
+      let slope_dm_sum = (sump_dm - walk_dm) / 1u
+      let slope_cm_sum = (sump_cm - walk_cm) / 1u
+      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
+      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+      let newton_vcmfb = vcmfb_next
+      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+        let vcmfb_next = newton_vcmfb
+      end
+      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      let vcmfb_middle = vcmfb_next
+    end
   end
 end
+if walk_done = 0
+  echo "loop: the start walk left the outputs $&walk_dm V and $&walk_cm V off zero and vcm"
+  set failed = 1
+end
+alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
 
 * clocked transient, code 4
@@ -432,47 +500,99 @@ let target_cm = ($outp_2 + $outn_2)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_2 - $outn_2
 set target_dm = "$&target_dm"
-set level_sump = $sump_2
-op
+* walk as at the start, from the transient's levels, with vcmfb bracketed within 50 mV
+setplot new
 set walk_plot = "$curplot"
+let sump_middle = $sump_2
+let sump_low = sump_middle - 20m
+let sump_high = sump_middle + 20m
 let vcmfb_middle = $vcmfb_2
 let vcmfb_low = vcmfb_middle - 50m
 let vcmfb_high = vcmfb_middle + 50m
-repeat 2
+setplot $walk_plot
+let walk_steps = 0
+let walk_done = 0
+let walk_dm = 0
+let walk_cm = 0
+let sump_dm = 0
+let sump_cm = 0
+let vcmfb_dm = 0
+let vcmfb_cm = 0
+repeat 32
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-  alter vlevel_sump dc = $level_sump
   op
-  let error_dm = v(outp) - v(outn) - $target_dm
-  set error_dm = "$&error_dm"
-  let nudge = $level_sump + 1u
-  alter vlevel_sump dc = nudge
-  op
-  let slope_dm = (v(outp) - v(outn) - $target_dm - $error_dm) / 1u
-  set slope_dm = "$&slope_dm"
-  let level_sump = $level_sump - $error_dm / $slope_dm
-  set level_sump = "$&level_sump"
-  alter vlevel_sump dc = $level_sump
-  let {$walk_plot}.vcmfb_low = $vcmfb_2 - 50m
-  let {$walk_plot}.vcmfb_high = $vcmfb_2 + 50m
-  repeat 30
-    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
-    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-    op
-    let error_cm = (v(outp) + v(outn))/2 - $target_cm
-    if error_cm > 0
-      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  let {$walk_plot}.walk_dm = v(outp) - v(outn) - $target_dm
+  let {$walk_plot}.walk_cm = (v(outp) + v(outn))/2 - $target_cm
+  destroy $curplot
+  setplot $walk_plot
+  let walk_steps = walk_steps + 1
+  echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
+  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+    let walk_done = 1
+    break
+  end
+  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
+  else
+    let vcmfb_high = vcmfb_middle
+  end
+  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = vcmfb_next
+  else
+    if walk_dm > 0
+      let sump_low = sump_middle
     else
-      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+      let sump_high = sump_middle
+    end
+    if abs(walk_dm + ($target_dm)) > 1.2
+      let sump_middle = (sump_low + sump_high)/2
+    else
+      let sump_nudge = sump_middle + 1u
+      let vcmfb_nudge = vcmfb_middle + 1u
+      alter vlevel_sump dc = {$walk_plot}.sump_nudge
+      op
+      let {$walk_plot}.sump_dm = v(outp) - v(outn) - $target_dm
+      let {$walk_plot}.sump_cm = (v(outp) + v(outn))/2 - $target_cm
+      destroy $curplot
+      alter vlevel_sump dc = {$walk_plot}.sump_middle
+      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+      op
+      let {$walk_plot}.vcmfb_dm = v(outp) - v(outn) - $target_dm
+      let {$walk_plot}.vcmfb_cm = (v(outp) + v(outn))/2 - $target_cm
+      destroy $curplot
+      setplot $walk_plot
+      let slope_dm_sum = (sump_dm - walk_dm) / 1u
+      let slope_cm_sum = (sump_cm - walk_cm) / 1u
+      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
+      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+      let newton_vcmfb = vcmfb_next
+      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+        let vcmfb_next = newton_vcmfb
+      end
+      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      let vcmfb_middle = vcmfb_next
     end
   end
 end
+alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-alter vlevel_sump dc = $level_sump
 let vcmfb_shift_2 = ({$walk_plot}.vcmfb_middle - $vcmfb_2) * 1000
 set vcmfb_shift_2 = "$&vcmfb_shift_2"
 op
 
 * operating point checks
+let walk_dm = v(outp) - v(outn) - $target_dm
+set walk_dm = "$&walk_dm"
+let walk_cm = (v(outp) + v(outn))/2 - $target_cm
+set walk_cm = "$&walk_cm"
+if abs($walk_dm) > 1u or abs($walk_cm) > 1u
+  echo "loop: the walk in phi2 left the outputs $walk_dm V and $walk_cm V off the transient"
+  set failed = 1
+end
 let outcm_2 = (v(outp) + v(outn))/2
 set outcm_2 = "$&outcm_2"
 let sumcm_2 = (v(sump) + v(sumn))/2
@@ -727,47 +847,99 @@ let target_cm = ($outp_1 + $outn_1)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_1 - $outn_1
 set target_dm = "$&target_dm"
-set level_sump = $sump_1
-op
+* walk as at the start, from the transient's levels, with vcmfb bracketed within 50 mV
+setplot new
 set walk_plot = "$curplot"
+let sump_middle = $sump_1
+let sump_low = sump_middle - 20m
+let sump_high = sump_middle + 20m
 let vcmfb_middle = $vcmfb_1
 let vcmfb_low = vcmfb_middle - 50m
 let vcmfb_high = vcmfb_middle + 50m
-repeat 2
+setplot $walk_plot
+let walk_steps = 0
+let walk_done = 0
+let walk_dm = 0
+let walk_cm = 0
+let sump_dm = 0
+let sump_cm = 0
+let vcmfb_dm = 0
+let vcmfb_cm = 0
+repeat 32
+  alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-  alter vlevel_sump dc = $level_sump
   op
-  let error_dm = v(outp) - v(outn) - $target_dm
-  set error_dm = "$&error_dm"
-  let nudge = $level_sump + 1u
-  alter vlevel_sump dc = nudge
-  op
-  let slope_dm = (v(outp) - v(outn) - $target_dm - $error_dm) / 1u
-  set slope_dm = "$&slope_dm"
-  let level_sump = $level_sump - $error_dm / $slope_dm
-  set level_sump = "$&level_sump"
-  alter vlevel_sump dc = $level_sump
-  let {$walk_plot}.vcmfb_low = $vcmfb_1 - 50m
-  let {$walk_plot}.vcmfb_high = $vcmfb_1 + 50m
-  repeat 30
-    let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
-    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-    op
-    let error_cm = (v(outp) + v(outn))/2 - $target_cm
-    if error_cm > 0
-      let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  let {$walk_plot}.walk_dm = v(outp) - v(outn) - $target_dm
+  let {$walk_plot}.walk_cm = (v(outp) + v(outn))/2 - $target_cm
+  destroy $curplot
+  setplot $walk_plot
+  let walk_steps = walk_steps + 1
+  echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
+  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+    let walk_done = 1
+    break
+  end
+  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
+  else
+    let vcmfb_high = vcmfb_middle
+  end
+  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = vcmfb_next
+  else
+    if walk_dm > 0
+      let sump_low = sump_middle
     else
-      let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+      let sump_high = sump_middle
+    end
+    if abs(walk_dm + ($target_dm)) > 1.2
+      let sump_middle = (sump_low + sump_high)/2
+    else
+      let sump_nudge = sump_middle + 1u
+      let vcmfb_nudge = vcmfb_middle + 1u
+      alter vlevel_sump dc = {$walk_plot}.sump_nudge
+      op
+      let {$walk_plot}.sump_dm = v(outp) - v(outn) - $target_dm
+      let {$walk_plot}.sump_cm = (v(outp) + v(outn))/2 - $target_cm
+      destroy $curplot
+      alter vlevel_sump dc = {$walk_plot}.sump_middle
+      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+      op
+      let {$walk_plot}.vcmfb_dm = v(outp) - v(outn) - $target_dm
+      let {$walk_plot}.vcmfb_cm = (v(outp) + v(outn))/2 - $target_cm
+      destroy $curplot
+      setplot $walk_plot
+      let slope_dm_sum = (sump_dm - walk_dm) / 1u
+      let slope_cm_sum = (sump_cm - walk_cm) / 1u
+      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
+      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+      let newton_vcmfb = vcmfb_next
+      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+        let vcmfb_next = newton_vcmfb
+      end
+      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      let vcmfb_middle = vcmfb_next
     end
   end
 end
+alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
-alter vlevel_sump dc = $level_sump
 let vcmfb_shift_1 = ({$walk_plot}.vcmfb_middle - $vcmfb_1) * 1000
 set vcmfb_shift_1 = "$&vcmfb_shift_1"
 op
 
 * operating point checks
+let walk_dm = v(outp) - v(outn) - $target_dm
+set walk_dm = "$&walk_dm"
+let walk_cm = (v(outp) + v(outn))/2 - $target_cm
+set walk_cm = "$&walk_cm"
+if abs($walk_dm) > 1u or abs($walk_cm) > 1u
+  echo "loop: the walk in phi1 left the outputs $walk_dm V and $walk_cm V off the transient"
+  set failed = 1
+end
 let outcm_1 = (v(outp) + v(outn))/2
 set outcm_1 = "$&outcm_1"
 let sumcm_1 = (v(sump) + v(sumn))/2

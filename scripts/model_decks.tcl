@@ -407,57 +407,117 @@ proc decks::code4_end {patterns} {
 }
 
 # Walk the summing difference and vcmfb until the outputs start at a
-# differential level and at vcm. A mismatch sample's OTA offset would
-# otherwise start the outputs clipped, far from any code's level. One pass
-# bisects each with its bounds as vectors, as in the noise bench, and Newton
-# steps on both together finish the walk, because near full scale a vcmfb
-# step moves the differential output by a fifth of its own size and
-# alternate bisections then close in too slowly.
+# differential level and at vcm. The noise bench's own start walk has already
+# put the outputs at zero and vcm, so at the first target this only confirms
+# it, and another target walks from there.
 proc decks::walk {{target 0}} {
-    return [string map [list @TARGET@ $target] {
-* start the outputs at the differential level
-setplot $walk_plot
-let sump_low = 0.28
-let sump_high = 0.32
-let sump_middle = 0.3
-alter vlevel_sump dc = {$walk_plot}.sump_low
-op
-let sign_low = v(check_outp) - v(check_outn) - @TARGET@
-set sign_side = "$&sign_low"
-alter vlevel_sump dc = {$walk_plot}.sump_high
-op
-let sign_high = v(check_outp) - v(check_outn) - @TARGET@
-if sign_high * $sign_side > 0
-  echo "walk failed: the summing difference does not bracket the output level"
-end
-repeat 34
-  let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
+    set text "\n* start the outputs at the differential level\nsetplot \$walk_plot\n"
+    append text "let sump_low = sump_middle - 20m\nlet sump_high = sump_middle + 20m\n"
+    append text "let vcmfb_low = vcmfb_middle - 50m\nlet vcmfb_high = vcmfb_middle + 50m\n"
+    append text [walk_steps check_outp check_outn $target 0.9 32]
+    return $text[walk_end $target]
+}
+
+# Safeguarded Newton steps on the summing level and vcmfb
+# The walk plot holds each level (sump_middle, vcmfb_middle) and a bracket
+# around it (_low, _high), and the outputs fall as either level rises. Each
+# step takes the Jacobian from nudges of 1 uV on both. The outputs clip within
+# millivolts of their level and a Newton step from there can throw vcmfb far
+# off, so a clipped output (a common-mode error over 0.5 V or a differential
+# output over 1.2 V), or a Newton step that would leave its bracket, bisects
+# that level instead. The walk stops when
+# the differential error is under 10 nV and the common-mode error under
+# 100 nV, and the caller checks the residual. A vector of the walk plot takes
+# another plot's node voltages at full precision only if it is there
+# already, so the errors are made first.
+proc decks::walk_steps {outp outn dm cm count} {
+    foreach {name value} [list outp $outp outn $outn] {
+        if {![regexp {^[a-z_.]+$} $value]} {
+            error "walk output $name '$value' is not a node name"
+        }
+    }
+    foreach {name value} [list dm $dm cm $cm] {
+        if {![string is double -strict $value] && ![regexp {^\$[a-z_0-9]+$} $value]} {
+            error "walk target $name '$value' is neither a number nor a variable"
+        }
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "walk step count '$count' is not a positive integer"
+    }
+    return [string map [list @OUTP@ $outp @OUTN@ $outn @DM@ $dm @CM@ $cm @COUNT@ $count] {setplot $walk_plot
+let walk_steps = 0
+let walk_done = 0
+let walk_dm = 0
+let walk_cm = 0
+let sump_dm = 0
+let sump_cm = 0
+let vcmfb_dm = 0
+let vcmfb_cm = 0
+repeat @COUNT@
   alter vlevel_sump dc = {$walk_plot}.sump_middle
-  op
-  let error_dm = v(check_outp) - v(check_outn) - @TARGET@
-  if error_dm * $sign_side > 0
-    let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
-  else
-    let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
-  end
-end
-let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle - 0.05
-let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle + 0.05
-repeat 26
-  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
-  let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
-  if error_cm > 0
-    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  let {$walk_plot}.walk_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+  let {$walk_plot}.walk_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+  destroy $curplot
+  setplot $walk_plot
+  let walk_steps = walk_steps + 1
+  echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
+  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+    let walk_done = 1
+    break
+  end
+  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
   else
-    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    let vcmfb_high = vcmfb_middle
+  end
+  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = vcmfb_next
+  else
+    if walk_dm > 0
+      let sump_low = sump_middle
+    else
+      let sump_high = sump_middle
+    end
+    if abs(walk_dm + (@DM@)) > 1.2
+      let sump_middle = (sump_low + sump_high)/2
+    else
+      let sump_nudge = sump_middle + 1u
+      let vcmfb_nudge = vcmfb_middle + 1u
+      alter vlevel_sump dc = {$walk_plot}.sump_nudge
+      op
+      let {$walk_plot}.sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+      let {$walk_plot}.sump_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+      destroy $curplot
+      alter vlevel_sump dc = {$walk_plot}.sump_middle
+      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+      op
+      let {$walk_plot}.vcmfb_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+      let {$walk_plot}.vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+      destroy $curplot
+      setplot $walk_plot
+      let slope_dm_sum = (sump_dm - walk_dm) / 1u
+      let slope_cm_sum = (sump_cm - walk_cm) / 1u
+      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
+      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+      let newton_vcmfb = vcmfb_next
+      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+        let vcmfb_next = newton_vcmfb
+      end
+      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      let vcmfb_middle = vcmfb_next
+    end
   end
 end
-}][newton $target 3][walk_end $target]
+}]
 }
 
 # Operating point at the walked levels, and the start that the bench checks
+# The walk fails if either output is more than 1 uV off its level.
 proc decks::walk_end {target} {
     return [string map [list @TARGET@ $target] {alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
@@ -465,6 +525,9 @@ op
 let start_dm = v(check_outp) - v(check_outn) - @TARGET@
 let start_cm = (v(check_outp) + v(check_outn))/2
 echo "walk start $&start_dm $&start_cm"
+if abs(start_dm) > 1u or abs(start_cm - 0.9) > 1u
+  echo "walk failed: the outputs start $&start_dm V off their level and at $&start_cm V"
+end
 }]
 }
 
@@ -486,12 +549,14 @@ repeat @COUNT@
   let newton_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set newton_dm = "$&newton_dm"
   set newton_cm = "$&newton_cm"
+  destroy $curplot
   alter vlevel_sump dc = {$walk_plot}.sump_nudge
   op
   let sum_dm = v(check_outp) - v(check_outn) - @TARGET@
   let sum_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set sum_dm = "$&sum_dm"
   set sum_cm = "$&sum_cm"
+  destroy $curplot
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
   op
@@ -499,6 +564,7 @@ repeat @COUNT@
   let cm_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set cm_dm = "$&cm_dm"
   set cm_cm = "$&cm_cm"
+  destroy $curplot
   setplot $walk_plot
   let newton_dm = $newton_dm
   let slope_dm_sum = ($sum_dm - $newton_dm) / 1u
@@ -514,18 +580,33 @@ end
 }]
 }
 
+# Step from one differential level to the next on the Jacobian in the walk plot
+# The Newton step for a differential error of the old level less the new one
+# and no common-mode error.
+proc decks::predict {from to} {
+    return [string map [list @FROM@ $from @TO@ $to] {setplot $walk_plot
+let predict_dm = (@FROM@) - (@TO@)
+let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+let sump_middle = sump_middle - slope_cm_cm * predict_dm / determinant
+let vcmfb_middle = vcmfb_middle + slope_cm_sum * predict_dm / determinant
+}]
+}
+
 # OTA gain at each output level, from the OTA of this deck's own integrator
-# The walked start is kept and restored afterwards. Each level after the
-# first takes two Newton steps from the last, because each gain is printed
-# with the level that it was taken at and the fit uses that level. The first
-# may lie 0.8 V from the start and takes three.
-proc decks::gains {levels} {
+# The walked start is kept and restored afterwards. Each gain is printed with
+# the level that it was taken at, and the fit uses that level. Each level
+# starts from a step that the last Jacobian predicts, which costs no
+# operating point, and then takes one Newton step, whose own Jacobian gives
+# the gain. The first may lie 0.8 V from the start level and takes two.
+proc decks::gains {levels {start 0}} {
     set text "\n* OTA gain against output level\nsetplot \$walk_plot\n"
     append text "let keep_sump = sump_middle\nlet keep_vcmfb = vcmfb_middle\n"
-    set steps 3
+    set steps 2
+    set last $start
     foreach level $levels {
-        append text [newton $level $steps]
-        set steps 2
+        append text [predict $last $level] [newton $level $steps]
+        set steps 1
+        set last $level
         append text [string map [list @LEVEL@ $level] {setplot $walk_plot
 let gain_level = newton_dm + @LEVEL@
 let gain_value = -slope_dm_sum
@@ -639,7 +720,7 @@ proc decks::averaged {root directory cycles levels} {
         }
         set target [expr {($code - 4) * 0.2}]
         if {$first} {
-            append tail [walk $target] [gains $levels]
+            append tail [walk $target] [gains $levels $target]
         } else {
             append tail "alter vpath_on dc = 1\n" [newton $target 4] [walk_end $target]
         }

@@ -347,6 +347,73 @@ check "a log without the phase 1 flicker figure gives no noise sources" {[fails 
 check "a missing log fails" {[fails {model::noise_figures averaged {}}]}
 file delete -force $env(SIGNOFF_DIR)
 
+# Operating-point walk on a clipping behavioural stage
+# The stage clips both outputs at the rails as the integrator does, with a
+# common-mode gain of 5000 from vcmfb, a differential gain of 20000 from the
+# summing level and a differential share of the common-mode error, so its
+# only root is at exactly 0.3012 V and 0.651 V.
+puts "model_test: operating-point walk"
+check "a garbled output node fails" {[fails {decks::walk_steps {outp)} outn 0 0.9 16}]}
+check "a garbled target fails" {[fails {decks::walk_steps outp outn 0.9.1 0.9 16}]}
+check "a missing target fails" {[fails {decks::walk_steps outp outn {} 0.9 16}]}
+check "no steps fail" {[fails {decks::walk_steps outp outn 0 0.9 0}]}
+foreach {bench outp outn} {noise check_outp check_outn loop outp outn} {
+    set channel [open [file join $root benches $bench.sp]]
+    set text [read $channel]
+    close $channel
+    set start [decks::walk_steps $outp $outn 0 0.9 32]
+    set frozen [decks::walk_steps $outp $outn {$target_dm} {$target_cm} 32]
+    check "the $bench bench walks its start as the model decks do" {[string first $start $text] >= 0}
+    set copies 0
+    for {set at [string first $frozen $text]} {$at >= 0} {set at [string first $frozen $text [expr {$at + 1}]]} {
+        incr copies
+    }
+    check "the $bench bench walks both frozen phases as the model decks do" {$copies == 2}
+}
+proc walk_result {target} {
+    global root
+    set directory [file join $root build model test_walk]
+    file mkdir $directory
+    set deck [file join $directory walk.sp]
+    set channel [open $deck w]
+    puts $channel "* Walk on a clipping stage
+vlevel_sump level_sump 0 0.3
+vlevel_vcmfb level_vcmfb 0 0.6
+bcommon common 0 v=0.9 - 0.85 * tanh(5000 * (v(level_vcmfb) - 0.651) / 0.85)
+bdifference difference 0 v=-1.7 * tanh(20000 * (v(level_sump) - 0.3012) / 1.7) + 0.2 * (v(common) - 0.9)
+boutp outp 0 v=v(common) + v(difference) / 2
+boutn outn 0 v=v(common) - v(difference) / 2
+.control
+setplot new
+set walk_plot = \"\$curplot\"
+let sump_middle = 0.3
+let sump_low = 0.28
+let sump_high = 0.32
+let vcmfb_middle = 0.6
+let vcmfb_low = 0.3
+let vcmfb_high = 0.9
+[decks::walk_steps outp outn 0 $target 32]
+let sump_error = sump_middle - 0.3012
+let vcmfb_error = vcmfb_middle - 0.651
+echo \"walk result \$&walk_done \$&walk_steps \$&sump_error \$&vcmfb_error\"
+.endc
+.end"
+    close $channel
+    set log [exec ngspice -b $deck 2>@1]
+    file delete -force $directory
+    if {![regexp {walk result (\S+) (\S+) (\S+) (\S+)} $log -> done steps sump vcmfb]} {
+        error "the walk printed no result"
+    }
+    return [list $done $steps $sump $vcmfb]
+}
+lassign [walk_result 0.9] done steps sump vcmfb
+puts "model_test: walk from both outputs clipped took $steps steps, left $sump V and $vcmfb V"
+check "the walk from both outputs clipped converges" {$done == 1 && $steps < 32}
+check "the walk finds the summing level" {abs($sump) < 1e-10}
+check "the walk finds vcmfb" {abs($vcmfb) < 1e-10}
+lassign [walk_result 1.9] done steps sump vcmfb
+check "a common mode out of reach leaves the walk unconverged" {$done == 0 && $steps == 32}
+
 # Static levels from the model's equation
 puts "model_test: static levels"
 set charges [model::code_charges [dict create cu_p [lrepeat 8 0.5e-12] cu_n [lrepeat 8 0.5e-12]]]
