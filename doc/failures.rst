@@ -310,3 +310,10 @@ The model bench ran the noise bench's deck and its own step deck on the same fix
 The averaged deck also walked every code from nothing. Each code after the first now starts from the last code's levels with four Newton steps, which leave it within 16 nV of its level. The settled held levels then moved by up to 2.5 uV at tt (level_error_uv 6.91 against 8.74 uV), which is the scatter of the transient at the bench's reltol of 1e-4, not a change in the start.
 
 The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU with an error, and ``option sparse`` before each ``.noise`` brings the right figures back, but KLU made the deck no faster. In hand runs of the step deck at tt (wall time, with other runs on the machine) the walk took 16.4 s with KLU against 16.1 s without, the OTA gain steps 24 s against 19 s, and the 13-cycle transient 28.8 s with KLU, about what the sparse solver takes for it (2 s a cycle).
+
+The Newton walks moved the averaged figures by the transient's scatter
+----------------------------------------------------------------------
+
+The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. They now take safeguarded Newton steps on both levels together (``decks::walk_steps`` in ``scripts/model_decks.tcl``, pasted into ``benches/noise.sp`` and ``benches/loop.sp``), with the Jacobian from 1 uV nudges. A level is bisected in its bracket while its output is clipped, or when its Newton step would leave the bracket, and each walk takes 5 to 9 steps. The OTA gains start each level from a step on the last Jacobian. Every figure of the noise, loop and model benches stayed within a tenth of its row's margin at tt, ss_cold and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` on the change of commit 204a99e), and the integrator deck fell from 92 to 38 s of CPU at tt.
+
+The model_averaged bench moved by more. At tt it read level_error_uv 6.48 against 8.73 uV and averaged_sndr_db 86.150 against 86.292 dB, and at ff_hot averaged_sndr_db 85.312 against 85.251 dB, each just over a tenth of its row's margin (2.13 uV, 0.129 dB and 0.025 dB). The new walk leaves the first code's start within 10 nV of its level, as the old one did, but not at the same nanovolts, and every later code starts from it. The old walk was run again with the first code's summing level moved by 1 pV, about 20 nV at the output, and read 6.64 uV and 86.112 dB at tt (``signoff sim signoff/ardivo.toml model_averaged --corner tt --samples 0`` on commit 548403d with that change). Both figures rest on held levels that scatter by a few microvolts with the transient's time steps at the bench's reltol of 1e-4, whatever sets the start, so the new walk was kept. A tighter transient would steady them, but its lines belong to another change.
