@@ -164,20 +164,16 @@ alter vlevel_xdamping_xcommon_n dc = boot_start
 alter vlevel_xcmfb_xoutp dc = boot_start
 alter vlevel_xcmfb_xoutn dc = boot_start
 
-* walk vcmfb and the summing difference until the outputs sit at zero and at vcm
-* Each step is a Newton step on both levels, with the Jacobian from 1 uV nudges. The outputs clip
-* within millivolts of the level, where a Newton step can throw vcmfb far off, so a level whose output
-* is clipped, or whose Newton step would leave its bracket, is bisected instead. The levels are vectors
-* of a plot of their own, because a variable keeps only six digits. tests/model_test.tcl holds this
-* walk equal to decks::walk_steps in scripts/model_decks.tcl.
+* walk vcmfb until the outputs sit at vcm
+* Each step is a Newton step, with the slope from a 1 uV nudge. The outputs clip within millivolts of
+* the level, where a Newton step can throw vcmfb far off, so vcmfb is bisected in its bracket while the
+* common mode is clipped or when the step would leave the bracket. The levels are vectors of a plot of
+* their own, because a variable keeps only six digits. tests/model_test.tcl holds this walk and the
+* frozen phases' equal to decks::walk_steps in scripts/model_decks.tcl.
 setplot new
 set walk_plot = "$curplot"
 let sump_middle = 0.3
-let sump_low = 0.28
-let sump_high = 0.32
 let vcmfb_middle = $vbcm
-let vcmfb_low = $vbcm - 0.3
-let vcmfb_high = $vbcm + 0.3
 setplot $walk_plot
 let walk_steps = 0
 let walk_done = 0
@@ -187,7 +183,11 @@ let sump_dm = 0
 let sump_cm = 0
 let vcmfb_dm = 0
 let vcmfb_cm = 0
-repeat 32
+let sump_low = sump_middle - 0.02
+let sump_high = sump_middle + 0.02
+let vcmfb_low = vcmfb_middle - 0.3
+let vcmfb_high = vcmfb_middle + 0.3
+repeat 48
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
@@ -197,7 +197,7 @@ repeat 32
   setplot $walk_plot
   let walk_steps = walk_steps + 1
   echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
-  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+  if abs(walk_cm) < 100n
     let walk_done = 1
     break
   end
@@ -206,49 +206,28 @@ repeat 32
   else
     let vcmfb_high = vcmfb_middle
   end
-  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
   if abs(walk_cm) > 0.5
-    let vcmfb_middle = vcmfb_next
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
   else
-    if walk_dm > 0
-      let sump_low = sump_middle
-    else
-      let sump_high = sump_middle
+    let vcmfb_nudge = vcmfb_middle + 1u
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+    op
+    let {$walk_plot}.vcmfb_cm = (v(outp) + v(outn))/2 - 0.9
+    destroy $curplot
+    setplot $walk_plot
+    let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+    let newton_vcmfb = vcmfb_middle
+    if abs(slope_cm_cm) > 0
+      let newton_vcmfb = vcmfb_middle - walk_cm / slope_cm_cm
     end
-    if abs(walk_dm + (0)) > 1.2
-      let sump_middle = (sump_low + sump_high)/2
-    else
-      let sump_nudge = sump_middle + 1u
-      let vcmfb_nudge = vcmfb_middle + 1u
-      alter vlevel_sump dc = {$walk_plot}.sump_nudge
-      op
-      let {$walk_plot}.sump_dm = v(outp) - v(outn) - 0
-      let {$walk_plot}.sump_cm = (v(outp) + v(outn))/2 - 0.9
-      destroy $curplot
-      alter vlevel_sump dc = {$walk_plot}.sump_middle
-      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
-      op
-      let {$walk_plot}.vcmfb_dm = v(outp) - v(outn) - 0
-      let {$walk_plot}.vcmfb_cm = (v(outp) + v(outn))/2 - 0.9
-      destroy $curplot
-      setplot $walk_plot
-      let slope_dm_sum = (sump_dm - walk_dm) / 1u
-      let slope_cm_sum = (sump_cm - walk_cm) / 1u
-      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
-      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
-      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
-      let newton_vcmfb = vcmfb_next
-      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
-      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
-        let vcmfb_next = newton_vcmfb
-      end
-      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
-      let vcmfb_middle = vcmfb_next
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+    if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+      let vcmfb_middle = newton_vcmfb
     end
   end
 end
 if walk_done = 0
-  echo "loop: the start walk left the outputs $&walk_dm V and $&walk_cm V off zero and vcm"
+  echo "loop: the start walk left the output common mode $&walk_cm V off vcm"
   set failed = 1
 end
 alter vlevel_sump dc = {$walk_plot}.sump_middle
@@ -500,15 +479,11 @@ let target_cm = ($outp_2 + $outn_2)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_2 - $outn_2
 set target_dm = "$&target_dm"
-* walk as at the start, from the transient's levels, with vcmfb bracketed within 50 mV
+* walk vcmfb and the summing level together from the transient's levels, vcmfb within 50 mV
 setplot new
 set walk_plot = "$curplot"
 let sump_middle = $sump_2
-let sump_low = sump_middle - 20m
-let sump_high = sump_middle + 20m
 let vcmfb_middle = $vcmfb_2
-let vcmfb_low = vcmfb_middle - 50m
-let vcmfb_high = vcmfb_middle + 50m
 setplot $walk_plot
 let walk_steps = 0
 let walk_done = 0
@@ -518,7 +493,11 @@ let sump_dm = 0
 let sump_cm = 0
 let vcmfb_dm = 0
 let vcmfb_cm = 0
-repeat 32
+let sump_low = sump_middle - 0.02
+let sump_high = sump_middle + 0.02
+let vcmfb_low = vcmfb_middle - 0.05
+let vcmfb_high = vcmfb_middle + 0.05
+repeat 48
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
@@ -537,9 +516,8 @@ repeat 32
   else
     let vcmfb_high = vcmfb_middle
   end
-  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
   if abs(walk_cm) > 0.5
-    let vcmfb_middle = vcmfb_next
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
   else
     if walk_dm > 0
       let sump_low = sump_middle
@@ -568,12 +546,23 @@ repeat 32
       let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
       let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
       let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
-      let newton_vcmfb = vcmfb_next
-      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      let newton_vcmfb = vcmfb_middle
+      if abs(determinant) > 0
+        let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      end
+      if newton_vcmfb > vcmfb_high
+        let vcmfb_high = vcmfb_middle + 0.05
+      end
+      if newton_vcmfb < vcmfb_low
+        let vcmfb_low = vcmfb_middle - 0.05
+      end
+      let vcmfb_next = (vcmfb_low + vcmfb_high)/2
       if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
         let vcmfb_next = newton_vcmfb
       end
-      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      if abs(slope_dm_sum) > 0
+        let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      end
       let vcmfb_middle = vcmfb_next
     end
   end
@@ -847,15 +836,11 @@ let target_cm = ($outp_1 + $outn_1)/2
 set target_cm = "$&target_cm"
 let target_dm = $outp_1 - $outn_1
 set target_dm = "$&target_dm"
-* walk as at the start, from the transient's levels, with vcmfb bracketed within 50 mV
+* walk vcmfb and the summing level together from the transient's levels, vcmfb within 50 mV
 setplot new
 set walk_plot = "$curplot"
 let sump_middle = $sump_1
-let sump_low = sump_middle - 20m
-let sump_high = sump_middle + 20m
 let vcmfb_middle = $vcmfb_1
-let vcmfb_low = vcmfb_middle - 50m
-let vcmfb_high = vcmfb_middle + 50m
 setplot $walk_plot
 let walk_steps = 0
 let walk_done = 0
@@ -865,7 +850,11 @@ let sump_dm = 0
 let sump_cm = 0
 let vcmfb_dm = 0
 let vcmfb_cm = 0
-repeat 32
+let sump_low = sump_middle - 0.02
+let sump_high = sump_middle + 0.02
+let vcmfb_low = vcmfb_middle - 0.05
+let vcmfb_high = vcmfb_middle + 0.05
+repeat 48
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
@@ -884,9 +873,8 @@ repeat 32
   else
     let vcmfb_high = vcmfb_middle
   end
-  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
   if abs(walk_cm) > 0.5
-    let vcmfb_middle = vcmfb_next
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
   else
     if walk_dm > 0
       let sump_low = sump_middle
@@ -915,12 +903,23 @@ repeat 32
       let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
       let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
       let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
-      let newton_vcmfb = vcmfb_next
-      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      let newton_vcmfb = vcmfb_middle
+      if abs(determinant) > 0
+        let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      end
+      if newton_vcmfb > vcmfb_high
+        let vcmfb_high = vcmfb_middle + 0.05
+      end
+      if newton_vcmfb < vcmfb_low
+        let vcmfb_low = vcmfb_middle - 0.05
+      end
+      let vcmfb_next = (vcmfb_low + vcmfb_high)/2
       if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
         let vcmfb_next = newton_vcmfb
       end
-      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      if abs(slope_dm_sum) > 0
+        let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      end
       let vcmfb_middle = vcmfb_next
     end
   end

@@ -407,30 +407,43 @@ proc decks::code4_end {patterns} {
 }
 
 # Walk the summing difference and vcmfb until the outputs start at a
-# differential level and at vcm. The noise bench's own start walk has already
-# put the outputs at zero and vcm, so at the first target this only confirms
-# it, and another target walks from there.
+# differential level and at vcm. The noise bench's own start walk has put the
+# common mode at vcm with the summing nodes at 0.3 V, and a mismatch sample's
+# OTA offset can leave the outputs clipped there, so the summing level is
+# walked first, then vcmfb, and both together finish the walk, because near
+# full scale a vcmfb step moves the differential output by a fifth of its
+# own size.
 proc decks::walk {{target 0}} {
-    set text "\n* start the outputs at the differential level\nsetplot \$walk_plot\n"
-    append text "let sump_low = sump_middle - 20m\nlet sump_high = sump_middle + 20m\n"
-    append text "let vcmfb_low = vcmfb_middle - 50m\nlet vcmfb_high = vcmfb_middle + 50m\n"
-    append text [walk_steps check_outp check_outn $target 0.9 32]
+    set text "\n* start the outputs at the differential level\n"
+    append text [walk_steps sump check_outp check_outn $target 0.9 0.02 0.05 48]
+    append text [walk_steps vcmfb check_outp check_outn $target 0.9 0.02 0.05 48]
+    append text [walk_steps both check_outp check_outn $target 0.9 0.02 0.05 48]
     return $text[walk_end $target]
 }
 
-# Safeguarded Newton steps on the summing level and vcmfb
-# The walk plot holds each level (sump_middle, vcmfb_middle) and a bracket
-# around it (_low, _high), and the outputs fall as either level rises. Each
-# step takes the Jacobian from nudges of 1 uV on both. The outputs clip within
-# millivolts of their level and a Newton step from there can throw vcmfb far
-# off, so a clipped output (a common-mode error over 0.5 V or a differential
-# output over 1.2 V), or a Newton step that would leave its bracket, bisects
-# that level instead. The walk stops when
-# the differential error is under 10 nV and the common-mode error under
-# 100 nV, and the caller checks the residual. A vector of the walk plot takes
-# another plot's node voltages at full precision only if it is there
-# already, so the errors are made first.
-proc decks::walk_steps {outp outn dm cm count} {
+# Safeguarded Newton steps on the summing level, on vcmfb, or on both
+# The walk plot holds each level (sump_middle, vcmfb_middle), and the outputs
+# fall as either level rises. Each step takes the Jacobian from nudges of
+# 1 uV. The outputs clip within millivolts of their level and a Newton step
+# from there can throw vcmfb far off, so a clipped output (a common-mode
+# error over 0.5 V or a differential output over 1.2 V) bisects its level in
+# a bracket instead, and so does a Newton step that would leave the bracket.
+# A bracket holds only while the other level stays put, and with a mismatch
+# sample's offset the vcmfb that centres a clipped output lies tens of
+# millivolts from the one that centres a linear one. A walk from far off
+# therefore moves one level at a time, and only a walk of both from near
+# their levels (the frozen phases, and the last steps of a start) moves both.
+# There the summing level still moves the root of vcmfb a little, so a
+# Newton step that points past an end of the vcmfb bracket opens that end to
+# its full width again.
+# The walk stops when the differential error is under 10 nV and the
+# common-mode error under 100 nV, and the caller checks the residual. A
+# vector of the walk plot takes another plot's node voltages at full
+# precision only if it is there already, so the errors are made first.
+proc decks::walk_steps {levels outp outn dm cm sump_width vcmfb_width count} {
+    if {$levels ni {both sump vcmfb}} {
+        error "walk levels '$levels' are not both, sump or vcmfb"
+    }
     foreach {name value} [list outp $outp outn $outn] {
         if {![regexp {^[a-z_.]+$} $value]} {
             error "walk output $name '$value' is not a node name"
@@ -441,10 +454,17 @@ proc decks::walk_steps {outp outn dm cm count} {
             error "walk target $name '$value' is neither a number nor a variable"
         }
     }
+    foreach {name value} [list summing $sump_width vcmfb $vcmfb_width] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "walk bracket of $name '$value' is not a positive width"
+        }
+    }
     if {![string is integer -strict $count] || $count < 1} {
         error "walk step count '$count' is not a positive integer"
     }
-    return [string map [list @OUTP@ $outp @OUTN@ $outn @DM@ $dm @CM@ $cm @COUNT@ $count] {setplot $walk_plot
+    set done [dict get {both {abs(walk_dm) < 10n and abs(walk_cm) < 100n} sump {abs(walk_dm) < 10n}
+        vcmfb {abs(walk_cm) < 100n}} $levels]
+    set text {setplot $walk_plot
 let walk_steps = 0
 let walk_done = 0
 let walk_dm = 0
@@ -453,6 +473,10 @@ let sump_dm = 0
 let sump_cm = 0
 let vcmfb_dm = 0
 let vcmfb_cm = 0
+let sump_low = sump_middle - @SUMP_WIDTH@
+let sump_high = sump_middle + @SUMP_WIDTH@
+let vcmfb_low = vcmfb_middle - @VCMFB_WIDTH@
+let vcmfb_high = vcmfb_middle + @VCMFB_WIDTH@
 repeat @COUNT@
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
@@ -463,18 +487,73 @@ repeat @COUNT@
   setplot $walk_plot
   let walk_steps = walk_steps + 1
   echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
-  if abs(walk_dm) < 10n and abs(walk_cm) < 100n
+  if @DONE@
     let walk_done = 1
     break
   end
-  if walk_cm > 0
+}
+    if {$levels eq "sump"} {
+        append text {  if walk_dm > 0
+    let sump_low = sump_middle
+  else
+    let sump_high = sump_middle
+  end
+  if abs(walk_dm + (@DM@)) > 1.2
+    let sump_middle = (sump_low + sump_high)/2
+  else
+    let sump_nudge = sump_middle + 1u
+    alter vlevel_sump dc = {$walk_plot}.sump_nudge
+    op
+    let {$walk_plot}.sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+    destroy $curplot
+    setplot $walk_plot
+    let slope_dm_sum = (sump_dm - walk_dm) / 1u
+    let newton_sump = sump_middle
+    if abs(slope_dm_sum) > 0
+      let newton_sump = sump_middle - walk_dm / slope_dm_sum
+    end
+    let sump_middle = (sump_low + sump_high)/2
+    if newton_sump > sump_low and newton_sump < sump_high
+      let sump_middle = newton_sump
+    end
+  end
+end
+}
+    } elseif {$levels eq "vcmfb"} {
+        append text {  if walk_cm > 0
     let vcmfb_low = vcmfb_middle
   else
     let vcmfb_high = vcmfb_middle
   end
-  let vcmfb_next = (vcmfb_low + vcmfb_high)/2
   if abs(walk_cm) > 0.5
-    let vcmfb_middle = vcmfb_next
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+  else
+    let vcmfb_nudge = vcmfb_middle + 1u
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+    op
+    let {$walk_plot}.vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+    destroy $curplot
+    setplot $walk_plot
+    let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+    let newton_vcmfb = vcmfb_middle
+    if abs(slope_cm_cm) > 0
+      let newton_vcmfb = vcmfb_middle - walk_cm / slope_cm_cm
+    end
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+    if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+      let vcmfb_middle = newton_vcmfb
+    end
+  end
+end
+}
+    } else {
+        append text {  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
+  else
+    let vcmfb_high = vcmfb_middle
+  end
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
   else
     if walk_dm > 0
       let sump_low = sump_middle
@@ -503,17 +582,31 @@ repeat @COUNT@
       let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
       let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
       let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
-      let newton_vcmfb = vcmfb_next
-      let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      let newton_vcmfb = vcmfb_middle
+      if abs(determinant) > 0
+        let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      end
+      if newton_vcmfb > vcmfb_high
+        let vcmfb_high = vcmfb_middle + @VCMFB_WIDTH@
+      end
+      if newton_vcmfb < vcmfb_low
+        let vcmfb_low = vcmfb_middle - @VCMFB_WIDTH@
+      end
+      let vcmfb_next = (vcmfb_low + vcmfb_high)/2
       if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
         let vcmfb_next = newton_vcmfb
       end
-      let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      if abs(slope_dm_sum) > 0
+        let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      end
       let vcmfb_middle = vcmfb_next
     end
   end
 end
-}]
+}
+    }
+    return [string map [list @DONE@ $done @OUTP@ $outp @OUTN@ $outn @DM@ $dm @CM@ $cm @SUMP_WIDTH@ $sump_width \
+        @VCMFB_WIDTH@ $vcmfb_width @COUNT@ $count] $text]
 }
 
 # Operating point at the walked levels, and the start that the bench checks
@@ -594,18 +687,21 @@ let vcmfb_middle = vcmfb_middle + slope_cm_sum * predict_dm / determinant
 
 # OTA gain at each output level, from the OTA of this deck's own integrator
 # The walked start is kept and restored afterwards. Each gain is printed with
-# the level that it was taken at, and the fit uses that level. Each level
+# the level that it was taken at, and the fit uses that level. The first may
+# lie 0.8 V from the start and takes three Newton steps. Each level after it
 # starts from a step that the last Jacobian predicts, which costs no
 # operating point, and then takes one Newton step, whose own Jacobian gives
-# the gain. The first may lie 0.8 V from the start level and takes two.
-proc decks::gains {levels {start 0}} {
+# the gain.
+proc decks::gains {levels} {
     set text "\n* OTA gain against output level\nsetplot \$walk_plot\n"
     append text "let keep_sump = sump_middle\nlet keep_vcmfb = vcmfb_middle\n"
-    set steps 2
-    set last $start
+    set last {}
     foreach level $levels {
-        append text [predict $last $level] [newton $level $steps]
-        set steps 1
+        if {$last eq {}} {
+            append text [newton $level 3]
+        } else {
+            append text [predict $last $level] [newton $level 1]
+        }
         set last $level
         append text [string map [list @LEVEL@ $level] {setplot $walk_plot
 let gain_level = newton_dm + @LEVEL@
@@ -720,7 +816,7 @@ proc decks::averaged {root directory cycles levels} {
         }
         set target [expr {($code - 4) * 0.2}]
         if {$first} {
-            append tail [walk $target] [gains $levels $target]
+            append tail [walk $target] [gains $levels]
         } else {
             append tail "alter vpath_on dc = 1\n" [newton $target 4] [walk_end $target]
         }

@@ -350,19 +350,25 @@ file delete -force $env(SIGNOFF_DIR)
 # Operating-point walk on a clipping behavioural stage
 # The stage clips both outputs at the rails as the integrator does, with a
 # common-mode gain of 5000 from vcmfb, a differential gain of 20000 from the
-# summing level and a differential share of the common-mode error, so its
-# only root is at exactly 0.3012 V and 0.651 V.
+# summing level and a differential share of the common-mode error. A clipped
+# differential output moves the common-mode root by 10 mV, as a mismatch
+# sample's offset does, and the only root is at exactly 0.3012 V and 0.651 V.
+# The walks are those of a model deck's start, vcmfb alone at the start's
+# summing level and then the model's own.
 puts "model_test: operating-point walk"
-check "a garbled output node fails" {[fails {decks::walk_steps {outp)} outn 0 0.9 16}]}
-check "a garbled target fails" {[fails {decks::walk_steps outp outn 0.9.1 0.9 16}]}
-check "a missing target fails" {[fails {decks::walk_steps outp outn {} 0.9 16}]}
-check "no steps fail" {[fails {decks::walk_steps outp outn 0 0.9 0}]}
+check "a garbled output node fails" {[fails {decks::walk_steps both {outp)} outn 0 0.9 0.02 0.05 48}]}
+check "a garbled target fails" {[fails {decks::walk_steps both outp outn 0.9.1 0.9 0.02 0.05 48}]}
+check "a missing target fails" {[fails {decks::walk_steps both outp outn {} 0.9 0.02 0.05 48}]}
+check "a bracket of no width fails" {[fails {decks::walk_steps both outp outn 0 0.9 0 0.05 48}]}
+check "a garbled bracket fails" {[fails {decks::walk_steps both outp outn 0 0.9 0.02 5x 48}]}
+check "a walk of no level fails" {[fails {decks::walk_steps none outp outn 0 0.9 0.02 0.05 48}]}
+check "no steps fail" {[fails {decks::walk_steps both outp outn 0 0.9 0.02 0.05 0}]}
 foreach {bench outp outn} {noise check_outp check_outn loop outp outn} {
     set channel [open [file join $root benches $bench.sp]]
     set text [read $channel]
     close $channel
-    set start [decks::walk_steps $outp $outn 0 0.9 32]
-    set frozen [decks::walk_steps $outp $outn {$target_dm} {$target_cm} 32]
+    set start [decks::walk_steps vcmfb $outp $outn 0 0.9 0.02 0.3 48]
+    set frozen [decks::walk_steps both $outp $outn {$target_dm} {$target_cm} 0.02 0.05 48]
     check "the $bench bench walks its start as the model decks do" {[string first $start $text] >= 0}
     set copies 0
     for {set at [string first $frozen $text]} {$at >= 0} {set at [string first $frozen $text [expr {$at + 1}]]} {
@@ -379,7 +385,7 @@ proc walk_result {target} {
     puts $channel "* Walk on a clipping stage
 vlevel_sump level_sump 0 0.3
 vlevel_vcmfb level_vcmfb 0 0.6
-bcommon common 0 v=0.9 - 0.85 * tanh(5000 * (v(level_vcmfb) - 0.651) / 0.85)
+bcommon common 0 v=0.9 - 0.85 * tanh((5000 * (v(level_vcmfb) - 0.651) + 50 * tanh(20000 * (v(level_sump) - 0.3012) / 1.7)) / 0.85)
 bdifference difference 0 v=-1.7 * tanh(20000 * (v(level_sump) - 0.3012) / 1.7) + 0.2 * (v(common) - 0.9)
 boutp outp 0 v=v(common) + v(difference) / 2
 boutn outn 0 v=v(common) - v(difference) / 2
@@ -387,12 +393,12 @@ boutn outn 0 v=v(common) - v(difference) / 2
 setplot new
 set walk_plot = \"\$curplot\"
 let sump_middle = 0.3
-let sump_low = 0.28
-let sump_high = 0.32
 let vcmfb_middle = 0.6
-let vcmfb_low = 0.3
-let vcmfb_high = 0.9
-[decks::walk_steps outp outn 0 $target 32]
+[decks::walk_steps vcmfb outp outn 0 $target 0.02 0.3 48]
+echo \"walk first \$&walk_steps\"
+[decks::walk_steps sump outp outn 0 $target 0.02 0.05 48]
+[decks::walk_steps vcmfb outp outn 0 $target 0.02 0.05 48]
+[decks::walk_steps both outp outn 0 $target 0.02 0.05 48]
 let sump_error = sump_middle - 0.3012
 let vcmfb_error = vcmfb_middle - 0.651
 echo \"walk result \$&walk_done \$&walk_steps \$&sump_error \$&vcmfb_error\"
@@ -400,6 +406,9 @@ echo \"walk result \$&walk_done \$&walk_steps \$&sump_error \$&vcmfb_error\"
 .end"
     close $channel
     set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {walk first (\S+)} $log -> first] || $first >= 48} {
+        return [list 0 48 1 1]
+    }
     file delete -force $directory
     if {![regexp {walk result (\S+) (\S+) (\S+) (\S+)} $log -> done steps sump vcmfb]} {
         error "the walk printed no result"
@@ -408,11 +417,11 @@ echo \"walk result \$&walk_done \$&walk_steps \$&sump_error \$&vcmfb_error\"
 }
 lassign [walk_result 0.9] done steps sump vcmfb
 puts "model_test: walk from both outputs clipped took $steps steps, left $sump V and $vcmfb V"
-check "the walk from both outputs clipped converges" {$done == 1 && $steps < 32}
+check "the walk from both outputs clipped converges" {$done == 1 && $steps < 48}
 check "the walk finds the summing level" {abs($sump) < 1e-10}
 check "the walk finds vcmfb" {abs($vcmfb) < 1e-10}
 lassign [walk_result 1.9] done steps sump vcmfb
-check "a common mode out of reach leaves the walk unconverged" {$done == 0 && $steps == 32}
+check "a common mode out of reach leaves the walk unconverged" {$done == 0 && $steps == 48}
 
 # Static levels from the model's equation
 puts "model_test: static levels"
