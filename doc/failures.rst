@@ -311,9 +311,16 @@ The averaged deck also walked every code from nothing. Each code after the first
 
 The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU with an error, and ``option sparse`` before each ``.noise`` brings the right figures back, but KLU made the deck no faster. In hand runs of the step deck at tt (wall time, with other runs on the machine) the walk took 16.4 s with KLU against 16.1 s without, the OTA gain steps 24 s against 19 s, and the 13-cycle transient 28.8 s with KLU, about what the sparse solver takes for it (2 s a cycle).
 
-The Newton walks moved the averaged figures by the transient's scatter
-----------------------------------------------------------------------
+The first Newton walk stalled on a mismatch sample
+--------------------------------------------------
 
-The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. They now take safeguarded Newton steps on both levels together (``decks::walk_steps`` in ``scripts/model_decks.tcl``, pasted into ``benches/noise.sp`` and ``benches/loop.sp``), with the Jacobian from 1 uV nudges. A level is bisected in its bracket while its output is clipped, or when its Newton step would leave the bracket, and each walk takes 5 to 9 steps. The OTA gains start each level from a step on the last Jacobian. Every figure of the noise, loop and model benches stayed within a tenth of its row's margin at tt, ss_cold and ff_hot (``signoff sim signoff/ardivo.toml BENCH --corner CORNER`` on the change of commit 204a99e), and the integrator deck fell from 92 to 38 s of CPU at tt.
+The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. The first change took safeguarded Newton steps on both levels together from the start, each level bisected in its bracket while its output was clipped or when its Newton step would leave the bracket. It met every nominal figure, but on ss_cold mismatch sample 1 the walk stalled with the common mode 0.5 V off (``signoff sim signoff/ardivo.toml model --corner ss_cold --samples 2`` at commit 204a99e). The vcmfb bracket had been narrowed while the OTA offset held the differential output clipped, and once the summing level unclipped it, the root of vcmfb lay tens of millivolts away, outside the bracket. Opening both brackets again after every bisection made the two levels chase each other on a behavioural stage built like that sample. A Newton step on a singular Jacobian also printed a divide error, which fails the model bench.
 
-The model_averaged bench moved by more. At tt it read level_error_uv 6.48 against 8.73 uV and averaged_sndr_db 86.150 against 86.292 dB, and at ff_hot averaged_sndr_db 85.312 against 85.251 dB, each just over a tenth of its row's margin (2.13 uV, 0.129 dB and 0.025 dB). The new walk leaves the first code's start within 10 nV of its level, as the old one did, but not at the same nanovolts, and every later code starts from it. The old walk was run again with the first code's summing level moved by 1 pV, about 20 nV at the output, and read 6.64 uV and 86.112 dB at tt (``signoff sim signoff/ardivo.toml model_averaged --corner tt --samples 0`` on commit 548403d with that change). Both figures rest on held levels that scatter by a few microvolts with the transient's time steps at the bench's reltol of 1e-4, whatever sets the start, so the new walk was kept. A tighter transient would steady them, but its lines belong to another change.
+A walk from far off now moves one level at a time, with the other held, so that its bracket holds (``decks::walk_steps`` in ``scripts/model_decks.tcl``, pasted into ``benches/noise.sp`` and ``benches/loop.sp``). The benches' start walks move vcmfb alone, as the bisection did, and the model's start then walks the summing level, vcmfb and both together. Only the walks that start near their levels move both, and there a Newton step that points past an end of the vcmfb bracket opens that end again. Every division is guarded. Both samples then walked in 3 to 11 steps a stage and gave the sndr of the CI run of commit 02b7cf7 (89.011 and 89.002 dB). ``tests/model_test.tcl`` walks a clipping stage whose vcmfb root moves 10 mV with the differential output's clipping.
+
+The averaged figures scatter with the walk's last nanovolts
+-----------------------------------------------------------
+
+With the walks of commit 204a99e the model_averaged bench read level_error_uv 6.48 against 8.73 uV and averaged_sndr_db 86.150 against 86.292 dB at tt, and averaged_sndr_db 85.312 against 85.251 dB at ff_hot, each just over a tenth of its row's margin (2.13 uV, 0.129 dB and 0.025 dB). Every other figure of the noise, loop and model benches stayed within a tenth of its margin. The new walk leaves the first code's start within 10 nV of its level, as the old one did, but not at the same nanovolts, and every later code starts from it. The old walk was run again with the first code's summing level moved by 1 pV, about 20 nV at the output, and read 6.64 uV and 86.112 dB at tt (``signoff sim signoff/ardivo.toml model_averaged --corner tt --samples 0`` on commit 548403d with that change). Both figures therefore rest on held levels that scatter by a few microvolts with the transient's time steps at the bench's reltol of 1e-4, whatever sets the start.
+
+With the walks of commit 35ca458 the bench read 7.55, 3.05 and 14.92 uV and 86.213, 85.245 and 85.268 dB at tt, ss_cold and ff_hot, within a tenth of each margin, but a later change of the start can move them by as much as the 1 pV trial did. A tighter transient would steady them, and its lines belong to the transient settings, not to the walks.
