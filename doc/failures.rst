@@ -314,7 +314,7 @@ The integrator decks do not set ``klu``. ngspice refuses ``.noise`` under KLU wi
 The first Newton walk stalled on a mismatch sample
 --------------------------------------------------
 
-The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. The first change took safeguarded Newton steps on both levels together from the start, each level bisected in its bracket while its output was clipped or when its Newton step would leave the bracket. It met every nominal figure, but on ss_cold mismatch sample 1 the walk stalled with the common mode 0.5 V off (``signoff sim signoff/ardivo.toml model --corner ss_cold --samples 2`` at commit 204a99e). The vcmfb bracket had been narrowed while the OTA offset held the differential output clipped, and once the summing level unclipped it, the root of vcmfb lay tens of millivolts away, outside the bracket. Opening both brackets again after every bisection made the two levels chase each other on a behavioural stage built like that sample. A Newton step on a singular Jacobian also printed a divide error, which fails the model bench.
+The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. The first change took safeguarded Newton steps on both levels together from the start, each level bisected in its bracket while its output was clipped or when its Newton step would leave the bracket. It kept the figures of the noise, loop and model benches at every corner, but on ss_cold mismatch sample 1 the walk stalled with the common mode 0.5 V off (``signoff sim signoff/ardivo.toml model --corner ss_cold --samples 2`` at commit 204a99e). The vcmfb bracket had been narrowed while the OTA offset held the differential output clipped, and once the summing level unclipped it, the root of vcmfb lay tens of millivolts away, outside the bracket. Opening both brackets again after every bisection made the two levels chase each other on a behavioural stage built like that sample. A Newton step on a singular Jacobian also printed a divide error, which fails the model bench.
 
 A walk from far off now moves one level at a time, with the other held, so that its bracket holds (``decks::walk_steps`` in ``scripts/model_decks.tcl``, pasted into ``benches/noise.sp`` and ``benches/loop.sp``). The benches' start walks move vcmfb alone, as the bisection did, and the model's start then walks the summing level, vcmfb and both together. Only the walks that start near their levels move both, and there a Newton step that points past an end of the vcmfb bracket opens that end again. Every division is guarded. Both samples then walked in 3 to 11 steps a stage and gave the sndr of the CI run of commit 02b7cf7 (89.011 and 89.002 dB). ``tests/model_test.tcl`` walks a clipping stage whose vcmfb root moves 10 mV with the differential output's clipping.
 
