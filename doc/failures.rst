@@ -470,3 +470,16 @@ The noise and loop benches take a 2 ns step limit
 -------------------------------------------------
 
 The noise and loop benches run the same 12.5-cycle transient at code 4 to set the levels of the frozen phases, and it now takes a 2 ns maximum step in both. The levels read at the end of each phase moved by at most 4.7 uV at tt, and noise_inband with its three parts, phase_margin and cm_phase_margin read the same to the last printed digit at tt, ss_cold and ff_hot (``signoff sim signoff/ardivo.toml noise loop --corner CORNER`` on commit 548403d with the step changed in a copy, against the unchanged benches). The loop bench already sets ``klu`` and has no ``.noise``, and the noise bench keeps the sparse solver for its ``.noise``. With other work on the machine, the wall time went from 52, 63 and 53 s to 44, 52 and 41 s for the noise bench at tt, ss_cold and ff_hot, and from 62, 71 and 52 s to 43, 47 and 40 s for the loop bench.
+The first Newton walk stalled on a mismatch sample
+--------------------------------------------------
+
+The start and frozen-phase walks of the noise and loop benches and of the model's integrator and averaged decks bisected vcmfb and the summing level in 150 to 280 operating points a deck. The first change took safeguarded Newton steps on both levels together from the start, each level bisected in its bracket while its output was clipped or when its Newton step would leave the bracket. It kept the figures of the noise, loop and model benches at every corner, but on ss_cold mismatch sample 1 the walk stalled with the common mode 0.5 V off (``signoff sim signoff/ardivo.toml model --corner ss_cold --samples 2`` at commit 204a99e). The vcmfb bracket had been narrowed while the OTA offset held the differential output clipped, and once the summing level unclipped it, the root of vcmfb lay tens of millivolts away, outside the bracket. Opening both brackets again after every bisection made the two levels chase each other on a behavioural stage built like that sample. A Newton step on a singular Jacobian also printed a divide error, which fails the model bench.
+
+A walk from far off now moves one level at a time, with the other held, so that its bracket holds (``decks::walk_steps`` in ``scripts/model_decks.tcl``, pasted into ``benches/noise.sp`` and ``benches/loop.sp``). The benches' start walks move vcmfb alone, as the bisection did, and the model's start then walks the summing level, vcmfb and both together. Only the walks that start near their levels move both, and there a Newton step that points past an end of the vcmfb bracket opens that end again. Every division is guarded. Both samples then walked in 3 to 11 steps a stage and gave the sndr of the CI run of commit 02b7cf7 (89.011 and 89.002 dB). ``tests/model_test.tcl`` walks a clipping stage whose vcmfb root moves 10 mV with the differential output's clipping.
+
+The averaged figures scatter with the walk's last nanovolts
+-----------------------------------------------------------
+
+With the walks of commit 204a99e the model_averaged bench read level_error_uv 6.48 against 8.73 uV and averaged_sndr_db 86.150 against 86.292 dB at tt, and averaged_sndr_db 85.312 against 85.251 dB at ff_hot, each just over a tenth of its row's margin (2.13 uV, 0.129 dB and 0.025 dB). Every other figure of the noise, loop and model benches stayed within a tenth of its margin. The new walk leaves the first code's start within 10 nV of its level, as the old one did, but not at the same nanovolts, and every later code starts from it. The old walk was run again with the first code's summing level moved by 1 pV, about 20 nV at the output, and read 6.64 uV and 86.112 dB at tt (``signoff sim signoff/ardivo.toml model_averaged --corner tt --samples 0`` on commit 548403d with that change). Both figures therefore rest on held levels that scatter by a few microvolts with the transient's time steps at the bench's reltol of 1e-4, whatever sets the start.
+
+With the walks of commit 35ca458 the bench read 7.55, 3.05 and 14.92 uV and 86.213, 85.245 and 85.268 dB at tt, ss_cold and ff_hot, within a tenth of each margin, but a later change of the start can move them by as much as the 1 pV trial did. A tighter transient would steady them, and its lines belong to the transient settings, not to the walks.

@@ -407,57 +407,210 @@ proc decks::code4_end {patterns} {
 }
 
 # Walk the summing difference and vcmfb until the outputs start at a
-# differential level and at vcm. A mismatch sample's OTA offset would
-# otherwise start the outputs clipped, far from any code's level. One pass
-# bisects each with its bounds as vectors, as in the noise bench, and Newton
-# steps on both together finish the walk, because near full scale a vcmfb
-# step moves the differential output by a fifth of its own size and
-# alternate bisections then close in too slowly.
+# differential level and at vcm. The noise bench's own start walk has put the
+# common mode at vcm with the summing nodes at 0.3 V, and a mismatch sample's
+# OTA offset can leave the outputs clipped there, so the summing level is
+# walked first, then vcmfb, and both together finish the walk, because near
+# full scale a vcmfb step moves the differential output by a fifth of its
+# own size.
 proc decks::walk {{target 0}} {
-    return [string map [list @TARGET@ $target] {
-* start the outputs at the differential level
-setplot $walk_plot
-let sump_low = 0.28
-let sump_high = 0.32
-let sump_middle = 0.3
-alter vlevel_sump dc = {$walk_plot}.sump_low
-op
-let sign_low = v(check_outp) - v(check_outn) - @TARGET@
-set sign_side = "$&sign_low"
-alter vlevel_sump dc = {$walk_plot}.sump_high
-op
-let sign_high = v(check_outp) - v(check_outn) - @TARGET@
-if sign_high * $sign_side > 0
-  echo "walk failed: the summing difference does not bracket the output level"
-end
-repeat 34
-  let {$walk_plot}.sump_middle = ({$walk_plot}.sump_low + {$walk_plot}.sump_high)/2
+    set text "\n* start the outputs at the differential level\n"
+    append text [walk_steps sump check_outp check_outn $target 0.9 0.02 0.05 48]
+    append text [walk_steps vcmfb check_outp check_outn $target 0.9 0.02 0.05 48]
+    append text [walk_steps both check_outp check_outn $target 0.9 0.02 0.05 48]
+    return $text[walk_end $target]
+}
+
+# Safeguarded Newton steps on the summing level, on vcmfb, or on both
+# The walk plot holds each level (sump_middle, vcmfb_middle), and the outputs
+# fall as either level rises. Each step takes the Jacobian from nudges of
+# 1 uV. The outputs clip within millivolts of their level and a Newton step
+# from there can throw vcmfb far off, so a clipped output (a common-mode
+# error over 0.5 V or a differential output over 1.2 V) bisects its level in
+# a bracket instead, and so does a Newton step that would leave the bracket.
+# A bracket holds only while the other level stays put, and with a mismatch
+# sample's offset the vcmfb that centres a clipped output lies tens of
+# millivolts from the one that centres a linear one. A walk from far off
+# therefore moves one level at a time, and only a walk of both from near
+# their levels (the frozen phases, and the last steps of a start) moves both.
+# There the summing level still moves the root of vcmfb a little, so a
+# Newton step that points past an end of the vcmfb bracket opens that end to
+# its full width again.
+# The walk stops when the differential error is under 10 nV and the
+# common-mode error under 100 nV, and the caller checks the residual. A
+# vector of the walk plot takes another plot's node voltages at full
+# precision only if it is there already, so the errors are made first.
+proc decks::walk_steps {levels outp outn dm cm sump_width vcmfb_width count} {
+    if {$levels ni {both sump vcmfb}} {
+        error "walk levels '$levels' are not both, sump or vcmfb"
+    }
+    foreach {name value} [list outp $outp outn $outn] {
+        if {![regexp {^[a-z_.]+$} $value]} {
+            error "walk output $name '$value' is not a node name"
+        }
+    }
+    foreach {name value} [list dm $dm cm $cm] {
+        if {![string is double -strict $value] && ![regexp {^\$[a-z_0-9]+$} $value]} {
+            error "walk target $name '$value' is neither a number nor a variable"
+        }
+    }
+    foreach {name value} [list summing $sump_width vcmfb $vcmfb_width] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "walk bracket of $name '$value' is not a positive width"
+        }
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "walk step count '$count' is not a positive integer"
+    }
+    set done [dict get {both {abs(walk_dm) < 10n and abs(walk_cm) < 100n} sump {abs(walk_dm) < 10n}
+        vcmfb {abs(walk_cm) < 100n}} $levels]
+    set text {setplot $walk_plot
+let walk_steps = 0
+let walk_done = 0
+let walk_dm = 0
+let walk_cm = 0
+let sump_dm = 0
+let sump_cm = 0
+let vcmfb_dm = 0
+let vcmfb_cm = 0
+let sump_low = sump_middle - @SUMP_WIDTH@
+let sump_high = sump_middle + @SUMP_WIDTH@
+let vcmfb_low = vcmfb_middle - @VCMFB_WIDTH@
+let vcmfb_high = vcmfb_middle + @VCMFB_WIDTH@
+repeat @COUNT@
   alter vlevel_sump dc = {$walk_plot}.sump_middle
-  op
-  let error_dm = v(check_outp) - v(check_outn) - @TARGET@
-  if error_dm * $sign_side > 0
-    let {$walk_plot}.sump_low = {$walk_plot}.sump_middle
-  else
-    let {$walk_plot}.sump_high = {$walk_plot}.sump_middle
-  end
-end
-let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle - 0.05
-let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle + 0.05
-repeat 26
-  let {$walk_plot}.vcmfb_middle = ({$walk_plot}.vcmfb_low + {$walk_plot}.vcmfb_high)/2
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
   op
-  let error_cm = (v(check_outp) + v(check_outn))/2 - 0.9
-  if error_cm > 0
-    let {$walk_plot}.vcmfb_low = {$walk_plot}.vcmfb_middle
+  let {$walk_plot}.walk_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+  let {$walk_plot}.walk_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+  destroy $curplot
+  setplot $walk_plot
+  let walk_steps = walk_steps + 1
+  echo "walk step $&walk_steps dm $&walk_dm cm $&walk_cm"
+  if @DONE@
+    let walk_done = 1
+    break
+  end
+}
+    if {$levels eq "sump"} {
+        append text {  if walk_dm > 0
+    let sump_low = sump_middle
   else
-    let {$walk_plot}.vcmfb_high = {$walk_plot}.vcmfb_middle
+    let sump_high = sump_middle
+  end
+  if abs(walk_dm + (@DM@)) > 1.2
+    let sump_middle = (sump_low + sump_high)/2
+  else
+    let sump_nudge = sump_middle + 1u
+    alter vlevel_sump dc = {$walk_plot}.sump_nudge
+    op
+    let {$walk_plot}.sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+    destroy $curplot
+    setplot $walk_plot
+    let slope_dm_sum = (sump_dm - walk_dm) / 1u
+    let newton_sump = sump_middle
+    if abs(slope_dm_sum) > 0
+      let newton_sump = sump_middle - walk_dm / slope_dm_sum
+    end
+    let sump_middle = (sump_low + sump_high)/2
+    if newton_sump > sump_low and newton_sump < sump_high
+      let sump_middle = newton_sump
+    end
   end
 end
-}][newton $target 3][walk_end $target]
+}
+    } elseif {$levels eq "vcmfb"} {
+        append text {  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
+  else
+    let vcmfb_high = vcmfb_middle
+  end
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+  else
+    let vcmfb_nudge = vcmfb_middle + 1u
+    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+    op
+    let {$walk_plot}.vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+    destroy $curplot
+    setplot $walk_plot
+    let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+    let newton_vcmfb = vcmfb_middle
+    if abs(slope_cm_cm) > 0
+      let newton_vcmfb = vcmfb_middle - walk_cm / slope_cm_cm
+    end
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+    if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+      let vcmfb_middle = newton_vcmfb
+    end
+  end
+end
+}
+    } else {
+        append text {  if walk_cm > 0
+    let vcmfb_low = vcmfb_middle
+  else
+    let vcmfb_high = vcmfb_middle
+  end
+  if abs(walk_cm) > 0.5
+    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
+  else
+    if walk_dm > 0
+      let sump_low = sump_middle
+    else
+      let sump_high = sump_middle
+    end
+    if abs(walk_dm + (@DM@)) > 1.2
+      let sump_middle = (sump_low + sump_high)/2
+    else
+      let sump_nudge = sump_middle + 1u
+      let vcmfb_nudge = vcmfb_middle + 1u
+      alter vlevel_sump dc = {$walk_plot}.sump_nudge
+      op
+      let {$walk_plot}.sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+      let {$walk_plot}.sump_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+      destroy $curplot
+      alter vlevel_sump dc = {$walk_plot}.sump_middle
+      alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
+      op
+      let {$walk_plot}.vcmfb_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+      let {$walk_plot}.vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
+      destroy $curplot
+      setplot $walk_plot
+      let slope_dm_sum = (sump_dm - walk_dm) / 1u
+      let slope_cm_sum = (sump_cm - walk_cm) / 1u
+      let slope_dm_cm = (vcmfb_dm - walk_dm) / 1u
+      let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
+      let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+      let newton_vcmfb = vcmfb_middle
+      if abs(determinant) > 0
+        let newton_vcmfb = vcmfb_middle - (slope_dm_sum * walk_cm - slope_cm_sum * walk_dm) / determinant
+      end
+      if newton_vcmfb > vcmfb_high
+        let vcmfb_high = vcmfb_middle + @VCMFB_WIDTH@
+      end
+      if newton_vcmfb < vcmfb_low
+        let vcmfb_low = vcmfb_middle - @VCMFB_WIDTH@
+      end
+      let vcmfb_next = (vcmfb_low + vcmfb_high)/2
+      if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
+        let vcmfb_next = newton_vcmfb
+      end
+      if abs(slope_dm_sum) > 0
+        let sump_middle = sump_middle - (walk_dm + slope_dm_cm * (vcmfb_next - vcmfb_middle)) / slope_dm_sum
+      end
+      let vcmfb_middle = vcmfb_next
+    end
+  end
+end
+}
+    }
+    return [string map [list @DONE@ $done @OUTP@ $outp @OUTN@ $outn @DM@ $dm @CM@ $cm @SUMP_WIDTH@ $sump_width \
+        @VCMFB_WIDTH@ $vcmfb_width @COUNT@ $count] $text]
 }
 
 # Operating point at the walked levels, and the start that the bench checks
+# The walk fails if either output is more than 1 uV off its level.
 proc decks::walk_end {target} {
     return [string map [list @TARGET@ $target] {alter vlevel_sump dc = {$walk_plot}.sump_middle
 alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_middle
@@ -465,6 +618,9 @@ op
 let start_dm = v(check_outp) - v(check_outn) - @TARGET@
 let start_cm = (v(check_outp) + v(check_outn))/2
 echo "walk start $&start_dm $&start_cm"
+if abs(start_dm) > 1u or abs(start_cm - 0.9) > 1u
+  echo "walk failed: the outputs start $&start_dm V off their level and at $&start_cm V"
+end
 }]
 }
 
@@ -486,12 +642,14 @@ repeat @COUNT@
   let newton_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set newton_dm = "$&newton_dm"
   set newton_cm = "$&newton_cm"
+  destroy $curplot
   alter vlevel_sump dc = {$walk_plot}.sump_nudge
   op
   let sum_dm = v(check_outp) - v(check_outn) - @TARGET@
   let sum_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set sum_dm = "$&sum_dm"
   set sum_cm = "$&sum_cm"
+  destroy $curplot
   alter vlevel_sump dc = {$walk_plot}.sump_middle
   alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
   op
@@ -499,6 +657,7 @@ repeat @COUNT@
   let cm_cm = (v(check_outp) + v(check_outn))/2 - 0.9
   set cm_dm = "$&cm_dm"
   set cm_cm = "$&cm_cm"
+  destroy $curplot
   setplot $walk_plot
   let newton_dm = $newton_dm
   let slope_dm_sum = ($sum_dm - $newton_dm) / 1u
@@ -514,18 +673,36 @@ end
 }]
 }
 
+# Step from one differential level to the next on the Jacobian in the walk plot
+# The Newton step for a differential error of the old level less the new one
+# and no common-mode error.
+proc decks::predict {from to} {
+    return [string map [list @FROM@ $from @TO@ $to] {setplot $walk_plot
+let predict_dm = (@FROM@) - (@TO@)
+let determinant = slope_dm_sum * slope_cm_cm - slope_dm_cm * slope_cm_sum
+let sump_middle = sump_middle - slope_cm_cm * predict_dm / determinant
+let vcmfb_middle = vcmfb_middle + slope_cm_sum * predict_dm / determinant
+}]
+}
+
 # OTA gain at each output level, from the OTA of this deck's own integrator
-# The walked start is kept and restored afterwards. Each level after the
-# first takes two Newton steps from the last, because each gain is printed
-# with the level that it was taken at and the fit uses that level. The first
-# may lie 0.8 V from the start and takes three.
+# The walked start is kept and restored afterwards. Each gain is printed with
+# the level that it was taken at, and the fit uses that level. The first may
+# lie 0.8 V from the start and takes three Newton steps. Each level after it
+# starts from a step that the last Jacobian predicts, which costs no
+# operating point, and then takes one Newton step, whose own Jacobian gives
+# the gain.
 proc decks::gains {levels} {
     set text "\n* OTA gain against output level\nsetplot \$walk_plot\n"
     append text "let keep_sump = sump_middle\nlet keep_vcmfb = vcmfb_middle\n"
-    set steps 3
+    set last {}
     foreach level $levels {
-        append text [newton $level $steps]
-        set steps 2
+        if {$last eq {}} {
+            append text [newton $level 3]
+        } else {
+            append text [predict $last $level] [newton $level 1]
+        }
+        set last $level
         append text [string map [list @LEVEL@ $level] {setplot $walk_plot
 let gain_level = newton_dm + @LEVEL@
 let gain_value = -slope_dm_sum
