@@ -12,6 +12,7 @@ model: $(MODEL_BUILD)/model_tb $(MODEL_BUILD)/model_tb.vvp $(MODEL_BUILD)/step_t
 # model run needs, and Verilator about 0.4 s for the same file. The Icarus
 # build stays for the model tests, which hold both to the same output.
 $(MODEL_BUILD)/model_tb: $(MODEL_SOURCES) model/model_tb.sv
+	mkdir -p $(@D)
 	rm -rf $(MODEL_BUILD)/verilator
 	verilator --binary --timing --build-jobs 2 --top-module model_tb \
 		-Mdir $(MODEL_BUILD)/verilator -o model_tb $^ >$(MODEL_BUILD)/verilator.log 2>&1 \
