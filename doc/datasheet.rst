@@ -103,7 +103,7 @@ A code reaches the output two clock cycles after it is sampled. While reset is h
 Results
 -------
 
-Every row below comes from one CI run, ``bash .ci/run`` on a clean clone of commit 83b9996, whose ``signoff run signoff/ardivo.toml`` ended SIGNOFF OPEN with the two boot oxide rows and the noise_inband row unmet (see Known limitations). The table is generated from that run's values.csv by ``scripts/results_table.tcl`` (``make datasheet RUN=...``), and each line says whether its figure comes from the model, the schematic or the schematic with the extracted array. Rows on mismatch samples give the worst of the eight samples with their mean and sigma.
+Every row below comes from one CI run, ``bash .ci/run`` on a clean clone of commit 673981a, whose ``signoff run signoff/ardivo.toml`` ended SIGNOFF OPEN with the two boot oxide rows and the noise_inband row unmet (see Known limitations). The table is generated from that run's values.csv by ``scripts/results_table.tcl`` (``make datasheet RUN=...``), and each line says whether its figure comes from the model, the schematic or the schematic with the extracted array. Rows on mismatch samples give the worst of the eight samples with their mean and sigma.
 
 .. include:: datasheet_results.rst
    :start-line: 5
@@ -153,9 +153,9 @@ The held output is the level at the end of φ1, and every rated figure is for it
 
 Most of the difference is linear in the code, a gain error of the averaged output that costs no SNDR. The levels bench reads it two to three times larger than the model's averaged mode. The cause is not known yet, and the levels bench's window ends on a sample taken while the elements sample the next code, which lifts its held levels by 74 to 109 uV (listed as held_level_window). The levels bench puts the averaged transfer's HD3 at -3 dBFS at -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer.
 
-The model gives the averaged output an expected in-band SNDR of 86.29 dB at tt, 85.24 dB at ss_cold and 85.25 dB at ff_hot (nominal units, OTA noise from .noise). If your next stage is continuous-time, you should expect 1.1 to 3.7 dB less SNDR than the rated figure, and a worse HD3 at the cold corner.
+The model gives the averaged output an expected in-band SNDR of 86.21 dB at tt, 85.25 dB at ss_cold and 85.27 dB at ff_hot (nominal units, OTA noise from .noise). If your next stage is continuous-time, you should expect 1.1 to 3.7 dB less SNDR than the rated figure, and a worse HD3 at the cold corner.
 
-The same bench compares the nine settled held levels of the transistors with the model's own, with gain and offset fitted out. They agree within 8.73, 3.14 and 13.51 uV at tt, ss_cold and ff_hot (static_levels row, at most 30 uV). With that difference added at each code, the held output's expected SNDR is 87.466, 88.958 and 86.159 dB.
+The same bench compares the nine settled held levels of the transistors with the model's own, with gain and offset fitted out. They agree within 7.55, 3.05 and 14.92 uV at tt, ss_cold and ff_hot (static_levels row, at most 30 uV). With that difference added at each code, the held output's expected SNDR is 87.496, 88.957 and 86.169 dB.
 
 Noise and error budget
 ----------------------

@@ -111,7 +111,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The simulation cost left no room for the rest of the specification.
      - Serious
      - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors, and the power bench averages ten cycles after reset.
-     - The bench run times that CI prints and the CPU table in the README. ``make test`` took 7698 s in the run of commit ab932f3 with the model, the drawn array and the crossings added, and 1787 s in the clean-clone run of commit 83b9996 after R26.
+     - The bench run times that CI prints and the CPU table in the README. ``make test`` took 7698 s in the run of commit ab932f3 with the model, the drawn array and the crossings added, 1787 s in the clean-clone run of commit 83b9996 after R26, and 1344 s in the clean-clone run of commit 673981a after the model's and the walks' cuts.
    * - R21
      - The pending list left out the tester procedure, the datasheet and the test mode on transistors, and the settling and phase margin rows were counted on the schematic array.
      - Minor
@@ -156,7 +156,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - The model's block runs were uncounted.
      - Serious
      - The model bench runs block-level transients and .noise of a few cycles only (``scripts/model_decks.tcl``), and the averaged mode is a separate bench run once per corner.
-     - The model and model_averaged benches, whose own CPU lines ``scripts/run_times.tcl`` lists: 130 to 160 s a model run and 281 to 288 s a model_averaged run in the clean-clone CI run of commit 83b9996.
+     - The model and model_averaged benches, whose own CPU lines ``scripts/run_times.tcl`` lists: 130 to 160 s a model run and 281 to 288 s a model_averaged run in the clean-clone CI run of commit 83b9996, and 40 to 64 s and 152 to 160 s in the run of commit 673981a, where the spectrum record runs in Verilator and the walks take Newton steps.
    * - P5
      - The drawn array had no locked limits.
      - Serious
@@ -181,7 +181,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - CI costs about 24,600 CPU-seconds, about 51 minutes on 8 cores even if packed perfectly. The crossings configuration sits in ``signoff/``, so CI runs it, the loop bench costs 538 s a run against 51 s for the noise bench on the same operating point because it keeps a second copy of the integrator, and the run-time table leaves out the command benches.
      - Serious
      - The crossings configuration moves out of ``signoff/`` and runs by ``make crossings``, the loop bench keeps one integrator copy, each fault is aimed at the shortest bench that shows it, and the run-time table lists the command benches.
-     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI run named in the README, which took 29.8 minutes on 8 cores, while a later run of the same decks took 33.9 minutes on a slower day, so the CI time stays on the pending list as ci_time. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
+     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI runs. The run of commit 83b9996 took 29.8 minutes on 8 cores and a later run of the same decks 33.9 minutes on a slower day. After the model ran its spectrum record in Verilator and the walks took Newton steps, the run of commit 673981a, named in the README, took 22.5 minutes with 9,100 CPU-seconds of bench runs. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
    * - R27
      - The noise row keeps the noisier frozen phase and reads 1/f through 1/beta, while the model adds both phases' sampled thermal noise and passes 1/f with (CS+CD)/CD = 2. The row reads 9.38, 7.86 and 10.88 uV (met), and the model's own OTA term is 13.6, 11.4 and 15.7 uV against the 11 uV line.
      - Serious
@@ -231,7 +231,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Published figures do not all come from a run of the landed commit. The model's scripts changed after the recorded run, the sndr_typical row and its fault have not been through sign-off, the results table shows averaged_sndr as not run while the README quotes it, this table still listed R3, R5 to R8, R10, R17 and P4 as pending, and the tester run predates the OTA change.
      - Minor
      - The figures of the README, the datasheet and the tester run are regenerated from one clean-clone CI run, and the rows of this table are brought up to date with the files.
-     - This table is up to date with the files. The README, the datasheet's tables and plots and the noise budget come from the clean-clone CI run of commit 83b9996, which they name, and the tester run was repeated at that circuit (``doc/tester_run.rst``).
+     - This table is up to date with the files. The README, the datasheet's tables and plots and the noise budget come from the clean-clone CI run of commit 673981a, which they name. The tester run was repeated at the circuit of commit b35f2ad (``doc/tester_run.rst``), which no later commit changes.
    * - R37
      - The thermometer fault's comment says that every code gets one element too many, which is false for code 8, and the fault reruns a 382 s whole-circuit bench although the logic bench already checks every code in test mode. The phase gap, the worst oxide, the slew and saturation minima and the band entries are picked in ngspice control code without tests, ``scripts/post_stream.tcl`` has no missing-input case and model::check_walk has none.
      - Minor

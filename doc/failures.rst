@@ -483,3 +483,8 @@ The averaged figures scatter with the walk's last nanovolts
 With the walks of commit 204a99e the model_averaged bench read level_error_uv 6.48 against 8.73 uV and averaged_sndr_db 86.150 against 86.292 dB at tt, and averaged_sndr_db 85.312 against 85.251 dB at ff_hot, each just over a tenth of its row's margin (2.13 uV, 0.129 dB and 0.025 dB). Every other figure of the noise, loop and model benches stayed within a tenth of its margin. The new walk leaves the first code's start within 10 nV of its level, as the old one did, but not at the same nanovolts, and every later code starts from it. The old walk was run again with the first code's summing level moved by 1 pV, about 20 nV at the output, and read 6.64 uV and 86.112 dB at tt (``signoff sim signoff/ardivo.toml model_averaged --corner tt --samples 0`` on commit 548403d with that change). Both figures therefore rest on held levels that scatter by a few microvolts with the transient's time steps at the bench's reltol of 1e-4, whatever sets the start.
 
 With the walks of commit 35ca458 the bench read 7.55, 3.05 and 14.92 uV and 86.213, 85.245 and 85.268 dB at tt, ss_cold and ff_hot, within a tenth of each margin, but a later change of the start can move them by as much as the 1 pV trial did. A tighter transient would steady them, and its lines belong to the transient settings, not to the walks.
+
+The Verilator build wrote its log before its folder existed
+-----------------------------------------------------------
+
+The first clean-clone CI run after the model's spectrum record moved to Verilator stopped in ``make`` within seconds, because the Verilator rule sent its log to ``build/model/`` before any rule had made that folder. The working copy had it from earlier builds, so no run there showed the slip. The rule now makes the folder first, and the next clean-clone run, of commit 673981a, passed.

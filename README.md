@@ -9,7 +9,7 @@ Ardivo is the output stage of an audio delta-sigma DAC on SKY130. A 9-level code
  vrefp 1.3 V, vrefn 0.5 V, vcm 0.9 V from the bench
 ```
 
-Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every row of the specification is built. Every locked row is met at all three corners, the supply step and the model's SNDR and shaping gain on eight mismatch samples at each, and so are the encoder's logic bench, reset test and flow. The boot switch oxide (out of reach in this cell after three attempts), the OTA noise line of the budget, which the model's SNDR still absorbs, and the crossings with the passives at the other extreme are still open (see Results). CI takes about 30 minutes on 8 cores. The datasheet, written for an integrator, is `doc/datasheet.rst`.
+Every block is a hand-written transistor netlist, and the unit array is drawn in Magic and simulated as extracted. Every row of the specification is built. Every locked row is met at all three corners, the supply step and the model's SNDR and shaping gain on eight mismatch samples at each, and so are the encoder's logic bench, reset test and flow. The boot switch oxide (out of reach in this cell after three attempts), the OTA noise line of the budget, which the model's SNDR still absorbs, and the crossings with the passives at the other extreme are still open (see Results). CI takes about 23 minutes on 8 cores. The datasheet, written for an integrator, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -21,7 +21,7 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | function, stream residual | at most 0.1 % FS | 0.0215 | 0.0416 | 0.0424 | met |
 | levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0068 | 1.0080 | met |
 | gain_error | within +/-2 % | +0.787 | +0.722 | +0.855 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0270 | -0.0250 | -0.0474 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0278 | -0.0247 | -0.0479 | met |
 | power | at most 1.2 mW at tt | 0.829 | | | met |
 | settling to 0.1 %, extracted array | at most 140 ns | 62.0 | 64.0 | 68.7 | met |
 | phase_margin, worse phase, extracted array | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
@@ -31,7 +31,7 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | sndr, model, expected, worst of 8 mismatch samples | at least 85 dB | 87.54 | 88.92 | 86.37 | met |
 | sndr_typical, model, expected, nominal units (project row) | at least 85 dB | 87.58 | | | met |
 | shaping_gain, model, worst of 8 mismatch samples | at least 20 dB | 37.47 | 37.51 | 37.42 | met |
-| model_step, model against transistors | within +/-0.5 % | +0.0402 | +0.0464 | +0.0346 | met |
+| model_step, model against transistors | within +/-0.5 % | +0.0398 | +0.0464 | +0.0343 | met |
 | sndr_stretch, model | at least 95 dB | 87.54 | 88.92 | 86.37 | stretch, not reached |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset, RTL and kit cells | 0 | 0 | | | met |
@@ -40,7 +40,7 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
 | test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit 83b9996 with an empty HOME, on 8 cores with nothing else running, which took 29.8 minutes in all (`make test` 1787 s). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 40 of 43 spec items met. The three open rows stand in `signoff/pending`: the two boot oxide rows (out of reach in this cell after three attempts) and noise_inband, which now reads the OTA noise as the budget counts it (see below). All four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion and a thermometer decoder off by one (both on the logic_bench row, whose bench checks every test code), and OTA nulling resistors drawn 30 squares long (sndr_typical row, one model run at tt, which a patched copy read at 83.51 dB in a `signoff sim` run). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via). The gain error is about +0.8 % on the extracted array against -0.03 % on the schematic one, because the extraction gives each unit 4.2 fF from its top plate to its own bottom plate that the schematic CD does not carry (see `doc/failures.rst`).
+Run: `bash .ci/run` on a clean clone of commit 673981a with an empty HOME, on 8 cores with nothing else running, which took 22.5 minutes in all (`make test` 1344 s). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 40 of 43 spec items met. The three open rows stand in `signoff/pending`: the two boot oxide rows (out of reach in this cell after three attempts) and noise_inband, which now reads the OTA noise as the budget counts it (see below). All four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion and a thermometer decoder off by one (both on the logic_bench row, whose bench checks every test code), and OTA nulling resistors drawn 30 squares long (sndr_typical row, one model run at tt, which a patched copy read at 83.51 dB in a `signoff sim` run). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via). The gain error is about +0.8 % on the extracted array against -0.03 % on the schematic one, because the extraction gives each unit 4.2 fF from its top plate to its own bottom plate that the schematic CD does not carry (see `doc/failures.rst`).
 
 The sndr rows read the expected SNDR: the in-band error of the noise-free model run on the sample's drawn weights plus the expected power of every noise source, over the whole 20 Hz to 20 kHz band. The SNDR of the noisy spectrum, one noise draw, is printed beside it. Its worst of 8 samples was 87.36, 88.81 and 86.15 dB at tt, ss_cold and ff_hot.
 
@@ -64,7 +64,7 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | row | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | noise_inband, OTA noise line of the budget (.noise estimate) | at most 11 uV | 12.32 | 10.34 | 14.23 | missed at tt and ff_hot, pending |
-| static_levels, model against transistors, nine held levels, gain and offset fitted out | at most 30 uV | 8.73 | 3.14 | 13.51 | met |
+| static_levels, model against transistors, nine held levels, gain and offset fitted out | at most 30 uV | 7.55 | 3.05 | 14.92 | met |
 | ota_gbw, φ2 load | at least 25 MHz | 26.6 | 30.5 | 26.9 | met |
 | ota_gain, mid-scale | at least 80 dB | 85.9 | 86.6 | 84.2 | met |
 | ota_gain_plus_swing / minus_swing, at +/-0.35 V per side | at least 74 dB | 82.4 / 87.5 | 81.3 / 88.9 | 81.5 / 85.0 | met |
@@ -79,7 +79,7 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.416 | | met |
 | phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
-| averaged_sndr, model, period-averaged output, nominal units | at least 85 dB | 86.29 | 85.24 | 85.25 | stretch, met |
+| averaged_sndr, model, period-averaged output, nominal units | at least 85 dB | 86.21 | 85.25 | 85.27 | stretch, met |
 
 The static_levels row compares the nine settled held levels of the integrator and array, held at each code in the model_averaged bench, with the model's own levels from the same block figures. Their difference enters that bench's model as charge at each code, which moves its held SNDR (held_sndr_db) by at most 0.23 dB from the sndr_typical figure. The model bench does not run the nine codes, so the sndr rows carry no such error. The levels bench reads a held HD3 of about -97 dBc at every corner, more than these held cycles show, and its window ends on a sample taken while the elements sample the next code, which stands in `signoff/pending` as held_level_window.
 
@@ -89,31 +89,31 @@ The crossings of the ranges are in `doc/crossings.rst`, from the CI run of commi
 
 ### Simulation cost
 
-CPU seconds of each bench run in the CI run named above, printed by `scripts/run_times.tcl`: the wall time of a deck (one ngspice thread, eight runs on the 8 cores at a time) or the CPU that a command bench prints as its last line. The main configuration's spec check took 1544 s and its fault check 138 s, and the dac_array configuration took about 60 s.
+CPU seconds of each bench run in the CI run named above, printed by `scripts/run_times.tcl`: the wall time of a deck (one ngspice thread, eight runs on the 8 cores at a time) or the CPU that a command bench prints as its last line. The main configuration's spec check took 1258 s and its fault check 50 s, and the dac_array configuration, which runs beside it, took 34 s for its spec check.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stream | 274 | 280 | 259 |
-| levels | 313 | 313 | 286 |
-| supply | 1006 for 8 runs, at most 135 | 1054 for 8 runs, at most 138 | 1016 for 8 runs, at most 133 |
-| power | 373 |  |  |
-| settle | 92 | 81 | 85 |
-| loop | 47 | 51 | 42 |
-| startup | 137 | 142 | 146 |
-| noise | 54 | 60 | 51 |
-| test_mode | 231 |  |  |
-| model | 1166 for 9 runs, at most 141 | 1343 for 9 runs, at most 160 | 1167 for 9 runs, at most 142 |
-| model_averaged | 288 | 281 | 286 |
-| phase_gen | 20 | 17 | 15 |
-| boot_switch | 6 | 6 | 5 |
-| ota_open_loop | 2 | 4 | 2 |
-| bias_zero | 2 | 2 | 2 |
+| stream | 358 | 370 | 331 |
+| levels | 369 | 386 | 347 |
+| supply | 1147 for 8 runs, at most 152 | 1157 for 8 runs, at most 166 | 1022 for 8 runs, at most 143 |
+| power | 408 |  |  |
+| settle | 98 | 89 | 95 |
+| loop | 25 | 26 | 21 |
+| startup | 188 | 187 | 168 |
+| noise | 23 | 24 | 20 |
+| test_mode | 227 |  |  |
+| model | 435 for 9 runs, at most 62 | 470 for 9 runs, at most 64 | 381 for 9 runs, at most 45 |
+| model_averaged | 160 | 155 | 152 |
+| phase_gen | 14 | 17 | 13 |
+| boot_switch | 6 | 6 | 6 |
+| ota_open_loop | 2 | 3 | 1 |
+| bias_zero | 2 | 1 | 2 |
 | logic | 16 |  |  |
 | reset | 0 |  |  |
-| flow | 118 |  |  |
-| loop, dac_array configuration | 46 | 50 | 40 |
+| flow | 111 |  |  |
+| loop, dac_array configuration | 27 | 28 | 32 |
 
-The runs add up to about 11,300 CPU-seconds. The model's 27 runs are the largest part, then the supply row's 24. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half and moved no row's figure by a tenth of its margin at the corners where it was shown (`doc/failures.rst`). The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold. The loop bench keeps one copy of the integrator, and the model runs its noise, step, OTA gain, CF and CD from one integrator deck, with the unit capacitances read by AC. On a machine with 2 cores the same runs would take about 100 minutes, within the 120 minutes after which CI is stopped. This run took 29.8 minutes and an earlier clean-clone run of commit 6c5f599 took 28.8 minutes, but a third run, of commit 02b7cf7, whose decks and figures are the same, took 33.9 minutes (`make test` 2030 s), because the same runs took 13,020 CPU-seconds on the machine that day against 11,300. The 30 minutes that CI aims at are therefore met only when the machine runs at its faster speed, and the next cut is needed before any bench is added.
+The runs add up to about 9,100 CPU-seconds, against 11,300 and 13,000 for the same circuit in two earlier clean-clone runs (commits 83b9996 and 02b7cf7, 29.8 and 33.9 minutes). The supply row's 24 runs are now the largest part, then the three stream and three levels runs. The model run fell from about 130 to about 50 CPU-seconds: its spectrum record runs in Verilator (0.4 s against about 30 s in Icarus), its walks to each operating point take Newton steps instead of bisections, its step transient takes a 2 ns step limit, and two records share each transform of the spectra. The noise and loop benches take the same walks and step limit, and the supply bench a 5 ns step limit. Each cut was shown against the bench before it, and `doc/failures.rst` gives the figures. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half. The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold, and the averaged deck keeps its 0.5 ns step, because a looser one moved averaged_sndr by more than a tenth of its margin. On a machine with 2 cores the same runs would take about 80 minutes, within the 120 minutes after which CI is stopped.
 
 ## Build and test
 
