@@ -492,60 +492,41 @@ repeat @COUNT@
     break
   end
 }
-    if {$levels eq "sump"} {
-        append text {  if walk_dm > 0
-    let sump_low = sump_middle
+    if {$levels ne "both"} {
+
+        # Bisect one level while clipped, else take its Newton step inside the bracket
+        set one [dict get {
+            sump {@ERROR@ walk_dm @CLIPPED@ {abs(walk_dm + (@DM@)) > 1.2}
+                @READ@ {sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@} @SLOPE@ slope_dm_sum @READING@ sump_dm}
+            vcmfb {@ERROR@ walk_cm @CLIPPED@ {abs(walk_cm) > 0.5}
+                @READ@ {vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@} @SLOPE@ slope_cm_cm @READING@ vcmfb_cm}
+        } $levels]
+        append text [string map [concat [list @LEVEL@ $levels] $one] {  if @ERROR@ > 0
+    let @LEVEL@_low = @LEVEL@_middle
   else
-    let sump_high = sump_middle
+    let @LEVEL@_high = @LEVEL@_middle
   end
-  if abs(walk_dm + (@DM@)) > 1.2
-    let sump_middle = (sump_low + sump_high)/2
+  if @CLIPPED@
+    let @LEVEL@_middle = (@LEVEL@_low + @LEVEL@_high)/2
   else
-    let sump_nudge = sump_middle + 1u
-    alter vlevel_sump dc = {$walk_plot}.sump_nudge
+    let @LEVEL@_nudge = @LEVEL@_middle + 1u
+    alter vlevel_@LEVEL@ dc = {$walk_plot}.@LEVEL@_nudge
     op
-    let {$walk_plot}.sump_dm = v(@OUTP@) - v(@OUTN@) - @DM@
+    let {$walk_plot}.@READ@
     destroy $curplot
     setplot $walk_plot
-    let slope_dm_sum = (sump_dm - walk_dm) / 1u
-    let newton_sump = sump_middle
-    if abs(slope_dm_sum) > 0
-      let newton_sump = sump_middle - walk_dm / slope_dm_sum
+    let @SLOPE@ = (@READING@ - @ERROR@) / 1u
+    let newton_@LEVEL@ = @LEVEL@_middle
+    if abs(@SLOPE@) > 0
+      let newton_@LEVEL@ = @LEVEL@_middle - @ERROR@ / @SLOPE@
     end
-    let sump_middle = (sump_low + sump_high)/2
-    if newton_sump > sump_low and newton_sump < sump_high
-      let sump_middle = newton_sump
+    let @LEVEL@_middle = (@LEVEL@_low + @LEVEL@_high)/2
+    if newton_@LEVEL@ > @LEVEL@_low and newton_@LEVEL@ < @LEVEL@_high
+      let @LEVEL@_middle = newton_@LEVEL@
     end
   end
 end
-}
-    } elseif {$levels eq "vcmfb"} {
-        append text {  if walk_cm > 0
-    let vcmfb_low = vcmfb_middle
-  else
-    let vcmfb_high = vcmfb_middle
-  end
-  if abs(walk_cm) > 0.5
-    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
-  else
-    let vcmfb_nudge = vcmfb_middle + 1u
-    alter vlevel_vcmfb dc = {$walk_plot}.vcmfb_nudge
-    op
-    let {$walk_plot}.vcmfb_cm = (v(@OUTP@) + v(@OUTN@))/2 - @CM@
-    destroy $curplot
-    setplot $walk_plot
-    let slope_cm_cm = (vcmfb_cm - walk_cm) / 1u
-    let newton_vcmfb = vcmfb_middle
-    if abs(slope_cm_cm) > 0
-      let newton_vcmfb = vcmfb_middle - walk_cm / slope_cm_cm
-    end
-    let vcmfb_middle = (vcmfb_low + vcmfb_high)/2
-    if newton_vcmfb > vcmfb_low and newton_vcmfb < vcmfb_high
-      let vcmfb_middle = newton_vcmfb
-    end
-  end
-end
-}
+}]
     } else {
         append text {  if walk_cm > 0
     let vcmfb_low = vcmfb_middle
