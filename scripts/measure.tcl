@@ -891,3 +891,47 @@ proc measure::first_crossing {times values level} {
     }
     error "the trace never crosses $level"
 }
+
+# Latch writes, each bit taken at a capture edge and read at the ends of the
+# transfer and sample phases that follow it
+proc measure::latch_writes {times supply pattern latches first_capture period writes lead} {
+    if {[llength $latches] == 0} {
+        error "no latch to read"
+    }
+    foreach trace [concat [list $supply $pattern] $latches] {
+        if {[llength $trace] != [llength $times]} {
+            error "a trace holds [llength $trace] points, not [llength $times]"
+        }
+    }
+    set errors 0
+    set ones 0
+    set zeros 0
+    set level_min {}
+    set level_place {}
+    for {set k 0} {$k < $writes} {incr k} {
+        set capture [expr {$first_capture + $k * $period}]
+        set bit [expr {[value_at $times $pattern $capture] > 0.5 * [value_at $times $supply $capture]}]
+        incr [expr {$bit ? "ones" : "zeros"}]
+        set transfer_end [expr {$capture + 0.5 * $period - $lead}]
+        set sample_end [expr {$capture + $period - $lead}]
+        set latch 0
+        foreach trace $latches {
+            set level [expr {[value_at $times $trace $transfer_end] / [value_at $times $supply $transfer_end]}]
+            set level [expr {$bit ? $level : 1 - $level}]
+            if {$level_min eq {} || $level < $level_min} {
+                set level_min $level
+                set level_place "latch $latch write $k"
+            }
+            set held [expr {[value_at $times $trace $sample_end] / [value_at $times $supply $sample_end]}]
+            if {($bit && $held < 0.9) || (!$bit && $held > 0.1)} {
+                incr errors
+            }
+            incr latch
+        }
+    }
+    if {$ones == 0 || $zeros == 0} {
+        error "the pattern writes $ones ones and $zeros zeros, not both"
+    }
+    return [dict create errors $errors ones $ones zeros $zeros \
+        level_min_pct [expr {100.0 * $level_min}] level_place $level_place]
+}

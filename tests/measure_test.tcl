@@ -350,4 +350,61 @@ check "first falling crossing" {[near [measure::first_crossing {0 1 2 3 4} {2 1 
 check "a trace that never crosses fails" {[fails {measure::first_crossing {0 1 2} {0 0.1 0.2} 1.0}]}
 check "unequal lists fail to cross" {[fails {measure::first_crossing {0 1 2} {0 1} 0.5}]}
 
+# Latch writes
+proc latch_trace {times bits high low} {
+    set trace {}
+    foreach t $times {
+        set k [expr {int(floor(($t - 55e-9) / 100e-9))}]
+        set inside [expr {$t - 55e-9 - $k * 100e-9 < 45e-9}]
+        if {$k < 0 || $k >= [llength $bits]} {
+            lappend trace 0.0
+        } elseif {[lindex $bits $k]} {
+            lappend trace [expr {$inside ? $high : $low}]
+        } else {
+            lappend trace 0.0
+        }
+    }
+    return $trace
+}
+set latch_times {}
+set latch_pattern {}
+set latch_bits {0 1 1 0}
+for {set n 0} {$n <= 460} {incr n} {
+    set t [expr {$n * 1e-9}]
+    lappend latch_times $t
+    set k [expr {min(3, int(floor($t / 100e-9)))}]
+    lappend latch_pattern [expr {1.8 * [lindex $latch_bits $k]}]
+}
+set latch_supply [lrepeat [llength $latch_times] 1.8]
+set good [latch_trace $latch_times $latch_bits 1.8 1.8]
+set weak [latch_trace $latch_times $latch_bits 0.6 0.0]
+set slow [latch_trace $latch_times $latch_bits 1.5 1.8]
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $good $good] 50e-9 100e-9 4 2e-9]
+check "clean writes read no error" {[dict get $result errors] == 0}
+check "clean writes reach the rail" {[near [dict get $result level_min_pct] 100 1e-9]}
+check "two ones and two zeros are counted" {[dict get $result ones] == 2 && [dict get $result zeros] == 2}
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $good $weak] 50e-9 100e-9 4 2e-9]
+check "a latch that drops its ones reads two errors" {[dict get $result errors] == 2}
+check "its node reaches a third of the supply" {[near [dict get $result level_min_pct] 33.3333 1e-3]}
+check "the weak latch is named" {[string match "latch 1 write 1" [dict get $result level_place]]}
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $weak $good] 50e-9 100e-9 4 2e-9]
+check "the weak latch is found in the other order" {[string match "latch 0 write 1" [dict get $result level_place]]}
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $slow $weak] 50e-9 100e-9 4 2e-9]
+check "the lower of two short swings is taken" {[near [dict get $result level_min_pct] 33.3333 1e-3]}
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $weak $slow] 50e-9 100e-9 4 2e-9]
+check "the lower is taken in the other order" {[near [dict get $result level_min_pct] 33.3333 1e-3]}
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $slow] 50e-9 100e-9 4 2e-9]
+check "a short swing that holds reads no error" {[dict get $result errors] == 0}
+check "a short swing reads 83 %" {[near [dict get $result level_min_pct] 83.3333 1e-3]}
+set inverted [lmap v $good {expr {1.8 - $v}}]
+set result [measure::latch_writes $latch_times $latch_supply $latch_pattern [list $inverted] 50e-9 100e-9 4 2e-9]
+check "an inverted latch misses every write" {[dict get $result errors] == 4}
+set half_supply [lrepeat [llength $latch_times] 0.9]
+set result [measure::latch_writes $latch_times $half_supply [lmap v $latch_pattern {expr {$v / 2}}] [list [lmap v $good {expr {$v / 2}}]] 50e-9 100e-9 4 2e-9]
+check "levels are read against the supply" {[near [dict get $result level_min_pct] 100 1e-9]}
+check "no latch fails" {[fails {measure::latch_writes $latch_times $latch_supply $latch_pattern {} 50e-9 100e-9 4 2e-9}]}
+check "a short trace fails" {[fails {measure::latch_writes $latch_times $latch_supply $latch_pattern [list [lrange $good 1 end]] 50e-9 100e-9 4 2e-9}]}
+check "a pattern of ones alone fails" {[fails {measure::latch_writes $latch_times $latch_supply $latch_supply [list $good] 50e-9 100e-9 4 2e-9}]}
+check "a write past the trace fails" {[fails {measure::latch_writes $latch_times $latch_supply $latch_pattern [list $good] 50e-9 100e-9 5 2e-9}]}
+
 finish measure

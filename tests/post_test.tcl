@@ -555,5 +555,50 @@ check "settle reads the last step alone" {[near [dict get $figures step_v] 0.533
 file delete [file join $work settle.dat]
 check "missing settle data fails" {[catch {run_post post_settle.tcl}] == 1}
 
+# Latch writes on the bench's pattern, latch 3 dropping its ones at a third of the supply
+proc write_latch {path weak {garble 0}} {
+    global period
+    set bits {0 1 1 0 1 0 1 1}
+    set channel [open $path w]
+    puts -nonewline $channel " time v(vdd) v(pattern)"
+    for {set latch 0} {$latch < 8} {incr latch} {
+        puts -nonewline $channel " v(xdriver$latch.q)"
+    }
+    puts $channel ""
+    for {set n 0} {$n <= 2600} {incr n} {
+        set time [expr {$n * 12.5 * $period / 2600}]
+        set k [expr {int(floor($time / $period)) - 4}]
+        set pattern [expr {$k < 0 ? 1.62 : 1.62 * [lindex $bits [expr {min($k, 7)}]]}]
+        set write [expr {int(floor(($time - 4.5 * $period - 5e-9) / $period))}]
+        set bit [expr {$write < 0 ? 0 : [lindex $bits [expr {min($write, 7)}]]}]
+        set transfer [expr {$time - 4.5 * $period - 5e-9 - $write * $period < $period / 2 - 1e-9}]
+        set line [format " %.12e 1.62 %.4f" $time $pattern]
+        for {set latch 0} {$latch < 8} {incr latch} {
+            set q [expr {1.62 * $bit}]
+            if {$latch == $weak && $bit} {
+                set q [expr {$transfer ? 0.54 : 0.0}]
+            }
+            append line [format " %.4f" $q]
+        }
+        if {$garble && $n == 100} {
+            set line " 1e-7 1.62 x"
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+write_latch [file join $work latch.dat] -1
+set figures [run_post post_latch.tcl]
+check "latches that follow the pattern read no error" {[dict get $figures write_errors] == 0}
+check "latches that follow the pattern reach the rail" {[near [dict get $figures write_level_min_pct] 100 0.01]}
+write_latch [file join $work latch.dat] 3
+set figures [run_post post_latch.tcl]
+check "a latch that drops its five ones reads five errors" {[dict get $figures write_errors] == 5}
+check "its node reaches a third of the supply" {[near [dict get $figures write_level_min_pct] 33.33 0.01]}
+write_latch [file join $work latch.dat] 3 1
+check "garbled latch data fails" {[catch {run_post post_latch.tcl}] == 1}
+file delete [file join $work latch.dat]
+check "missing latch data fails" {[catch {run_post post_latch.tcl}] == 1}
+
 file delete -force $work
 finish post
