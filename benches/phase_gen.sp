@@ -19,9 +19,9 @@ xgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phase_gen
 * enables (1.5 fF each), p1db and p2db 18 boot_switch enables (2.5 fF each). Every line adds an
 * 80 fF route across the array, CD and CMFB (40 fF for p1b, 60 fF for p2b).
 cp1 p1 0 148f
-cp2 p2 0 155f
+cp2 p2 0 159f
 cp1b p1b 0 40f
-cp2b p2b 0 72f
+cp2b p2b 0 76f
 cp1d p1d 0 139f
 cp2d p2d 0 147f
 cp1db p1db 0 125f

@@ -2,14 +2,16 @@
 .subckt element_driver d p1d p2 p2b p2d refp_p_b refn_p refp_n_b refn_n vdd vss
 
 * Latch, transparent while p2 is high
-* The keeper is always on and weak enough that the pass gate overrides it, so
-* the latch needs no clocked feedback. The stored bit q drives the gates itself.
+* The keeper legs open while p2 is high, so the pass gate writes q against no
+* fight and any kit-cell output writes it, whatever the corner.
 xpass_n d p2 q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small load on the p2 line
 xpass_p d p2b q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for a symmetric pass
 xlatch_n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
 xlatch_p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xkeep_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, an eighth of the pass W/L
-xkeep_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, an eighth of the pass W/L
+xkeep_n q qb keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, no ratio to meet
+xkeep_clk_n keep_n p2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum load on the p2b line
+xkeep_p q qb keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, no ratio to meet
+xkeep_clk_p keep_p p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum load on the p2 line
 
 * VREFP gates, low in p1d for the side that takes VREFP
 xsel1_na refp_p_b p1d sel1_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, 31 fF of gate and route in 0.3 ns at ss_cold
