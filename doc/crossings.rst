@@ -40,7 +40,7 @@ The specification's ranges allow corners that the three sign-off corners do not 
 Results
 -------
 
-The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit ab932f3, schematic blocks with the extracted array. No circuit has changed since that commit, so they describe the circuit as it is. The configuration then lived in ``signoff/``, the loop bench still kept a second, closed copy of the integrator beside the opened one, and the settle bench ran at the default current and charge tolerances. That run ended SIGNOFF OPEN with 12 of 20 items met and the other eight on the pending list, so these rows were met at every crossing: settling, ota_gain_minus_swing, ota_phase_margin, ota_slew, ota_saturation, bias_zero_state, boot_ron_low, boot_ron_mid, boot_ron_high, phase_gap and phase_window. The table gives the rest, and ota_gain, which now meets its floor.
+The figures below come from ``signoff run signoff/crossings.toml`` in the CI run of commit ab932f3, schematic blocks with the extracted array. Since then the element driver's keeper has been switched off in φ2 (commit 6d3d5f2), which reaches the latch, phase_gen and settle benches among those run here, and no other circuit has changed. The configuration then lived in ``signoff/``, the loop bench still kept a second, closed copy of the integrator beside the opened one, and the settle bench ran at the default current and charge tolerances. That run ended SIGNOFF OPEN with 12 of 20 items met and the other eight on the pending list, so these rows were met at every crossing: settling, ota_gain_minus_swing, ota_phase_margin, ota_slew, ota_saturation, bias_zero_state, boot_ron_low, boot_ron_mid, boot_ron_high, phase_gap and phase_window. The table gives the rest, and ota_gain, which now meets its floor.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,5 @@ In that run the OTA drew 530 uA at ss with low passives, 399 uA at ss with typic
 The second crossing run, at commit 0a89363 before the bias was weighted toward its threshold-referenced branch, drew 374, 379, 497 and 253 uA at the four crossings and gave 16.6 MHz of GBW with high passives at ff.
 
 The first crossing run, at commit ffff947 with the first cut's first stage, passed settling, both loop margins and the OTA gains at every crossing and missed ota_gbw (22.96 MHz) and ota_current (375 and 251 uA against the first stage's own band) at the passive crossings, and noise_inband (21.0 to 27.5 uV) everywhere. The quieter first stage met the noise row at the sign-off corners and widened the current spread.
+
+The latch, phase_gen and settle benches were run again at every crossing with ``signoff sim sweeps/crossings.toml latch`` and ``signoff sim sweeps/crossings.toml phase_gen settle`` at commit 6d3d5f2. Every latch write held, with the latch node at 100 % of VDD by the end of φ2 (latch_write_errors and latch_write_level). The smallest phase gap was 2.28 ns, at ff with high passives, and the shortest φ2d window 160.25 ns, at ss. Settling took 31.3 to 119.8 ns against 140 ns, the longest at ff with high passives.

@@ -103,7 +103,7 @@ A code reaches the output two clock cycles after it is sampled. While reset is h
 Results
 -------
 
-Every row below comes from one CI run, ``bash .ci/run`` on a clean clone of commit 673981a, whose ``signoff run signoff/ardivo.toml`` ended SIGNOFF OPEN with the two boot oxide rows and the noise_inband row unmet (see Known limitations). The table is generated from that run's values.csv by ``scripts/results_table.tcl`` (``make datasheet RUN=...``), and each line says whether its figure comes from the model, the schematic or the schematic with the extracted array. Rows on mismatch samples give the worst of the eight samples with their mean and sigma.
+Every row below comes from one CI run, ``bash .ci/run`` on a clean clone of commit 6d3d5f2, whose ``signoff run signoff/ardivo.toml`` ended SIGNOFF OPEN with the two boot oxide rows and the noise_inband row unmet (see Known limitations). The table is generated from that run's values.csv by ``scripts/results_table.tcl`` (``make datasheet RUN=...``), and each line says whether its figure comes from the model, the schematic or the schematic with the extracted array. Rows on mismatch samples give the worst of the eight samples with their mean and sigma.
 
 .. include:: datasheet_results.rst
    :start-line: 5
@@ -139,11 +139,11 @@ The held output is the level at the end of φ1, and every rated figure is for it
      - 6
      - 8
    * - levels bench, uV
-     - +536
+     - +541
      - +300
      - -53
      - -395
-     - -413
+     - -414
    * - model's averaged mode, uV
      - +183
      - +195
@@ -151,7 +151,7 @@ The held output is the level at the end of φ1, and every rated figure is for it
      - -190
      - -178
 
-Most of the difference is linear in the code, a gain error of the averaged output that costs no SNDR. The levels bench reads it two to three times larger than the model's averaged mode. The cause is not known yet, and the levels bench's window ends on a sample taken while the elements sample the next code, which lifts its held levels by 74 to 109 uV (listed as held_level_window). The levels bench puts the averaged transfer's HD3 at -3 dBFS at -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer.
+Most of the difference is linear in the code, a gain error of the averaged output that costs no SNDR. The levels bench reads it two to three times larger than the model's averaged mode. The cause is not known yet, and the levels bench's window ends on a sample taken while the elements sample the next code, which lifts its held levels by 74 to 109 uV (listed as held_level_window). The levels bench puts the averaged transfer's HD3 at -3 dBFS at -89.9, -75.9 and -133.5 dBc at tt, ss_cold and ff_hot, against -98.5, -99.2 and -96.8 dBc for the held transfer.
 
 The model gives the averaged output an expected in-band SNDR of 86.21 dB at tt, 85.25 dB at ss_cold and 85.27 dB at ff_hot (nominal units, OTA noise from .noise). If your next stage is continuous-time, you should expect 1.1 to 3.7 dB less SNDR than the rated figure, and a worse HD3 at the cold corner.
 
@@ -236,7 +236,7 @@ The tester procedure measures each element's weight on a finished part. Each ste
 6. Divide each step by the mean of the eight steps. The result is the element's weight. Its nominal step is 200 mV, 201.6 mV on the drawn array, and one sigma of a weight is 0.020 %.
 7. Deassert test_therm. Shaped coding returns on the third rising edge, and no cycle is lost.
 
-``make tester`` runs this procedure on transistors at tt, on two mismatch samples with ngspice at reltol 1e-5 and each code held 12 cycles (``benches/tester.sp``). In the same ngspice session it prints the capacitance of every unit of the array and of CD, as drawn in that sample, so the recovered weights can be held against the drawn ones, Cp/ΣCDp + Cn/ΣCDn relative to the mean. The run below was made at commit b35f2ad, whose circuit is that of the CI run named under Results, and took 2369 s of CPU for both samples. Every element's weight is recovered within 0.25 sigma of the drawn one, and the difference between the two samples within 0.10 sigma. Part of the remaining error repeats in both samples (element 3 reads +0.24 sigma in each), which fits a bow of about 8 uV in a step from the OTA's gain against output level.
+``make tester`` runs this procedure on transistors at tt, on two mismatch samples with ngspice at reltol 1e-5 and each code held 12 cycles (``benches/tester.sp``). In the same ngspice session it prints the capacitance of every unit of the array and of CD, as drawn in that sample, so the recovered weights can be held against the drawn ones, Cp/ΣCDp + Cn/ΣCDn relative to the mean. The run below was made at commit 6d3d5f2, the circuit of the CI run named under Results, and took 1858 and 1896 s of wall time for the two samples with other simulations on the machine. Every element's weight is recovered within 0.25 sigma of the drawn one, and the difference between the two samples within 0.05 sigma. Part of the remaining error repeats in both samples (element 4 reads +0.24 and +0.23 sigma, element 2 -0.22 and -0.15 sigma).
 
 .. include:: tester_run.rst
 

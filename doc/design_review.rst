@@ -46,7 +46,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Element weights from a transistor tester run cannot be resolved within the CI budget.
      - Serious
      - Weights from each sample's drawn unit capacitances.
-     - The model bench, which reads each sample's 32 unit capacitances from the extracted array at its seed, and ``make tester``, the tester procedure on transistors at tt on two mismatch samples at reltol 1e-5, whose recovered weights against the drawn ones are in ``doc/tester_run.rst`` (run at commit b35f2ad, every weight within 0.25 sigma of the drawn one).
+     - The model bench, which reads each sample's 32 unit capacitances from the extracted array at its seed, and ``make tester``, the tester procedure on transistors at tt on two mismatch samples at reltol 1e-5, whose recovered weights against the drawn ones are in ``doc/tester_run.rst`` (run at commit 6d3d5f2, every weight within 0.25 sigma of the drawn one).
    * - R8
      - Tester-derived weights count the OTA's nonlinearity twice.
      - Serious
@@ -110,8 +110,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
    * - R20
      - The simulation cost left no room for the rest of the specification.
      - Serious
-     - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors, and the power bench averages ten cycles after reset.
-     - The bench run times that CI prints and the CPU table in the README. ``make test`` took 7698 s in the run of commit ab932f3 with the model, the drawn array and the crossings added, 1787 s in the clean-clone run of commit 83b9996 after R26, and 1344 s in the clean-clone run of commit 673981a after the model's and the walks' cuts.
+     - Levels, supply, settle and start-up take the encoder bits from PWL files that Icarus writes from the RTL, every transient deck sets ``klu``, the element driver fell from 38 to 24 transistors (26 with the switched keeper of R42), and the power bench averages ten cycles after reset.
+     - The bench run times that CI prints and the CPU table in the README. ``make test`` took 7698 s in the run of commit ab932f3 with the model, the drawn array and the crossings added, 1787 s in the clean-clone run of commit 83b9996 after R26, 1344 s in the clean-clone run of commit 673981a after the model's and the walks' cuts, and 1361 s in that of commit 6d3d5f2 with the latch bench.
    * - R21
      - The pending list left out the tester procedure, the datasheet and the test mode on transistors, and the settling and phase margin rows were counted on the schematic array.
      - Minor
@@ -181,7 +181,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - CI costs about 24,600 CPU-seconds, about 51 minutes on 8 cores even if packed perfectly. The crossings configuration sits in ``signoff/``, so CI runs it, the loop bench costs 538 s a run against 51 s for the noise bench on the same operating point because it keeps a second copy of the integrator, and the run-time table leaves out the command benches.
      - Serious
      - The crossings configuration moves out of ``signoff/`` and runs by ``make crossings``, the loop bench keeps one integrator copy, each fault is aimed at the shortest bench that shows it, and the run-time table lists the command benches.
-     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI runs. The run of commit 83b9996 took 29.8 minutes on 8 cores and a later run of the same decks 33.9 minutes on a slower day. After the model ran its spectrum record in Verilator and the walks took Newton steps, the run of commit 673981a, named in the README, took 22.5 minutes with 9,100 CPU-seconds of bench runs. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
+     - The CPU table of the README, which ``scripts/run_times.tcl`` prints from every run folder and the command benches' own CPU lines (``tests/run_times_test.tcl``), and the clean-clone CI runs. The run of commit 83b9996 took 29.8 minutes on 8 cores and a later run of the same decks 33.9 minutes on a slower day. After the model ran its spectrum record in Verilator and the walks took Newton steps, the run of commit 673981a took 22.5 minutes with 9,100 CPU-seconds of bench runs, and the run of commit 6d3d5f2, named in the README, 22.8 minutes with 8,800 CPU-seconds, the latch bench's 167 among them. The crossings configuration is ``sweeps/crossings.toml``, and ``tests/deck_copy_test.tcl`` holds the loop bench's single copy equal to the integrator cell.
    * - R27
      - The noise row keeps the noisier frozen phase and reads 1/f through 1/beta, while the model adds both phases' sampled thermal noise and passes 1/f with (CS+CD)/CD = 2. The row reads 9.38, 7.86 and 10.88 uV (met), and the model's own OTA term is 13.6, 11.4 and 15.7 uV against the 11 uV line.
      - Serious
@@ -231,7 +231,7 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Published figures do not all come from a run of the landed commit. The model's scripts changed after the recorded run, the sndr_typical row and its fault have not been through sign-off, the results table shows averaged_sndr as not run while the README quotes it, this table still listed R3, R5 to R8, R10, R17 and P4 as pending, and the tester run predates the OTA change.
      - Minor
      - The figures of the README, the datasheet and the tester run are regenerated from one clean-clone CI run, and the rows of this table are brought up to date with the files.
-     - This table is up to date with the files. The README, the datasheet's tables and plots and the noise budget come from the clean-clone CI run of commit 673981a, which they name. The tester run was repeated at the circuit of commit b35f2ad (``doc/tester_run.rst``), which no later commit changes.
+     - This table is up to date with the files. The README, the datasheet's tables and plots and the noise budget come from the clean-clone CI run of commit 6d3d5f2, which they name. The tester run was repeated at the circuit of that commit (``doc/tester_run.rst``).
    * - R37
      - The thermometer fault's comment says that every code gets one element too many, which is false for code 8, and the fault reruns a 382 s whole-circuit bench although the logic bench already checks every code in test mode. The phase gap, the worst oxide, the slew and saturation minima and the band entries are picked in ngspice control code without tests, ``scripts/post_stream.tcl`` has no missing-input case and model::check_walk has none.
      - Minor
@@ -257,3 +257,8 @@ The plan was reviewed before design work started, the first cut was reviewed onc
      - Minor
      - Every deck of one model run reads the same mismatch draw.
      - Each deck of a model run has the array as its first instance, and the noise, step, OTA gain, CF and CD figures come from one integrator deck, so they read one draw. Each deck prints some of the values it drew (``model: integrator deck reads ...``), which agreed between the capacitance and integrator decks on the samples run at tt and ss_cold.
+   * - R42
+     - At ss_cold a kit flip-flop cannot write the ratioed element-driver latch, so no element takes a 1.
+     - Serious
+     - Keeper switched off while φ2 is high.
+     - latch_write rows (kit flip-flops on d), every corner and crossing, and the always_on_keeper fault.

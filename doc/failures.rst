@@ -488,3 +488,16 @@ The Verilator build wrote its log before its folder existed
 -----------------------------------------------------------
 
 The first clean-clone CI run after the model's spectrum record moved to Verilator stopped in ``make`` within seconds, because the Verilator rule sent its log to ``build/model/`` before any rule had made that folder. The working copy had it from earlier builds, so no run there showed the slip. The rule now makes the folder first, and the next clean-clone run, of commit 673981a, passed.
+
+The kit-cell encoder could not write the element-driver latches when cold
+-------------------------------------------------------------------------
+
+At ss_cold the whole circuit with the kit-cell encoder did not convert: no element-driver latch took a 1, so every element stayed at 0. The latch was ratioed. Its keeper (0.42/1, always on) held q low against the pass gate, and with the output resistance of a _1 flip-flop in the path q reached only 0.57 V while φ2 was high, under the latch inverter's threshold, and fell back when φ2 ended. The benches that hold codes drive d[7:0] from ideal PWL sources and the stream bench from the RTL view's output bridges, and the one bench that joins the kit-cell encoder to the core (power) runs at tt, where the latch writes, so no bench showed it.
+
+The latch bench now feeds each element driver from the flip-flop that the encoder's cell netlist uses for it. Before the circuit was changed, ``signoff sim signoff/ardivo.toml latch`` read 40 wrong writes of 64 (every write of a 1) with the latch node at 34.81 % of VDD at ss_cold, and 40 and 38.26 % at tt with -40 C and 1.62 V, against none and 100 % at tt (commit b05f09f).
+
+Each keeper leg now has a series device gated by φ2 or φ2b, so the keeper is off while the pass gate writes, and the keeper devices are drawn at the minimum size because no ratio is left to meet. ``signoff sim`` of the latch bench at commit 6d3d5f2 read no wrong write and the latch node at 100 % of VDD at tt, ss_cold and ff_hot, at the five corners of ``sweeps/crossings.toml``, at ss_cold with -20 C, at tt, sf and fs with -40 C and 1.62 V, and at ss_cold with a 1.98 V supply. A hand run of the ss_cold deck with 100 kOhm in series with every d read the same. Hand runs of the power bench's deck from the CI run of commit 6d3d5f2, with the outputs saved, converted the stream with the kit-cell encoder at tt and at ss_cold. The held outputs of cycles 10 to 19 after reset agreed within 0.52 mV (0.032 % FS), and the latches of d0 and d4 held their bits at every read. The planted fault ``tests/faults/always_on_keeper.patch`` puts the always-on long keeper back, and a patched copy read 40 wrong writes at ss_cold. A keeper clocked by the swapped phase lines was tried first as the planted case, but it wrote every latch at all three corners, so it was not kept.
+
+The driver's two new devices come before the array in the core's netlist, and ngspice draws mismatch in netlist order, so the whole-circuit benches now read other draws of the array on the same seeds. The worst supply_step moved from -0.0278, -0.0247 and -0.0479 to -0.0271, -0.0248 and -0.0472 % FS at tt, ss_cold and ff_hot (clean-clone CI runs of commits 673981a and 6d3d5f2), and the tester run's drawn weights changed with it.
+
+The levels, supply and settle benches still drive d[7:0] with no output resistance. The latch bench carries the kit-cell drive at every corner and at the crossings, and the power bench at tt.

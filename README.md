@@ -17,13 +17,13 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, stream residual | at most 0.1 % FS | 0.0215 | | | met |
-| function, stream residual | at most 0.1 % FS | 0.0215 | 0.0416 | 0.0424 | met |
-| levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0068 | 1.0080 | met |
-| gain_error | within +/-2 % | +0.787 | +0.722 | +0.855 | met |
-| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0278 | -0.0247 | -0.0479 | met |
+| function_typical, stream residual | at most 0.1 % FS | 0.0214 | | | met |
+| function, stream residual | at most 0.1 % FS | 0.0214 | 0.0416 | 0.0424 | met |
+| levels_monotonic, smallest step | at least 0.5 LSB | 1.0075 | 1.0069 | 1.0081 | met |
+| gain_error | within +/-2 % | +0.788 | +0.723 | +0.855 | met |
+| supply_step, worst of 8 mismatch samples | within +/-0.1 % FS | -0.0271 | -0.0248 | -0.0472 | met |
 | power | at most 1.2 mW at tt | 0.829 | | | met |
-| settling to 0.1 %, extracted array | at most 140 ns | 62.0 | 64.0 | 68.7 | met |
+| settling to 0.1 %, extracted array | at most 140 ns | 62.2 | 64.2 | 68.1 | met |
 | phase_margin, worse phase, extracted array | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
 | array_phase_margin (dac_array configuration) | at least 60 deg | 69.8 | 76.3 | 64.7 | met |
 | cm_phase_margin | at least 45 deg | 111.5 | 114.2 | 109.0 | met |
@@ -37,10 +37,10 @@ Every figure comes from a simulation of hand-written SPICE with junction areas a
 | logic_reset, unknown outputs after reset, RTL and kit cells | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack / flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 139.54 / 0.1148 | | | met |
-| test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.60 | | | met |
-| test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0116 | | | met |
+| test_mode_step_min / max, element step in thermometer mode | 195.74 to 204.26 mV | 201.58 / 201.59 | | | met |
+| test_mode_patterns / return / residual | 0, at least 1, at most 0.1 % FS | 0 / 14 / 0.0117 | | | met |
 
-Run: `bash .ci/run` on a clean clone of commit 673981a with an empty HOME, on 8 cores with nothing else running, which took 22.5 minutes in all (`make test` 1344 s). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 40 of 43 spec items met. The three open rows stand in `signoff/pending`: the two boot oxide rows (out of reach in this cell after three attempts) and noise_inband, which now reads the OTA noise as the budget counts it (see below). All four planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), a switching block whose first flip-flop lost its inversion and a thermometer decoder off by one (both on the logic_bench row, whose bench checks every test code), and OTA nulling resistors drawn 30 squares long (sndr_typical row, one model run at tt, which a patched copy read at 83.51 dB in a `signoff sim` run). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via). The gain error is about +0.8 % on the extracted array against -0.03 % on the schematic one, because the extraction gives each unit 4.2 fF from its top plate to its own bottom plate that the schematic CD does not carry (see `doc/failures.rst`).
+Run: `bash .ci/run` on a clean clone of commit 6d3d5f2 with an empty HOME, on 8 cores with nothing else running, which took 22.8 minutes in all (`make test` 1361 s). Its `signoff run signoff/ardivo.toml` ended SIGNOFF OPEN with 42 of 45 spec items met. The three open rows stand in `signoff/pending`: the two boot oxide rows (out of reach in this cell after three attempts) and noise_inband, which now reads the OTA noise as the budget counts it (see below). All five planted faults were caught: a phase generator whose gap inverters lost their long channels (phase_gap row), an element driver whose keeper is always on, long and weak (latch_write_errors row, which a patched copy read at 40 wrong writes at ss_cold in a `signoff sim` run), a switching block whose first flip-flop lost its inversion and a thermometer decoder off by one (both on the logic_bench row, whose bench checks every test code), and OTA nulling resistors drawn 30 squares long (sndr_typical row, one model run at tt, which a patched copy read at 83.51 dB in a `signoff sim` run). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the array_phase_margin row on the extracted array and the planted layout fault, a unit whose top plate lost its via). The gain error is about +0.8 % on the extracted array against -0.03 % on the schematic one, because the extraction gives each unit 4.2 fF from its top plate to its own bottom plate that the schematic CD does not carry (see `doc/failures.rst`).
 
 The sndr rows read the expected SNDR: the in-band error of the noise-free model run on the sample's drawn weights plus the expected power of every noise source, over the whole 20 Hz to 20 kHz band. The SNDR of the noisy spectrum, one noise draw, is printed beside it. Its worst of 8 samples was 87.36, 88.81 and 86.15 dB at tt, ss_cold and ff_hot.
 
@@ -77,43 +77,46 @@ The project's own rows, from the same run, hold the budgets of the plan:
 | boot_oxide_headroom, VDD less worst oxide | at least 0 V | -0.038 | -0.097 | -0.031 | missed after three attempts, pending |
 | bias_zero_state, from zero current | at most 10 us | 1.15 | 1.30 | 1.02 | met |
 | bias_ramp_supply, 10 ms ramp | at most 1.5 V at ss_cold | | 1.416 | | met |
-| phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.27 | met |
+| phase_gap, smallest non-overlap gap | at least 1.5 ns | 2.78 | 3.85 | 2.28 | met |
 | phase_window, φ2d rise to φ2 fall | at least 145 ns | 160.9 | 160.2 | 161.2 | met |
+| latch_write_errors, element-driver latches fed by kit flip-flops, writes not held | 0 | 0 | 0 | 0 | met |
+| latch_write_level, least swing of a latch node by the end of φ2 | at least 90 % VDD | 100 | 100 | 100 | met |
 | averaged_sndr, model, period-averaged output, nominal units | at least 85 dB | 86.21 | 85.25 | 85.27 | stretch, met |
 
-The static_levels row compares the nine settled held levels of the integrator and array, held at each code in the model_averaged bench, with the model's own levels from the same block figures. Their difference enters that bench's model as charge at each code, which moves its held SNDR (held_sndr_db) by at most 0.23 dB from the sndr_typical figure. The model bench does not run the nine codes, so the sndr rows carry no such error. The levels bench reads a held HD3 of about -97 dBc at every corner, more than these held cycles show, and its window ends on a sample taken while the elements sample the next code, which stands in `signoff/pending` as held_level_window.
+The static_levels row compares the nine settled held levels of the integrator and array, held at each code in the model_averaged bench, with the model's own levels from the same block figures. Their difference enters that bench's model as charge at each code, which moves its held SNDR (held_sndr_db) by at most 0.23 dB from the sndr_typical figure. The model bench does not run the nine codes, so the sndr rows carry no such error. The levels bench reads a held HD3 of -96.8 to -99.2 dBc, more than these held cycles show, and its window ends on a sample taken while the elements sample the next code, which stands in `signoff/pending` as held_level_window.
 
-The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.8, -75.8 and -131.5 dBc at tt, ss_cold and ff_hot, against -98.1, -97.6 and -97.0 dBc for the held transfer (CI run named above). The model's averaged mode gives that output the averaged_sndr figures above. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
+The levels bench also prints the period-averaged level of each code, which a continuous-time next stage would see. It differs from the held level by -0.51 to +0.54 mV at tt and by up to +2.68 mV at code 0 at ss_cold, and the averaged transfer's HD3 at -3 dBFS is -89.9, -75.9 and -133.5 dBc at tt, ss_cold and ff_hot, against -98.5, -99.2 and -96.8 dBc for the held transfer (CI run named above). The model's averaged mode gives that output the averaged_sndr figures above. The rated figures therefore hold for a next stage that samples late in φ1 (see Ports).
 
-The crossings of the ranges are in `doc/crossings.rst`, from the CI run of commit ab932f3, whose circuit is unchanged. The phase generator, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys. The crossings configuration lives in `sweeps/`, so CI does not run it, and `make crossings` does.
+The crossings of the ranges are in `doc/crossings.rst`, from the CI run of commit ab932f3, with the latch, phase_gen and settle benches run again after the element driver's keeper changed. The phase generator, element-driver latches, boot switch on-resistance, bias start-up and settling hold there, but the bias current follows the poly resistors, so with the passives at the other extreme the OTA current, GBW and the output common mode leave their bands, and with typical passives at ss the OTA current is 406 uA, just over its band. At ff with a 1.62 V supply the OTA's rising-side gain is 73.76 dB, just under its floor. Those rows stand in `signoff/pending` under their `crossings` keys. The crossings configuration lives in `sweeps/`, so CI does not run it, and `make crossings` does.
 
 ### Simulation cost
 
-CPU seconds of each bench run in the CI run named above, printed by `scripts/run_times.tcl`: the wall time of a deck (one ngspice thread, eight runs on the 8 cores at a time) or the CPU that a command bench prints as its last line. The main configuration's spec check took 1258 s and its fault check 50 s, and the dac_array configuration, which runs beside it, took 34 s for its spec check.
+CPU seconds of each bench run in the CI run named above, printed by `scripts/run_times.tcl`: the wall time of a deck (one ngspice thread, eight runs on the 8 cores at a time) or the CPU that a command bench prints as its last line. The main configuration's spec check took 1194 s and its fault check 131 s, and the dac_array configuration, which runs beside it, took 39 s for its spec check.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| stream | 358 | 370 | 331 |
-| levels | 369 | 386 | 347 |
-| supply | 1147 for 8 runs, at most 152 | 1157 for 8 runs, at most 166 | 1022 for 8 runs, at most 143 |
-| power | 408 |  |  |
-| settle | 98 | 89 | 95 |
-| loop | 25 | 26 | 21 |
-| startup | 188 | 187 | 168 |
-| noise | 23 | 24 | 20 |
-| test_mode | 227 |  |  |
-| model | 435 for 9 runs, at most 62 | 470 for 9 runs, at most 64 | 381 for 9 runs, at most 45 |
-| model_averaged | 160 | 155 | 152 |
-| phase_gen | 14 | 17 | 13 |
-| boot_switch | 6 | 6 | 6 |
+| stream | 345 | 339 | 342 |
+| levels | 387 | 407 | 371 |
+| supply | 1076 for 8 runs, at most 152 | 997 for 8 runs, at most 128 | 919 for 8 runs, at most 122 |
+| power | 386 |  |  |
+| settle | 91 | 88 | 96 |
+| loop | 18 | 22 | 19 |
+| startup | 173 | 175 | 186 |
+| noise | 18 | 21 | 18 |
+| latch | 51 | 60 | 56 |
+| test_mode | 216 |  |  |
+| model | 374 for 9 runs, at most 48 | 458 for 9 runs, at most 62 | 361 for 9 runs, at most 45 |
+| model_averaged | 148 | 146 | 144 |
+| phase_gen | 13 | 15 | 15 |
+| boot_switch | 5 | 6 | 5 |
 | ota_open_loop | 2 | 3 | 1 |
-| bias_zero | 2 | 1 | 2 |
-| logic | 16 |  |  |
+| bias_zero | 1 | 1 | 2 |
+| logic | 13 |  |  |
 | reset | 0 |  |  |
-| flow | 111 |  |  |
-| loop, dac_array configuration | 27 | 28 | 32 |
+| flow | 107 |  |  |
+| loop, dac_array configuration | 31 | 37 | 35 |
 
-The runs add up to about 9,100 CPU-seconds, against 11,300 and 13,000 for the same circuit in two earlier clean-clone runs (commits 83b9996 and 02b7cf7, 29.8 and 33.9 minutes). The supply row's 24 runs are now the largest part, then the three stream and three levels runs. The model run fell from about 130 to about 50 CPU-seconds: its spectrum record runs in Verilator (0.4 s against about 30 s in Icarus), its walks to each operating point take Newton steps instead of bisections, its step transient takes a 2 ns step limit, and two records share each transform of the spectra. The noise and loop benches take the same walks and step limit, and the supply bench a 5 ns step limit. Each cut was shown against the bench before it, and `doc/failures.rst` gives the figures. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half. The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold, and the averaged deck keeps its 0.5 ns step, because a looser one moved averaged_sndr by more than a tenth of its margin. On a machine with 2 cores the same runs would take about 80 minutes, within the 120 minutes after which CI is stopped.
+The runs add up to about 8,800 CPU-seconds, the latch bench's 167 among them, against 11,300 and 13,000 in two earlier clean-clone runs of the circuit before its switched keeper (commits 83b9996 and 02b7cf7, 29.8 and 33.9 minutes). The supply row's 24 runs are now the largest part, then the three stream and three levels runs. The model run fell from about 130 to about 50 CPU-seconds: its spectrum record runs in Verilator (0.4 s against about 30 s in Icarus), its walks to each operating point take Newton steps instead of bisections, its step transient takes a 2 ns step limit, and two records share each transform of the spectra. The noise and loop benches take the same walks and step limit, and the supply bench a 5 ns step limit. Each cut was shown against the bench before it, and `doc/failures.rst` gives the figures. The whole-circuit benches run with `abstol=1e-10 chgtol=1e-13`, which cut them by a third to a half. The levels and startup benches keep the default tolerances, because the looser ones moved the held HD3 of the levels bench and the start-up time at ss_cold, and the averaged deck keeps its 0.5 ns step, because a looser one moved averaged_sndr by more than a tenth of its margin. On a machine with 2 cores the same runs would take about 80 minutes, within the 120 minutes after which CI is stopped.
 
 ## Build and test
 
@@ -140,7 +143,7 @@ Other targets:
 | block | file | function |
 |---|---|---|
 | phase_gen | cells/phase_gen.spice | non-overlapping phases from the clock, early φ1 φ2 for the top plates and delayed φ1d φ2d for the bottom plates |
-| element_driver | cells/element_driver.spice | 24 transistors: a pass-gate latch transparent in φ2 with a weak keeper, and NAND gates that drive the bottom-plate switches |
+| element_driver | cells/element_driver.spice | 26 transistors: a pass-gate latch transparent in φ2 whose keeper is switched off in φ2, and NAND gates that drive the bottom-plate switches |
 | boot_switch | cells/boot_switch.spice | bootstrapped NMOS switch for VCM and the output, gate held at VDD above the input |
 | dac_unit | cells/dac_unit.spice | Cu per side, lvt PMOS to VREFP, NMOS to VREFN, NMOS top-plate switches |
 | dac_array | cells/dac_array.spice, layout/dac_array.tcl | eight dac_unit instances, drawn in Magic and simulated as extracted |
@@ -179,7 +182,7 @@ The output is exact while the clock is low (φ1). The rated figures hold for a n
 
 ## Benches
 
-The whole-circuit benches feed the clock, codes and references through a source impedance with real edges, ramp the references with the supply, load each output with 2 pF and read the held output once a cycle, 2 ns before the end of φ1. A code reaches the output two cycles after it is driven. Every transient deck sets `klu`, and every figure is computed by a Tcl post script in `scripts/` from the data the deck writes.
+The whole-circuit benches feed the clock, codes and references through a source impedance with real edges, ramp the references with the supply, load each output with 2 pF and read the held output once a cycle, 2 ns before the end of φ1. A code reaches the output two cycles after it is driven. The benches that hold codes drive d[7:0] from PWL sources with no output resistance, so the latch bench drives each element driver from a kit flip-flop instead, at every corner and at the crossings. Every transient deck sets `klu`, and every figure is computed by a Tcl post script in `scripts/` from the data the deck writes.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -195,6 +198,7 @@ The whole-circuit benches feed the clock, codes and references through a source 
 | boot_switch | Ron at 0.5, 0.9 and 1.3 V and the worst oxide voltage of every device over a cycle | boot_ron_*, boot_oxide, boot_oxide_headroom |
 | ota_open_loop | OTA alone under its φ2 load: gain, GBW, phase margin, second pole, slew, current, saturation | ota_* |
 | phase_gen | non-overlap gap and φ2d window under the estimated phase-line loads | phase_gap, phase_window |
+| latch | phase generator, eight element drivers and the array, each d from the kit flip-flop that the encoder's cell netlist uses for it (dfstp_1 for d0 to d3, dfrtp_1 for d4 to d7), clock through two kit inverters, the pattern 0 1 1 0 1 0 1 1 in every latch | latch_write_errors, latch_write_level |
 | bias_ramp | bias alone on a 1 ms supply ramp, run at ss_cold and ff_hot by `make bias-ramp` | none, outside CI |
 | test_mode | whole circuit entering thermometer mode mid-stream with test_therm, codes 0 to 8 at four cycles each, then back to shaping | test_mode_step_min, test_mode_step_max, test_mode_patterns, test_mode_return, test_mode_residual (tt) |
 | tester | the datasheet's tester procedure at tt on two mismatch samples at reltol 1e-5, each element's weight against the drawn capacitances, run by `make tester` | none, outside CI |
