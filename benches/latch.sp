@@ -64,14 +64,7 @@ xarray refp_p_b0 refn_p0 refp_n_b0 refn_n0 refp_p_b1 refn_p1 refp_n_b1 refn_n1
 
 * Phase lines carry the phase generator bench's whole estimated loads, which
 * already count the drivers and the array, so their edges are a little slow.
-cp1 p1 0 148f
-cp2 p2 0 159f
-cp1b p1b 0 40f
-cp2b p2b 0 76f
-cp1d p1d 0 139f
-cp2d p2d 0 147f
-cp1db p1db 0 125f
-cp2db p2db 0 125f
+.include benches/fixture/phase_loads.spice
 
 .options klu
 

@@ -12,20 +12,8 @@ cclk clk 0 20f
 
 xgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phase_gen
 
-* Estimated line loads, gate plus route
-* Gates are taken at 1.04 fF/um of nfet_01v8 (l=0.15). p1 and p2 carry 64 um of top-plate NMOS
-* in the array and CD plus the CMFB switches, and p2 and p2b the latch clocks of eight drivers.
-* p1d and p2d carry one NAND or NOR input pair per driver (2 and 2.5 fF each) and 18 boot_switch
-* enables (1.5 fF each), p1db and p2db 18 boot_switch enables (2.5 fF each). Every line adds an
-* 80 fF route across the array, CD and CMFB (40 fF for p1b, 60 fF for p2b).
-cp1 p1 0 148f
-cp2 p2 0 159f
-cp1b p1b 0 40f
-cp2b p2b 0 76f
-cp1d p1d 0 139f
-cp2d p2d 0 147f
-cp1db p1db 0 125f
-cp2db p2db 0 125f
+* estimated line loads
+.include benches/fixture/phase_loads.spice
 
 .tran 20p {tstart+3*period}
 .save v(vdd) v(clk) v(p1) v(p1d) v(p2) v(p2d) i(vdd)
